@@ -1,0 +1,56 @@
+# BareAreaSizer
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+SIZING := sizing/gm1_z1_tile.json
+CONFIG := signoff/gm1_z1_tile.toml
+LAYOUT_CELLS := gm1 z1_path
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH
+
+.PHONY: setup size netlist layout pytest signoff test ledger clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+size: setup
+	$(PYTHON) -m bareareasizer.cli size --sizing $(SIZING)
+	$(MAKE) layout
+
+netlist: setup
+	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING)
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/pcells.py $(SIZING)
+	@mkdir -p build/gds
+	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+
+pytest: setup
+	$(PYTHON) -m pytest tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Build every view from source, then test and sign off
+test: setup
+	rm -rf build/gds
+	$(MAKE) netlist layout
+	$(MAKE) pytest
+	status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+ledger: setup netlist layout
+	$(PYTHON) benches/ledger.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+"""Sizing file"""
+
+import json
+import math
+from pathlib import Path
+
+GRID_UM = 0.005
+MOS_KEYS = ("w_um", "l_um", "ng")
+RESISTOR_KEYS = ("w_um", "l_um")
+CAPACITOR_KEYS = ("w_um", "l_um", "plates")
+
+# Device groups and their parameter sets
+LAYOUT = {
+    "gm1": {
+        "nmos": MOS_KEYS,
+        "pmos": MOS_KEYS,
+        "feedback_resistor": RESISTOR_KEYS,
+        "feedback_capacitor": CAPACITOR_KEYS,
+        "input_capacitor": CAPACITOR_KEYS,
+        "gate_bias_resistor": RESISTOR_KEYS,
+        "input_bias_resistor": RESISTOR_KEYS,
+    },
+    "z1_path": {
+        "switch": MOS_KEYS,
+        "capacitor": CAPACITOR_KEYS,
+    },
+}
+OPTIONS = ("miller", "direct")
+
+# Smallest sizes the kit's PCells draw
+MINIMUM_UM = {"mos_l": 0.13, "mos_finger_w": 0.3, "rppd": 0.5, "cmim": 1.14}
+COUNT_KEYS = ("ng", "plates")
+
+
+class SizingError(ValueError):
+    """A sizing file that is missing, unreadable or out of range."""
+
+
+def _number(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}: {where} must be a number, got {value!r}")
+    if value <= 0:
+        raise SizingError(f"{path}: {where} must be positive, got {value}")
+    return value
+
+
+def _on_grid(value):
+    steps = value / GRID_UM
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _check_device(path, cell, device, keys, entry):
+    where = f"{cell}.{device}"
+    if not isinstance(entry, dict):
+        raise SizingError(f"{path}: {where} must be an object")
+    unknown = set(entry) - set(keys)
+    missing = set(keys) - set(entry)
+    if missing:
+        raise SizingError(f"{path}: {where} lacks {', '.join(sorted(missing))}")
+    if unknown:
+        raise SizingError(f"{path}: {where} has unknown keys {', '.join(sorted(unknown))}")
+    for key in keys:
+        value = _number(path, f"{where}.{key}", entry[key])
+        if key in COUNT_KEYS:
+            if int(value) != value:
+                raise SizingError(f"{path}: {where}.{key} must be a whole number, got {value}")
+        elif not _on_grid(value):
+            raise SizingError(f"{path}: {where}.{key} = {value} is off the {GRID_UM} um grid")
+
+    # Check kit minimums
+    if keys is MOS_KEYS:
+        if entry["l_um"] < MINIMUM_UM["mos_l"]:
+            raise SizingError(f"{path}: {where}.l_um is under {MINIMUM_UM['mos_l']} um")
+        finger = entry["w_um"] / entry["ng"]
+        if finger < MINIMUM_UM["mos_finger_w"] or not _on_grid(finger * 2):
+            raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under 0.3 um or off the 10 nm grid")
+    else:
+        floor = MINIMUM_UM["rppd"] if keys is RESISTOR_KEYS else MINIMUM_UM["cmim"]
+        for key in ("w_um", "l_um"):
+            if entry[key] < floor:
+                raise SizingError(f"{path}: {where}.{key} is under {floor} um")
+
+
+def load(path):
+    """Read and check a sizing file; raise SizingError on any fault."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: cannot read sizing file ({error.strerror})") from None
+    try:
+        sizing = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(sizing, dict):
+        raise SizingError(f"{path}: top level must be an object")
+
+    if sizing.get("option") not in OPTIONS:
+        raise SizingError(f"{path}: option must be one of {', '.join(OPTIONS)}")
+    if sizing.get("paths") != 8:
+        raise SizingError(f"{path}: paths must be 8")
+    for cell, devices in LAYOUT.items():
+        if not isinstance(sizing.get(cell), dict):
+            raise SizingError(f"{path}: {cell} section is missing")
+        extra = set(sizing[cell]) - set(devices)
+        if extra:
+            raise SizingError(f"{path}: {cell} has unknown devices {', '.join(sorted(extra))}")
+        for device, keys in devices.items():
+            if device not in sizing[cell]:
+                raise SizingError(f"{path}: {cell}.{device} is missing")
+            _check_device(path, cell, device, keys, sizing[cell][device])
+    return sizing

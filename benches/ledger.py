@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Run ledger timing"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bareareasizer import spice  # noqa: E402
+
+CONFIG = "signoff/gm1_z1_tile.toml"
+FLO = 2e9
+STOP_NS = 40
+FULL_NS = 280
+PATHS = 8
+# Runs of one signoff run in 2 GHz equivalents (design review R8)
+RUN_EQUIVALENTS = 60
+
+
+def tile_deck(title, gm1, path):
+    period = 1 / FLO
+    lines = [f"* {title}"] + spice.model_lines("tt") + [
+        f".include {gm1}",
+        f".include {path}",
+        "vdd vdd 0 1.2",
+        f"vsource source 0 dc 0 sin(0 1m {FLO + 5e6})",
+        "rsource source in 50",
+        "cload out 0 200f",
+        "xamplifier in out vdd 0 gm1",
+    ]
+    for index in range(PATHS):
+        delay = index * period / PATHS
+        width = period / PATHS - 20e-12
+        lines.append(f"vlo{index + 1} lo{index + 1} 0 pulse(0 1.2 {delay:.4g} 20p 20p {width:.4g} {period:.4g})")
+        lines.append(f"xpath{index + 1} in out lo{index + 1} 0 z1_path")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {STOP_NS}n 0 5p",
+        "meas tran vout_rms rms v(out) from=20n to=40n",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def device_count(netlist):
+    text = Path(netlist).read_text().lower()
+    counts = {"mos": 0, "resistor": 0, "capacitor": 0}
+    for line in text.splitlines():
+        if re.search(r"\bsg13_lv_[np]mos\b", line):
+            counts["mos"] += 1
+        elif line.startswith("r") or re.search(r"\brppd\b", line):
+            counts["resistor"] += 1
+        elif line.startswith("c") or re.search(r"\bcap_cmim\b", line):
+            counts["capacitor"] += 1
+    return counts
+
+
+def main():
+    print("ledger: extracting gm1 and z1_path with signoff extract")
+    result = subprocess.run(["signoff", "extract", CONFIG, "gm1", "z1_path"], capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    if result.returncode != 0:
+        sys.exit("ledger: signoff extract failed")
+
+    root = Path.cwd()
+    views = {
+        "schematic": (root / "cells/gm1.spice", root / "cells/z1_path.spice"),
+        "extracted": (root / "build/extracted/gm1.spice", root / "build/extracted/z1_path.spice"),
+    }
+    rows = []
+    for view, (gm1, path) in views.items():
+        for netlist in (gm1, path):
+            if not netlist.exists():
+                sys.exit(f"ledger: {netlist} is missing")
+        gm1_devices, path_devices = device_count(gm1), device_count(path)
+        devices = {key: gm1_devices[key] + PATHS * path_devices[key] for key in gm1_devices}
+        print(f"ledger: {STOP_NS} ns transient of the {view} tile at 2 GHz, one thread")
+        figures = spice.run(f"ledger_{view}", tile_deck(f"ledger {view}", gm1, path), ["vout_rms"], timeout=3600)
+        seconds = figures["seconds"]
+        full = seconds * FULL_NS / STOP_NS
+        rows.append((view, devices, seconds, full))
+        print(f"ledger: {view}: {seconds:.1f} s, devices {devices}")
+
+    print()
+    print("| Netlist | MOS | R | C | 40 ns at 2 GHz (s) | 280 ns rf run (s) | 60 runs on 2 cores (min) | on 8 cores (min) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for view, devices, seconds, full in rows:
+        two = RUN_EQUIVALENTS * full / 2 / 60
+        eight = RUN_EQUIVALENTS * full / 8 / 60
+        print(f"| {view} | {devices['mos']} | {devices['resistor']} | {devices['capacitor']} "
+              f"| {seconds:.1f} | {full:.0f} | {two:.0f} | {eight:.0f} |")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,50 @@
+# BareAreaSizer
+
+BareAreaSizer sizes the first stage of a 0.4 to 2 GHz receiver on IHP SG13G2 for least area. The stage is an inverter-based transconductor Gm1 whose feedback impedance Z1 is an rppd resistor in parallel with an 8-path N-path filter of cap_cmim capacitors. The tool writes the schematic netlists with Hdl21 and the layouts with KLayout from one sizing file, and `signoff` judges what was built.
+
+## Getting started
+
+On a fresh machine you need two commands, run from the repository root:
+
+```
+make size    # main job: sizing, netlists and layouts
+make test    # netlists and layouts from source, pytest, then signoff run
+```
+
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. The optimiser is not built yet, so `make size` uses the committed hand sizing in `sizing/gm1_z1_tile.json` as it stands and says so.
+
+`make ledger` extracts `gm1` and `z1_path` and times a 40 ns transient of the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 PDK under `PDK_ROOT` | models (cornerMOSlv, cornerRES, cornerCAP), the SG13_dev PCells and the DRC and LVS decks |
+| ngspice 45 | every simulation, one thread a run |
+| KLayout 0.30 | layouts (`klayout -zz -r`) |
+| Magic and Netgen | LVS and extraction, called by `signoff` |
+| Python 3.11 | the `bareareasizer` package |
+| `signoff` | the project's sign-off |
+
+## Sign-off
+
+`signoff run signoff/gm1_z1_tile.toml` is the project's sign-off. It runs the kit's DRC, LVS with Magic and Netgen, R and C extraction, and the benches on the extracted netlists at the five locked corners, and holds every figure to the specification table. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints last. The corners and the specification table are the locked file `signoff/gm1_z1_tile.limits.toml`, which you must never edit.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, command line |
+| `sizing/` | the committed sizing |
+| `cells/` | generated schematic netlists (their first line names the generator) |
+| `layout/` | KLayout scripts, one per cell |
+| `benches/` | ngspice decks and timing scripts |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `docs/` | design notes with the run ledger, and the review findings |
+| `tests/` | pytest cases; `tests/cases` holds the project's own inputs |
+
+GDS, extraction output and waveforms stay under `build/` and are never committed.
+
+## Status
+
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The tile layout, the rf and noise benches, the equations and the optimiser are not built yet, and `signoff/pending` lists every row and part that is still open.
