@@ -28,7 +28,10 @@ LAYOUT = {
 OPTIONS = ("miller", "direct")
 
 # Smallest sizes the kit's PCells draw
-MINIMUM_UM = {"mos_l": 0.13, "mos_finger_w": 0.3, "rppd": 0.5, "cmim": 1.14}
+MINIMUM_UM = {"mos_l": 0.13, "mos_finger_w": 0.15, "rppd": 0.5, "cmim": 1.14}
+
+# Narrower fingers must sit on the 10 nm grid, or the PCell draws them without contacts
+CONTACTED_FINGER_UM = 0.3
 COUNT_KEYS = ("ng", "plates")
 
 
@@ -72,8 +75,11 @@ def _check_device(path, cell, device, keys, entry):
         if entry["l_um"] < MINIMUM_UM["mos_l"]:
             raise SizingError(f"{path}: {where}.l_um is under {MINIMUM_UM['mos_l']} um")
         finger = entry["w_um"] / entry["ng"]
-        if finger < MINIMUM_UM["mos_finger_w"] or not _on_grid(finger * 2):
-            raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under 0.3 um or off the 10 nm grid")
+        steps = finger / 0.01
+        if finger < MINIMUM_UM["mos_finger_w"]:
+            raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under {MINIMUM_UM['mos_finger_w']} um")
+        if finger < CONTACTED_FINGER_UM and abs(steps - round(steps)) > 1e-6:
+            raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under 0.3 um and off the 10 nm grid")
     else:
         floor = MINIMUM_UM["rppd"] if keys is RESISTOR_KEYS else MINIMUM_UM["cmim"]
         for key in ("w_um", "l_um"):

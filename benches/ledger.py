@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Run ledger timing"""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -18,7 +19,7 @@ PATHS = 8
 RUN_EQUIVALENTS = 60
 
 
-def tile_deck(title, gm1, path):
+def tile_deck(title, gm1, path, stop_ns):
     period = 1 / FLO
     lines = [f"* {title}"] + spice.model_lines("tt") + [
         f".include {gm1}",
@@ -37,8 +38,8 @@ def tile_deck(title, gm1, path):
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran 5p {STOP_NS}n 0 5p",
-        "meas tran vout_rms rms v(out) from=20n to=40n",
+        f"tran 5p {stop_ns}n 0 5p",
+        f"meas tran vout_rms rms v(out) from={stop_ns / 2}n to={stop_ns}n",
         ".endc",
         ".end",
     ]
@@ -59,6 +60,10 @@ def device_count(netlist):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="time the schematic and extracted tile")
+    parser.add_argument("--stop-ns", type=float, default=STOP_NS, help="transient length (ns)")
+    stop_ns = parser.parse_args().stop_ns
+
     print("ledger: extracting gm1 and z1_path with signoff extract")
     result = subprocess.run(["signoff", "extract", CONFIG, "gm1", "z1_path"], capture_output=True, text=True)
     print(result.stdout[-2000:], result.stderr[-2000:])
@@ -77,15 +82,15 @@ def main():
                 sys.exit(f"ledger: {netlist} is missing")
         gm1_devices, path_devices = device_count(gm1), device_count(path)
         devices = {key: gm1_devices[key] + PATHS * path_devices[key] for key in gm1_devices}
-        print(f"ledger: {STOP_NS} ns transient of the {view} tile at 2 GHz, one thread")
-        figures = spice.run(f"ledger_{view}", tile_deck(f"ledger {view}", gm1, path), ["vout_rms"], timeout=3600)
+        print(f"ledger: {stop_ns:g} ns transient of the {view} tile at 2 GHz, one thread")
+        figures = spice.run(f"ledger_{view}", tile_deck(f"ledger {view}", gm1, path, stop_ns), ["vout_rms"], timeout=3600)
         seconds = figures["seconds"]
-        full = seconds * FULL_NS / STOP_NS
+        full = seconds * FULL_NS / stop_ns
         rows.append((view, devices, seconds, full))
         print(f"ledger: {view}: {seconds:.1f} s, devices {devices}")
 
     print()
-    print("| Netlist | MOS | R | C | 40 ns at 2 GHz (s) | 280 ns rf run (s) | 60 runs on 2 cores (min) | on 8 cores (min) |")
+    print(f"| Netlist | MOS | R | C | {stop_ns:g} ns at 2 GHz (s) | 280 ns rf run (s) | 60 runs on 2 cores (min) | on 8 cores (min) |")
     print("|---|---|---|---|---|---|---|---|")
     for view, devices, seconds, full in rows:
         two = RUN_EQUIVALENTS * full / 2 / 60

@@ -81,8 +81,11 @@ def test_bad_sizing_file_writes_nothing(tmp_path, capsys, case, message):
 @pytest.mark.parametrize("cell, device, key, value, passes", [
     ("gm1", "nmos", "l_um", 0.13, True),
     ("gm1", "nmos", "l_um", 0.125, False),
+    ("z1_path", "switch", "w_um", 0.6, True),
+    ("z1_path", "switch", "w_um", 0.595, False),
     ("z1_path", "switch", "w_um", 1.2, True),
-    ("z1_path", "switch", "w_um", 1.1, False),
+    ("z1_path", "switch", "w_um", 1.18, False),
+    ("z1_path", "switch", "w_um", 1.21, True),
     ("gm1", "feedback_resistor", "w_um", 0.5, True),
     ("gm1", "feedback_resistor", "w_um", 0.495, False),
     ("z1_path", "capacitor", "w_um", 1.14, True),

@@ -101,6 +101,19 @@ The rf bench is not built yet. When it is, it will place its tones on both sides
 
 ## Run ledger
 
-One ngspice run uses one thread. The figures below come from `make ledger` (benches/ledger.py), a 40 ns transient of `gm1` with eight `z1_path` instances at tt, LO at 2 GHz, on one core of this 8-core machine. The projection for a full rf run scales the time to 280 ns, and a whole `signoff run` holds about 60 run-equivalents at 2 GHz (design review R8).
+One ngspice run uses one thread. The figures below come from `make ledger` (benches/ledger.py) on this 8-core machine with nothing else running. It extracts `gm1` and `z1_path` with `signoff extract`, builds `gm1` with eight `z1_path` instances at tt with the LO at 2 GHz, and times a transient from the schematic netlists and from the extracted ones. The extracted netlists are flat and keep every finger as its own device.
 
-LEDGER_TABLE
+| Netlist | MOS | Resistors | Capacitors | 40 ns (s) | 280 ns (s) |
+|---|---|---|---|---|---|
+| schematic | 10 | 3 | 11 | 2.5 | 16.8 |
+| extracted (R and C) | 58 | 830 | 256 | 14.5 | 100.7 |
+
+The 280 ns column is a full-length run (`benches/ledger.py --stop-ns 280`), and it agrees with the 40 ns run scaled by 7 (101 s projected). An extracted rf run at 2 GHz therefore costs about 100 s on one core, over the design target of 70 s. The wiring resistors, 544 of them in `gm1`, make up most of the extracted netlist.
+
+| Run | Count | Seconds on one core | Two cores (min) | Eight cores (min) |
+|---|---|---|---|---|
+| DRC, LVS and extraction of `gm1` and `z1_path` (`signoff run`, whole) | 1 | 40 | 0.7 | 0.7 |
+| pytest | 1 | 30 | 0.5 | 0.5 |
+| rf transients of the extracted tile, projected (design review R8) | 60 run-equivalents at 2 GHz | 6,040 | 50 | 13 |
+
+The projected rf load alone takes 50 minutes on two cores, which leaves too little of the 60-minute CI budget once the tile's own DRC, LVS and extraction are added. The sized-core issue must therefore cut the cost of an extracted run (fewer wiring resistors, a longer time step where the LO edges allow it) or the number of runs, and measure it again before the benches go into CI.
