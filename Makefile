@@ -43,8 +43,9 @@ signoff:
 
 # Build every view from source, then test and sign off
 test: setup
-	rm -rf build/gds
-	$(MAKE) netlist layout
+	rm -rf build/gds build/cells
+	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING) --out build/cells
+	$(MAKE) layout
 	$(MAKE) pytest
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -108,12 +108,15 @@ One ngspice run uses one thread. The figures below come from `make ledger` (benc
 | schematic | 10 | 3 | 11 | 2.5 | 16.8 |
 | extracted (R and C) | 58 | 830 | 256 | 14.5 | 100.7 |
 
-The 280 ns column is a full-length run (`benches/ledger.py --stop-ns 280`), and it agrees with the 40 ns run scaled by 7 (101 s projected). An extracted rf run at 2 GHz therefore costs about 100 s on one core, over the design target of 70 s. The wiring resistors, 544 of them in `gm1`, make up most of the extracted netlist.
+The 280 ns column is a full-length run (`benches/ledger.py --stop-ns 280`), and it agrees with the 40 ns run scaled by 7 (101 s projected). An extracted rf run at 2 GHz therefore costs about 100 s on one core, over the design target of 70 s. The extracted netlist holds 830 wiring resistors, 544 of them in `gm1`.
 
-| Run | Count | Seconds on one core | Two cores (min) | Eight cores (min) |
-|---|---|---|---|---|
-| DRC, LVS and extraction of `gm1` and `z1_path` (`signoff run`, whole) | 1 | 40 | 0.7 | 0.7 |
-| pytest | 1 | 30 | 0.5 | 0.5 |
-| rf transients of the extracted tile, projected (design review R8) | 60 run-equivalents at 2 GHz | 6,040 | 50 | 13 |
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
+
+| Step | Runs | Two cores |
+|---|---|---|
+| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 85 s |
+| pytest | 38 cases | 25 s |
+| `signoff run` (lock, DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | 14 s |
+| rf transients of the extracted tile, projected (design review R8) | 60 run-equivalents at 2 GHz, 100.7 s each | 50 min (13 min on eight cores) |
 
 The projected rf load alone takes 50 minutes on two cores, which leaves too little of the 60-minute CI budget once the tile's own DRC, LVS and extraction are added. The sized-core issue must therefore cut the cost of an extracted run (fewer wiring resistors, a longer time step where the LO edges allow it) or the number of runs, and measure it again before the benches go into CI.
