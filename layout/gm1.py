@@ -8,11 +8,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
 
-sizing_path = globals().get("sizing", "")
-output_path = globals().get("out", "")
-if not output_path:
-    pcells.fail("no output path; pass -rd out=build/gds/gm1.gds")
-sizing = pcells.read_sizing(sizing_path)
+sizing, output_path = pcells.arguments(globals(), "gm1")
 
 # read the sizes
 nmos = [pcells.size(sizing, "gm1", "nmos", key) for key in ("w_um", "l_um")] + [pcells.count(sizing, "gm1", "nmos", "ng")]

@@ -37,6 +37,14 @@ def read_sizing(path):
         fail(str(problem))
 
 
+def arguments(settings, cell):
+    """The checked sizing and the output path given with -rd sizing=... -rd out=..."""
+    output_path = settings.get("out", "")
+    if not output_path:
+        fail(f"no output path; pass -rd out=build/gds/{cell}.gds")
+    return read_sizing(settings.get("sizing", "")), output_path
+
+
 def size(sizing, *keys):
     value = sizing
     for key in keys:

@@ -8,11 +8,7 @@ import pya
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
 
-sizing_path = globals().get("sizing", "")
-output_path = globals().get("out", "")
-if not output_path:
-    pcells.fail("no output path; pass -rd out=build/gds/z1_path.gds")
-sizing = pcells.read_sizing(sizing_path)
+sizing, output_path = pcells.arguments(globals(), "z1_path")
 
 # read the sizes
 switch_width = pcells.size(sizing, "z1_path", "switch", "w_um")
