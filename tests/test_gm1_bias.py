@@ -64,3 +64,16 @@ def test_missing_figure_raises(needs_ngspice):
     deck = "* quiet\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError, match="printed no"):
         spice.run("test_quiet", deck, ["v(a)"])
+
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    print("a PATH without ngspice must raise, naming ngspice")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
+        spice.run("test_no_ngspice", "* empty\n.end\n", ["x"])
+
+
+def test_unknown_corner_raises():
+    print("a corner outside the locked five must raise")
+    with pytest.raises(spice.SimulationError, match="unknown corner"):
+        spice.model_lines("nokit_corner")

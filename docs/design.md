@@ -10,7 +10,7 @@ The tile is an inverter-based transconductor Gm1 with a feedback impedance Z1. Z
 | `z1_path` | sg13_lv_nmos switch from X to the internal node S, cap_cmim path capacitor from S (Metal5 plate) to Y (TopMetal1 plate) | X, Y, LO, VSS |
 | `gm1_z1_tile` | `gm1` and eight `z1_path` instances, X on IN, Y on OUT (Miller) or VSS (direct), LO1 to LO8 on the path gates | IN, OUT, LO1 to LO8, VDD, VSS |
 
-The path capacitor puts its Metal5 plate on the switched node S because that plate carries the larger capacitance to the substrate. On OUT it would add roughly 30 fF per path to the 200 fF load.
+The path capacitor puts its Metal5 plate on the switched node S because that plate carries the larger capacitance to the substrate. On OUT it would add an estimated 30 fF per path to the 200 fF load.
 
 ## Gate drive
 
@@ -18,10 +18,10 @@ The tile's IN node is held at VSS by the input bias resistor, and the inverter r
 
 This scheme meets both conditions of design review R4:
 
-- The largest voltage across any switch terminal pair is the 1.2 V LO level plus the signal swing at IN, which stays far below 0.12 V for the tones of the rf bench. Gate to bulk is at most 1.2 V. The path capacitors hold about 0.58 V (OUT against S).
+- The largest voltage across any switch terminal pair is the 1.2 V LO level plus the signal swing at IN, so IN may swing 0.12 V below VSS before the 1.32 V rating is reached. The device-voltage check, which is not built yet, will hold this in the rf transient at every corner. Gate to bulk is at most 1.2 V. The path capacitors hold about 0.58 V (OUT against S).
 - With every LO input at 0 V each switch has VGS = 0 V at a 0 V source, so it is off. No gate-bias input is needed, and the resistor-only configuration is set from the LO ports alone.
 
-Two other schemes were rejected:
+Three other schemes were rejected:
 
 | Scheme | Reason |
 |---|---|
@@ -46,7 +46,7 @@ The self-bias point follows from the unit-device currents below (diode-connected
 
 With W_n = 150 um and W_p = 225 um the balance is 15 I_n(V) = 22.5 I_p(V), so I_n/I_p = 1.5. Interpolating the logarithm of the ratio between 0.55 V (0.88) and 0.60 V (2.32) gives V = 0.578 V. The nmos current there, interpolated the same way, is 238 uA per 10 um, so the supply current is 15 x 238 uA = 3.58 mA. The pytest case `test_gm1_bias_matches_hand_calculation` holds the generated `gm1` netlist to these two figures within 10 % (it measured 0.571 V and 3.74 mA).
 
-The plan asked for a supply current near 8 mA. That sizing was simulated and rejected. An inverter of W_n = 285 um and W_p = 570 um draws 8.2 mA, but its gate capacitance and Miller capacitance pull the input resistance down to about 19 ohm, and with R_F swept from 180 to 650 ohm S11 of `gm1` alone never reached -10 dB at 1.25 GHz. The table gives the AC sweep of `gm1` alone (50 ohm source, 200 fF load, tt) that set the current instead.
+The plan asked for a supply current near 8 mA. That sizing was simulated and rejected. An inverter of W_n = 285 um and W_p = 570 um draws 8.2 mA, but its gate and Miller capacitance load IN so heavily that S11 of `gm1` alone was no better than -7.6 dB at 1.25 GHz for any R_F from 180 to about 680 ohm. The table gives the AC sweep of `gm1` alone (50 ohm source, 200 fF load, tt) that set the current instead.
 
 | W_n (um) | W_p/W_n | IDD (mA) | R_F rppd l (um, w = 2 um) | S11 at 0.5 / 1 / 1.5 / 2 GHz (dB) | Gain at 0.5 / 2 GHz (dB) |
 |---|---|---|---|---|---|
@@ -59,21 +59,21 @@ These sweeps and the tile runs below were scratch ngspice runs made during the h
 
 ### Feedback resistor
 
-The input resistance of the stage is R_F / (1 + A) for an in-band gain A. For 50 ohm at A of about 6 (15.6 dB), R_F must be near 350 ohm. An rppd of w = 2 um and l = 2.5 um gives about 360 ohm (260 ohm/sq plus its contact heads).
+The input resistance of the stage is R_F / (1 + A) for an in-band gain A. For 50 ohm at A of about 6 (15.6 dB), R_F must be near 350 ohm. An rppd of w = 2 um and l = 2.5 um gives 358 ohm at tt (260 ohm/sq plus its contact heads).
 
 ### Switch
 
-With the switch node at 0 V the on-resistance scales from 62 ohm for W = 10 um (kit notes, Switch drive), so W = 48 um gives R_on = 12.9 ohm. The inverter's Gm is about 65 mS, so Gm R_on is about 0.85, close to the null of the out-of-band transfer (1 - Gm Z1) of design review R2. This is why a narrower switch gave more rejection in the tile runs (40 um: 16.8 dB, 120 um: 14.8 dB, with 75 um path capacitors at 1 GHz). Four fingers of 12 um keep the device count low under R and C extraction.
+With the switch node at 0 V the on-resistance scales from 62 ohm for W = 10 um (kit notes, Switch drive), so W = 48 um gives R_on = 12.9 ohm. The inverter's Gm is 68 mS (AC at 1 GHz with OUT held at its bias, tt), so Gm R_on is about 0.88, close to the null of the out-of-band transfer (1 - Gm Z1) of design review R2. This is why a narrower switch gave more rejection in the tile runs (40 um: 16.8 dB, 120 um: 14.8 dB, with 75 um path capacitors at 1 GHz). Four fingers of 12 um keep the device count low under R and C extraction.
 
 ### Path capacitor
 
-The two-sided bandwidth of the filter is 1 / (pi N (R_node + R_on) C (1 + A)). With N = 8, R_node = R_s || R_in = 25 ohm, R_on = 12.9 ohm and A = 6, a 7.8 pF capacitor (72 x 72 um, one plate, under the PCell's 8 pF limit) gives 19 MHz by this formula. The tile run at 1 GHz measured about 22 MHz (from the drop of -1.75 dB between the 5 and 10 MHz tones, first-order fit). A smaller capacitor widens the band but loses rejection (60 um plates gave 13.3 to 14.3 dB at 1 GHz), so rejection sets the capacitor, as in the kit notes.
+The two-sided bandwidth of the filter is 1 / (pi N (R_node + R_on) C (1 + A)). With N = 8, R_node = R_s || R_in = 25 ohm, R_on = 12.9 ohm and A = 6, a 7.8 pF capacitor (72 x 72 um, one plate, under the PCell's 8 pF limit) gives 19 MHz by this formula. The tile run at 1 GHz measured about 22 MHz (from the drop of -1.75 dB between the 5 and 10 MHz tones, first-order fit). A smaller capacitor widens the band but loses rejection (60 um plates gave 12.6 to 14.3 dB at 1 GHz), so rejection sets the capacitor, as in the kit notes.
 
 ### Coupling and bias parts
 
 | Part | Size | Value | Reason |
 |---|---|---|---|
-| C_IN | two cap_cmim plates of 65 x 65 um | 12.7 pF | About 15 times the inverter's gate capacitance, so the divider loses under 0.6 dB |
+| C_IN | two cap_cmim plates of 65 x 65 um | 12.7 pF | The inverter's input capacitance is 0.46 pF with OUT held (tt, 1 GHz), so the divider alone loses 0.3 dB before the Miller part of C_gd is added |
 | C_FB | one cap_cmim plate of 70 x 70 um | 7.4 pF | 54 ohm at 0.4 GHz in series with 360 ohm, so \|Z\| rises by 1 % |
 | Gate bias resistor | rppd 0.5 x 40 um | 20.5 kohm | Large against the gate node impedance at 0.4 GHz |
 | Input bias resistor | rppd 0.5 x 40 um | 20.5 kohm | Adds about 0.01 dB to the noise figure (50 ohm against 20.5 kohm) |
