@@ -114,8 +114,8 @@ The steps of CI were timed on a clean clone with an empty HOME, pinned to two co
 
 | Step | Runs | Two cores |
 |---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 85 s |
-| pytest | 38 cases | 25 s |
+| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 77 s |
+| pytest | 40 cases | 25 s |
 | `signoff run` (lock, DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | 14 s |
 | rf transients of the extracted tile, projected (design review R8) | 60 run-equivalents at 2 GHz, 100.7 s each | 50 min (13 min on eight cores) |
 
