@@ -47,8 +47,8 @@ def _number(path, where, value):
     return value
 
 
-def _on_grid(value):
-    steps = value / GRID_UM
+def _on_grid(value, step=GRID_UM):
+    steps = value / step
     return abs(steps - round(steps)) < 1e-6
 
 
@@ -75,10 +75,9 @@ def _check_device(path, cell, device, keys, entry):
         if entry["l_um"] < MINIMUM_UM["mos_l"]:
             raise SizingError(f"{path}: {where}.l_um is under {MINIMUM_UM['mos_l']} um")
         finger = entry["w_um"] / entry["ng"]
-        steps = finger / 0.01
         if finger < MINIMUM_UM["mos_finger_w"]:
             raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under {MINIMUM_UM['mos_finger_w']} um")
-        if finger < CONTACTED_FINGER_UM and abs(steps - round(steps)) > 1e-6:
+        if finger < CONTACTED_FINGER_UM and not _on_grid(finger, 0.01):
             raise SizingError(f"{path}: {where} finger width {finger:.4f} um is under 0.3 um and off the 10 nm grid")
     else:
         floor = MINIMUM_UM["rppd"] if keys is RESISTOR_KEYS else MINIMUM_UM["cmim"]
