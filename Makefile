@@ -31,7 +31,7 @@ netlist: setup
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/pcells.py $(SIZING)
+build/gds/%.gds: layout/%.py layout/pcells.py bareareasizer/sizing.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
 
