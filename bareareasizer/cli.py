@@ -2,10 +2,12 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import netlist, sizing
+from . import devices, netlist, sizing, spice
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
+DEFAULT_TABLE = "docs/devices.md"
 
 
 def command_netlist(args):
@@ -27,6 +29,16 @@ def command_size(args):
     command_netlist(args)
 
 
+def command_characterise(args):
+    print(f"characterise: reading {args.sizing}")
+    loaded = sizing.load(args.sizing)
+    results = devices.characterise(loaded, spice.CORNERS)
+    table = Path(args.table)
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text(devices.table(loaded, results, args.sizing))
+    print(f"characterise: wrote {table}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bareareasizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -38,10 +50,14 @@ def main(argv=None):
         sub.add_argument("--sizing", default=DEFAULT_SIZING)
         sub.add_argument("--out", default="cells")
         sub.set_defaults(function=function)
+    sub = commands.add_parser("characterise", help="simulate every device of a sizing file at the five corners and write their table")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING)
+    sub.add_argument("--table", default=DEFAULT_TABLE)
+    sub.set_defaults(function=command_characterise)
     args = parser.parse_args(argv)
     try:
         args.function(args)
-    except (sizing.SizingError, netlist.NetlistError) as error:
+    except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -5,11 +5,15 @@ import re
 import shutil
 import subprocess
 import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+MEMORY_PER_RUN = 4 * 2**30
+MEMINFO = Path("/proc/meminfo")
 RUNS = Path("build/runs")
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small")
 
 # One corner line per model file, as the kit names its sections
@@ -76,12 +80,83 @@ def run(name, deck, figures, timeout=600):
         raise SimulationError(f"{folder}/deck.sp failed ({detail}); see {folder}/run.log")
 
     values = {}
+    wanted = set(figures)
     for line in log.splitlines():
         match = FIGURE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+        if not match:
+            continue
+        name, text = match.group(1).lower(), match.group(2)
+        if NUMBER.match(text):
+            values[name] = float(text)
+        elif name in wanted:
+            raise SimulationError(f"{folder}/deck.sp printed {name} = {text}, which is not a number; see {folder}/run.log")
     missing = [figure for figure in figures if figure not in values]
     if missing:
-        raise SimulationError(f"{folder}/deck.sp printed no {', '.join(missing)}; see {folder}/run.log")
+        named = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
+        raise SimulationError(f"{folder}/deck.sp printed no {named}; see {folder}/run.log")
     values["seconds"] = seconds
     return values
+
+
+def available_cores():
+    return len(os.sched_getaffinity(0))
+
+
+def available_memory():
+    """Return MemAvailable in bytes."""
+    try:
+        text = MEMINFO.read_text()
+    except OSError as error:
+        raise SimulationError(f"{MEMINFO}: cannot read ({error.strerror})") from None
+    match = re.search(r"^MemAvailable:\s+(\d+)\s+kB", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{MEMINFO} has no MemAvailable line")
+    return int(match.group(1)) * 1024
+
+
+def pool_size():
+    """Return how many ngspice runs may go at once on this machine."""
+    # Count the cores this process may use, because os.cpu_count() ignores a taskset pin
+    return max(1, min(available_cores(), available_memory() // MEMORY_PER_RUN))
+
+
+def run_many(jobs):
+    """Run (name, deck, figures) jobs in a process pool; return their figures in job order."""
+    jobs = list(jobs)
+    names = [name for name, _, _ in jobs]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise SimulationError(f"run names must be unique, {', '.join(repeated)} repeats")
+    if not jobs:
+        return []
+
+    workers = min(pool_size(), len(jobs))
+    results = [None] * len(jobs)
+
+    # Run in this process when there is nothing to share out
+    if workers == 1:
+        for index, (name, deck, figures) in enumerate(jobs):
+            results[index] = run(name, deck, figures)
+            _report(index + 1, len(jobs), name, results[index])
+        return results
+
+    pool = ProcessPoolExecutor(max_workers=workers)
+    try:
+        futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            index = futures[future]
+            try:
+                results[index] = future.result()
+            except SimulationError:
+                raise
+            except Exception as error:
+                folder = RUNS / names[index]
+                raise SimulationError(f"{folder}/deck.sp failed in its worker ({error}); see {folder}/run.log") from None
+            _report(done, len(jobs), names[index], results[index])
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return results
+
+
+def _report(done, total, name, values):
+    print(f"spice: {done}/{total} {name} in {values['seconds']:.1f} s", flush=True)

@@ -1,0 +1,47 @@
+"""Bench decks"""
+
+import re
+from pathlib import Path
+
+from . import spice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+VDD = 1.2
+TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
+
+# Parameters of the rf bench at the specification's conditions
+RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg"}
+RF_WINDOW = (100e-9, 300e-9)
+
+
+class BenchError(ValueError):
+    """A bench deck that is missing or cannot take the asked settings."""
+
+
+def render(bench, corner, cells, parameters, max_step=None):
+    """Return the deck of BENCH with models, cells and parameters, as signoff would feed it."""
+    path = BENCHES / f"{bench}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read bench deck ({error.strerror})") from None
+    title, _, body = text.partition("\n")
+
+    # Set the maximum step of the transient, when asked
+    if max_step is not None:
+        body, count = TRAN.subn(lambda match: f"{match[1]}{max_step}{match[3]}{max_step}{match[5]}", body)
+        if count != 1:
+            raise BenchError(f"{path}: needs exactly one 'tran STEP STOP START MAX' line to set the step, found {count}")
+
+    lines = [title] + spice.model_lines(corner)
+    lines += [f".include {Path(cell).resolve()}" for cell in cells]
+    lines.append(f".param vdd={VDD}")
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def run(name, bench, corner, cells, parameters, max_step=None, figures=(), timeout=1800):
+    """Run one bench in build/runs/NAME and return the run folder and its printed figures."""
+    deck = render(bench, corner, cells, parameters, max_step)
+    values = spice.run(name, deck, list(figures), timeout=timeout)
+    return spice.RUNS / name, values

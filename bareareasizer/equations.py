@@ -1,0 +1,431 @@
+"""Equations of the Gm1 and Z1 stage"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, spice
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+R_SOURCE = 50.0
+PATHS = 8
+VDD = 1.2
+
+# Harmonics m = 1 + l N kept in the N-path sum, for l from -HARMONICS to HARMONICS
+HARMONICS = 64
+
+# Nodes of the stage's small-signal network
+IN, GATE, OUT, FB = range(4)
+NODES = 4
+
+
+class EquationError(ValueError):
+    """A stage that the equations cannot describe, such as an inverter with no self-bias point."""
+
+
+# N-path filter
+
+def sinc(x):
+    return 1.0 if x == 0 else math.sin(x) / x
+
+
+def conversion_weight(m, paths=PATHS):
+    """Power weight |a_m|^2 of harmonic m in the staircase of a 1/N duty-cycle N-path filter."""
+    return sinc(m * math.pi / paths) ** 2
+
+
+def npath_bandwidth(r_node, r_on, c_effective, paths=PATHS):
+    """Two-sided -3 dB bandwidth (Hz) of an N-path filter driven from r_node."""
+    return 1.0 / (math.pi * paths * (r_node + r_on) * c_effective)
+
+
+def harmonic_sum(z_port, flo, offset, r_on, paths=PATHS, harmonics=HARMONICS):
+    """Sum of |a_m|^2 / (Z(m fLO + offset) + R_on) over the harmonics that the paths fold onto fLO + offset."""
+    total = 0j
+    for index in range(-harmonics, harmonics + 1):
+        m = 1 + index * paths
+        frequency = m * flo + offset
+        z = z_port(abs(frequency))
+        if frequency < 0:
+            z = z.conjugate()
+        total += conversion_weight(m, paths) / (z + r_on)
+    return total
+
+
+def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
+    """Impedance that a balanced N-path filter presents at fLO + offset across a port of impedance z_port.
+
+    Each path is a switch of r_on and a capacitor c_path that holds its baseband voltage. The
+    harmonics that the staircase of capacitor voltages drives into the port load the filter, so
+    the result depends on z_port at every harmonic, not only at the tone.
+    """
+    omega = 2 * math.pi * offset
+    y_tone = 1.0 / (z_port(flo + offset) + r_on)
+    folded = harmonic_sum(z_port, flo, offset, r_on, paths, harmonics)
+    denominator = 1j * omega * paths * c_path + folded
+    current = y_tone * (1 - conversion_weight(1, paths) * y_tone / denominator)
+    return 1.0 / current - z_port(flo + offset)
+
+
+def centre_offset(z_port, flo, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
+    """Approximate shift (Hz) of the filter centre from fLO, set by the reactance across the port."""
+    folded = harmonic_sum(z_port, flo, 0.0, r_on, paths, harmonics)
+    return -folded.imag / (2 * math.pi * paths * c_path)
+
+
+def out_of_band_gain(gm, z1, z_load):
+    """V(OUT)/V(IN) of an inverting transconductor gm with feedback z1 and load z_load."""
+    return (1 - gm * z1) / (1 + z1 / z_load)
+
+
+# Element values of one sizing at one corner
+
+@dataclass
+class Inverter:
+    bias: float
+    current: float
+    gm: float
+    gds: float
+    cgg: float
+    cgd: float
+    cdg: float
+    cdd: float
+    noise: float
+
+
+@dataclass
+class Stage:
+    corner: str
+    temperature: float
+    option: str
+    paths: int
+    inverter: Inverter
+    r_feedback: float
+    r_gate_bias: float
+    r_input_bias: float
+    c_resistor_bulk: dict
+    c_feedback: float
+    c_input: float
+    r_on: float
+    c_switch_drain: float
+    c_switch_source: float
+    c_path: float
+    c_load: float = 200e-15
+
+
+def self_bias(nmos, pmos):
+    """Solve the inverter's self-bias point from diode-connected sweeps of both devices."""
+    volts = np.asarray(nmos["v"], dtype=float)
+    n_current = np.asarray(nmos["current"], dtype=float)
+    p_volts = np.asarray(pmos["v"], dtype=float)
+    p_current = np.asarray(pmos["current"], dtype=float)
+
+    # Compare both currents on the nmos grid, the pmos at VDD - v
+    inside = (VDD - volts >= p_volts.min()) & (VDD - volts <= p_volts.max())
+    if inside.sum() < 2:
+        raise EquationError("the nmos and pmos sweeps share no bias range")
+    grid = volts[inside]
+    balance = np.log(n_current[inside]) - np.log(np.interp(VDD - grid, p_volts, p_current))
+    crossings = np.nonzero(np.diff(np.sign(balance)))[0]
+    if len(crossings) != 1:
+        raise EquationError(f"the inverter has {len(crossings)} self-bias points in {grid[0]:.2f} to {grid[-1]:.2f} V")
+    k = crossings[0]
+    bias = grid[k] - balance[k] * (grid[k + 1] - grid[k]) / (balance[k + 1] - balance[k])
+
+    def at(table, v, key):
+        return float(np.interp(v, np.asarray(table["v"], dtype=float), np.asarray(table[key], dtype=float)))
+
+    values = {key: at(nmos, bias, key) + at(pmos, VDD - bias, key)
+              for key in ("gm", "gds", "cgg", "cgd", "cdg", "cdd", "noise")}
+    return Inverter(bias=bias, current=at(nmos, bias, "current"), **values)
+
+
+# Small-signal network of the stage
+
+def _connect(matrix, a, b, admittance):
+    matrix[a, a] += admittance
+    if b is not None:
+        matrix[b, b] += admittance
+        matrix[a, b] -= admittance
+        matrix[b, a] -= admittance
+
+
+def network(stage, frequency, r_source=R_SOURCE, lo_running=True, flo=None):
+    """Nodal admittance matrix of everything but the N-path filter, at a positive frequency."""
+    omega = 2 * math.pi * frequency
+    matrix = np.zeros((NODES, NODES), dtype=complex)
+    if r_source is not None:
+        _connect(matrix, IN, None, 1 / r_source)
+
+    # Resistors with their body capacitance split between the ends
+    for a, b, r, name in ((OUT, FB, stage.r_feedback, "feedback"),
+                          (OUT, GATE, stage.r_gate_bias, "gate_bias"),
+                          (IN, None, stage.r_input_bias, "input_bias")):
+        _connect(matrix, a, b, 1 / r)
+        half = 0.5j * omega * stage.c_resistor_bulk[name]
+        _connect(matrix, a, None, half)
+        if b is not None:
+            _connect(matrix, b, None, half)
+
+    # Coupling capacitors and the load
+    _connect(matrix, IN, GATE, 1j * omega * stage.c_input)
+    _connect(matrix, IN, FB, 1j * omega * stage.c_feedback)
+    _connect(matrix, OUT, None, 1j * omega * stage.c_load)
+
+    # Inverter, both devices at their self-bias point
+    inverter = stage.inverter
+    matrix[GATE, GATE] += 1j * omega * inverter.cgg
+    matrix[GATE, OUT] += 1j * omega * inverter.cgd
+    matrix[OUT, GATE] += inverter.gm + 1j * omega * inverter.cdg
+    matrix[OUT, OUT] += inverter.gds + 1j * omega * inverter.cdd
+
+    # Switch drains on IN, gates held by the LO sources
+    _connect(matrix, IN, None, 1j * omega * stage.paths * stage.c_switch_drain)
+
+    # Switched nodes of the Miller option follow OUT while their switch is off
+    if stage.option == "miller":
+        off = stage.paths - 1 if lo_running else stage.paths
+        _connect(matrix, OUT, None, 1j * omega * off * stage.c_switch_source)
+
+    # Recharge each switched node from OUT to IN once a period
+    if lo_running and stage.option == "miller":
+        if flo is None:
+            raise EquationError("the Miller option needs fLO for the switched-node conductance")
+        _connect(matrix, IN, OUT, stage.paths * flo * stage.c_switch_source)
+    return matrix
+
+
+def _port(stage):
+    return (IN, OUT) if stage.option == "miller" else (IN, None)
+
+
+def port_impedance(stage, frequency, flo):
+    """Impedance of the rest of the stage across the N-path port, source EMF shorted."""
+    matrix = network(stage, frequency, flo=flo)
+    a, b = _port(stage)
+    drive = np.zeros(NODES, dtype=complex)
+    drive[a] += 1
+    if b is not None:
+        drive[b] -= 1
+    volts = np.linalg.solve(matrix, drive)
+    return volts[a] - (volts[b] if b is not None else 0)
+
+
+def path_capacitance(stage):
+    """Capacitance that holds each path's baseband voltage."""
+    if stage.option == "direct":
+        return stage.c_path + stage.c_switch_source
+    return stage.c_path
+
+
+def response(stage, frequency, flo=None, r_source=R_SOURCE):
+    """Node voltages for a 1 V source EMF at frequency, with the LO at flo (None: every switch off)."""
+    matrix = network(stage, frequency, r_source, lo_running=flo is not None, flo=flo)
+    if flo is not None:
+        offset = frequency - flo
+        z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo), flo, offset,
+                                   stage.r_on, path_capacitance(stage), stage.paths)
+        a, b = _port(stage)
+        _connect(matrix, a, b, 1 / z_filter)
+    drive = np.zeros(NODES, dtype=complex)
+    drive[IN] = 1 / r_source
+    return np.linalg.solve(matrix, drive)
+
+
+def feedback_impedance(stage, frequency, flo=None):
+    """Z1 between IN and OUT: the R_F branch, with the N-path filter across it in the Miller option."""
+    omega = 2 * math.pi * frequency
+    branch = stage.r_feedback + 1 / (1j * omega * stage.c_feedback)
+    if flo is None or stage.option != "miller":
+        return branch
+    z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo), flo, frequency - flo,
+                               stage.r_on, path_capacitance(stage), stage.paths)
+    return 1 / (1 / branch + 1 / z_filter)
+
+
+def static_path_impedance(r_on, c_path, frequency, c_drain=0.0, c_source=0.0):
+    """One path with its switch held on, from X to Y, Y at AC ground."""
+    omega = 2 * math.pi * frequency
+    z_node = 1 / (1j * omega * (c_path + c_source))
+    z_on = r_on + z_node
+    if c_drain:
+        return 1 / (1 / z_on + 1j * omega * c_drain)
+    return z_on
+
+
+def _at(table, key, volts, axis="vgs"):
+    return float(np.interp(volts, np.asarray(table[axis], dtype=float), np.asarray(table[key], dtype=float)))
+
+
+def build_stage(sizing, corner, devices):
+    """Element values of a loaded sizing at one corner, from the device characterisation."""
+    try:
+        parts = devices[corner]
+    except KeyError:
+        raise EquationError(f"no device characterisation at corner {corner!r}") from None
+    amplifier, path = parts["gm1"], parts["z1_path"]
+    switch = path["switch"]
+    return Stage(
+        corner=corner,
+        temperature=spice.CORNERS[corner][3],
+        option=sizing["option"],
+        paths=int(sizing["paths"]),
+        inverter=self_bias(amplifier["nmos"], amplifier["pmos"]),
+        r_feedback=amplifier["feedback_resistor"]["resistance"],
+        r_gate_bias=amplifier["gate_bias_resistor"]["resistance"],
+        r_input_bias=amplifier["input_bias_resistor"]["resistance"],
+        c_resistor_bulk={
+            "feedback": amplifier["feedback_resistor"]["capacitance"],
+            "gate_bias": amplifier["gate_bias_resistor"]["capacitance"],
+            "input_bias": amplifier["input_bias_resistor"]["capacitance"],
+        },
+        c_feedback=amplifier["feedback_capacitor"]["capacitance"],
+        c_input=amplifier["input_capacitor"]["capacitance"],
+        r_on=1 / _at(switch, "gon", VDD),
+        c_switch_drain=_at(switch, "c_drain", 0.0),
+        c_switch_source=_at(switch, "c_source", 0.0),
+        c_path=path["capacitor"]["capacitance"],
+    )
+
+
+# Figures at the specification's tones
+
+def tone_figures(stage, flo, offset, r_source=R_SOURCE):
+    volts = response(stage, flo + offset, flo, r_source)
+    gamma = 2 * volts[IN] - 1
+    return {
+        "in": volts[IN], "out": volts[OUT],
+        "gain_db": 20 * math.log10(abs(volts[OUT] / volts[IN])),
+        "s11_db": 20 * math.log10(abs(gamma)),
+        "transfer": abs(volts[OUT]),
+    }
+
+
+def side_figures(stage, flo, sign, offset_inband=5e6, offset_blocker=100e6):
+    inband = tone_figures(stage, flo, sign * offset_inband)
+    blocker = tone_figures(stage, flo, sign * offset_blocker)
+    return {
+        "gain_db": inband["gain_db"],
+        "s11_db": inband["s11_db"],
+        "rejection_db": 20 * math.log10(inband["transfer"] / blocker["transfer"]),
+    }
+
+
+def channel_bandwidth(stage, flo, offset_inband=5e6, offset_edge=10e6):
+    """Signed channel bandwidth (MHz) and the fitted centre, as the rf bench measures them."""
+    offsets = (-offset_edge, -offset_inband, offset_inband, offset_edge)
+    magnitudes = [tone_figures(stage, flo, offset)["transfer"] for offset in offsets]
+    try:
+        return measure.fit_bandpass([flo + offset for offset in offsets], magnitudes, flo)
+    except measure.MeasureError as error:
+        raise EquationError(f"{stage.corner}, fLO {flo / 1e9:g} GHz: {error}") from None
+
+
+def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
+    """Every rf row at one corner and LO setting, each side and the worse side."""
+    inband, edge, blocker = offsets
+    sides = {side: side_figures(stage, flo, sign, inband, blocker) for side, sign in measure.SIDES.items()}
+    figures = {f"{row}_{side}": sides[side][row] for side in sides for row in measure.ROWS}
+    for row, sense in measure.ROWS.items():
+        figures[row] = measure.worst([sides[side][row] for side in sides], sense)
+    band = channel_bandwidth(stage, flo, inband, edge)
+    figures["bw_mhz"] = band["bw_mhz"]
+    figures["fc_offset_mhz"] = band["fc_offset_mhz"]
+    figures["idd_ma"] = 1e3 * stage.inverter.current
+    return figures
+
+
+def resistor_only(stage, frequency):
+    """Gain V(OUT)/V(IN) and S11 with every switch off."""
+    volts = response(stage, frequency, None)
+    return {
+        "gain_db": 20 * math.log10(abs(volts[OUT] / volts[IN])),
+        "s11_db": 20 * math.log10(abs(2 * volts[IN] - 1)),
+    }
+
+
+def noise_figure(stage, frequency, r_source=R_SOURCE):
+    """Noise figure (dB) of the resistor-only configuration, the source referred to 290 K."""
+    matrix = network(stage, frequency, r_source, lo_running=False)
+    inverse = np.linalg.inv(matrix)
+    kt = BOLTZMANN * (stage.temperature + 273.15)
+
+    def to_out(a, b):
+        return inverse[OUT, a] - (inverse[OUT, b] if b is not None else 0)
+
+    # Sum the output noise of every element of the stage
+    sources = [
+        (OUT, FB, 4 * kt / stage.r_feedback),
+        (OUT, GATE, 4 * kt / stage.r_gate_bias),
+        (IN, None, 4 * kt / stage.r_input_bias),
+        (OUT, None, stage.inverter.noise),
+    ]
+    stage_noise = sum(abs(to_out(a, b)) ** 2 * density for a, b, density in sources)
+    source_noise = abs(to_out(IN, None)) ** 2 * 4 * BOLTZMANN * T0 / r_source
+    return 10 * math.log10(1 + stage_noise / source_noise)
+
+
+# Floorplan of the tile
+
+MIM_ENCLOSURE_UM = 0.6          # Metal5 around MIM (MIM.c)
+ISLAND_GAP_UM = 3.6             # Metal5 gap between the gm1 plates
+METAL5_MAX_DENSITY = 0.60       # Mn.k
+TOPMETAL1_MAX_DENSITY = 0.70    # TM1.d
+ROUTING_UM = 10.0               # channel between path cells for IN and the LO lines
+RING_UM = 5.0                   # margin around the tile for VDD, VSS and fill
+
+
+def plate_box(w_um, l_um):
+    return (w_um + 2 * MIM_ENCLOSURE_UM, l_um + 2 * MIM_ENCLOSURE_UM)
+
+
+def cell_boxes(sizing):
+    """Bounding boxes (um) of gm1 and z1_path as their layout scripts draw them."""
+    amplifier = sizing["gm1"]
+    feedback = plate_box(amplifier["feedback_capacitor"]["w_um"], amplifier["feedback_capacitor"]["l_um"])
+    inputs = plate_box(amplifier["input_capacitor"]["w_um"], amplifier["input_capacitor"]["l_um"])
+    plates = int(amplifier["input_capacitor"]["plates"])
+    gm1 = (feedback[0] + ISLAND_GAP_UM + plates * inputs[0], max(feedback[1], inputs[1]))
+    capacitor = sizing["z1_path"]["capacitor"]
+    z1_path = plate_box(capacitor["w_um"], capacitor["l_um"])
+    return {"gm1": gm1, "z1_path": z1_path}
+
+
+def tile_box(sizing):
+    """Tile bounding box (um2) from the floorplan: eight paths on a 3 x 3 ring, gm1 along one side.
+
+    The box is then grown until Metal5 and TopMetal1 stay under their global maximum densities,
+    because every MIM plate carries both metals.
+    """
+    boxes = cell_boxes(sizing)
+    path_w, path_h = boxes["z1_path"]
+    gm1_w, gm1_h = boxes["gm1"]
+    ring_w = 3 * path_w + 2 * ROUTING_UM
+    ring_h = 3 * path_h + 2 * ROUTING_UM
+    width = max(ring_w, gm1_w) + 2 * RING_UM
+    height = ring_h + ROUTING_UM + gm1_h + 2 * RING_UM
+    floorplan = width * height
+
+    # Grow the box for the density limits
+    paths = int(sizing["paths"])
+    metal5 = paths * path_w * path_h + gm1_w * gm1_h
+    amplifier = sizing["gm1"]
+    topmetal1 = paths * sizing["z1_path"]["capacitor"]["w_um"] * sizing["z1_path"]["capacitor"]["l_um"]
+    for name in ("feedback_capacitor", "input_capacitor"):
+        part = amplifier[name]
+        topmetal1 += int(part["plates"]) * part["w_um"] * part["l_um"]
+    area = max(floorplan, metal5 / METAL5_MAX_DENSITY, topmetal1 / TOPMETAL1_MAX_DENSITY)
+    return {"floorplan_um2": floorplan, "metal5_um2": metal5, "topmetal1_um2": topmetal1, "area_um2": area}
+
+
+def mim_area(sizing):
+    """Total MIM area (um2), the objective's capacitor part and the MIM.gR budget."""
+    total = 0.0
+    for cell, name in (("gm1", "feedback_capacitor"), ("gm1", "input_capacitor")):
+        part = sizing[cell][name]
+        total += int(part["plates"]) * part["w_um"] * part["l_um"]
+    part = sizing["z1_path"]["capacitor"]
+    total += int(sizing["paths"]) * int(part["plates"]) * part["w_um"] * part["l_um"]
+    return total

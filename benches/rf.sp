@@ -1,0 +1,37 @@
+* rf: six tones from a 50 ohm source, LO running
+.param tone_emf=1m
+
+xdut in out lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 vdd 0 gm1_z1_tile
+vdd vdd 0 {vdd}
+cload out 0 {cload}
+
+* Tones below and above fLO, in series with the source resistor
+rsource source in 50
+vlower_blocker source t1 dc 0 sin(0 {tone_emf} {flo-offset_blocker})
+vlower_edge t1 t2 dc 0 sin(0 {tone_emf} {flo-offset_edge})
+vlower_inband t2 t3 dc 0 sin(0 {tone_emf} {flo-offset_inband})
+vupper_inband t3 t4 dc 0 sin(0 {tone_emf} {flo+offset_inband})
+vupper_edge t4 t5 dc 0 sin(0 {tone_emf} {flo+offset_edge})
+vupper_blocker t5 0 dc 0 sin(0 {tone_emf} {flo+offset_blocker})
+
+* LO phases, 12.5 % duty at half swing, 20 ps edges
+vlo1 lo1 0 pulse(0 {vdd} {0/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo2 lo2 0 pulse(0 {vdd} {1/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo3 lo3 0 pulse(0 {vdd} {2/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo4 lo4 0 pulse(0 {vdd} {3/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo5 lo5 0 pulse(0 {vdd} {4/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo6 lo6 0 pulse(0 {vdd} {5/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo7 lo7 0 pulse(0 {vdd} {6/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+vlo8 lo8 0 pulse(0 {vdd} {7/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
+
+* Settle 100 ns, then keep the simulator's own points for the 200 ns window
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(source) v(in) v(out) i(vdd)
+tran 10p 300n 0 10p
+wrdata rf.txt v(source) v(in) v(out) i(vdd)
+.endc
+.end
