@@ -12,7 +12,7 @@ GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH
 
-.PHONY: setup size netlist layout pytest signoff test ledger clean
+.PHONY: setup size netlist layout pytest signoff test ledger predict clean
 
 setup: $(VENV)/.done
 
@@ -49,6 +49,9 @@ test: setup
 	$(MAKE) pytest
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+predict: setup
+	$(PYTHON) -m bareareasizer.cli predict --sizing $(SIZING)
 
 ledger: setup netlist layout
 	$(PYTHON) benches/ledger.py

@@ -7,7 +7,7 @@ from . import spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
-TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
+TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
 
 # Parameters of the rf bench at the specification's conditions
 RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg"}
@@ -18,7 +18,12 @@ class BenchError(ValueError):
     """A bench deck that is missing or cannot take the asked settings."""
 
 
-def render(bench, corner, cells, parameters, max_step=None):
+def _set_tran(match, max_step, stop):
+    step = max_step or match[2]
+    return f"{match[1]}{step}{match[3]}{stop or match[4]}{match[5]}{max_step or match[6]}{match[7]}"
+
+
+def render(bench, corner, cells, parameters, max_step=None, stop=None):
     """Return the deck of BENCH with models, cells and parameters, as signoff would feed it."""
     path = BENCHES / f"{bench}.sp"
     try:
@@ -27,11 +32,12 @@ def render(bench, corner, cells, parameters, max_step=None):
         raise BenchError(f"{path}: cannot read bench deck ({error.strerror})") from None
     title, _, body = text.partition("\n")
 
-    # Set the maximum step of the transient, when asked
-    if max_step is not None:
-        body, count = TRAN.subn(lambda match: f"{match[1]}{max_step}{match[3]}{max_step}{match[5]}", body)
+    # Set the maximum step or the stop time of the transient, when asked
+    if max_step is not None or stop is not None:
+        body, count = TRAN.subn(lambda match: _set_tran(match, max_step, stop), body)
         if count != 1:
-            raise BenchError(f"{path}: needs exactly one 'tran STEP STOP START MAX' line to set the step, found {count}")
+            raise BenchError(f"{path}: needs exactly one 'tran STEP STOP START MAX' line to set its step or stop, "
+                             f"found {count}")
 
     lines = [title] + spice.model_lines(corner)
     lines += [f".include {Path(cell).resolve()}" for cell in cells]

@@ -4,10 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import devices, netlist, sizing, spice
+from . import benches, devices, equations, measure, netlist, predict, sizing, spice
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
+DEFAULT_SPEC = "signoff/gm1_z1_tile.limits.toml"
 
 
 def command_netlist(args):
@@ -39,6 +40,26 @@ def command_characterise(args):
     print(f"characterise: wrote {table}")
 
 
+def command_predict(args):
+    print(f"predict: reading {args.sizing} and {args.spec}")
+    loaded = sizing.load(args.sizing)
+    limits = predict.read_limits(args.spec)
+    rf, noise, box = predict.prediction(loaded)
+    print()
+    print(predict.format_prediction(loaded, rf, noise, box, limits))
+
+
+def command_compare(args):
+    print(f"compare: reading {args.sizing}")
+    loaded = sizing.load(args.sizing)
+    simulated = predict.simulation(args.sizing, loaded, args.corner, max_step=args.max_step)
+    predicted, _, _ = predict.prediction(loaded, corners=(args.corner,))
+    print()
+    print(f"Simulated / predicted, schematic tile at {args.corner}")
+    print()
+    print(predict.format_comparison(args.corner, simulated, predicted))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bareareasizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -54,10 +75,20 @@ def main(argv=None):
     sub.add_argument("--sizing", default=DEFAULT_SIZING)
     sub.add_argument("--table", default=DEFAULT_TABLE)
     sub.set_defaults(function=command_characterise)
+    sub = commands.add_parser("predict", help="print every row's predicted figure at every corner, LO setting and side")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING)
+    sub.add_argument("--spec", default=DEFAULT_SPEC)
+    sub.set_defaults(function=command_predict)
+    sub = commands.add_parser("compare", help="simulate the schematic tile's rf bench and print it beside the prediction")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING)
+    sub.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    sub.add_argument("--max-step", default=None, help="maximum transient step, for example 40p")
+    sub.set_defaults(function=command_compare)
     args = parser.parse_args(argv)
     try:
         args.function(args)
-    except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError) as error:
+    except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
+            equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -67,6 +67,25 @@ def _sweep(figures, keys, labels):
     return {key: np.array([figures[f"{key}_{label}"] for label in labels]) for key in keys}
 
 
+def _drive(terminal, source, conductance):
+    """Control lines that drive one terminal and read both admittances into it and the other."""
+    column = terminal[0]
+    return [
+        f"  * Drive the {terminal}",
+        f"  alter @{source}[acmag] = 1",
+        "  ac dec 1 1e3 1e9",
+        "  let top = length(frequency) - 1",
+        f"  let yg{column} = -i(vgate)",
+        f"  let yd{column} = -i(vdrain)",
+        f"  let {conductance}_$mv = real(yd{column}[0])",
+        "  " + _admittance(f"cg{column}_$mv", f"yg{column}"),
+        "  " + _admittance(f"cd{column}_$mv", f"yd{column}"),
+        f"  print {conductance}_$mv cg{column}_$mv cd{column}_$mv",
+        f"  alter @{source}[acmag] = 0",
+        "",
+    ]
+
+
 # Inverter devices
 
 def _mos_job(kind, w_um, l_um, ng, corner):
@@ -104,30 +123,10 @@ def _mos_job(kind, w_um, l_um, ng, corner):
         f"  let current_$mv = {current}",
         "  print current_$mv",
         "",
-        "  * Drive the gate",
-        "  alter @vgate[acmag] = 1",
-        "  ac dec 1 1e3 1e9",
-        "  let top = length(frequency) - 1",
-        "  let ygg = -i(vgate)",
-        "  let ydg = -i(vdrain)",
-        "  let gm_$mv = real(ydg[0])",
-        "  " + _admittance("cgg_$mv", "ygg"),
-        "  " + _admittance("cdg_$mv", "ydg"),
-        "  print gm_$mv cgg_$mv cdg_$mv",
-        "  alter @vgate[acmag] = 0",
-        "",
-        "  * Drive the drain",
-        "  alter @vdrain[acmag] = 1",
-        "  ac dec 1 1e3 1e9",
-        "  let top = length(frequency) - 1",
-        "  let ygd = -i(vgate)",
-        "  let ydd = -i(vdrain)",
-        "  let gds_$mv = real(ydd[0])",
-        "  " + _admittance("cgd_$mv", "ygd"),
-        "  " + _admittance("cdd_$mv", "ydd"),
-        "  print gds_$mv cgd_$mv cdd_$mv",
-        "  alter @vdrain[acmag] = 0",
-        "",
+    ]
+    control += _drive("gate", "vgate", "gm")
+    control += _drive("drain", "vdrain", "gds")
+    control += [
         "  * Drain noise at 1 GHz",
         "  noise v(sense) vgate lin 1 1e9 1e9",
         "  let noise_$mv = onoise_spectrum*onoise_spectrum",

@@ -8,42 +8,25 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bareareasizer import spice  # noqa: E402
+from bareareasizer import benches, spice  # noqa: E402
 
 CONFIG = "signoff/gm1_z1_tile.toml"
 FLO = 2e9
 STOP_NS = 40
-FULL_NS = 280
+FULL_NS = 300
 PATHS = 8
 # Runs of one signoff run in 2 GHz equivalents (design review R8)
 RUN_EQUIVALENTS = 60
 
 
-def tile_deck(title, gm1, path, stop_ns):
-    period = 1 / FLO
-    lines = [f"* {title}"] + spice.model_lines("tt") + [
-        f".include {gm1}",
-        f".include {path}",
-        "vdd vdd 0 1.2",
-        f"vsource source 0 dc 0 sin(0 1m {FLO + 5e6})",
-        "rsource source in 50",
-        "cload out 0 200f",
-        "xamplifier in out vdd 0 gm1",
-    ]
-    for index in range(PATHS):
-        delay = index * period / PATHS
-        width = period / PATHS - 20e-12
-        lines.append(f"vlo{index + 1} lo{index + 1} 0 pulse(0 1.2 {delay:.4g} 20p 20p {width:.4g} {period:.4g})")
-        lines.append(f"xpath{index + 1} in out lo{index + 1} 0 z1_path")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"tran 5p {stop_ns}n 0 5p",
-        f"meas tran vout_rms rms v(out) from={stop_ns / 2}n to={stop_ns}n",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def tile_netlist(gm1, path, out):
+    """Write the tile's own subcircuit around the given gm1 and z1_path netlists."""
+    text = Path("cells/gm1_z1_tile.spice").read_text()
+    tile = text[text.index(".SUBCKT gm1_z1_tile"):]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* Tile around the cells of the ledger run, written by benches/ledger.py\n"
+                   f".include {gm1}\n.include {path}\n{tile}")
+    return out
 
 
 def device_count(netlist):
@@ -82,15 +65,17 @@ def main():
                 sys.exit(f"ledger: {netlist} is missing")
         gm1_devices, path_devices = device_count(gm1), device_count(path)
         devices = {key: gm1_devices[key] + PATHS * path_devices[key] for key in gm1_devices}
-        print(f"ledger: {stop_ns:g} ns transient of the {view} tile at 2 GHz, one thread")
-        figures = spice.run(f"ledger_{view}", tile_deck(f"ledger {view}", gm1, path, stop_ns), ["vout_rms"], timeout=3600)
+        print(f"ledger: {stop_ns:g} ns rf bench of the {view} tile at 2 GHz, one thread")
+        tile = tile_netlist(gm1, path, root / f"build/ledger/{view}.spice")
+        deck = benches.render("rf", "tt", [tile], dict(benches.RF_CONDITIONS, flo=f"{FLO:g}"), stop=f"{stop_ns:g}n")
+        figures = spice.run(f"ledger_{view}", deck, [], timeout=3600)
         seconds = figures["seconds"]
         full = seconds * FULL_NS / stop_ns
         rows.append((view, devices, seconds, full))
         print(f"ledger: {view}: {seconds:.1f} s, devices {devices}")
 
     print()
-    print(f"| Netlist | MOS | R | C | {stop_ns:g} ns at 2 GHz (s) | 280 ns rf run (s) | 60 runs on 2 cores (min) | on 8 cores (min) |")
+    print(f"| Netlist | MOS | R | C | {stop_ns:g} ns at 2 GHz (s) | 300 ns rf run (s) | 60 runs on 2 cores (min) | on 8 cores (min) |")
     print("|---|---|---|---|---|---|---|---|")
     for view, devices, seconds, full in rows:
         two = RUN_EQUIVALENTS * full / 2 / 60

@@ -31,7 +31,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(source) v(in) v(out) i(vdd)
-tran 10p 300n 0 10p
+tran 40p 300n 0 40p
 wrdata rf.txt v(source) v(in) v(out) i(vdd)
 .endc
 .end

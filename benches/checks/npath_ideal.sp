@@ -40,7 +40,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(source) v(node)
-tran 10p 400n 0 10p
+tran 40p 400n 0 40p
 wrdata npath.txt v(source) v(node)
 .endc
 .end

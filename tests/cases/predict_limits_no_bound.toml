@@ -1,0 +1,3 @@
+[[spec]]
+name = "gain"
+figure = "rf.gain_db"

@@ -4,25 +4,37 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| R1 | Rejection taken at IN cannot see filtering that acts at IN | The rf bench's post script, tested on a hand-calculated two-tone case, and the equation check of rejection from the source EMF (sized core and equations issues) | Open, not built |
-| R2 | Rejection is not monotonic in switch on-resistance | A Ron sweep in the equation checks that places the null within 20 % of ngspice (equations issue). The hand sizing already shows it: narrower switches gave more rejection (design notes, Switch) | Open, not built |
+| R1 | Rejection taken at IN cannot see filtering that acts at IN | The rejection of the rf measurement and of the equations is taken from the source EMF to OUT. `test_rejection_of_direct_option_from_source` holds the equations to a direct tile of ideal switches on both sides (0.16 and 0.43 dB against 1 dB), and the null sweep does the same for the Miller option. `test_measure.py` checks the figure on a hand-calculated band-pass | Covered for the equations and the measurement; the rf bench in `signoff` comes with the sized core |
+| R2 | Rejection is not monotonic in switch on-resistance | `test_rejection_null_against_ron_sweep`: a Miller tile of ideal switches with the real `gm1`, R_on from 4 to 40 ohm at 1 GHz. ngspice peaks at 17.1 ohm and the equations at 16.7 ohm (2.7 % against 20 %), every point within 0.40 dB | Covered |
 | R3 | Three of the planted faults may not move the rows they name | The fault entries with their predicted and simulated effects in the table below (sized core and tile layout issues) | Open, not built |
 | R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench's largest switch conductance and the device-voltage check with a case just past 1.32 V (sized core issue) | Scheme chosen; checks not built |
-| R5 | The area model and the area row measured different things | The bounding-box model compared with `gm1_z1_tile.area_um2` within 5 % (optimiser and tile layout issues) | Open, not built |
-| R6 | Nothing held the filter at the 20 MHz channel setting | The locked row `channel_bandwidth`, held by `signoff` once the rf bench exists, and the bench's bandwidth fit tested against an AC run of an RC equivalent (sized core issue) | Open, not built |
+| R5 | The area model and the area row measured different things | `equations.tile_box` models the bounding box with the MIM enclosure, the Metal5 and TopMetal1 density limits, `gm1` and routing channels, and `mim_area` the objective's capacitor area. `test_cell_boxes_against_layout` holds the cell boxes to the drawn cells (0.00 %) | Tile box not checked: no drawn tile yet (tile layout issue) |
+| R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.channel_bandwidth`. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench, so the row fails today | Measurement and equations built; the `signoff` row comes with the sized core |
 | R7 | The locked extreme corners compensated Gm against R_F | The five locked corners in `signoff/gm1_z1_tile.limits.toml`, which `signoff run` uses for every row, and the same five in `bareareasizer.spice.CORNERS` | Corners in place; runs not built |
 | R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes, measured with `make ledger` | Measured for the first cells |
 | R9 | Extraction with R and C multiplies the run time by the device count | The same ledger: extracted against schematic transient time and device count for `gm1` and eight `z1_path` instances. The layouts use 10, 16 and 4 fingers and one MIM plate per capacitor | Measured for the first cells |
 | R10 | Stretch benches and `make mc` were not budgeted | Ledger rows for each stretch bench and for `make mc` (stretch and sized core issues) | Open, not built |
 
+## Second round of the design review
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The fitted parasitic table and the layout-aware equations (parasitics issue) | Open, not built |
+| S2 | A resampled waveform read the rejection 0.9 dB low | `measure.phasor` integrates over the simulator's own time points. Its tests compare it with closed-form phasors of a ramp, a square wave and a sine with a kink on an uneven grid with repeated points. The time-step table in the design notes, section Time step, reads 15.41 to 15.43 dB at 5 to 40 ps, the figure of the exact DFT in the kit's notes | Covered |
+| S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step | Covered for the schematic tile; the extracted tile is timed in the run ledger |
+| S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
+| S5 | The gate drive breaks the rating at the stretch blocker level | The device-voltage check on every transient bench (sized core and stretch issues) | Open, not built |
+| S6 | A phase-blind check approved the shared two-sided run | The image-amplitude check on one-sided runs (sized core issue) | Open, not built |
+| S7 | The run pool ignored the two-core pin | `spice.pool_size` takes the smaller of `os.sched_getaffinity` and the free memory over 4 GB. `test_devices.py` pins a child process to one core (pool of 1, while `os.cpu_count()` says 8) and fakes the memory | Covered |
+
 ## Planted faults
 
 No fault entry exists yet. Each entry is added with the part it tests, after its effect has been predicted with the equations at the committed optimum and recorded here.
 
-## Second review
+## Tones on both sides of fLO
 
-The second review of the plan found one case. It was simulated on the hand sizing before it was entered.
+An earlier review of the issues found one more case. It was simulated on the hand sizing before it was entered.
 
 | Case | Finding | Simulation | State |
 |---|---|---|---|
-| 1 | Every test tone lies above fLO, so a filter centred below fLO can pass every row and fail on the lower side | Schematic tile at tt with tones on both sides (design notes, Tile figures of the hand sizing). At 2 GHz the filter centre sits below fLO: 1.8 dB more gain at fLO - 5 MHz than at fLO + 5 MHz, and a 0.12 dB drop to fLO - 10 MHz against 1.43 dB to fLO + 10 MHz. For this sizing the upper side is the worse one for every row, but the rows as written can only see one side | Not built yet. The rule (tones on both sides, each row held on the worse side, bandwidth fitted with a free centre and both edges within 3 dB) is in the design notes, section Benches, and in the reasons of the pending rows for the rf bench and the equations |
+| 1 | Every test tone lies above fLO, so a filter centred below fLO can pass every row and fail on the lower side | The rf bench now drives six tones on both sides. At tt and 2 GHz the schematic tile has 1.7 dB more gain at fLO - 5 MHz than at fLO + 5 MHz, and the fitted centre sits 6.85 MHz below fLO (run `compare_tt_2g`, design notes, Tile figures of the hand sizing) | Built in the measurement and the equations: every row is held on its worse side, and the bandwidth is the signed figure of a fit with a free centre. The `signoff` rows follow with the sized core |
