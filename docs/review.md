@@ -33,7 +33,7 @@ No fault entry exists yet. Each entry is added with the part it tests, after its
 
 ## Tones on both sides of fLO
 
-An earlier review of the issues found one more case. It was simulated on the hand sizing before it was entered.
+One more case was raised after the first cells landed. It was simulated on the hand sizing before it was entered.
 
 | Case | Finding | Simulation | State |
 |---|---|---|---|
