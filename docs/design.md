@@ -189,22 +189,39 @@ Runs go through a process pool of the smaller of the usable cores (`os.sched_get
 
 ## Run ledger
 
-One ngspice run uses one thread. The figures below come from `make ledger` (benches/ledger.py) on this 8-core machine with nothing else running. It extracts `gm1` and `z1_path` with `signoff extract`, builds `gm1` with eight `z1_path` instances at tt with the LO at 2 GHz, and times a transient from the schematic netlists and from the extracted ones. The extracted netlists are flat and keep every finger as its own device.
+One ngspice run uses one thread. `make ledger` (`benches/ledger.py`) extracts `gm1` and `z1_path` with `signoff extract`, wraps them in the tile's own subcircuit and runs the rf bench (`benches/rf.sp`, six tones, 300 ns, 40 ps step) at tt with the LO at 2 GHz, once on the schematic netlists and once on the extracted ones. The extracted netlists are flat and keep every finger as its own device. The runs below were made with `benches/ledger.py --stop-ns 300` on the 8-core machine while a CI run of the project held two other cores for most of the extracted run.
 
-| Netlist | MOS | Resistors | Capacitors | 40 ns (s) | 280 ns (s) |
+| Netlist | MOS | Resistors | Capacitors | Time points | 300 ns rf run, one core (s) |
 |---|---|---|---|---|---|
-| schematic | 10 | 3 | 11 | 2.5 | 16.8 |
-| extracted (R and C) | 58 | 830 | 256 | 14.5 | 100.7 |
+| schematic | 10 | 3 | 11 | 73416 | 31.7 |
+| extracted (R and C) | 58 | 830 | 256 | 56618 | 184.0 |
 
-The 280 ns column is a full-length run (`benches/ledger.py --stop-ns 280`), and it agrees with the 40 ns run scaled by 7 (101 s projected). An extracted rf run at 2 GHz therefore costs about 100 s on one core, over the design target of 70 s. The extracted netlist holds 830 wiring resistors, 544 of them in `gm1`.
+The first cells' ledger timed a single-tone 280 ns deck at a 5 ps step and got 100.7 s for the extracted tile. The six-tone rf bench at the converged 40 ps step takes 184 s, so an extracted rf run costs well over the design target of 70 s, and the 60 run-equivalents of a full `signoff run` would take about 92 minutes on two cores. The sized-core issue must cut the cost of an extracted run (the 830 wiring resistors, 544 of them in `gm1`) or the number of runs before the benches go into CI.
 
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
+The same extracted run, measured with the exact tone measurement, gives the baseline of the parasitics issue (tt, 2 GHz):
+
+| Netlists | Side | Gain (dB) | S11 (dB) | Rejection (dB) |
+|---|---|---|---|---|
+| schematic | lower | 14.62 | -14.15 | 18.13 |
+| schematic | upper | 12.90 | -13.66 | 15.43 |
+| extracted | lower | 10.44 | -15.69 | 15.61 |
+| extracted | upper | 9.06 | -16.91 | 13.37 |
+
+The extracted tile's fitted centre sits 12.7 MHz below fLO, so its signed channel bandwidth is only 3.7 MHz (11.3 MHz on the schematic).
+
+Other runs of this issue:
+
+| Step | Runs | Time |
+|---|---|---|
+| `benches/time_step.py`, schematic tile at tt and 2 GHz | 4 rf runs in parallel | 30 to 34 s each on one core |
+| `bareareasizer compare --corner tt` | rf runs at 0.5, 1 and 2 GHz in parallel | 10, 17 and 31 s on one core |
+| `bareareasizer predict`, cold device cache | 40 device runs of under 1 s in a pool of 8, then the equations | 6 s |
+| equation checks (`tests/test_equations.py`) | 6 Miller and 1 direct tile transients of ideal switches (about 5 s each), 2 ideal-switch filters, AC, .noise and operating points | 41 s on 8 cores |
+
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 2,3`).
 
 | Step | Runs | Two cores |
 |---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 77 s |
-| pytest | 40 cases | 25 s |
-| `signoff run` (lock, DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | 14 s |
-| rf transients of the extracted tile, projected (design review R8) | 60 run-equivalents at 2 GHz, 100.7 s each | 50 min (13 min on eight cores) |
-
-The projected rf load alone takes 50 minutes on two cores, which leaves too little of the 60-minute CI budget once the tile's own DRC, LVS and extraction are added. The sized-core issue must therefore cut the cost of an extracted run (fewer wiring resistors, a longer time step where the LO edges allow it) or the number of runs, and measure it again before the benches go into CI.
+| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 3 min 37 s |
+| pytest | 188 cases and 2 listed misses | 108 s |
+| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 24 s, extraction 10 s, LVS 2 s |
