@@ -67,6 +67,18 @@ def _sweep(figures, keys, labels):
     return {key: np.array([figures[f"{key}_{label}"] for label in labels]) for key in keys}
 
 
+def _sweep_job(key, deck, axis, millivolts, keys):
+    """A job whose deck prints every key at every sweep point as KEY_MV."""
+    figures = [f"{name}_{mv}" for mv in millivolts for name in keys]
+
+    def read(values):
+        result = {axis: np.array(millivolts) / 1000}
+        result.update(_sweep(values, keys, millivolts))
+        return result
+
+    return Job(key, deck, figures, read, (axis,) + keys)
+
+
 def _drive(terminal, source, conductance):
     """Control lines that drive one terminal and read both admittances into it and the other."""
     column = terminal[0]
@@ -134,15 +146,8 @@ def _mos_job(kind, w_um, l_um, ng, corner):
         "  destroy all",
         "end",
     ]
-    figures = [f"{name}_{mv}" for mv in BIAS_MV for name in MOS_KEYS]
     title = f"{kind} w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)} diode bias sweep at {corner}"
-
-    def read(values):
-        result = {"v": np.array(BIAS_MV) / 1000}
-        result.update(_sweep(values, MOS_KEYS, BIAS_MV))
-        return result
-
-    return Job(key, _deck(title, corner, body, control), figures, read, ("v",) + MOS_KEYS)
+    return _sweep_job(key, _deck(title, corner, body, control), "v", BIAS_MV, MOS_KEYS)
 
 
 # Path switch
@@ -173,15 +178,8 @@ def _switch_job(w_um, l_um, ng, corner):
             control += ["  let gon_$mv = real(y[0])", "  print gon_$mv"]
         control += [f"  print c_{terminal}_$mv", f"  alter @{source}[acmag] = 0"]
     control += ["  destroy all", "end"]
-    figures = [f"{name}_{mv}" for mv in GATE_MV for name in SWITCH_KEYS]
     title = f"switch nmos w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)} gate sweep at {corner}"
-
-    def read(values):
-        result = {"vgs": np.array(GATE_MV) / 1000}
-        result.update(_sweep(values, SWITCH_KEYS, GATE_MV))
-        return result
-
-    return Job(key, _deck(title, corner, body, control), figures, read, ("vgs",) + SWITCH_KEYS)
+    return _sweep_job(key, _deck(title, corner, body, control), "vgs", GATE_MV, SWITCH_KEYS)
 
 
 # Passive devices
