@@ -201,9 +201,9 @@ def _port(stage):
     return (IN, OUT) if stage.option == "miller" else (IN, None)
 
 
-def port_impedance(stage, frequency, flo):
+def port_impedance(stage, frequency, flo, r_source=R_SOURCE):
     """Impedance of the rest of the stage across the N-path port, source EMF shorted."""
-    matrix = network(stage, frequency, flo=flo)
+    matrix = network(stage, frequency, r_source, flo=flo)
     a, b = _port(stage)
     drive = np.zeros(NODES, dtype=complex)
     drive[a] += 1
@@ -225,7 +225,7 @@ def response(stage, frequency, flo=None, r_source=R_SOURCE):
     matrix = network(stage, frequency, r_source, lo_running=flo is not None, flo=flo)
     if flo is not None:
         offset = frequency - flo
-        z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo), flo, offset,
+        z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo, r_source), flo, offset,
                                    stage.r_on, path_capacitance(stage), stage.paths)
         a, b = _port(stage)
         _connect(matrix, a, b, 1 / z_filter)

@@ -181,6 +181,17 @@ def test_centre_offset_against_ideal_switch_transient(needs_ngspice):
     assert all(results)
 
 
+@pytest.mark.parametrize("gm, z1, z_load, expected", [
+    (0.05, 20.0, 1e12, 0.0),
+    (0.05, 10.0, 1e12, 0.5),
+    (0.05, 40.0, 1e12, -1.0),
+    (0.05, 10.0, 10.0, 0.25),
+])
+def test_out_of_band_gain_by_hand(gm, z1, z_load, expected):
+    print(f"(1 - Gm Z1)/(1 + Z1/Z_L) at Gm {gm} S, Z1 {z1} ohm, Z_L {z_load:g} ohm must be {expected}")
+    assert equations.out_of_band_gain(gm, z1, z_load) == pytest.approx(expected, abs=1e-9)
+
+
 # Z1 in band and out of band
 
 def test_feedback_branch_against_ac(sizing, stages):
