@@ -218,10 +218,10 @@ Other runs of this issue:
 | `bareareasizer predict`, cold device cache | 40 device runs of under 1 s in a pool of 8, then the equations | 6 s |
 | equation checks (`tests/test_equations.py`) | 6 Miller and 1 direct tile transients of ideal switches (about 5 s each), 2 ideal-switch filters, AC, .noise and operating points | 41 s on 8 cores |
 
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 2,3`).
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
 
 | Step | Runs | Two cores |
 |---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 3 min 37 s |
-| pytest | 188 cases and 2 listed misses | 108 s |
-| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 24 s, extraction 10 s, LVS 2 s |
+| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 3 min 18 s |
+| pytest | 192 cases and 2 listed misses | 99 s |
+| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 23 s, extraction 10 s, LVS 1 s |
