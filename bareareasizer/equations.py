@@ -115,6 +115,10 @@ class Stage:
     c_load: float = 200e-15
 
 
+def _at(table, key, volts, axis="vgs"):
+    return float(np.interp(volts, np.asarray(table[axis], dtype=float), np.asarray(table[key], dtype=float)))
+
+
 def self_bias(nmos, pmos):
     """Solve the inverter's self-bias point from diode-connected sweeps of both devices."""
     volts = np.asarray(nmos["v"], dtype=float)
@@ -134,12 +138,9 @@ def self_bias(nmos, pmos):
     k = crossings[0]
     bias = grid[k] - balance[k] * (grid[k + 1] - grid[k]) / (balance[k + 1] - balance[k])
 
-    def at(table, v, key):
-        return float(np.interp(v, np.asarray(table["v"], dtype=float), np.asarray(table[key], dtype=float)))
-
-    values = {key: at(nmos, bias, key) + at(pmos, VDD - bias, key)
+    values = {key: _at(nmos, key, bias, "v") + _at(pmos, key, VDD - bias, "v")
               for key in ("gm", "gds", "cgg", "cgd", "cdg", "cdd", "noise")}
-    return Inverter(bias=bias, current=at(nmos, bias, "current"), **values)
+    return Inverter(bias=bias, current=_at(nmos, "current", bias, "v"), **values)
 
 
 # Small-signal network of the stage
@@ -220,15 +221,18 @@ def path_capacitance(stage):
     return stage.c_path
 
 
+def filter_impedance(stage, frequency, flo, r_source=R_SOURCE):
+    """Impedance of the stage's N-path filter across its port at frequency."""
+    return npath_impedance(lambda f: port_impedance(stage, f, flo, r_source), flo, frequency - flo,
+                           stage.r_on, path_capacitance(stage), stage.paths)
+
+
 def response(stage, frequency, flo=None, r_source=R_SOURCE):
     """Node voltages for a 1 V source EMF at frequency, with the LO at flo (None: every switch off)."""
     matrix = network(stage, frequency, r_source, lo_running=flo is not None, flo=flo)
     if flo is not None:
-        offset = frequency - flo
-        z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo, r_source), flo, offset,
-                                   stage.r_on, path_capacitance(stage), stage.paths)
         a, b = _port(stage)
-        _connect(matrix, a, b, 1 / z_filter)
+        _connect(matrix, a, b, 1 / filter_impedance(stage, frequency, flo, r_source))
     drive = np.zeros(NODES, dtype=complex)
     drive[IN] = 1 / r_source
     return np.linalg.solve(matrix, drive)
@@ -240,9 +244,7 @@ def feedback_impedance(stage, frequency, flo=None):
     branch = stage.r_feedback + 1 / (1j * omega * stage.c_feedback)
     if flo is None or stage.option != "miller":
         return branch
-    z_filter = npath_impedance(lambda f: port_impedance(stage, f, flo), flo, frequency - flo,
-                               stage.r_on, path_capacitance(stage), stage.paths)
-    return 1 / (1 / branch + 1 / z_filter)
+    return 1 / (1 / branch + 1 / filter_impedance(stage, frequency, flo))
 
 
 def static_path_impedance(r_on, c_path, frequency, c_drain=0.0, c_source=0.0):
@@ -253,10 +255,6 @@ def static_path_impedance(r_on, c_path, frequency, c_drain=0.0, c_source=0.0):
     if c_drain:
         return 1 / (1 / z_on + 1j * omega * c_drain)
     return z_on
-
-
-def _at(table, key, volts, axis="vgs"):
-    return float(np.interp(volts, np.asarray(table[axis], dtype=float), np.asarray(table[key], dtype=float)))
 
 
 def build_stage(sizing, corner, devices):
@@ -292,47 +290,17 @@ def build_stage(sizing, corner, devices):
 
 # Figures at the specification's tones
 
-def tone_figures(stage, flo, offset, r_source=R_SOURCE):
-    volts = response(stage, flo + offset, flo, r_source)
-    gamma = 2 * volts[IN] - 1
-    return {
-        "in": volts[IN], "out": volts[OUT],
-        "gain_db": 20 * math.log10(abs(volts[OUT] / volts[IN])),
-        "s11_db": 20 * math.log10(abs(gamma)),
-        "transfer": abs(volts[OUT]),
-    }
-
-
-def side_figures(stage, flo, sign, offset_inband=5e6, offset_blocker=100e6):
-    inband = tone_figures(stage, flo, sign * offset_inband)
-    blocker = tone_figures(stage, flo, sign * offset_blocker)
-    return {
-        "gain_db": inband["gain_db"],
-        "s11_db": inband["s11_db"],
-        "rejection_db": 20 * math.log10(inband["transfer"] / blocker["transfer"]),
-    }
-
-
-def channel_bandwidth(stage, flo, offset_inband=5e6, offset_edge=10e6):
-    """Signed channel bandwidth (MHz) and the fitted centre, as the rf bench measures them."""
-    offsets = (-offset_edge, -offset_inband, offset_inband, offset_edge)
-    magnitudes = [tone_figures(stage, flo, offset)["transfer"] for offset in offsets]
+def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
+    """Every rf row at one corner and LO setting, each side and the worse side, as the rf bench measures them."""
+    plan = measure.tone_plan(flo, *offsets)
+    source, port, out = {}, {}, {}
+    for key, frequency in plan.items():
+        volts = response(stage, frequency, flo)
+        source[key], port[key], out[key] = 1.0, volts[IN], volts[OUT]
     try:
-        return measure.fit_bandpass([flo + offset for offset in offsets], magnitudes, flo)
+        figures = measure.tone_figures(plan, flo, source, port, out, R_SOURCE)
     except measure.MeasureError as error:
         raise EquationError(f"{stage.corner}, fLO {flo / 1e9:g} GHz: {error}") from None
-
-
-def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
-    """Every rf row at one corner and LO setting, each side and the worse side."""
-    inband, edge, blocker = offsets
-    sides = {side: side_figures(stage, flo, sign, inband, blocker) for side, sign in measure.SIDES.items()}
-    figures = {f"{row}_{side}": sides[side][row] for side in sides for row in measure.ROWS}
-    for row, sense in measure.ROWS.items():
-        figures[row] = measure.worst([sides[side][row] for side in sides], sense)
-    band = channel_bandwidth(stage, flo, inband, edge)
-    figures["bw_mhz"] = band["bw_mhz"]
-    figures["fc_offset_mhz"] = band["fc_offset_mhz"]
     figures["idd_ma"] = 1e3 * stage.inverter.current
     return figures
 

@@ -8,8 +8,6 @@ from . import benches, devices, equations, measure, netlist, spice
 LO_SETTINGS = (0.5e9, 1e9, 2e9)
 NOISE_FREQUENCY = 1e9
 RF_ROWS = ("gain_db", "s11_db", "rejection_db", "bw_mhz", "idd_ma")
-COLUMNS = {"gain_db": "Gain (dB)", "s11_db": "S11 (dB)", "rejection_db": "Rejection (dB)",
-           "bw_mhz": "Bandwidth (MHz)", "idd_ma": "IDD (mA)", "nf_db": "NF (dB)"}
 
 
 class SpecError(ValueError):
