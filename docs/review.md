@@ -9,7 +9,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 | R3 | Three of the planted faults may not move the rows they name | The fault entries with their predicted and simulated effects in the table below (sized core and tile layout issues) | Open, not built |
 | R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench's largest switch conductance and the device-voltage check with a case just past 1.32 V (sized core issue) | Scheme chosen; checks not built |
 | R5 | The area model and the area row measured different things | `equations.tile_box` models the bounding box with the MIM enclosure, the Metal5 and TopMetal1 density limits, `gm1` and routing channels, and `mim_area` the objective's capacitor area. `test_cell_boxes_against_layout` holds the cell boxes to the drawn cells (0.00 %) | Tile box not checked: no drawn tile yet (tile layout issue) |
-| R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.channel_bandwidth`. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench, so the row fails today | Measurement and equations built; the `signoff` row comes with the sized core |
+| R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.stage_figures`, which hands the model's phasors to the same measurement code. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench, so the row fails today | Measurement and equations built; the `signoff` row comes with the sized core |
 | R7 | The locked extreme corners compensated Gm against R_F | The five locked corners in `signoff/gm1_z1_tile.limits.toml`, which `signoff run` uses for every row, and the same five in `bareareasizer.spice.CORNERS` | Corners in place; runs not built |
 | R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes, measured with `make ledger` | Measured for the first cells |
 | R9 | Extraction with R and C multiplies the run time by the device count | The same ledger: extracted against schematic transient time and device count for `gm1` and eight `z1_path` instances. The layouts use 10, 16 and 4 fingers and one MIM plate per capacitor | Measured for the first cells |
