@@ -12,7 +12,7 @@ GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH
 
-.PHONY: setup size netlist layout pytest signoff test ledger predict clean
+.PHONY: setup size netlist layout pytest signoff test ledger predict parasitics clean
 
 setup: $(VENV)/.done
 
@@ -31,7 +31,7 @@ netlist: setup
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/pcells.py bareareasizer/sizing.py $(SIZING)
+build/gds/%.gds: layout/%.py layout/geometry.py bareareasizer/sizing.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
 
@@ -52,6 +52,9 @@ test: setup
 
 predict: setup
 	$(PYTHON) -m bareareasizer.cli predict --sizing $(SIZING)
+
+parasitics: setup
+	$(PYTHON) -m bareareasizer.parasitics fit --sizing $(SIZING)
 
 ledger: setup netlist layout
 	$(PYTHON) benches/ledger.py

@@ -15,6 +15,8 @@ TOLERANCES = {
     "gain": ("decibels", 0.5),
     "noise_figure": ("decibels", 0.5),
     "cell_box": ("relative", 0.05),
+    "node_capacitance": ("relative", 0.10),
+    "series_resistance": ("relative", 0.10),
 }
 
 

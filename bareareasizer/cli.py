@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, devices, equations, measure, netlist, predict, sizing, spice
+from . import benches, devices, equations, extracted, measure, netlist, parasitics, predict, sizing, spice
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
@@ -44,18 +44,27 @@ def command_predict(args):
     print(f"predict: reading {args.sizing} and {args.spec}")
     loaded = sizing.load(args.sizing)
     limits = predict.read_limits(args.spec)
-    rf, noise, box = predict.prediction(loaded)
+    predictions = {view: predict.prediction(loaded, layout=view == "layout-aware", table=args.parasitics)
+                   for view in predict.VIEWS}
     print()
-    print(predict.format_prediction(loaded, rf, noise, box, limits))
+    print(predict.format_prediction(loaded, predictions, limits))
 
 
 def command_compare(args):
     print(f"compare: reading {args.sizing}")
     loaded = sizing.load(args.sizing)
-    simulated = predict.simulation(args.sizing, loaded, args.corner, max_step=args.max_step)
-    predicted, _, _ = predict.prediction(loaded, corners=(args.corner,))
+    lo_settings = [float(value) * 1e9 for value in args.flo] if args.flo else predict.LO_SETTINGS
+    layout = args.view == "extracted"
+    if layout:
+        simulated = predict.extracted_simulation(args.sizing, args.corner, lo_settings, max_step=args.max_step)
+    else:
+        simulated = predict.simulation(args.sizing, loaded, args.corner, lo_settings, max_step=args.max_step)
+    predicted, _, _ = predict.prediction(loaded, corners=(args.corner,), lo_settings=lo_settings, layout=layout)
+    if args.save:
+        path = predict.save_figures(args.save, args.sizing, args.view, args.corner, simulated)
+        print(f"compare: wrote {path}")
     print()
-    print(f"Simulated / predicted, schematic tile at {args.corner}")
+    print(f"Simulated / predicted ({predict.VIEWS[layout]}), {args.view} tile at {args.corner}")
     print()
     print(predict.format_comparison(args.corner, simulated, predicted))
 
@@ -78,17 +87,23 @@ def main(argv=None):
     sub = commands.add_parser("predict", help="print every row's predicted figure at every corner, LO setting and side")
     sub.add_argument("--sizing", default=DEFAULT_SIZING)
     sub.add_argument("--spec", default=DEFAULT_SPEC)
+    sub.add_argument("--parasitics", default=str(parasitics.TABLE), help="fitted parasitic table of the drawn cells")
     sub.set_defaults(function=command_predict)
     sub = commands.add_parser("compare", help="simulate the schematic tile's rf bench and print it beside the prediction")
     sub.add_argument("--sizing", default=DEFAULT_SIZING)
     sub.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     sub.add_argument("--max-step", default=None, help="maximum transient step, for example 40p")
+    sub.add_argument("--view", default="schematic", choices=("schematic", "extracted"),
+                     help="simulate the schematic cells, or the cells drawn and extracted with signoff extract")
+    sub.add_argument("--flo", nargs="*", help="LO settings in GHz (default 0.5 1 2)")
+    sub.add_argument("--save", help="write the simulated figures to this JSON file")
     sub.set_defaults(function=command_compare)
     args = parser.parse_args(argv)
     try:
         args.function(args)
     except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
-            equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError) as error:
+            equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError,
+            parasitics.ParasiticError, extracted.ExtractionError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

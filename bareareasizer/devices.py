@@ -21,6 +21,10 @@ BIAS_MV = tuple(range(350, 851, 10))
 GATE_MV = tuple(range(0, 1321, 20))
 RESISTOR_PROBE_V = 0.01
 
+# Diffusion lengths of the kit's MOS PCell beyond the outer gates and between two gates (um)
+OUTER_DIFFUSION = 0.34
+INNER_DIFFUSION = 0.38
+
 # Result keys, arrays against the bias for the transistors
 MOS_KEYS = ("current", "gm", "gds", "cgg", "cgd", "cdg", "cdd", "noise")
 SWITCH_KEYS = ("gon", "c_drain", "c_source", "c_gate")
@@ -98,23 +102,57 @@ def _drive(terminal, source, conductance):
     ]
 
 
+def drawn_fingers(model, w_um, l_um, ng, even, odd, gate, bulk):
+    """Instance lines of a strapped MOS as laid out: one device per finger, as Magic extracts it.
+
+    The diffusion columns are counted from the left, and the even ones (the two outer columns
+    among them for an even finger count) connect to node even, the odd ones to node odd. Each
+    finger takes half of every inner diffusion and the whole of an outer one. Like the extracted
+    netlist, the devices set pre_layout=0, which drops the model's own estimate of the overlap and
+    fringe capacitance that the extraction now carries.
+    """
+    finger = w_um / ng
+
+    def diffusion(column):
+        length = OUTER_DIFFUSION if column in (0, ng) else INNER_DIFFUSION / 2
+        perimeter = 2 * (OUTER_DIFFUSION + finger) if column in (0, ng) else INNER_DIFFUSION + finger
+        return length * finger, perimeter
+
+    lines = []
+    for index in range(int(ng)):
+        left, right = index, index + 1
+        nodes = {left: even if left % 2 == 0 else odd, right: even if right % 2 == 0 else odd}
+        (drain_area, drain_perimeter), (source_area, source_perimeter) = diffusion(left), diffusion(right)
+        lines.append(f"xf{index} {nodes[left]} {gate} {nodes[right]} {bulk} {model} w={_size(finger)}u l={_size(l_um)}u "
+                     f"ad={_size(drain_area)}p pd={_size(drain_perimeter)}u as={_size(source_area)}p ps={_size(source_perimeter)}u "
+                     "pre_layout=0")
+    return lines
+
+
+def _device_lines(kind, w_um, l_um, ng, drain, gate, source, bulk, drawn, drawn_drain_even):
+    if drawn:
+        even, odd = (drain, source) if drawn_drain_even else (source, drain)
+        return drawn_fingers(f"sg13_lv_{kind}", w_um, l_um, ng, even, odd, gate, bulk)
+    return [f"xdut {drain} {gate} {source} {bulk} sg13_lv_{kind} w={_size(w_um)}u l={_size(l_um)}u ng={int(ng)}"]
+
+
 # Inverter devices
 
-def _mos_job(kind, w_um, l_um, ng, corner):
+def _mos_job(kind, w_um, l_um, ng, corner, drawn=False):
     if kind not in KINDS:
         raise DeviceError(f"device kind must be nmos or pmos, got {kind!r}")
     _check_size(w_um=w_um, l_um=l_um, ng=ng)
     _check_corner(corner)
-    key = f"mos_{kind}_w{_size(w_um)}_l{_size(l_um)}_ng{int(ng)}_{corner}"
-    device = f"sg13_lv_{kind} w={_size(w_um)}u l={_size(l_um)}u ng={int(ng)}"
+    key = f"mos_{kind}_w{_size(w_um)}_l{_size(l_um)}_ng{int(ng)}_{corner}" + ("_drawn" if drawn else "")
 
-    # Place the source and bulk on their rail
+    # Place the source and bulk on their rail; as drawn, the rail takes the even diffusion columns
     if kind == "nmos":
-        body = [f"xdut drain gate 0 0 {device}"]
+        body = _device_lines(kind, w_um, l_um, ng, "drain", "gate", "0", "0", drawn, False)
         bias = "$mv/1000"
         current = "-i(vdrain)"
     else:
-        body = [f"xdut drain gate supply supply {device}", f"vsupply supply 0 dc {SUPPLY_V}"]
+        body = _device_lines(kind, w_um, l_um, ng, "drain", "gate", "supply", "supply", drawn, False)
+        body.append(f"vsupply supply 0 dc {SUPPLY_V}")
         bias = f"{SUPPLY_V} - $mv/1000"
         current = "i(vdrain)"
 
@@ -146,18 +184,20 @@ def _mos_job(kind, w_um, l_um, ng, corner):
         "  destroy all",
         "end",
     ]
-    title = f"{kind} w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)} diode bias sweep at {corner}"
+    title = f"{kind} w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)}{' as drawn' if drawn else ''} diode bias sweep at {corner}"
     return _sweep_job(key, _deck(title, corner, body, control), "v", BIAS_MV, MOS_KEYS)
 
 
 # Path switch
 
-def _switch_job(w_um, l_um, ng, corner):
+def _switch_job(w_um, l_um, ng, corner, drawn=False):
     _check_size(w_um=w_um, l_um=l_um, ng=ng)
     _check_corner(corner)
-    key = f"switch_w{_size(w_um)}_l{_size(l_um)}_ng{int(ng)}_{corner}"
-    body = [
-        f"xdut drain gate source 0 sg13_lv_nmos w={_size(w_um)}u l={_size(l_um)}u ng={int(ng)}",
+    key = f"switch_w{_size(w_um)}_l{_size(l_um)}_ng{int(ng)}_{corner}" + ("_drawn" if drawn else "")
+
+    # As drawn, the drain (X) takes the even diffusion columns and the source (S) the odd ones
+    body = _device_lines("nmos", w_um, l_um, ng, "drain", "gate", "source", "0", drawn, True)
+    body += [
         "vgate gate 0 dc 0 ac 0",
         "vdrain drain 0 dc 0 ac 0",
         "vsource source 0 dc 0 ac 0",
@@ -178,7 +218,7 @@ def _switch_job(w_um, l_um, ng, corner):
             control += ["  let gon_$mv = real(y[0])", "  print gon_$mv"]
         control += [f"  print c_{terminal}_$mv", f"  alter @{source}[acmag] = 0"]
     control += ["  destroy all", "end"]
-    title = f"switch nmos w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)} gate sweep at {corner}"
+    title = f"switch nmos w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)}{' as drawn' if drawn else ''} gate sweep at {corner}"
     return _sweep_job(key, _deck(title, corner, body, control), "vgs", GATE_MV, SWITCH_KEYS)
 
 
@@ -331,23 +371,23 @@ def _measure(jobs):
 
 # Public measurements
 
-def mos(kind, w_um, l_um, ng, corner):
+def mos(kind, w_um, l_um, ng, corner, drawn=False):
     """Sweep a diode-connected inverter device over |VGS| = |VDS| = v from 0.35 to 0.85 V.
 
     Returns arrays against v (V): current (A, positive), gm and gds (S), the 1 GHz admittance
     capacitances cgg, cgd, cdg and cdd (F, Im(Y)/omega, current into the first terminal per
     volt at the second), and noise, the drain current noise at 1 GHz (A2/Hz).
     """
-    return _measure([_mos_job(kind, w_um, l_um, ng, corner)])[0]
+    return _measure([_mos_job(kind, w_um, l_um, ng, corner, drawn)])[0]
 
 
-def switch(w_um, l_um, ng, corner):
+def switch(w_um, l_um, ng, corner, drawn=False):
     """Sweep the gate of a path switch from 0 to 1.32 V with its drain and source at 0 V.
 
     Returns arrays against vgs (V): gon (S, at VDS = 0) and the 1 GHz capacitances
     c_drain, c_source and c_gate (F) of each node to everything else held.
     """
-    return _measure([_switch_job(w_um, l_um, ng, corner)])[0]
+    return _measure([_switch_job(w_um, l_um, ng, corner, drawn)])[0]
 
 
 def rppd(w_um, l_um, corner):
@@ -360,18 +400,21 @@ def cmim(w_um, l_um, corner):
     return _measure([_cmim_job(w_um, l_um, corner)])[0]
 
 
-def _device_job(device, entry, corner):
+def _device_job(device, entry, corner, drawn=False):
     if device in KINDS:
-        return _mos_job(device, entry["w_um"], entry["l_um"], entry["ng"], corner)
+        return _mos_job(device, entry["w_um"], entry["l_um"], entry["ng"], corner, drawn)
     if device == "switch":
-        return _switch_job(entry["w_um"], entry["l_um"], entry["ng"], corner)
+        return _switch_job(entry["w_um"], entry["l_um"], entry["ng"], corner, drawn)
     if "plates" in entry:
         return _cmim_job(entry["w_um"], entry["l_um"], corner)
     return _rppd_job(entry["w_um"], entry["l_um"], corner)
 
 
-def characterise(sizing, corners):
-    """Measure every device of a loaded sizing at every corner, as results[corner][cell][device]."""
+def characterise(sizing, corners, drawn=False):
+    """Measure every device of a loaded sizing at every corner, as results[corner][cell][device].
+
+    With drawn, the transistors carry the diffusions of their layout, one device per finger.
+    """
     corners = list(corners)
     for corner in corners:
         _check_corner(corner)
@@ -382,7 +425,7 @@ def characterise(sizing, corners):
             for device in devices:
                 entry = sizing[cell][device]
                 places.append((corner, cell, device, entry))
-                jobs.append(_device_job(device, entry, corner))
+                jobs.append(_device_job(device, entry, corner, drawn))
     print(f"devices: {len(jobs) // max(1, len(corners))} devices at {', '.join(corners)}", flush=True)
 
     results = {corner: {cell: {} for cell in sizing_file.LAYOUT} for corner in corners}

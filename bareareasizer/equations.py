@@ -1,7 +1,7 @@
 """Equations of the Gm1 and Z1 stage"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -113,6 +113,8 @@ class Stage:
     c_switch_source: float
     c_path: float
     c_load: float = 200e-15
+    wiring: dict = field(default_factory=dict)
+    c_switch_bridge: float = 0.0
 
 
 def _at(table, key, volts, axis="vgs"):
@@ -153,7 +155,7 @@ def _connect(matrix, a, b, admittance):
         matrix[b, a] -= admittance
 
 
-def network(stage, frequency, r_source=R_SOURCE, lo_running=True, flo=None):
+def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
     """Nodal admittance matrix of everything but the N-path filter, at a positive frequency."""
     omega = 2 * math.pi * frequency
     matrix = np.zeros((NODES, NODES), dtype=complex)
@@ -182,19 +184,21 @@ def network(stage, frequency, r_source=R_SOURCE, lo_running=True, flo=None):
     matrix[OUT, GATE] += inverter.gm + 1j * omega * inverter.cdg
     matrix[OUT, OUT] += inverter.gds + 1j * omega * inverter.cdd
 
+    # Wiring capacitance of the drawn cells, None being AC ground
+    for (a, b), capacitance in stage.wiring.items():
+        _connect(matrix, a, b, 1j * omega * capacitance)
+
     # Switch drains on IN, gates held by the LO sources
     _connect(matrix, IN, None, 1j * omega * stage.paths * stage.c_switch_drain)
 
-    # Switched nodes of the Miller option follow OUT while their switch is off
+    # Every switched node of the Miller option follows OUT through its path capacitor, and the
+    # capacitance across each open switch ties IN to a node that moves with OUT
+    off = stage.paths - 1 if lo_running else stage.paths
     if stage.option == "miller":
-        off = stage.paths - 1 if lo_running else stage.paths
-        _connect(matrix, OUT, None, 1j * omega * off * stage.c_switch_source)
-
-    # Recharge each switched node from OUT to IN once a period
-    if lo_running and stage.option == "miller":
-        if flo is None:
-            raise EquationError("the Miller option needs fLO for the switched-node conductance")
-        _connect(matrix, IN, OUT, stage.paths * flo * stage.c_switch_source)
+        _connect(matrix, OUT, None, 1j * omega * stage.paths * stage.c_switch_source)
+        _connect(matrix, IN, OUT, 1j * omega * off * stage.c_switch_bridge)
+    else:
+        _connect(matrix, IN, None, 1j * omega * off * stage.c_switch_bridge)
     return matrix
 
 
@@ -202,9 +206,9 @@ def _port(stage):
     return (IN, OUT) if stage.option == "miller" else (IN, None)
 
 
-def port_impedance(stage, frequency, flo, r_source=R_SOURCE):
+def port_impedance(stage, frequency, r_source=R_SOURCE):
     """Impedance of the rest of the stage across the N-path port, source EMF shorted."""
-    matrix = network(stage, frequency, r_source, flo=flo)
+    matrix = network(stage, frequency, r_source)
     a, b = _port(stage)
     drive = np.zeros(NODES, dtype=complex)
     drive[a] += 1
@@ -223,13 +227,13 @@ def path_capacitance(stage):
 
 def filter_impedance(stage, frequency, flo, r_source=R_SOURCE):
     """Impedance of the stage's N-path filter across its port at frequency."""
-    return npath_impedance(lambda f: port_impedance(stage, f, flo, r_source), flo, frequency - flo,
+    return npath_impedance(lambda f: port_impedance(stage, f, r_source), flo, frequency - flo,
                            stage.r_on, path_capacitance(stage), stage.paths)
 
 
 def response(stage, frequency, flo=None, r_source=R_SOURCE):
     """Node voltages for a 1 V source EMF at frequency, with the LO at flo (None: every switch off)."""
-    matrix = network(stage, frequency, r_source, lo_running=flo is not None, flo=flo)
+    matrix = network(stage, frequency, r_source, lo_running=flo is not None)
     if flo is not None:
         a, b = _port(stage)
         _connect(matrix, a, b, 1 / filter_impedance(stage, frequency, flo, r_source))
@@ -257,15 +261,19 @@ def static_path_impedance(r_on, c_path, frequency, c_drain=0.0, c_source=0.0):
     return z_on
 
 
-def build_stage(sizing, corner, devices):
-    """Element values of a loaded sizing at one corner, from the device characterisation."""
+def build_stage(sizing, corner, devices, wiring=None):
+    """Element values of a loaded sizing at one corner, from the device characterisation.
+
+    With wiring, the parasitic terms of the drawn cells (parasitics.terms) are added, and devices
+    should then come from the characterisation as drawn.
+    """
     try:
         parts = devices[corner]
     except KeyError:
         raise EquationError(f"no device characterisation at corner {corner!r}") from None
     amplifier, path = parts["gm1"], parts["z1_path"]
     switch = path["switch"]
-    return Stage(
+    stage = Stage(
         corner=corner,
         temperature=spice.CORNERS[corner][3],
         option=sizing["option"],
@@ -285,6 +293,37 @@ def build_stage(sizing, corner, devices):
         c_switch_drain=_at(switch, "c_drain", 0.0),
         c_switch_source=_at(switch, "c_source", 0.0),
         c_path=path["capacitor"]["capacitance"],
+    )
+    if wiring is None:
+        return stage
+    return drawn_stage(stage, wiring)
+
+
+def drawn_stage(stage, wiring):
+    """The stage with the fitted wiring terms of gm1 and z1_path (F and ohm) added."""
+    amplifier, path = wiring["gm1"], wiring["z1_path"]
+    paths = stage.paths
+    miller = stage.option == "miller"
+    terms = {
+        (IN, None): amplifier["IN-VSS"] + amplifier["IN-VDD"] + (0.0 if miller else paths * path["X-Y"]),
+        (OUT, None): amplifier["OUT-VSS"] + amplifier["OUT-VDD"] + (paths * (path["Y-VSS"] + path["Y-LO"]) if miller else 0.0),
+        (GATE, None): amplifier["G-VSS"] + amplifier["G-VDD"],
+        (FB, None): amplifier["FB-VSS"] + amplifier["FB-VDD"],
+        (IN, GATE): amplifier["IN-G"],
+        (IN, FB): amplifier["IN-FB"],
+        (OUT, GATE): amplifier["OUT-G"],
+        (IN, OUT): amplifier["IN-OUT"] + (paths * path["X-Y"] if miller else 0.0),
+        (GATE, FB): amplifier["G-FB"],
+        (OUT, FB): amplifier["OUT-FB"],
+    }
+    return replace(
+        stage,
+        r_on=stage.r_on + wiring["resistance"]["X"] + wiring["resistance"]["S"],
+        c_switch_drain=stage.c_switch_drain + path["X-VSS"] + path["X-LO"],
+        c_switch_source=stage.c_switch_source + path["S-VSS"] + path["S-LO"],
+        c_switch_bridge=path["X-S"],
+        c_path=stage.c_path + path["Y-S"],
+        wiring=terms,
     )
 
 
@@ -344,6 +383,12 @@ TOPMETAL1_MAX_DENSITY = 0.70    # TM1.d
 ROUTING_UM = 10.0               # channel between path cells for IN and the LO lines
 RING_UM = 5.0                   # margin around the tile for VDD, VSS and fill
 
+# Switch column of z1_path beside its plate: left margin, diffusion pitch without the gate, gap to the plate
+SWITCH_MARGIN_UM = 2.0
+SWITCH_DIFFUSION_UM = 0.38
+SWITCH_END_UM = 0.3
+SWITCH_TO_PLATE_UM = 1.0
+
 
 def plate_box(w_um, l_um):
     return (w_um + 2 * MIM_ENCLOSURE_UM, l_um + 2 * MIM_ENCLOSURE_UM)
@@ -357,8 +402,10 @@ def cell_boxes(sizing):
     plates = int(amplifier["input_capacitor"]["plates"])
     gm1 = (feedback[0] + ISLAND_GAP_UM + plates * inputs[0], max(feedback[1], inputs[1]))
     capacitor = sizing["z1_path"]["capacitor"]
-    z1_path = plate_box(capacitor["w_um"], capacitor["l_um"])
-    return {"gm1": gm1, "z1_path": z1_path}
+    switch = sizing["z1_path"]["switch"]
+    plate_w, plate_h = plate_box(capacitor["w_um"], capacitor["l_um"])
+    column = SWITCH_MARGIN_UM + SWITCH_END_UM + int(switch["ng"]) * (SWITCH_DIFFUSION_UM + switch["l_um"]) + SWITCH_TO_PLATE_UM
+    return {"gm1": gm1, "z1_path": (column + plate_w, plate_h)}
 
 
 def tile_box(sizing):
@@ -378,7 +425,8 @@ def tile_box(sizing):
 
     # Grow the box for the density limits
     paths = int(sizing["paths"])
-    metal5 = paths * path_w * path_h + gm1_w * gm1_h
+    capacitor = sizing["z1_path"]["capacitor"]
+    metal5 = paths * math.prod(plate_box(capacitor["w_um"], capacitor["l_um"])) + gm1_w * gm1_h
     amplifier = sizing["gm1"]
     topmetal1 = paths * sizing["z1_path"]["capacitor"]["w_um"] * sizing["z1_path"]["capacitor"]["l_um"]
     for name in ("feedback_capacitor", "input_capacitor"):

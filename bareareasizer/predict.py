@@ -1,9 +1,10 @@
 """Predicted and simulated figures of a sizing"""
 
+import json
 import tomllib
 from pathlib import Path
 
-from . import benches, devices, equations, measure, netlist, spice
+from . import benches, devices, equations, extracted, measure, netlist, parasitics, spice
 
 LO_SETTINGS = (0.5e9, 1e9, 2e9)
 NOISE_FREQUENCY = 1e9
@@ -48,13 +49,21 @@ def worst_case(entries, sense):
     return next((entry for entry in entries if entry[0] == value))
 
 
-def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS):
-    """Predicted figures by (corner, fLO), the noise figure by corner, and the tile box."""
-    characterised = devices.characterise(sizing, corners)
+VIEWS = ("schematic", "layout-aware")
+
+
+def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, layout=False, table=parasitics.TABLE):
+    """Predicted figures by (corner, fLO), the noise figure by corner, and the tile box.
+
+    With layout, the transistors are characterised as drawn and the fitted wiring of the drawn
+    cells is added (the layout-aware figures); otherwise the schematic's.
+    """
+    characterised = devices.characterise(sizing, corners, drawn=layout)
+    wiring = parasitics.terms(parasitics.read_table(table), sizing) if layout else None
     rf, noise = {}, {}
     for corner in corners:
-        stage = equations.build_stage(sizing, corner, characterised)
-        print(f"predict: {corner}: self-bias {stage.inverter.bias:.3f} V, Gm {1e3 * stage.inverter.gm:.1f} mS, "
+        stage = equations.build_stage(sizing, corner, characterised, wiring)
+        print(f"predict: {corner}, {VIEWS[layout]}: self-bias {stage.inverter.bias:.3f} V, Gm {1e3 * stage.inverter.gm:.1f} mS, "
               f"R_on {stage.r_on:.1f} ohm, path capacitor {1e12 * stage.c_path:.2f} pF", flush=True)
         for flo in lo_settings:
             rf[corner, flo] = equations.stage_figures(stage, flo)
@@ -62,21 +71,9 @@ def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS):
     return rf, noise, equations.tile_box(sizing)
 
 
-def format_prediction(sizing, rf, noise, box, limits):
-    lines = ["| Corner | fLO (GHz) | Side | Gain (dB) | S11 (dB) | Rejection (dB) |", "|---|---|---|---|---|---|"]
-    for (corner, flo), figures in rf.items():
-        for side in measure.SIDES:
-            lines.append(f"| {corner} | {flo / 1e9:g} | {side} | {figures[f'gain_db_{side}']:.2f} "
-                         f"| {figures[f's11_db_{side}']:.2f} | {figures[f'rejection_db_{side}']:.2f} |")
-
-    lines += ["", "| Corner | fLO (GHz) | Bandwidth (MHz) | Centre from fLO (MHz) | IDD (mA) | NF at 1 GHz (dB) |",
-              "|---|---|---|---|---|---|"]
-    for (corner, flo), figures in rf.items():
-        lines.append(f"| {corner} | {flo / 1e9:g} | {figures['bw_mhz']:.2f} | {figures['fc_offset_mhz']:+.2f} "
-                     f"| {figures['idd_ma']:.2f} | {noise[corner]:.2f} |")
-
-    # Hold the worst corner and LO setting of each row to its limit
-    lines += ["", "| Row | Worst predicted | At | Limit | Meets |", "|---|---|---|---|---|"]
+def worst_rows(rf, noise, box, limits):
+    """Worst (value, where) of every binding row that the equations predict, with the row's limit."""
+    rows = {}
     for figure, (name, sense, limit) in limits.items():
         if figure in RF_ROWS:
             entries = [(figures[figure], f"{corner}, {flo / 1e9:g} GHz") for (corner, flo), figures in rf.items()]
@@ -86,11 +83,43 @@ def format_prediction(sizing, rf, noise, box, limits):
             entries = [(box["area_um2"], "floorplan model")]
         else:
             raise SpecError(f"row {name} holds {figure}, which the equations do not predict")
-        value, where = worst_case(entries, sense)
+        rows[name] = worst_case(entries, sense) + (sense, limit)
+    return rows
+
+
+def format_prediction(sizing, predictions, limits):
+    """Tables of the predicted figures, each cell giving the schematic / layout-aware values."""
+    schematic, layout = predictions["schematic"], predictions["layout-aware"]
+    rf, drawn = schematic[0], layout[0]
+    lines = ["Each figure is schematic / layout-aware.", "",
+             "| Corner | fLO (GHz) | Side | Gain (dB) | S11 (dB) | Rejection (dB) |", "|---|---|---|---|---|---|"]
+    for key, figures in rf.items():
+        corner, flo = key
+        for side in measure.SIDES:
+            cells = [f"{figures[f'{row}_{side}']:.2f} / {drawn[key][f'{row}_{side}']:.2f}"
+                     for row in ("gain_db", "s11_db", "rejection_db")]
+            lines.append(f"| {corner} | {flo / 1e9:g} | {side} | " + " | ".join(cells) + " |")
+
+    lines += ["", "| Corner | fLO (GHz) | Bandwidth (MHz) | Centre from fLO (MHz) | IDD (mA) | NF at 1 GHz (dB) |",
+              "|---|---|---|---|---|---|"]
+    for key, figures in rf.items():
+        corner, flo = key
+        lines.append(f"| {corner} | {flo / 1e9:g} | {figures['bw_mhz']:.2f} / {drawn[key]['bw_mhz']:.2f} "
+                     f"| {figures['fc_offset_mhz']:+.2f} / {drawn[key]['fc_offset_mhz']:+.2f} "
+                     f"| {figures['idd_ma']:.2f} / {drawn[key]['idd_ma']:.2f} "
+                     f"| {schematic[1][corner]:.2f} / {layout[1][corner]:.2f} |")
+
+    # Hold the worst corner and LO setting of each row to its limit
+    lines += ["", "| Row | Worst, schematic | At | Worst, layout-aware | At | Limit | Meets, layout-aware |",
+              "|---|---|---|---|---|---|---|"]
+    worst = {view: worst_rows(*predictions[view], limits) for view in VIEWS}
+    for name, (value, where, sense, limit) in worst["layout-aware"].items():
+        first, first_where, _, _ = worst["schematic"][name]
         meets = value >= limit if sense == "min" else value <= limit
         bound = f"at least {limit:g}" if sense == "min" else f"at most {limit:g}"
-        lines.append(f"| {name} | {value:.2f} | {where} | {bound} | {'yes' if meets else 'no'} |")
+        lines.append(f"| {name} | {first:.2f} | {first_where} | {value:.2f} | {where} | {bound} | {'yes' if meets else 'no'} |")
 
+    box = layout[2]
     lines += ["", f"Tile box {box['area_um2']:.0f} um2 (floorplan {box['floorplan_um2']:.0f} um2, "
               f"Metal5 {box['metal5_um2']:.0f} um2, TopMetal1 {box['topmetal1_um2']:.0f} um2), "
               f"MIM {equations.mim_area(sizing):.0f} um2"]
@@ -114,6 +143,30 @@ def simulation(sizing_path, sizing, corner, lo_settings=LO_SETTINGS, max_step=No
         figures[flo] = measure.rf_figures(waves, flo, 5e6, 10e6, 100e6, *benches.RF_WINDOW)
         figures[flo]["seconds"] = values["seconds"]
     return figures
+
+
+def extracted_simulation(sizing_path, corner, lo_settings=LO_SETTINGS, max_step=None, folder="build/compare/extracted"):
+    """rf bench figures of the tile around the sizing's cells as drawn and extracted, one run per LO setting."""
+    netlists = extracted.extract(sizing_path, folder)
+    print(f"compare: extracted {', '.join(str(path) for path in netlists.values())}", flush=True)
+    points = [(corner, flo) for flo in lo_settings]
+    figures = extracted.simulate("compare_extracted", netlists["gm1"], netlists["z1_path"], points, max_step)
+    return {flo: figures[corner, flo] for _, flo in points}
+
+
+def save_figures(path, sizing_path, view, corner, simulated):
+    """Write simulated figures as a JSON case that names the command that made it."""
+    data = {
+        "made_by": f"bareareasizer compare --sizing {sizing_path} --view {view} --corner {corner}",
+        "view": view,
+        "corner": corner,
+        "figures": {f"{flo / 1e9:g}": {key: value for key, value in figures.items() if isinstance(value, float)}
+                    for flo, figures in simulated.items()},
+    }
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    return path
 
 
 def format_comparison(corner, simulated, predicted):

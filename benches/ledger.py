@@ -2,13 +2,12 @@
 """Run ledger timing"""
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bareareasizer import benches, spice  # noqa: E402
+from bareareasizer import benches, extracted, spice  # noqa: E402
 
 CONFIG = "signoff/gm1_z1_tile.toml"
 FLO = 2e9
@@ -17,29 +16,6 @@ FULL_NS = 300
 PATHS = 8
 # Runs of one signoff run in 2 GHz equivalents (design review R8)
 RUN_EQUIVALENTS = 60
-
-
-def tile_netlist(gm1, path, out):
-    """Write the tile's own subcircuit around the given gm1 and z1_path netlists."""
-    text = Path("cells/gm1_z1_tile.spice").read_text()
-    tile = text[text.index(".SUBCKT gm1_z1_tile"):]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("* Tile around the cells of the ledger run, written by benches/ledger.py\n"
-                   f".include {gm1}\n.include {path}\n{tile}")
-    return out
-
-
-def device_count(netlist):
-    text = Path(netlist).read_text().lower()
-    counts = {"mos": 0, "resistor": 0, "capacitor": 0}
-    for line in text.splitlines():
-        if re.search(r"\bsg13_lv_[np]mos\b", line):
-            counts["mos"] += 1
-        elif line.startswith("r") or re.search(r"\brppd\b", line):
-            counts["resistor"] += 1
-        elif line.startswith("c") or re.search(r"\bcap_cmim\b", line):
-            counts["capacitor"] += 1
-    return counts
 
 
 def main():
@@ -63,10 +39,10 @@ def main():
         for netlist in (gm1, path):
             if not netlist.exists():
                 sys.exit(f"ledger: {netlist} is missing")
-        gm1_devices, path_devices = device_count(gm1), device_count(path)
+        gm1_devices, path_devices = extracted.device_count(gm1), extracted.device_count(path)
         devices = {key: gm1_devices[key] + PATHS * path_devices[key] for key in gm1_devices}
         print(f"ledger: {stop_ns:g} ns rf bench of the {view} tile at 2 GHz, one thread")
-        tile = tile_netlist(gm1, path, root / f"build/ledger/{view}.spice")
+        tile = extracted.tile_netlist(gm1, path, root / f"build/ledger/{view}.spice")
         deck = benches.render("rf", "tt", [tile], dict(benches.RF_CONDITIONS, flo=f"{FLO:g}"), stop=f"{stop_ns:g}n")
         figures = spice.run(f"ledger_{view}", deck, [], timeout=3600)
         seconds = figures["seconds"]

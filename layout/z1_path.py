@@ -6,47 +6,67 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import pcells
+import geometry
 
-sizing, output_path = pcells.arguments(globals(), "z1_path")
+# Switch origin, clear of the cell's left edge where X, LO and VSS leave
+SWITCH_ORIGIN = (2.0, 3.0)
+
+# Metal5 between the switch and the capacitor's bottom plate
+SWITCH_TO_PLATE = 1.0
+
+# Metal5 drawn beyond the capacitor's own bottom plate, to end the top plate's fringe field on S
+PLATE_SHIELD = 0.0
+
+# X wire to the left edge, kept above the gate pad by more than the Metal2 space
+X_WIRE_CLEARANCE = 0.5
 
 # read the sizes
-switch_width = pcells.size(sizing, "z1_path", "switch", "w_um")
-switch_length = pcells.size(sizing, "z1_path", "switch", "l_um")
-switch_fingers = pcells.count(sizing, "z1_path", "switch", "ng")
-cap_width = pcells.size(sizing, "z1_path", "capacitor", "w_um")
-cap_length = pcells.size(sizing, "z1_path", "capacitor", "l_um")
-if pcells.count(sizing, "z1_path", "capacitor", "plates") != 1:
-    pcells.fail("z1_path.capacitor.plates must be 1")
+sizing, output_path = geometry.arguments(globals(), "z1_path")
+switch_width = geometry.size(sizing, "z1_path", "switch", "w_um")
+switch_length = geometry.size(sizing, "z1_path", "switch", "l_um")
+switch_fingers = geometry.count(sizing, "z1_path", "switch", "ng")
+cap_width = geometry.size(sizing, "z1_path", "capacitor", "w_um")
+cap_length = geometry.size(sizing, "z1_path", "capacitor", "l_um")
+if geometry.count(sizing, "z1_path", "capacitor", "plates") != 1:
+    geometry.fail("z1_path.capacitor.plates must be 1")
 
-layout, top = pcells.new_layout("z1_path")
+layout, top = geometry.new_layout("z1_path")
 
-# place the capacitor with its Metal5 plate on the origin
-margin = 0.6
-pcells.place(top, "cmim", {"w": pcells.um(cap_width), "l": pcells.um(cap_length)}, margin, margin)
-
-# tuck the switch under the bottom plate, at the left edge
-switch, parts = pcells.transistor(layout, "nmos", switch_width, switch_length, switch_fingers, tap_to_source=False)
-origin = pya.DTrans(2.0, 3.0)
+# place the switch left of the capacitor
+# The outer diffusions (even columns) go to X, so S carries only inner diffusions.
+switch, parts = geometry.transistor(layout, "nmos", switch_width, switch_length, switch_fingers, tap_to_even=False)
+origin = pya.DTrans(*SWITCH_ORIGIN)
 top.insert(pya.DCellInstArray(switch.cell_index(), pya.DCplxTrans(origin)))
-source = parts["source"].transformed(origin)
-drain = parts["drain"].transformed(origin)
+x_strap = parts["even"].transformed(origin)
+s_strap = parts["odd"].transformed(origin)
 pad = parts["pad"].transformed(origin)
 tap = parts["tap"].transformed(origin)
 
-# take the source up to the bottom plate
-pcells.stack(top, source, "Metal2", "Metal5")
+# place the capacitor beside the switch, its Metal5 plate level with the switch's bottom
+plate_left = x_strap.right + SWITCH_TO_PLATE + PLATE_SHIELD
+plate_bottom = tap.bottom + PLATE_SHIELD
+capacitor = geometry.place(top, "cmim", {"w": geometry.um(cap_width), "l": geometry.um(cap_length)}, 0, 0)
+own_plate = geometry.layer_box(capacitor, "Metal5")
+capacitor.transform(pya.DTrans(geometry.snap(plate_left - own_plate.left), geometry.snap(plate_bottom - own_plate.bottom)))
+plate = geometry.layer_box(capacitor, "Metal5")
+if PLATE_SHIELD > 0:
+    shield = plate.enlarged(PLATE_SHIELD, PLATE_SHIELD)
+    geometry.rect(top, "Metal5", shield.left, shield.bottom, shield.right, shield.top)
 
-# bring drain, gate and tap out to the left edge
-pcells.rect(top, "Metal2", 0, drain.center().y - 2.0, drain.left, drain.center().y + 2.0)
-pcells.stack(top, pad, "Metal1", "Metal2")
-pcells.rect(top, "Metal2", 0, pad.bottom, pad.right, pad.top)
-pcells.rect(top, "Metal1", 0, tap.bottom, tap.left + 0.1, tap.top)
+# take S up to Metal5 and across to the plate
+geometry.stack(top, s_strap, "Metal2", "Metal5")
+geometry.rect(top, "Metal5", s_strap.left, s_strap.bottom, plate.left, s_strap.top)
+
+# bring X, the gate and the tap out to the left edge
+geometry.rect(top, "Metal2", 0, pad.top + X_WIRE_CLEARANCE, x_strap.left, x_strap.top)
+geometry.stack(top, pad, "Metal1", "Metal2")
+geometry.rect(top, "Metal2", 0, pad.bottom, pad.right, pad.top)
+geometry.rect(top, "Metal1", 0, tap.bottom, tap.left + 0.1, tap.top)
 
 # label the ports
-pcells.label(top, "Metal2", "X", 0.5, drain.center().y)
-pcells.label(top, "Metal2", "LO", 0.4, pad.center().y, 0.35)
-pcells.label(top, "Metal1", "VSS", 0.4, tap.center().y, 0.35)
-pcells.label(top, "TopMetal1", "Y", margin + cap_width / 2, margin + cap_length / 2)
+geometry.label(top, "Metal2", "X", 0.5, (pad.top + X_WIRE_CLEARANCE + x_strap.top) / 2)
+geometry.label(top, "Metal2", "LO", 0.4, pad.center().y, 0.35)
+geometry.label(top, "Metal1", "VSS", 0.4, tap.center().y, 0.35)
+geometry.label(top, "TopMetal1", "Y", plate.center().x, plate.center().y)
 
-pcells.write(layout, top, output_path)
+geometry.write(layout, top, output_path)

@@ -57,6 +57,15 @@ def test_predict_prints_every_row(capsys, needs_ngspice):
     for row in ("supply_current", "s11", "gain", "rejection", "channel_bandwidth", "noise_figure", "tile_area"):
         assert f"| {row} |" in output
     assert "Tile box" in output
+    assert "Each figure is schematic / layout-aware." in output
+    assert "| Row | Worst, schematic | At | Worst, layout-aware |" in output
+
+
+def test_predict_refuses_a_garbled_parasitic_table(capsys, needs_ngspice):
+    print("predict with a garbled parasitic table must fail and name the table")
+    table = CASES / "parasitics_table_garbled.toml"
+    assert cli.main(["predict", "--sizing", str(SIZING), "--spec", str(LIMITS), "--parasitics", str(table)]) == 2
+    assert "parasitics_table_garbled.toml: not valid TOML" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case, message", [

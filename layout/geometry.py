@@ -1,4 +1,4 @@
-# SG13G2 layout helpers
+# Geometry helpers of the layout scripts
 
 import os
 import sys
@@ -16,12 +16,43 @@ LAYERS = {
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+PIN, TEXT = 2, 25
 
+# Manufacturing grid (um)
 GRID = 0.005
 
-# via size, space and enclosure by the metals below and above (um)
-VIA_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
-             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.42)}
+# Design rules of the kit (um), named as in its rule deck
+CNT_A = 0.16     # Cont size
+CNT_B = 0.18     # Cont space
+CNT_D = 0.07     # GatPoly enclosure of Cont
+CNT_F = 0.11     # Cont on Activ to GatPoly
+GAT_C = 0.18     # GatPoly end cap over Activ
+M1_C1 = 0.05     # Metal1 end-cap enclosure of Cont
+V1_A = 0.19      # Via1 size
+V1_B1 = 0.29     # Via1 space in an array
+V1_C = 0.01      # Metal1 enclosure of Via1
+V1_C1 = 0.05     # Metal1 end-cap enclosure of Via1
+VN_A = 0.19      # Via2 to Via4 size
+VN_B1 = 0.29     # Via2 to Via4 space in an array
+VN_C1 = 0.05     # Metal2 to Metal5 end-cap enclosure of Via2 to Via4
+TV1_A = 0.42     # TopVia1 size
+TV1_B = 0.42     # TopVia1 space
+TV1_D = 0.42     # TopMetal1 enclosure of TopVia1, larger than the Metal5 enclosure TV1.c
+TM1_B = 1.64     # TopMetal1 space
+NW_C = 0.31      # NWell enclosure of P+Activ
+
+# Via size, array space and enclosure by the metals on both sides
+VIA_RULES = {"Via1": (V1_A, V1_B1, V1_C1), "Via2": (VN_A, VN_B1, VN_C1), "Via3": (VN_A, VN_B1, VN_C1),
+             "Via4": (VN_A, VN_B1, VN_C1), "TopVia1": (TV1_A, TV1_B, TV1_D)}
+
+# Strapped transistor: first diffusion column, strap gap at the finger's middle, gate bar and tap row
+COLUMN_START = 0.15
+STRAP_GAP = 0.3
+GATE_BAR = (-0.52, -0.18)
+GATE_METAL_BOTTOM = -0.8
+GATE_PAD_WIDTH = 0.8
+TAP_HEIGHT = 1.0
+TAP_GAP = 1.0
 
 
 def fail(message):
@@ -75,13 +106,13 @@ def layer(layout, name, datatype=0):
     return layout.layer(LAYERS[name], datatype)
 
 
-def place(cell, device, params, x=0.0, y=0.0):
-    """Place an SG13_dev PCell; returns the instance."""
+def place(cell, device, params, x_um=0.0, y_um=0.0):
+    """Place an SG13_dev PCell at (x_um, y_um); returns the instance."""
     layout = cell.layout()
     variant = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
     if variant is None:
         fail(f"SG13_dev has no PCell {device}; is KLAYOUT_PATH set to the kit?")
-    return cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(snap(x), snap(y))))
+    return cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(snap(x_um), snap(y_um))))
 
 
 def layer_box(instance, name):
@@ -130,54 +161,62 @@ def label(cell, metal, text, x, y, half=0.5):
     """A port label on the metal's text datatype with a small pin shape under it."""
     layout = cell.layout()
     x, y = snap(x), snap(y)
-    cell.shapes(layout.layer(LAYERS[metal], 25)).insert(pya.DText(text, x, y))
-    rect(cell, metal, x - half, y - half, x + half, y + half, 2)
+    cell.shapes(layout.layer(LAYERS[metal], TEXT)).insert(pya.DText(text, x, y))
+    rect(cell, metal, x - half, y - half, x + half, y + half, PIN)
 
 
-def transistor(layout, device, width, length, fingers, tap_to_source):
+def transistor(layout, device, width_um, length_um, fingers, tap_to_even):
     """A MOS PCell in its own cell, with its fingers strapped.
 
-    The gates are joined by a poly bar below the active area, which ends in a Metal1 pad at the left (x < 0).
-    Sources are strapped in Metal2 over the lower half, drains over the upper half, and a tap row runs below
-    the gate bar. Returns the cell and its boxes in the cell's coordinates.
+    The diffusion columns are counted from the left. The even ones, the two outer columns among them, are
+    strapped in Metal2 over the lower half of the fingers, and the odd ones over the upper half. The gates
+    are joined by a poly bar below the active area, which ends in a Metal1 pad at the left (x < 0), and a
+    tap row runs below the gate bar. Returns the cell and its boxes in the cell's coordinates.
     """
     cell = layout.create_cell(f"{device}_strapped_{fingers}")
-    place(cell, device, {"w": um(width), "l": um(length), "ng": fingers})
+    place(cell, device, {"w": um(width_um), "l": um(length_um), "ng": fingers})
     finger = pya.Region(cell.begin_shapes_rec(layer(layout, "Activ"))).bbox().to_dtype(layout.dbu).top
-    pitch = 0.16 + 2 * 0.11 + length  # contact, its space to the gate on each side, gate
-    columns = [0.15 + column * pitch for column in range(fingers + 1)]
-    right = columns[-1] + 0.15
+    pitch = CNT_A + 2 * CNT_F + length_um
+    columns = [COLUMN_START + column * pitch for column in range(fingers + 1)]
+    right = columns[-1] + COLUMN_START
     middle = round(finger / 2, 2)
 
-    # strap the source and drain columns
+    # strap the even and odd diffusion columns
+    # Widen each column's Metal1 only where its vias are. The PCell's own narrow columns carry the rest,
+    # which keeps the sidewall capacitance between neighbouring columns low.
+    via_half = V1_A / 2 + GRID
     for column, x in enumerate(columns):
-        rect(cell, "Metal1", x - 0.14, 0, x + 0.14, finger)
-        low, high = (0.1, middle - 0.35) if column % 2 == 0 else (middle + 0.35, finger - 0.1)
-        via_array(cell, "Via1", pya.DBox(x - 0.1, low, x + 0.1, high))
-    source = rect(cell, "Metal2", 0, -2.0 if tap_to_source else 0, right, middle - 0.3)
-    drain = rect(cell, "Metal2", 0, middle + 0.3, right, finger)
+        low, high = (0.1, middle - STRAP_GAP - V1_C1) if column % 2 == 0 else (middle + STRAP_GAP + V1_C1, finger - 0.1)
+        via_array(cell, "Via1", pya.DBox(x - via_half, low, x + via_half, high))
+        rect(cell, "Metal1", x - V1_A / 2 - V1_C, low - V1_C1, x + V1_A / 2 + V1_C, high + V1_C1)
+    even = rect(cell, "Metal2", 0, -(TAP_GAP + TAP_HEIGHT) if tap_to_even else 0, right, middle - STRAP_GAP)
+    odd = rect(cell, "Metal2", 0, middle + STRAP_GAP, right, finger)
 
     # join the gates and bring them to a pad
-    gate_left, gate_right = columns[0] + 0.19, columns[-1] - 0.19
-    rect(cell, "GatPoly", gate_left, -0.52, gate_right, -0.18)
-    contacts = int((gate_right - gate_left - 0.14 + 0.18) / 0.34)
-    start = gate_left + (gate_right - gate_left - (contacts * 0.34 - 0.18)) / 2
+    gate_left, gate_right = columns[0] + CNT_A / 2 + CNT_F, columns[-1] - CNT_A / 2 - CNT_F
+    bar_bottom, bar_top = GATE_BAR
+    rect(cell, "GatPoly", gate_left, bar_bottom, gate_right, bar_top)
+    contact_pitch = round(CNT_A + CNT_B, 3)
+    contacts = int((gate_right - gate_left - 2 * CNT_D + CNT_B) / contact_pitch)
+    start = gate_left + (gate_right - gate_left - (contacts * contact_pitch - CNT_B)) / 2
+    contact_bottom = bar_bottom + CNT_D
     for index in range(contacts):
-        x = snap(start + index * 0.34)
-        rect(cell, "Cont", x, -0.45, x + 0.16, -0.29)
-    rect(cell, "Metal1", -1.2, -0.8, gate_right, -0.24)
-    pad = rect(cell, "Metal1", -1.2, -0.8, -0.4, 1.0)
+        x = snap(start + index * contact_pitch)
+        rect(cell, "Cont", x, contact_bottom, x + CNT_A, contact_bottom + CNT_A)
+    rect(cell, "Metal1", -1.2, GATE_METAL_BOTTOM, gate_right, contact_bottom + CNT_A + M1_C1)
+    pad = rect(cell, "Metal1", -1.2, GATE_METAL_BOTTOM, -1.2 + GATE_PAD_WIDTH, 1.0)
 
     # add a tap row under the gate bar
     # Keep the tap 1 um tall. A narrower ntap1 leaves nBuLay slivers that fail NBL.a.
+    tap_bottom = -(TAP_GAP + TAP_HEIGHT)
     well = device.startswith("p")
-    place(cell, "ntap1" if well else "ptap1", {"w": um(right), "l": "1u"}, 0, -2.0)
-    tap_metal = pya.DBox(0.08, -1.97, right - 0.08, -1.03)
-    if tap_to_source:
-        via_array(cell, "Via1", tap_metal.enlarged(-0.05, -0.05))
+    place(cell, "ntap1" if well else "ptap1", {"w": um(right), "l": um(TAP_HEIGHT)}, 0, tap_bottom)
+    tap_metal = pya.DBox(0.08, tap_bottom + 0.03, right - 0.08, -TAP_GAP - 0.03)
+    if tap_to_even:
+        via_array(cell, "Via1", tap_metal.enlarged(-V1_C1, -V1_C1))
     if well:
-        rect(cell, "NWell", -0.31, -2.24, right + 0.31, finger + 0.31)
-    return cell, {"source": source, "drain": drain, "pad": pad, "tap": tap_metal, "width": right, "finger": finger}
+        rect(cell, "NWell", -NW_C, tap_bottom - 0.24, right + NW_C, finger + NW_C)
+    return cell, {"even": even, "odd": odd, "pad": pad, "tap": tap_metal, "width": right, "finger": finger}
 
 
 def write(layout, cell, path):

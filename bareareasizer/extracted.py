@@ -1,0 +1,129 @@
+"""Extracted cells and the tile around them"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import benches, measure, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = "signoff/gm1_z1_tile.limits.toml"
+PORTS = {"gm1": "IN OUT VDD VSS", "z1_path": "X Y LO VSS"}
+TILE = ROOT / "cells/gm1_z1_tile.spice"
+LAYOUT_TIMEOUT = 600
+EXTRACT_TIMEOUT = 900
+
+
+class ExtractionError(RuntimeError):
+    """A cell that could not be drawn or extracted."""
+
+
+def _config(folder, cells):
+    """An extraction-only configuration of the given cells, drawn into folder."""
+    lines = [
+        "# Extraction of the cells in this folder, written by bareareasizer.extracted",
+        f'include = "{ROOT / LIMITS}"',
+        "",
+        "[library]",
+        f"cells = [{', '.join(repr(cell).replace(chr(39), chr(34)) for cell in cells)}]",
+        f'layout = "{folder.resolve()}/{{cell}}.gds"',
+        f'schematic = "{folder.resolve()}/{{cell}}.schematic.spice"',
+        'parasitics = "rc"',
+    ]
+    for cell in cells:
+        lines += ["", "[[cell]]", f'name = "{cell}"', f'ports = "{PORTS[cell]}"']
+    path = folder / "extract.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def draw(sizing_path, folder, cells=("gm1", "z1_path")):
+    """Lay out the cells of a sizing file into folder/CELL.gds with the project's layout scripts."""
+    if shutil.which("klayout") is None:
+        raise ExtractionError("klayout is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # Give each run its own TMPDIR, because parallel KLayout runs share temporary files otherwise
+    scratch = folder / "tmp"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(spice.pdk_root() / spice.KIT / "libs.tech/klayout"),
+                       TMPDIR=str(scratch.resolve()))
+    for cell in cells:
+        out = folder / f"{cell}.gds"
+        result = subprocess.run(
+            ["klayout", "-zz", "-r", str(ROOT / "layout" / f"{cell}.py"),
+             "-rd", f"sizing={Path(sizing_path).resolve()}", "-rd", f"out={out.resolve()}"],
+            capture_output=True, text=True, env=environment, timeout=LAYOUT_TIMEOUT)
+        if result.returncode != 0 or not out.exists():
+            detail = (result.stderr.strip().splitlines() or [f"exit {result.returncode}"])[-1]
+            raise ExtractionError(f"{sizing_path}: layout/{cell}.py failed ({detail})")
+    return {cell: folder / f"{cell}.gds" for cell in cells}
+
+
+def extract(sizing_path, folder, cells=("gm1", "z1_path")):
+    """Draw and extract (R and C, signoff extract) the cells of a sizing file; returns CELL -> netlist."""
+    folder = Path(folder)
+    draw(sizing_path, folder, cells)
+
+    # Give the extraction's own LVS the schematic of the same sizing
+    folder.mkdir(parents=True, exist_ok=True)
+    for written in netlist.write(sizing_path, folder, cells=cells):
+        written.replace(written.with_suffix(".schematic.spice"))
+    config = _config(folder, cells)
+    if shutil.which("signoff") is None:
+        raise ExtractionError("signoff is not on PATH")
+    result = subprocess.run(
+        ["signoff", "extract", str(config), *cells, "-j", "1", "--to", str(folder), "--out", str(folder / "log")],
+        capture_output=True, text=True, cwd=ROOT, timeout=EXTRACT_TIMEOUT)
+    netlists = {cell: folder / f"{cell}.spice" for cell in cells}
+    missing = [str(path) for path in netlists.values() if not path.exists()]
+    if result.returncode != 0 or missing:
+        detail = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
+        raise ExtractionError(f"signoff extract of {sizing_path} failed ({detail}); see {folder}/log")
+    return netlists
+
+
+def tile_netlist(gm1, path, out, tile=TILE):
+    """Write the tile's subcircuit around the given gm1 and z1_path netlists."""
+    text = Path(tile).read_text()
+    start = text.find(".SUBCKT gm1_z1_tile")
+    if start < 0:
+        raise ExtractionError(f"{tile} holds no gm1_z1_tile subcircuit")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("* Tile around given cell netlists, written by bareareasizer.extracted\n"
+                   f".include {Path(gm1).resolve()}\n.include {Path(path).resolve()}\n{text[start:]}")
+    return out
+
+
+def device_count(netlist):
+    """MOS, resistor and capacitor instances of a netlist, wiring elements included."""
+    counts = {"mos": 0, "resistor": 0, "capacitor": 0}
+    for line in Path(netlist).read_text().lower().splitlines():
+        if re.search(r"\bsg13_lv_[np]mos\b", line):
+            counts["mos"] += 1
+        elif line.startswith("r") or re.search(r"\brppd\b", line):
+            counts["resistor"] += 1
+        elif line.startswith("c") or re.search(r"\bcap_cmim\b", line):
+            counts["capacitor"] += 1
+    return counts
+
+
+def simulate(tag, gm1, path, points, max_step=None):
+    """rf bench figures of the tile around the given cell netlists, at each (corner, fLO) point."""
+    tile = tile_netlist(gm1, path, spice.RUNS / f"{tag}_tile.spice")
+    jobs = []
+    for corner, flo in points:
+        parameters = dict(benches.RF_CONDITIONS, flo=f"{flo:g}")
+        deck = benches.render("rf", corner, [tile], parameters, max_step)
+        jobs.append((f"{tag}_{corner}_{flo / 1e9:g}g", deck, []))
+    print(f"extracted: {len(jobs)} rf runs of the {tag} tile", flush=True)
+    results = spice.run_many(jobs)
+    figures = {}
+    for point, (name, _, _), values in zip(points, jobs, results):
+        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
+        figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *benches.RF_WINDOW)
+        figures[point]["seconds"] = values["seconds"]
+    return figures

@@ -1,0 +1,440 @@
+"""Parasitic table of the drawn cells"""
+
+import argparse
+import copy
+import json
+import math
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import extracted, spice
+from . import sizing as sizing_file
+
+TABLE = Path("sizing/parasitics.toml")
+BUILD = Path("build/parasitics")
+
+# Offset of the Metal5 plate beyond the MIM layer in the kit's cmim PCell (Mim.c, um)
+MIM_C = 0.6
+
+# Nets of each cell, as the extracted netlists name them; every other net counts as OTHER
+NETS = {"z1_path": ("X", "Y", "S", "LO", "VSS"), "gm1": ("IN", "OUT", "G", "FB", "VDD", "VSS")}
+OTHER = "OTHER"
+
+# Node pairs of the table, each named in the order of NETS, and the switch's wiring in series with R_on
+PAIRS = {
+    "z1_path": ("S-VSS", "X-S", "Y-S", "Y-VSS", "X-VSS", "LO-VSS", "X-LO", "S-LO", "Y-LO", "X-Y"),
+    "gm1": ("IN-VSS", "IN-VDD", "OUT-VSS", "OUT-VDD", "G-VSS", "G-VDD", "IN-G", "IN-FB", "FB-VSS",
+            "FB-VDD", "OUT-G", "IN-OUT", "G-FB", "OUT-FB"),
+}
+SIDES = ("X", "S")
+
+# Features of the fit, as functions of a sizing
+FEATURES = {
+    "z1_path": ("one", "switch_w_um", "plate_area_um2", "plate_perimeter_um"),
+    "gm1": ("one", "inverter_w_um", "input_plate_area_um2", "feedback_plate_area_um2"),
+    "resistance": ("one", "per_switch_w"),
+}
+
+# Fitting set: switch widths at 12 um fingers and square path plates, and the gm1 range
+SWITCH_FINGER_UM = 12
+SWITCH_WIDTHS = (24, 48, 96)
+PLATE_SIDES = (40, 56, 72)
+NMOS_FINGER_UM = 15
+PMOS_FINGER_UM = 14
+PMOS_RATIO = 1.5
+GM1_SET = (
+    # nmos W, feedback plate side, input plate side (um)
+    (100, 70, 65),
+    (150, 70, 65),
+    (200, 70, 65),
+    (250, 70, 65),
+    (150, 55, 55),
+    (150, 74, 74),
+    (200, 60, 72),
+)
+
+# Sizings outside the fitting set, for the check of the fit: a switch with an odd and one with an
+# even finger count, and one gm1
+HELD_OUT = {"z1_path": ((36, 64), (72, 64)), "gm1": ((180, 65, 60),)}
+
+
+class ParasiticError(ValueError):
+    """An extracted netlist or a parasitic table that cannot be read or used."""
+
+
+# Extracted netlists
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def net(node, nets):
+    """The net a piece of an extracted node belongs to."""
+    name = node.split("__")[0].upper()
+    return name if name in nets else OTHER
+
+
+def read_netlist(path):
+    """Return the R, C and device lines of an extracted cell as (resistors, capacitors, devices)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParasiticError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    resistors, capacitors, devices = [], [], []
+    opened = closed = False
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            opened = True
+        elif head in (".ends", ".end"):
+            closed = True
+        elif head[0] in "rc":
+            if len(words) < 4 or not NUMBER.match(words[3]):
+                raise ParasiticError(f"{path}, line {number}: cannot read the element {line.strip()!r}")
+            value = float(words[3])
+            if not math.isfinite(value) or value < 0 or (head[0] == "r" and value == 0):
+                raise ParasiticError(f"{path}, line {number}: {words[0]} has the value {words[3]}")
+            (resistors if head[0] == "r" else capacitors).append((words[1], words[2], value))
+        elif head[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) < 3:
+                raise ParasiticError(f"{path}, line {number}: cannot read the device {line.strip()!r}")
+            devices.append((nodes[-1].lower(), nodes[:-1]))
+        elif not head.startswith("."):
+            raise ParasiticError(f"{path}, line {number}: unknown line {line.strip()!r}")
+    if not opened or not closed:
+        raise ParasiticError(f"{path}: no complete .subckt, so this is not an extracted cell")
+    if not devices:
+        raise ParasiticError(f"{path}: holds no device")
+    return resistors, capacitors, devices
+
+
+def lumped(capacitors, nets):
+    """Capacitance of every pair of nets (F), a net's pieces summed, keyed 'A-B' in the order of nets."""
+    order = list(nets) + [OTHER]
+    pairs = {}
+    for a, b, value in capacitors:
+        first, second = sorted((net(a, nets), net(b, nets)), key=order.index)
+        if first != second:
+            key = f"{first}-{second}"
+            pairs[key] = pairs.get(key, 0.0) + value
+    return pairs
+
+
+def node_totals(pairs, nets):
+    """Total capacitance of each net to every other net (F)."""
+    totals = {name: 0.0 for name in nets}
+    for key, value in pairs.items():
+        for name in key.split("-"):
+            if name in totals:
+                totals[name] += value
+    return totals
+
+
+def effective_resistance(resistors, start, ends):
+    """Resistance from node start to the nodes in ends tied together, through the given resistors (ohm)."""
+    ends = set(ends)
+    if not ends:
+        raise ParasiticError("no end nodes to measure a resistance to")
+    if start in ends:
+        return 0.0
+
+    # Keep the part of the network that start reaches without passing an end
+    neighbours = {}
+    for a, b, _ in resistors:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    reached, frontier, touches_end = {start}, [start], False
+    while frontier:
+        node = frontier.pop()
+        for other in neighbours.get(node, ()):
+            if other in ends:
+                touches_end = True
+            elif other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    if not touches_end:
+        raise ParasiticError(f"node {start} is not connected to the ends by resistors")
+
+    nodes = sorted(reached)
+    index = {node: position for position, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for a, b, value in resistors:
+        if (a not in index and a not in ends) or (b not in index and b not in ends):
+            continue
+        conductance = 1 / value
+        for node in (a, b):
+            if node in index:
+                matrix[index[node], index[node]] += conductance
+        if a in index and b in index:
+            matrix[index[a], index[b]] -= conductance
+            matrix[index[b], index[a]] -= conductance
+    drive = np.zeros(len(nodes))
+    drive[index[start]] = 1.0
+    return float(np.linalg.solve(matrix, drive)[index[start]])
+
+
+def switch_wiring(resistors, devices, nets=NETS["z1_path"]):
+    """Wiring resistance of each side of the path switch: X port to the X diffusions, S plate to the S diffusions."""
+    mos = [nodes for model, nodes in devices if model.startswith("sg13_lv_")]
+    plates = [nodes for model, nodes in devices if model == "cap_cmim"]
+    if not mos or len(plates) != 1:
+        raise ParasiticError("a z1_path netlist needs the switch and exactly one path capacitor")
+    ends = {side: {node for nodes in mos for node in (nodes[0], nodes[2]) if net(node, nets) == side} for side in SIDES}
+    plate_s = [node for node in plates[0] if net(node, nets) == "S"]
+    if not plate_s or not ends["X"] or not ends["S"]:
+        raise ParasiticError("the switch does not connect X to the S plate")
+    return {"X": effective_resistance(resistors, "X", ends["X"]),
+            "S": effective_resistance(resistors, plate_s[0], ends["S"])}
+
+
+def reduce(path, cell):
+    """Lumped pair capacitances (F) of an extracted cell, and for z1_path the switch's series wiring (ohm)."""
+    if cell not in NETS:
+        raise ParasiticError(f"no nets known for cell {cell!r}")
+    resistors, capacitors, devices = read_netlist(path)
+    pairs = lumped(capacitors, NETS[cell])
+    present = {net(node, NETS[cell]) for a, b, _ in capacitors for node in (a, b)}
+    missing = [name for name in NETS[cell] if name not in present]
+    if missing:
+        raise ParasiticError(f"{path}: no capacitance on {', '.join(missing)}, so this is not an extracted {cell}")
+    result = {"capacitance": {key: pairs.get(key, 0.0) for key in PAIRS[cell]},
+              "totals": node_totals(pairs, NETS[cell])}
+    if cell == "z1_path":
+        result["resistance"] = switch_wiring(resistors, devices)
+    return result
+
+
+# Features of a sizing
+
+def plate(entry):
+    width, length = entry["w_um"] + 2 * MIM_C, entry["l_um"] + 2 * MIM_C
+    return entry["plates"] * width * length, entry["plates"] * 2 * (width + length)
+
+
+def features(sizing, group):
+    """Feature values of a loaded sizing for one group of the table."""
+    if group == "z1_path":
+        path = sizing["z1_path"]
+        area, perimeter = plate(path["capacitor"])
+        return {"one": 1.0, "switch_w_um": path["switch"]["w_um"], "plate_area_um2": area, "plate_perimeter_um": perimeter}
+    if group == "gm1":
+        amplifier = sizing["gm1"]
+        return {"one": 1.0, "inverter_w_um": amplifier["nmos"]["w_um"] + amplifier["pmos"]["w_um"],
+                "input_plate_area_um2": plate(amplifier["input_capacitor"])[0],
+                "feedback_plate_area_um2": plate(amplifier["feedback_capacitor"])[0]}
+    if group == "resistance":
+        return {"one": 1.0, "per_switch_w": 1 / sizing["z1_path"]["switch"]["w_um"]}
+    raise ParasiticError(f"no features for {group!r}")
+
+
+def _vector(sizing, group):
+    values = features(sizing, group)
+    return np.array([values[name] for name in FEATURES[group]])
+
+
+# Fitting set
+
+def path_sizing(base, switch_w, side):
+    sizing = copy.deepcopy(base)
+    sizing["z1_path"]["switch"].update(w_um=switch_w, ng=max(1, round(switch_w / SWITCH_FINGER_UM)))
+    sizing["z1_path"]["capacitor"].update(w_um=side, l_um=side, plates=1)
+    return sizing
+
+
+def gm1_sizing(base, nmos_w, feedback_side, input_side):
+    sizing = copy.deepcopy(base)
+    pmos_w = PMOS_RATIO * nmos_w
+    sizing["gm1"]["nmos"].update(w_um=nmos_w, ng=max(1, round(nmos_w / NMOS_FINGER_UM)))
+    sizing["gm1"]["pmos"].update(w_um=pmos_w, ng=max(1, round(pmos_w / PMOS_FINGER_UM)))
+    sizing["gm1"]["feedback_capacitor"].update(w_um=feedback_side, l_um=feedback_side)
+    sizing["gm1"]["input_capacitor"].update(w_um=input_side, l_um=input_side)
+    return sizing
+
+
+def fitting_set(base):
+    """(name, cell, sizing) of every member of the fitting set."""
+    members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side))
+               for switch_w in SWITCH_WIDTHS for side in PLATE_SIDES]
+    members += [(f"gm1_n{nmos_w}_fb{feedback}_in{inputs}", "gm1", gm1_sizing(base, nmos_w, feedback, inputs))
+                for nmos_w, feedback, inputs in GM1_SET]
+    return members
+
+
+def held_out(base):
+    members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side))
+               for switch_w, side in HELD_OUT["z1_path"]]
+    members += [("gm1_n{}_fb{}_in{}".format(*entry), "gm1", gm1_sizing(base, *entry)) for entry in HELD_OUT["gm1"]]
+    return members
+
+
+def extract_member(name, cell, sizing, folder=BUILD):
+    """Write, draw and extract one member; returns its reduction."""
+    member = Path(folder) / name
+    member.mkdir(parents=True, exist_ok=True)
+    sizing_path = member / "sizing.json"
+    sizing_path.write_text(json.dumps(sizing, indent=1) + "\n")
+    sizing_file.load(sizing_path)
+    netlists = extracted.extract(sizing_path, member, cells=(cell,))
+    return reduce(netlists[cell], cell)
+
+
+def extract_all(members, folder=BUILD):
+    """Extract every (name, cell, sizing) member over the run pool; returns their reductions in order."""
+    workers = min(spice.pool_size(), len(members))
+    print(f"parasitics: drawing and extracting {len(members)} sizings into {folder}, {workers} at a time", flush=True)
+    results = [None] * len(members)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(extract_member, *member, folder): index for index, member in enumerate(members)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            index = futures[future]
+            results[index] = future.result()
+            print(f"parasitics: {done}/{len(members)} {members[index][0]}", flush=True)
+    return results
+
+
+# Fit
+
+def fit(rows, group, keys):
+    """Least-squares coefficients of each key over the group's features; rows are (sizing, values)."""
+    if len(rows) < len(FEATURES[group]):
+        raise ParasiticError(f"{group}: {len(rows)} sizings cannot fit {len(FEATURES[group])} coefficients")
+    design = np.array([_vector(sizing, group) for sizing, _ in rows])
+    coefficients, residuals = {}, {}
+    for key in keys:
+        target = np.array([values[key] for _, values in rows])
+        solution, *_ = np.linalg.lstsq(design, target, rcond=None)
+        coefficients[key] = [float(value) for value in solution]
+        residuals[key] = float(np.max(np.abs(design @ solution - target)))
+    return coefficients, residuals
+
+
+def build_table(members):
+    """Fit the table from (name, cell, sizing, reduction) members."""
+    table = {}
+    for cell in NETS:
+        rows = [(sizing, reduction["capacitance"]) for _, member_cell, sizing, reduction in members if member_cell == cell]
+        coefficients, residuals = fit(rows, cell, PAIRS[cell])
+        table[cell] = {"features": list(FEATURES[cell]),
+                       "capacitance_f": coefficients, "largest_residual_f": residuals,
+                       "members": [name for name, member_cell, _, _ in members if member_cell == cell]}
+    rows = [(sizing, reduction["resistance"]) for _, cell, sizing, reduction in members if cell == "z1_path"]
+    coefficients, residuals = fit(rows, "resistance", SIDES)
+    table["resistance"] = {"features": list(FEATURES["resistance"]), "ohm": coefficients, "largest_residual_ohm": residuals}
+    return table
+
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    return f"{float(value):.6g}"
+
+
+def write_table(table, path=TABLE, source="sizing/gm1_z1_tile.json"):
+    lines = [f"# Generated by python -m bareareasizer.parasitics fit from {source}; edit the generator, not this file",
+             "# Capacitance of each pair of nets (F) and the switch's series wiring (ohm), linear in the features"]
+    for group, entry in table.items():
+        lines += ["", f"[{group}]"]
+        for key, value in entry.items():
+            if not isinstance(value, dict):
+                lines.append(f"{key} = {_toml_value(value)}")
+        for key, value in entry.items():
+            if isinstance(value, dict):
+                lines += ["", f"[{group}.{key}]"] + [f'"{name}" = {_toml_value(item)}' for name, item in value.items()]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_table(path=TABLE):
+    """Read and check a parasitic table."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise ParasiticError(f"{path}: cannot read the parasitic table ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParasiticError(f"{path}: not valid TOML ({error})") from None
+    for group, keys, values in (("z1_path", PAIRS["z1_path"], "capacitance_f"), ("gm1", PAIRS["gm1"], "capacitance_f"),
+                                ("resistance", SIDES, "ohm")):
+        entry = table.get(group)
+        if not isinstance(entry, dict) or entry.get("features") != list(FEATURES[group]):
+            raise ParasiticError(f"{path}: [{group}] is missing or has other features than {', '.join(FEATURES[group])}")
+        coefficients = entry.get(values)
+        for key in keys:
+            row = coefficients.get(key) if isinstance(coefficients, dict) else None
+            if (not isinstance(row, list) or len(row) != len(FEATURES[group])
+                    or not all(isinstance(item, (int, float)) and math.isfinite(item) for item in row)):
+                raise ParasiticError(f"{path}: [{group}.{values}] needs {len(FEATURES[group])} numbers for {key}")
+    return table
+
+
+def terms(table, sizing):
+    """The table's pair capacitances (F) of both cells and the switch's series wiring (ohm) at a loaded sizing."""
+    result = {}
+    for group, values in (("z1_path", "capacitance_f"), ("gm1", "capacitance_f"), ("resistance", "ohm")):
+        vector = _vector(sizing, group)
+        result[group] = {key: max(0.0, float(np.dot(row, vector))) for key, row in table[group][values].items()}
+    return result
+
+
+def predicted_totals(table, sizing, cell):
+    pairs = terms(table, sizing)[cell]
+    return node_totals(pairs, NETS[cell])
+
+
+# Command line
+
+def command_fit(args):
+    base = sizing_file.load(args.sizing)
+    members = fitting_set(base)
+    start = time.monotonic()
+    reductions = extract_all(members)
+    reduced = [(name, cell, sizing, reduction) for (name, cell, sizing), reduction in zip(members, reductions)]
+    table = build_table(reduced)
+    path = write_table(table, args.table, args.sizing)
+    print(f"parasitics: wrote {path} in {time.monotonic() - start:.0f} s")
+    for cell in NETS:
+        worst = max(table[cell]["largest_residual_f"].items(), key=lambda item: item[1])
+        print(f"parasitics: {cell} largest residual {worst[1] * 1e15:.2f} fF ({worst[0]})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bareareasizer.parasitics")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sub = commands.add_parser("fit", help="draw, extract and fit the fitting set, and write the table")
+    sub.add_argument("--sizing", default="sizing/gm1_z1_tile.json")
+    sub.add_argument("--table", default=str(TABLE))
+    sub.set_defaults(function=command_fit)
+    args = parser.parse_args(argv)
+    try:
+        args.function(args)
+    except (ParasiticError, extracted.ExtractionError, sizing_file.SizingError) as error:
+        print(f"parasitics: error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,7 +13,7 @@ make test    # netlists and layouts from source, pytest, then signoff run
 
 Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. The optimiser is not built yet, so `make size` uses the committed hand sizing in `sizing/gm1_z1_tile.json` as it stands and says so.
 
-`make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, with the worst of each row against the specification and the predicted tile box. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
+`make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 
 ## Commands
 
@@ -21,8 +21,10 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 |---|---|
 | `bareareasizer netlist --sizing FILE` | writes `cells/*.spice` with Hdl21 |
 | `bareareasizer characterise --sizing FILE` | simulates every device at the five corners and writes `docs/devices.md` |
-| `bareareasizer predict --sizing FILE` | prints the predicted figures of every row (equations of `bareareasizer/equations.py`) |
+| `bareareasizer predict --sizing FILE` | prints the predicted figures of every row, schematic and layout-aware (equations of `bareareasizer/equations.py`) |
 | `bareareasizer compare --sizing FILE --corner tt` | runs the rf bench on the schematic tile at 0.5, 1 and 2 GHz and prints it beside the prediction |
+| `bareareasizer compare --view extracted --corner tt --flo 2` | draws and extracts both cells with `signoff extract`, runs the rf bench on the extracted tile and prints it beside the layout-aware prediction (`--save FILE` keeps the figures) |
+| `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
 | `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
 | `benches/time_step.py` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step |
 
@@ -48,9 +50,9 @@ Device results are cached under `build/devices/` and every ngspice run has its o
 | Folder | Contents |
 |---|---|
 | `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, tone measurement, device characterisation, equations, command line |
-| `sizing/` | the committed sizing |
+| `sizing/` | the committed sizing and the generated parasitic table |
 | `cells/` | generated schematic netlists (their first line names the generator) |
-| `layout/` | KLayout scripts, one per cell |
+| `layout/` | KLayout scripts, one per cell, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `docs/` | design notes with the run ledger, and the review findings |
@@ -60,4 +62,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built and each is checked against ngspice in pytest (design notes, section Equations). The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The parasitic model, the optimiser and the tile layout are not built yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against the extracted tile of the hand sizing (design notes, section Equations). The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The optimiser and the tile layout are not built yet, and `signoff/pending` lists every row and part that is still open.

@@ -7,10 +7,35 @@ The tile is an inverter-based transconductor Gm1 with a feedback impedance Z1. Z
 | Cell | Contents | Ports |
 |---|---|---|
 | `gm1` | Self-biased inverter, R_F in series with a DC-blocking capacitor C_FB from OUT to IN, input coupling capacitor C_IN from IN to the inverter gate, gate bias resistor from OUT to the gate, input bias resistor from IN to VSS | IN, OUT, VDD, VSS |
-| `z1_path` | sg13_lv_nmos switch from X to the internal node S, cap_cmim path capacitor from S (Metal5 plate) to Y (TopMetal1 plate) | X, Y, LO, VSS |
+| `z1_path` | sg13_lv_nmos switch from X to the internal node S, beside a cap_cmim path capacitor from S (Metal5 plate) to Y (TopMetal1 plate) | X, Y, LO, VSS |
 | `gm1_z1_tile` | `gm1` and eight `z1_path` instances, X on IN, Y on OUT (Miller) or VSS (direct), LO1 to LO8 on the path gates | IN, OUT, LO1 to LO8, VDD, VSS |
 
-The path capacitor puts its Metal5 plate on the switched node S because that plate carries the larger capacitance to the substrate. On OUT it would add an estimated 30 fF per path to the 200 fF load.
+The path capacitor puts its Metal5 plate on the switched node S because that plate carries the larger capacitance to the substrate. On OUT it would add the same 48 fF per path to the 200 fF load, and a capacitance on S costs as much gain as one on OUT (section Equations).
+
+## Layout of the cells
+
+The layout scripts are `layout/gm1.py` and `layout/z1_path.py`. Both place the kit's SG13_dev PCells and draw their own wiring with the helpers of `layout/geometry.py`, whose design-rule values carry the names of the kit's rules (for example `V1_B1`, the Via1 space in an array). Each transistor has its fingers strapped in Metal2. The even diffusion columns, the two outer ones among them, are strapped over the lower half of the fingers and the odd ones over the upper half.
+
+At 2 GHz the cells lose gain to their own wiring, mostly on the switched node S and on OUT. The cells were redrawn in three steps, and each step was measured on the extracted tile of the hand sizing: `gm1` and eight `z1_path` extracted by `signoff extract`, the rf bench at tt with the LO at 2 GHz, 40 ps step, both sides of fLO. Step 0 is the cells as first drawn (the generators of commit 783e510). The runs are `redraw_step0` to `redraw_step3`, four in parallel on the 8-core machine, 174 to 181 s each.
+
+| Step | Change | Gain lower / upper (dB) | S11 lower / upper (dB) | Rejection lower / upper (dB) | Bandwidth (MHz) |
+|---|---|---|---|---|---|
+| 0 | cells as first drawn | 10.44 / 9.06 | -15.69 / -16.91 | 15.61 / 13.37 | 3.68 |
+| 1 | switch beside the path plate instead of under it, X on the outer diffusions and S on the inner ones | 10.65 / 9.25 | -16.61 / -16.18 | 15.73 / 13.45 | 3.78 |
+| 2 | Metal1 of each switch column widened only where its vias are | 10.78 / 9.35 | -15.22 / -16.77 | 15.97 / 13.65 | 4.37 |
+| 3 | the same in the inverter of `gm1` | 10.88 / 9.45 | -15.44 / -16.71 | 16.04 / 13.68 | 4.54 |
+
+The schematic tile gives 14.62 / 12.90 dB of gain and 18.13 / 15.43 dB of rejection at the same point. The lumped terms that the steps changed, per path or per cell:
+
+| Term | Step 0 (fF) | Step 3 (fF) | Reason |
+|---|---|---|---|
+| X to S in each path | 9.55 | 6.69 | The switch no longer sits under the S plate. What is left is the sidewall capacitance between the Metal1 columns of the fingers, which scales with the switch width |
+| S side of each switch, device model | 37.9 | 33.7 | S has the two inner diffusions instead of three with both outer ones (the drawn switch of `devices.switch`, 1 GHz, gate at 0 V) |
+| OUT to VDD and VSS in `gm1` | 73.2 | 53.4 | The inverter's Metal1 columns, 0.23 um apart at full width, are now 0.33 um apart where a via needs the wider metal and 0.35 um apart elsewhere |
+| S to VSS in each path | 48.3 | 47.8 | The Metal5 plate's own capacitance to the substrate, 0.6 % of the path capacitor |
+| Y to VSS in each path | 10.3 | 10.2 | The TopMetal1 plate's fringe beyond the Metal5 plate |
+
+The two largest terms left are properties of the kit's cmim plate. A Metal5 shield drawn beyond the plate was tried at 0.5, 1, 2 and 4 um (`z1_path` extracted alone). It moved Y to VSS down by only 0.4 to 2.7 fF while it put 1.2 to 9.7 fF more on S, so it is not drawn. Shorting every wiring resistance of `gm1` in the step-3 netlist raised the gain by 0.29 dB on the upper side and 0.33 dB on the lower one (run `probe_gm1_noR`), 0.10 dB of it from the supply rails and 0.19 dB from IN, OUT, the gate and FB (runs `probe_gm1_rails` and `probe_gm1_signal`). The same for `z1_path` moved nothing (run `probe_z1_noR`).
 
 ## Gate drive
 
@@ -86,29 +111,29 @@ The schematic tile was simulated with the rf bench at tt and at slow_hot_bcs, on
 
 | Corner | fLO (GHz) | Side | Gain (dB) | S11 (dB) | Rejection (dB) |
 |---|---|---|---|---|---|
-| tt | 0.5 | lower | 17.67 / 17.61 | -11.27 / -11.30 | 22.13 / 19.24 |
-| tt | 0.5 | upper | 16.72 / 16.53 | -10.85 / -10.71 | 17.90 / 17.94 |
-| tt | 1 | lower | 16.91 / 16.74 | -11.20 / -11.00 | 19.97 / 18.46 |
-| tt | 1 | upper | 15.42 / 15.19 | -12.04 / -11.64 | 16.96 / 16.88 |
-| tt | 2 | lower | 14.62 / 14.39 | -14.15 / -12.79 | 18.13 / 16.68 |
-| tt | 2 | upper | 12.90 / 12.66 | -13.66 / -12.91 | 15.43 / 15.04 |
-| slow_hot_bcs | 0.5 | lower | 15.84 / 15.76 | -13.95 / -13.98 | 20.87 / 17.88 |
-| slow_hot_bcs | 0.5 | upper | 14.75 / 14.53 | -14.29 / -13.99 | 16.67 / 16.64 |
-| slow_hot_bcs | 1 | lower | 14.86 / 14.64 | -13.44 / -13.36 | 18.68 / 16.98 |
-| slow_hot_bcs | 1 | upper | 13.28 / 13.01 | -16.84 / -15.93 | 15.72 / 15.58 |
-| slow_hot_bcs | 2 | lower | 12.21 / 11.93 | -16.64 / -16.17 | 16.75 / 15.09 |
-| slow_hot_bcs | 2 | upper | 10.53 / 10.24 | -18.79 / -18.61 | 14.19 / 13.72 |
+| tt | 0.5 | lower | 17.67 / 17.78 | -11.27 / -11.29 | 22.13 / 19.50 |
+| tt | 0.5 | upper | 16.72 / 16.62 | -10.85 / -10.89 | 17.90 / 18.09 |
+| tt | 1 | lower | 16.91 / 16.99 | -11.20 / -11.04 | 19.97 / 18.94 |
+| tt | 1 | upper | 15.42 / 15.30 | -12.04 / -12.14 | 16.96 / 17.14 |
+| tt | 2 | lower | 14.62 / 14.62 | -14.15 / -13.49 | 18.13 / 17.39 |
+| tt | 2 | upper | 12.90 / 12.76 | -13.66 / -13.92 | 15.43 / 15.38 |
+| slow_hot_bcs | 0.5 | lower | 15.84 / 15.95 | -13.95 / -13.93 | 20.87 / 18.13 |
+| slow_hot_bcs | 0.5 | upper | 14.75 / 14.62 | -14.29 / -14.33 | 16.67 / 16.80 |
+| slow_hot_bcs | 1 | lower | 14.86 / 14.91 | -13.44 / -13.21 | 18.68 / 17.42 |
+| slow_hot_bcs | 1 | upper | 13.28 / 13.14 | -16.84 / -16.93 | 15.72 / 15.84 |
+| slow_hot_bcs | 2 | lower | 12.21 / 12.17 | -16.64 / -15.77 | 16.75 / 15.71 |
+| slow_hot_bcs | 2 | upper | 10.53 / 10.36 | -18.79 / -20.10 | 14.19 / 14.07 |
 
 | Corner | fLO (GHz) | Bandwidth (MHz) | Centre from fLO (MHz) | IDD (mA) |
 |---|---|---|---|---|
-| tt | 0.5 | 16.05 / 15.73 | -1.95 / -2.51 | 3.74 / 3.74 |
-| tt | 1 | 14.83 / 15.13 | -3.48 / -3.96 | 3.74 / 3.74 |
-| tt | 2 | 11.29 / 12.77 | -6.85 / -7.36 | 3.74 / 3.74 |
-| slow_hot_bcs | 0.5 | 18.33 / 17.85 | -2.40 / -3.12 | 2.67 / 2.67 |
-| slow_hot_bcs | 1 | 17.13 / 17.42 | -4.08 / -4.71 | 2.67 / 2.67 |
-| slow_hot_bcs | 2 | 12.92 / 14.70 | -8.07 / -8.65 | 2.67 / 2.67 |
+| tt | 0.5 | 16.05 / 14.97 | -1.95 / -2.57 | 3.74 / 3.74 |
+| tt | 1 | 14.83 / 13.62 | -3.48 / -4.09 | 3.74 / 3.74 |
+| tt | 2 | 11.29 / 9.66 | -6.85 / -7.68 | 3.74 / 3.74 |
+| slow_hot_bcs | 0.5 | 18.33 / 16.98 | -2.40 / -3.20 | 2.67 / 2.67 |
+| slow_hot_bcs | 1 | 17.13 / 15.67 | -4.08 / -4.89 | 2.67 / 2.67 |
+| slow_hot_bcs | 2 | 12.92 / 11.07 | -8.07 / -9.11 | 2.67 / 2.67 |
 
-The hand sizing misses the channel bandwidth at every LO setting, because the filter centre sits 2 to 8 MHz below fLO and the signed figure counts that offset against the half-width. At slow_hot_bcs it also misses gain and rejection at 2 GHz. `bareareasizer predict` puts the worst predicted figures of the five corners at 10.24 dB of gain, -8.50 dB of S11 (fast_cold_wcs, 0.5 GHz), 13.72 dB of rejection and 9.80 MHz of bandwidth. These rows are the optimiser's work. The earlier figures of this section came from a measurement on a resampled grid and from tones above fLO only, and are replaced by the table above.
+The hand sizing misses the channel bandwidth at every LO setting, because the filter centre sits 2 to 8 MHz below fLO and the signed figure counts that offset against the half-width. At slow_hot_bcs it also misses gain and rejection at 2 GHz. `bareareasizer predict` puts the worst figures of the five corners, schematic / layout-aware, at 10.36 / 7.06 dB of gain and 14.07 / 12.56 dB of rejection (slow_hot_bcs, 2 GHz), -8.61 / -8.74 dB of S11 (fast_cold_wcs, 0.5 GHz) and 6.79 / 0.46 MHz of bandwidth (slow_hot, 2 GHz). These rows are the optimiser's work, and it sizes on the layout-aware figures. The earlier figures of this section came from a measurement on a resampled grid and from tones above fLO only, and are replaced by the table above.
 
 ## Benches
 
@@ -149,13 +174,41 @@ Z_N = 1 / (Y_1 (1 - a_1 Y_1 / (j 2 pi df N C + S))) - Z(fLO + df), with S = sum 
 
 at fLO + df, where Y_m = 1 / (Z(m fLO + df) + R_on), a_m = sinc^2(m pi / N) and m = 1 + l N for every whole l. The sum S carries the harmonics that the staircase of capacitor voltages drives back into the port, so capacitance at IN and OUT both loads the filter and moves its centre, by about -Im(S) / (2 pi N C). On a resistive port R the baseband pole gives the two-sided bandwidth 1 / (pi N (R + R_on) C), and far out of band the filter is R_on in series with the held capacitor voltages. V(OUT)/V(IN) out of band is then (1 - Gm Z1) / (1 + Z1 / Z_L), which has its null near Gm R_on = 1, so rejection is not monotonic in R_on.
 
-The switched node S of each Miller path follows OUT while its switch is off and is pulled to IN when it closes. The equations therefore put (N - 1) C_S on OUT and a conductance N fLO C_S between IN and OUT, where C_S is the switch's source-side capacitance. With every LO input at 0 V all N of them load OUT. In the direct option C_S adds to the path capacitor.
+The switched node S of each Miller path carries a capacitance C_S to ground: the switch's source side and, in the layout-aware model, the wiring and the plate's capacitance to the substrate. S follows OUT through its path capacitor while the switch is open. While it is closed, the voltage across R_on is the difference between the port voltage and the held capacitor voltage, so S still sits at OUT plus that held voltage. The equations therefore put N C_S on OUT in every phase. A capacitance C_XS across the switch ties IN to OUT in each of the N - 1 open paths. In the direct option C_S adds to the path capacitor and C_XS loads IN.
+
+Two other forms were tried on the same runs before this one was kept: a conductance N fLO C_S between IN and OUT with (N - 1) C_S on OUT, which the plan proposed, and a switched-capacitor form that recharges C_S from IN once a period. Against the schematic tile at tt and slow_hot_bcs (runs `compare_*`) and the extracted tile of step 3 (run `redraw_step3`), the conductance put the half-width 0.4 to 2.6 MHz too wide and the in-band tones up to 1.9 dB low, and the recharged form read the extracted gain 0.6 to 0.7 dB high and its S11 up to 4.7 dB off. N C_S on OUT holds the half-width within 0.13 MHz on the schematic and 0.07 MHz on the extracted tile. The root-mean-square error over every tone level at IN and OUT of the seven runs was 0.71, 0.52 and 0.53 dB for the three forms, most of it in the lower blocker tone at 0.5 GHz, which every form reads about 2.7 dB high. Taking 48 fF off C_S in the layout-aware model of the hand sizing raises the gain at tt by 0.67, 1.30 and 2.06 dB at 0.5, 1 and 2 GHz, where the same change in the extracted netlists of the first cells gave 0.65, 1.26 and 1.94 dB (kit notes, Parasitics of the first cells).
 
 The noise figure of the resistor-only configuration sums the thermal noise of R_F, the bias resistors and the drain noise of both devices at OUT, and refers it to the 50 ohm source at 290 K. The tile box is a floorplan of eight path cells on a 3 x 3 ring with `gm1` along one side, grown until Metal5 stays at or below 60 % and TopMetal1 at or below 70 % of the box.
 
+### Layout-aware model
+
+`bareareasizer/parasitics.py` draws and extracts a fixed fitting set with the project's layout scripts and `signoff extract` (R and C): nine `z1_path` sizings, switches of 24, 48 and 96 um at 12 um fingers by square plates of 40, 56 and 72 um, and seven `gm1` sizings, nmos of 100 to 250 um with the pmos 1.5 times wider and the feedback and input plates from 55 to 74 um. Each extracted netlist is reduced to the capacitance between every pair of nets, a net's pieces summed, and for `z1_path` to the wiring resistance from the X port to the X diffusions and from the S plate to the S diffusions, with the diffusions of each side tied. Each term is fitted by least squares as a linear function of a few sizes:
+
+| Cell | Features |
+|---|---|
+| `z1_path` | switch width, Metal5 plate area, Metal5 plate perimeter |
+| `gm1` | nmos plus pmos width, Metal5 area of the input plates, Metal5 area of the feedback plate |
+| switch wiring | 1 / switch width |
+
+The fit is the generated table `sizing/parasitics.toml`, written by `python -m bareareasizer.parasitics fit` (`make parasitics`). Its largest residual over the fitting set is 0.004 fF in `z1_path`, where Magic's terms are linear in the drawn sizes, and 0.81 fF in `gm1` (IN to the gate). The extracted netlists stay under `build/parasitics/`.
+
+The layout-aware stage (`equations.build_stage` with the table's terms) adds:
+
+| Term | Enters as |
+|---|---|
+| S to VSS and to LO | C_S of each path |
+| X to S | C_XS across each switch |
+| Y to S | the path capacitor |
+| X to VSS and to LO | the switch drain on IN |
+| Y to VSS and to LO | N times on OUT (Miller); Y is VSS in the direct option |
+| every pair of IN, OUT, the gate, FB, VDD and VSS in `gm1` | the same pair of the nodal network, VDD and VSS being AC ground |
+| switch wiring on both sides | added to R_on |
+
+Its transistors are characterised as drawn (`devices.characterise(..., drawn=True)`): one device per finger with the diffusion areas and perimeters of the kit's PCell and `pre_layout=0`, as the extracted netlist has them, because the model's own pre-layout estimate of overlap and fringe capacitance is then carried by the extraction. `bareareasizer predict` prints every figure as schematic / layout-aware.
+
 ### Checks against ngspice
 
-Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from the pytest run of this issue.
+Each derivation is held to ngspice by a pytest case in `tests/test_equations.py` or `tests/test_parasitics.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from the pytest runs of the equations and parasitics issues.
 
 | Derivation | Case | Tolerance | Measured error |
 |---|---|---|---|
@@ -172,6 +225,10 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 | Gain | the same runs | 0.5 dB | at most 0.01 dB |
 | Noise figure | resistor-only tile against .noise at 1 GHz, five corners | 0.5 dB | at most 0.012 dB |
 | Cell boxes | `gm1` and `z1_path` against the boxes their layout scripts draw | 5 % | 0.00 % |
+| Parasitic fit | three sizings outside the fitting set, drawn and extracted (`z1_path` of 36 um at three fingers and of 72 um at six, both with 64 um plates, and `gm1` of 180 um with 65 and 60 um plates): each net's total capacitance | 10 % | at most 8.11 % (Y of both paths, 12.84 fF extracted) |
+| Parasitic fit | the same: switch wiring on the X and S sides | 10 % | 7.38 % at six fingers; 23.2 % and 16.4 % at three fingers, a listed miss |
+| Lumped capacitance | S of the 72 um path: the reduction against an ngspice AC run of the extracted R and C network | 0.5 % | 0.00 % (53.525 fF) |
+| Layout-aware prediction | the extracted tile of the hand sizing at tt and 2 GHz (`tests/cases/extracted_tile_hand_tt_2g.json`, run `compare_extracted_tt_2g`), lower / upper side | 0.5 dB gain, 1 dB S11, 1 dB rejection | gain 0.31 / 0.19 dB, S11 0.26 / 0.86 dB, rejection 0.72 / 0.24 dB |
 
 ### Listed misses and limits
 
@@ -179,11 +236,13 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 - The tone measurement cannot resolve a band much wider than its four tones. A 400 MHz band with the edge tones 0.02 dB high fails as not a band-pass (`test_wide_band_with_small_tone_error`, a listed miss that does not fail CI).
 - Nothing in the measurement detects a window that starts before the bench has settled. A ringing of 10 % that decays in 30 ns moved the gain by 0.025 dB (`test_unsettled_start_is_flagged`, a listed miss). The bench's 100 ns of settling must cover it.
 - The equations treat each capacitor voltage as continuous in time, while it is updated once per LO period. Their rejection is symmetric about fLO, while ngspice gives more rejection below fLO. With ideal switches at 0.5 GHz the lower side read 0.9 dB low and the upper side 0.16 dB, and on the transistor tile the lower side reads up to 3.0 dB low. The reported figure is the lower side, where the equations agree within 0.5 dB in every case above, so the error is on the safe side.
-- On the transistor tile at 2 GHz the predicted bandwidth is 13 to 14 % wide of the simulated one (12.77 against 11.29 MHz at tt), outside the 10 % of the ideal-switch check. The comparison on unseen sizings (`release:prediction_check`) will hold this, and it is not one of the checks above.
+- The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 0.8 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The comparison on unseen sizings (`release:prediction_check`) will hold the bandwidth, and it is not one of the checks above.
+- The switch wiring is fitted at even finger counts. With three fingers S takes an outer diffusion column and the fit misses the extracted wiring by 23 % on the X side and 16 % on the S side (`test_fit_holds_the_series_resistance_outside_the_set`, two listed misses). The optimiser must keep an even finger count, and the `release:parasitic_model` row stays in `signoff/pending` for this case. The wiring is under 2 ohm against an R_on of 12 ohm.
+- The wiring resistance of `gm1` is not in the equations. Shorting it in the extracted netlist raised the gain by about 0.3 dB (section Layout of the cells), so the layout-aware gain reads high by about that much.
 
 ## Device characterisation
 
-`bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. Results are cached under `build/devices/`, stamped with their deck and the kit's model files. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
+`bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. With `drawn=True` the transistors are simulated as laid out, one device per finger with the drawn diffusions and `pre_layout=0`, for the layout-aware model. Results are cached under `build/devices/`, stamped with their deck and the kit's model files. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
 
 Runs go through a process pool of the smaller of the usable cores (`os.sched_getaffinity`) and the free memory over 4 GB, one thread and one folder per run.
 
@@ -195,6 +254,7 @@ One ngspice run uses one thread. `make ledger` (`benches/ledger.py`) extracts `g
 |---|---|---|---|---|---|
 | schematic | 10 | 3 | 11 | 73416 | 31.7 |
 | extracted (R and C) | 58 | 830 | 256 | 56618 | 184.0 |
+| extracted, cells redrawn (run `compare_extracted_tt_2g`) | 58 | 803 | 272 | | 183.6 |
 
 The first cells' ledger timed a single-tone 280 ns deck at a 5 ps step and got 100.7 s for the extracted tile. The six-tone rf bench at the converged 40 ps step takes 184 s, so an extracted rf run costs well over the design target of 70 s, and the 60 run-equivalents of a full `signoff run` would take about 92 minutes on two cores. The sized-core issue must cut the cost of an extracted run (the 830 wiring resistors, 544 of them in `gm1`) or the number of runs before the benches go into CI.
 
@@ -209,7 +269,15 @@ The same extracted run, measured with the exact tone measurement, gives the base
 
 The extracted tile's fitted centre sits 12.7 MHz below fLO, so its signed channel bandwidth is only 3.7 MHz (11.3 MHz on the schematic).
 
-Other runs of this issue:
+The redrawn cells cut 27 wiring resistors and added 16 capacitors, and the extracted run costs the same. Runs `redraw_step0` to `redraw_step3` (section Layout of the cells) took 174 to 181 s each, four at a time on the 8-core machine.
+
+| Step | Runs | Time |
+|---|---|---|
+| `python -m bareareasizer.parasitics fit` | 16 sizings drawn with KLayout and extracted with `signoff extract`, 5 at a time | 35 s on the 8-core machine |
+| held-out extraction of `tests/test_parasitics.py` | 3 sizings | 13 s for the whole file on the 8-core machine |
+| `bareareasizer compare --view extracted --corner tt --flo 2` | one extraction of both cells and one rf run | 184 s for the run |
+
+Other runs of the equations issue:
 
 | Step | Runs | Time |
 |---|---|---|
