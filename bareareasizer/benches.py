@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from . import spice
+from . import measure, spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 VDD = 1.2
@@ -51,3 +51,18 @@ def run(name, bench, corner, cells, parameters, max_step=None, figures=(), timeo
     deck = render(bench, corner, cells, parameters, max_step)
     values = spice.run(name, deck, list(figures), timeout=timeout)
     return spice.RUNS / name, values
+
+
+def run_rf(tag, cells, points, max_step=None):
+    """rf bench figures of the given cell netlists at each (corner, fLO) point, the runs named TAG_CORNER_FLOg."""
+    jobs = []
+    for corner, flo in points:
+        parameters = dict(RF_CONDITIONS, flo=f"{flo:g}")
+        jobs.append((f"{tag}_{corner}_{flo / 1e9:g}g", render("rf", corner, cells, parameters, max_step), []))
+    results = spice.run_many(jobs)
+    figures = {}
+    for point, (name, _, _), values in zip(points, jobs, results):
+        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
+        figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *RF_WINDOW)
+        figures[point]["seconds"] = values["seconds"]
+    return figures

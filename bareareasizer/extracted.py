@@ -6,7 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import benches, measure, netlist, spice
+from . import benches, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/gm1_z1_tile.limits.toml"
@@ -27,7 +27,7 @@ def _config(folder, cells):
         f'include = "{ROOT / LIMITS}"',
         "",
         "[library]",
-        f"cells = [{', '.join(repr(cell).replace(chr(39), chr(34)) for cell in cells)}]",
+        "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
         f'layout = "{folder.resolve()}/{{cell}}.gds"',
         f'schematic = "{folder.resolve()}/{{cell}}.schematic.spice"',
         'parasitics = "rc"',
@@ -75,7 +75,8 @@ def extract(sizing_path, folder, cells=("gm1", "z1_path")):
     if shutil.which("signoff") is None:
         raise ExtractionError("signoff is not on PATH")
     result = subprocess.run(
-        ["signoff", "extract", str(config), *cells, "-j", "1", "--to", str(folder), "--out", str(folder / "log")],
+        ["signoff", "extract", str(config.resolve()), *cells, "-j", "1", "--to", str(folder.resolve()),
+         "--out", str((folder / "log").resolve())],
         capture_output=True, text=True, cwd=ROOT, timeout=EXTRACT_TIMEOUT)
     netlists = {cell: folder / f"{cell}.spice" for cell in cells}
     missing = [str(path) for path in netlists.values() if not path.exists()]
@@ -114,16 +115,5 @@ def device_count(netlist):
 def simulate(tag, gm1, path, points, max_step=None):
     """rf bench figures of the tile around the given cell netlists, at each (corner, fLO) point."""
     tile = tile_netlist(gm1, path, spice.RUNS / f"{tag}_tile.spice")
-    jobs = []
-    for corner, flo in points:
-        parameters = dict(benches.RF_CONDITIONS, flo=f"{flo:g}")
-        deck = benches.render("rf", corner, [tile], parameters, max_step)
-        jobs.append((f"{tag}_{corner}_{flo / 1e9:g}g", deck, []))
-    print(f"extracted: {len(jobs)} rf runs of the {tag} tile", flush=True)
-    results = spice.run_many(jobs)
-    figures = {}
-    for point, (name, _, _), values in zip(points, jobs, results):
-        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
-        figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *benches.RF_WINDOW)
-        figures[point]["seconds"] = values["seconds"]
-    return figures
+    print(f"extracted: {len(points)} rf runs of the {tag} tile", flush=True)
+    return benches.run_rf(tag, [tile], points, max_step)

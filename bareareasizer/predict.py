@@ -130,19 +130,9 @@ def simulation(sizing_path, sizing, corner, lo_settings=LO_SETTINGS, max_step=No
     """rf bench figures of the schematic tile at one corner, one run per LO setting."""
     cells = Path("build/compare/cells")
     netlist.write(sizing_path, cells, cells=("gm1_z1_tile",))
-    jobs = []
-    for flo in lo_settings:
-        parameters = dict(benches.RF_CONDITIONS, flo=f"{flo:g}")
-        deck = benches.render("rf", corner, [cells / "gm1_z1_tile.spice"], parameters, max_step)
-        jobs.append((f"compare_{corner}_{flo / 1e9:g}g", deck, []))
-    print(f"compare: {len(jobs)} rf runs of the schematic tile at {corner}", flush=True)
-    results = spice.run_many(jobs)
-    figures = {}
-    for flo, (name, _, _), values in zip(lo_settings, jobs, results):
-        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
-        figures[flo] = measure.rf_figures(waves, flo, 5e6, 10e6, 100e6, *benches.RF_WINDOW)
-        figures[flo]["seconds"] = values["seconds"]
-    return figures
+    print(f"compare: {len(lo_settings)} rf runs of the schematic tile at {corner}", flush=True)
+    figures = benches.run_rf("compare", [cells / "gm1_z1_tile.spice"], [(corner, flo) for flo in lo_settings], max_step)
+    return {flo: figures[corner, flo] for flo in lo_settings}
 
 
 def extracted_simulation(sizing_path, corner, lo_settings=LO_SETTINGS, max_step=None, folder="build/compare/extracted"):

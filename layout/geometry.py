@@ -37,6 +37,7 @@ VN_B1 = 0.29     # Via2 to Via4 space in an array
 VN_C1 = 0.05     # Metal2 to Metal5 end-cap enclosure of Via2 to Via4
 TV1_A = 0.42     # TopVia1 size
 TV1_B = 0.42     # TopVia1 space
+TV1_C = 0.10     # Metal5 enclosure of TopVia1
 TV1_D = 0.42     # TopMetal1 enclosure of TopVia1, larger than the Metal5 enclosure TV1.c
 TM1_B = 1.64     # TopMetal1 space
 NW_C = 0.31      # NWell enclosure of P+Activ
@@ -50,9 +51,14 @@ COLUMN_START = 0.15
 STRAP_GAP = 0.3
 GATE_BAR = (-0.52, -0.18)
 GATE_METAL_BOTTOM = -0.8
+GATE_PAD_LEFT = -1.2
 GATE_PAD_WIDTH = 0.8
+GATE_PAD_TOP = 1.0
+VIA_END_MARGIN = 0.1
 TAP_HEIGHT = 1.0
 TAP_GAP = 1.0
+TAP_METAL_INSET = (0.08, 0.03)
+NWELL_BELOW_TAP = 0.24
 
 
 def fail(message):
@@ -186,7 +192,10 @@ def transistor(layout, device, width_um, length_um, fingers, tap_to_even):
     # which keeps the sidewall capacitance between neighbouring columns low.
     via_half = V1_A / 2 + GRID
     for column, x in enumerate(columns):
-        low, high = (0.1, middle - STRAP_GAP - V1_C1) if column % 2 == 0 else (middle + STRAP_GAP + V1_C1, finger - 0.1)
+        if column % 2 == 0:
+            low, high = VIA_END_MARGIN, middle - STRAP_GAP - V1_C1
+        else:
+            low, high = middle + STRAP_GAP + V1_C1, finger - VIA_END_MARGIN
         via_array(cell, "Via1", pya.DBox(x - via_half, low, x + via_half, high))
         rect(cell, "Metal1", x - V1_A / 2 - V1_C, low - V1_C1, x + V1_A / 2 + V1_C, high + V1_C1)
     even = rect(cell, "Metal2", 0, -(TAP_GAP + TAP_HEIGHT) if tap_to_even else 0, right, middle - STRAP_GAP)
@@ -203,19 +212,20 @@ def transistor(layout, device, width_um, length_um, fingers, tap_to_even):
     for index in range(contacts):
         x = snap(start + index * contact_pitch)
         rect(cell, "Cont", x, contact_bottom, x + CNT_A, contact_bottom + CNT_A)
-    rect(cell, "Metal1", -1.2, GATE_METAL_BOTTOM, gate_right, contact_bottom + CNT_A + M1_C1)
-    pad = rect(cell, "Metal1", -1.2, GATE_METAL_BOTTOM, -1.2 + GATE_PAD_WIDTH, 1.0)
+    rect(cell, "Metal1", GATE_PAD_LEFT, GATE_METAL_BOTTOM, gate_right, contact_bottom + CNT_A + M1_C1)
+    pad = rect(cell, "Metal1", GATE_PAD_LEFT, GATE_METAL_BOTTOM, GATE_PAD_LEFT + GATE_PAD_WIDTH, GATE_PAD_TOP)
 
     # add a tap row under the gate bar
     # Keep the tap 1 um tall. A narrower ntap1 leaves nBuLay slivers that fail NBL.a.
     tap_bottom = -(TAP_GAP + TAP_HEIGHT)
     well = device.startswith("p")
     place(cell, "ntap1" if well else "ptap1", {"w": um(right), "l": um(TAP_HEIGHT)}, 0, tap_bottom)
-    tap_metal = pya.DBox(0.08, tap_bottom + 0.03, right - 0.08, -TAP_GAP - 0.03)
+    side, end = TAP_METAL_INSET
+    tap_metal = pya.DBox(side, tap_bottom + end, right - side, -TAP_GAP - end)
     if tap_to_even:
         via_array(cell, "Via1", tap_metal.enlarged(-V1_C1, -V1_C1))
     if well:
-        rect(cell, "NWell", -NW_C, tap_bottom - 0.24, right + NW_C, finger + NW_C)
+        rect(cell, "NWell", -NW_C, tap_bottom - NWELL_BELOW_TAP, right + NW_C, finger + NW_C)
     return cell, {"even": even, "odd": odd, "pad": pad, "tap": tap_metal, "width": right, "finger": finger}
 
 

@@ -41,6 +41,13 @@ GATE_RESISTOR_RISE = 1.43
 INPUT_RESISTOR_GAP = 3.5
 INPUT_RESISTOR_RISE = 0.6
 VSS_STRAP_HEIGHT = 2.0
+VSS_STRAP_OVERLAP = 0.5
+VSS_STRAP_REACH = 0.3
+
+# Metal3 wires to the islands, and the IN label below the plates' top edge
+FB_WIRE_HALF = 0.5
+G_WIRE_HALF = 1.0
+IN_LABEL_DROP = 1.0
 
 # rppd terminal metal, from the body's ends (um)
 RPPD_TERMINAL = (0.13, 0.43)
@@ -146,27 +153,30 @@ for net, island in islands.items():
     tab = tabs[net]
     geometry.rect(top, "TopMetal1", tab.left, tab.bottom, tab.right, tab.top)
     geometry.stack(top, island, "Metal3", "Metal5")
-    geometry.via_array(top, "TopVia1", (tab.enlarged(-geometry.TV1_D, -geometry.TV1_D) & island.enlarged(-0.1, -0.1)))
+    geometry.via_array(top, "TopVia1", (tab.enlarged(-geometry.TV1_D, -geometry.TV1_D) & island.enlarged(-geometry.TV1_C, -geometry.TV1_C)))
 
 # take the feedback resistor to its island (FB)
 geometry.stack(top, fb_end, "Metal1", "Metal3")
-geometry.rect(top, "Metal3", fb_end.left, islands["FB"].center().y - 0.5, islands["FB"].right, islands["FB"].center().y + 0.5)
+geometry.rect(top, "Metal3", fb_end.left, islands["FB"].center().y - FB_WIRE_HALF, islands["FB"].right,
+              islands["FB"].center().y + FB_WIRE_HALF)
 
 # take the gate bias resistor to the gate island and the gate wire (G)
 gate_pad = terminal_pad(top, gate_end)
 geometry.stack(top, gate_pad, "Metal1", "Metal3")
-geometry.rect(top, "Metal3", gate_pad.left, islands["G"].center().y - 1.0, gate_pad.right, gate_pad.top)
-geometry.rect(top, "Metal3", gate_pad.left, islands["G"].center().y - 1.0, gate_wire.right, islands["G"].center().y + 1.0)
+geometry.rect(top, "Metal3", gate_pad.left, islands["G"].center().y - G_WIRE_HALF, gate_pad.right, gate_pad.top)
+geometry.rect(top, "Metal3", gate_pad.left, islands["G"].center().y - G_WIRE_HALF, gate_wire.right,
+              islands["G"].center().y + G_WIRE_HALF)
 
 # place the input bias resistor beside the inverter, VSS below and IN above
 in_vss, in_end = resistor(top, *resistors["input_bias_resistor"], inverter_right + INPUT_RESISTOR_GAP,
                           n["tap"].bottom + INPUT_RESISTOR_RISE)
 geometry.via_array(top, "Via1", in_vss.enlarged(-geometry.V1_C1, -geometry.V1_C1))
-geometry.rect(top, "Metal2", n["even"].right - 0.5, n["even"].bottom, in_vss.right + 0.3, n["even"].bottom + VSS_STRAP_HEIGHT)
+geometry.rect(top, "Metal2", n["even"].right - VSS_STRAP_OVERLAP, n["even"].bottom, in_vss.right + VSS_STRAP_REACH,
+              n["even"].bottom + VSS_STRAP_HEIGHT)
 geometry.stack(top, terminal_pad(top, in_end), "Metal1", "Metal5")
 
 # label the ports
-geometry.label(top, "Metal5", "IN", feedback_m5.right + ISLAND_GAP / 2, input_m5.top - 1.0)
+geometry.label(top, "Metal5", "IN", feedback_m5.right + ISLAND_GAP / 2, input_m5.top - IN_LABEL_DROP)
 geometry.label(top, "Metal2", "OUT", out.center().x, out.center().y)
 geometry.label(top, "Metal2", "VSS", n["even"].center().x, n["even"].center().y)
 geometry.label(top, "Metal2", "VDD", p["even"].center().x, p["even"].center().y)

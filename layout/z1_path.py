@@ -14,11 +14,14 @@ SWITCH_ORIGIN = (2.0, 3.0)
 # Metal5 between the switch and the capacitor's bottom plate
 SWITCH_TO_PLATE = 1.0
 
-# Metal5 drawn beyond the capacitor's own bottom plate, to end the top plate's fringe field on S
-PLATE_SHIELD = 0.0
-
 # X wire to the left edge, kept above the gate pad by more than the Metal2 space
 X_WIRE_CLEARANCE = 0.5
+
+# Port labels at the left edge, and the tap's Metal1 reach onto the tap
+X_LABEL_X = 0.5
+LABEL_X = 0.4
+SMALL_PIN_HALF = 0.35
+TAP_OVERLAP = 0.1
 
 # read the sizes
 sizing, output_path = geometry.arguments(globals(), "z1_path")
@@ -43,15 +46,12 @@ pad = parts["pad"].transformed(origin)
 tap = parts["tap"].transformed(origin)
 
 # place the capacitor beside the switch, its Metal5 plate level with the switch's bottom
-plate_left = x_strap.right + SWITCH_TO_PLATE + PLATE_SHIELD
-plate_bottom = tap.bottom + PLATE_SHIELD
+plate_left = x_strap.right + SWITCH_TO_PLATE
+plate_bottom = tap.bottom
 capacitor = geometry.place(top, "cmim", {"w": geometry.um(cap_width), "l": geometry.um(cap_length)}, 0, 0)
 own_plate = geometry.layer_box(capacitor, "Metal5")
 capacitor.transform(pya.DTrans(geometry.snap(plate_left - own_plate.left), geometry.snap(plate_bottom - own_plate.bottom)))
 plate = geometry.layer_box(capacitor, "Metal5")
-if PLATE_SHIELD > 0:
-    shield = plate.enlarged(PLATE_SHIELD, PLATE_SHIELD)
-    geometry.rect(top, "Metal5", shield.left, shield.bottom, shield.right, shield.top)
 
 # take S up to Metal5 and across to the plate
 geometry.stack(top, s_strap, "Metal2", "Metal5")
@@ -61,12 +61,12 @@ geometry.rect(top, "Metal5", s_strap.left, s_strap.bottom, plate.left, s_strap.t
 geometry.rect(top, "Metal2", 0, pad.top + X_WIRE_CLEARANCE, x_strap.left, x_strap.top)
 geometry.stack(top, pad, "Metal1", "Metal2")
 geometry.rect(top, "Metal2", 0, pad.bottom, pad.right, pad.top)
-geometry.rect(top, "Metal1", 0, tap.bottom, tap.left + 0.1, tap.top)
+geometry.rect(top, "Metal1", 0, tap.bottom, tap.left + TAP_OVERLAP, tap.top)
 
 # label the ports
-geometry.label(top, "Metal2", "X", 0.5, (pad.top + X_WIRE_CLEARANCE + x_strap.top) / 2)
-geometry.label(top, "Metal2", "LO", 0.4, pad.center().y, 0.35)
-geometry.label(top, "Metal1", "VSS", 0.4, tap.center().y, 0.35)
+geometry.label(top, "Metal2", "X", X_LABEL_X, (pad.top + X_WIRE_CLEARANCE + x_strap.top) / 2)
+geometry.label(top, "Metal2", "LO", LABEL_X, pad.center().y, SMALL_PIN_HALF)
+geometry.label(top, "Metal1", "VSS", LABEL_X, tap.center().y, SMALL_PIN_HALF)
 geometry.label(top, "TopMetal1", "Y", plate.center().x, plate.center().y)
 
 geometry.write(layout, top, output_path)

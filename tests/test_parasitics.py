@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bareareasizer import agreement, devices, equations, parasitics, predict, spice
+from bareareasizer import agreement, devices, equations, extracted, parasitics, predict, spice
 from bareareasizer import sizing as sizing_file
 from conftest import CASES, ROOT, SIZING
 
@@ -257,3 +257,47 @@ def test_layout_aware_stage_adds_the_wiring():
     assert drawn.c_switch_source == pytest.approx(plain.c_switch_source + wiring["z1_path"]["S-VSS"] + wiring["z1_path"]["S-LO"])
     assert drawn.wiring[equations.OUT, None] > 8 * wiring["z1_path"]["Y-VSS"]
     assert drawn.c_switch_bridge == wiring["z1_path"]["X-S"]
+
+
+def test_committed_table_matches_a_fresh_fit(tmp_path):
+    print("the fitting set drawn and extracted again must give the committed table")
+    for tool in ("klayout", "signoff"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH, so the fitting set cannot be extracted")
+    members = parasitics.fitting_set(sizing_file.load(SIZING))
+    reductions = parasitics.extract_all(members, tmp_path)
+    table = parasitics.build_table([(name, cell, sizing, reduction)
+                                    for (name, cell, sizing), reduction in zip(members, reductions)])
+    fresh = parasitics.read_table(parasitics.write_table(table, tmp_path / "parasitics.toml", "sizing/gm1_z1_tile.json"))
+    committed = parasitics.read_table(ROOT / parasitics.TABLE)
+
+    # Compare the terms at every member, since coefficients near zero carry rounding noise
+    for name, _, sizing in members:
+        new, old = parasitics.terms(fresh, sizing), parasitics.terms(committed, sizing)
+        for group in ("z1_path", "gm1"):
+            for key in parasitics.PAIRS[group]:
+                assert new[group][key] == pytest.approx(old[group][key], abs=0.01 * FF), f"{name}: {key}"
+        for side in parasitics.SIDES:
+            assert new["resistance"][side] == pytest.approx(old["resistance"][side], abs=1e-4), f"{name}: {side}"
+
+
+# Extracted cells
+
+def test_device_count_of_the_small_netlist():
+    print("the small netlist holds 2 MOS, 5 wiring resistors, 7 wiring capacitors and the path capacitor")
+    assert extracted.device_count(SMALL) == {"mos": 2, "resistor": 5, "capacitor": 8}
+
+
+def test_tile_netlist_without_a_tile_fails(tmp_path):
+    print("a tile file that holds no gm1_z1_tile subcircuit must fail")
+    bare = tmp_path / "tile.spice"
+    bare.write_text(".SUBCKT other A B\n.ENDS\n")
+    with pytest.raises(extracted.ExtractionError, match="no gm1_z1_tile subcircuit"):
+        extracted.tile_netlist(SMALL, SMALL, tmp_path / "out.spice", tile=bare)
+
+
+def test_extraction_of_a_refused_sizing_fails(tmp_path):
+    print("a sizing that the layout script refuses must fail before signoff extract runs")
+    with pytest.raises(extracted.ExtractionError, match="layout/z1_path.py failed"):
+        extracted.extract(CASES / "sizing_missing_plates.json", tmp_path, cells=("z1_path",))
+    assert not (tmp_path / "z1_path.spice").exists()
