@@ -274,7 +274,8 @@ The redrawn cells cut 27 wiring resistors and added 16 capacitors, and the extra
 | Step | Runs | Time |
 |---|---|---|
 | `python -m bareareasizer.parasitics fit` | 16 sizings drawn with KLayout and extracted with `signoff extract`, 5 at a time | 35 s on the 8-core machine |
-| held-out extraction of `tests/test_parasitics.py` | 3 sizings | 13 s for the whole file on the 8-core machine |
+| held-out extraction of `tests/test_parasitics.py` | 3 sizings | 13 s for those cases, six cores |
+| fresh fit of `tests/test_parasitics.py` | the 16 sizings of the fitting set | 41 s, six cores |
 | `bareareasizer compare --view extracted --corner tt --flo 2` | one extraction of both cells and one rf run | 184 s for the run |
 
 Other runs of the equations issue:
@@ -286,10 +287,10 @@ Other runs of the equations issue:
 | `bareareasizer predict`, cold device cache | 40 device runs of under 1 s in a pool of 8, then the equations | 6 s |
 | equation checks (`tests/test_equations.py`) | 6 Miller and 1 direct tile transients of ideal switches (about 5 s each), 2 ideal-switch filters, AC, .noise and operating points | 41 s on 8 cores |
 
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`).
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit f76b8f5 of the parasitics issue.
 
 | Step | Runs | Two cores |
 |---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 3 min 18 s |
-| pytest | 192 cases and 2 listed misses | 99 s |
-| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 23 s, extraction 10 s, LVS 1 s |
+| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 5 min 4 s |
+| pytest | 246 cases and 4 listed misses, the fitting set and the three held-out sizings extracted again | 202 s |
+| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 25 s, extraction 11 s, LVS 2 s |
