@@ -68,7 +68,6 @@ def extract(sizing_path, folder, cells=("gm1", "z1_path")):
     draw(sizing_path, folder, cells)
 
     # Give the extraction's own LVS the schematic of the same sizing
-    folder.mkdir(parents=True, exist_ok=True)
     for written in netlist.write(sizing_path, folder, cells=cells):
         written.replace(written.with_suffix(".schematic.spice"))
     config = _config(folder, cells)

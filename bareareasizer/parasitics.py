@@ -34,6 +34,10 @@ PAIRS = {
 }
 SIDES = ("X", "S")
 
+# Groups of the table, the keys each must hold and the name of its coefficient table
+GROUPS = (("z1_path", PAIRS["z1_path"], "capacitance_f"), ("gm1", PAIRS["gm1"], "capacitance_f"),
+          ("resistance", SIDES, "ohm"))
+
 # Features of the fit, as functions of a sizing
 FEATURES = {
     "z1_path": ("one", "switch_w_um", "plate_area_um2", "plate_perimeter_um"),
@@ -87,17 +91,17 @@ def read_netlist(path):
     except OSError as error:
         raise ParasiticError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
 
-    # Join continuation lines
+    # Join continuation lines, keeping the number of each element's first line
     lines = []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1][1] += " " + line[1:]
         else:
-            lines.append(line)
+            lines.append([number, line])
 
     resistors, capacitors, devices = [], [], []
     opened = closed = False
-    for number, line in enumerate(lines, start=1):
+    for number, line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -270,20 +274,22 @@ def gm1_sizing(base, nmos_w, feedback_side, input_side):
     return sizing
 
 
+def _members(base, paths, amplifiers):
+    """(name, cell, sizing) of each (switch W, plate side) of z1_path and (nmos W, plate sides) of gm1."""
+    members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side)) for switch_w, side in paths]
+    members += [(f"gm1_n{nmos_w}_fb{feedback}_in{inputs}", "gm1", gm1_sizing(base, nmos_w, feedback, inputs))
+                for nmos_w, feedback, inputs in amplifiers]
+    return members
+
+
 def fitting_set(base):
     """(name, cell, sizing) of every member of the fitting set."""
-    members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side))
-               for switch_w in SWITCH_WIDTHS for side in PLATE_SIDES]
-    members += [(f"gm1_n{nmos_w}_fb{feedback}_in{inputs}", "gm1", gm1_sizing(base, nmos_w, feedback, inputs))
-                for nmos_w, feedback, inputs in GM1_SET]
-    return members
+    return _members(base, [(switch_w, side) for switch_w in SWITCH_WIDTHS for side in PLATE_SIDES], GM1_SET)
 
 
 def held_out(base):
-    members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side))
-               for switch_w, side in HELD_OUT["z1_path"]]
-    members += [("gm1_n{}_fb{}_in{}".format(*entry), "gm1", gm1_sizing(base, *entry)) for entry in HELD_OUT["gm1"]]
-    return members
+    """(name, cell, sizing) of the sizings that check the fit."""
+    return _members(base, HELD_OUT["z1_path"], HELD_OUT["gm1"])
 
 
 def extract_member(name, cell, sizing, folder=BUILD):
@@ -376,8 +382,7 @@ def read_table(path=TABLE):
         raise ParasiticError(f"{path}: cannot read the parasitic table ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise ParasiticError(f"{path}: not valid TOML ({error})") from None
-    for group, keys, values in (("z1_path", PAIRS["z1_path"], "capacitance_f"), ("gm1", PAIRS["gm1"], "capacitance_f"),
-                                ("resistance", SIDES, "ohm")):
+    for group, keys, values in GROUPS:
         entry = table.get(group)
         if not isinstance(entry, dict) or entry.get("features") != list(FEATURES[group]):
             raise ParasiticError(f"{path}: [{group}] is missing or has other features than {', '.join(FEATURES[group])}")
@@ -393,7 +398,7 @@ def read_table(path=TABLE):
 def terms(table, sizing):
     """The table's pair capacitances (F) of both cells and the switch's series wiring (ohm) at a loaded sizing."""
     result = {}
-    for group, values in (("z1_path", "capacitance_f"), ("gm1", "capacitance_f"), ("resistance", "ohm")):
+    for group, _, values in GROUPS:
         vector = _vector(sizing, group)
         result[group] = {key: max(0.0, float(np.dot(row, vector))) for key, row in table[group][values].items()}
     return result

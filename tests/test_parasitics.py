@@ -50,6 +50,7 @@ def test_effective_resistance_of_an_island_fails():
     ("no_such_netlist.spice", "cannot read"),
     ("parasitics_garbled.spice", "cannot read the element"),
     ("parasitics_truncated.spice", "no complete .subckt"),
+    ("parasitics_continued_garbled.spice", "line 5: cannot read the element"),
     ("measure_good.txt", "no complete .subckt|unknown line|cannot read"),
 ])
 def test_bad_netlist_fails(case, message):
