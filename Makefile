@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/gm1_z1_tile.json
+HAND := sizing/hand.json
 CONFIG := signoff/gm1_z1_tile.toml
 LAYOUT_CELLS := gm1 z1_path
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -43,8 +44,9 @@ signoff:
 
 # Build every view from source, then test and sign off
 test: setup
-	rm -rf build/gds build/cells
+	rm -rf build/gds build/cells build/sizing
 	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING) --out build/cells
+	$(PYTHON) -m bareareasizer.cli size --equations-only --sizing $(SIZING) --out build/sizing/gm1_z1_tile.json
 	$(MAKE) layout
 	$(MAKE) pytest
 	status=0; signoff run $(CONFIG) || status=$$?; \
@@ -54,7 +56,7 @@ predict: setup
 	$(PYTHON) -m bareareasizer.cli predict --sizing $(SIZING)
 
 parasitics: setup
-	$(PYTHON) -m bareareasizer.parasitics fit --sizing $(SIZING)
+	$(PYTHON) -m bareareasizer.parasitics fit --sizing $(HAND)
 
 ledger: setup netlist layout
 	$(PYTHON) benches/ledger.py

@@ -4,11 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, devices, equations, extracted, measure, netlist, parasitics, predict, sizing, spice
+from . import benches, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
 DEFAULT_SPEC = "signoff/gm1_z1_tile.limits.toml"
+DEFAULT_REPORT = "docs/size.md"
 
 
 def command_netlist(args):
@@ -18,15 +19,38 @@ def command_netlist(args):
 
 
 def command_size(args):
-    # Report the committed sizing until the optimiser exists
-    print("size: the optimiser is not built yet; the committed hand sizing is used as it stands")
-    loaded = sizing.load(args.sizing)
-    path = loaded["z1_path"]
-    amplifier = loaded["gm1"]
-    print(f"size: option {loaded['option']}, {loaded['paths']} paths")
-    print(f"size: switch W {path['switch']['w_um']} um, path capacitor "
-          f"{path['capacitor']['plates']} x {path['capacitor']['w_um']} x {path['capacitor']['l_um']} um")
-    print(f"size: nmos W {amplifier['nmos']['w_um']} um, pmos W {amplifier['pmos']['w_um']} um")
+    print(f"size: reading {args.spec}")
+    limits = predict.read_limits(args.spec)
+    model = optimise.Model(limits, args.parasitics)
+
+    # Rerun the equation stage alone with the settings and margins a sizing file holds
+    if args.equations_only:
+        committed = sizing.load(args.sizing)
+        if "optimiser" not in committed:
+            raise optimise.OptimiseError(f"{args.sizing} holds no optimiser settings to rerun")
+        settings = committed["optimiser"]
+        found = optimise.optimum(committed["option"], model, settings["margins"], settings)
+        result = optimise.with_settings(found.result.sizing, settings, settings["margins"], settings["margin_step"])
+        path = sizing.write(result, args.out)
+        print(f"size: wrote {path}")
+        print()
+        print(optimise.format_option(found, None, limits))
+        return
+
+    settings = dict(optimise.SETTINGS)
+    kept, history = optimise.size_miller(model, settings, optimise.MARGINS, optimise.MARGIN_STEP, args.runs, args.max_step)
+    direct, direct_simulated = optimise.size_direct(model, settings, optimise.MARGINS, args.runs, args.max_step)
+
+    result = optimise.with_settings(kept.optimum.result.sizing, settings, kept.optimum.margins, optimise.MARGIN_STEP)
+    path = sizing.write(result, args.sizing)
+    print(f"size: wrote {path}")
+    text = optimise.report(f"bareareasizer size --sizing {args.sizing}", kept, history, direct, direct_simulated, limits)
+    report = Path(args.report)
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
+    print(f"size: wrote {report}")
+    print()
+    print(text)
     command_netlist(args)
 
 
@@ -72,14 +96,22 @@ def command_compare(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bareareasizer")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, text in (
-        ("size", command_size, "size the tile (now: use the committed sizing) and write its netlists"),
-        ("netlist", command_netlist, "write cells/*.spice from a sizing file"),
-    ):
-        sub = commands.add_parser(name, help=text)
-        sub.add_argument("--sizing", default=DEFAULT_SIZING)
-        sub.add_argument("--out", default="cells")
-        sub.set_defaults(function=function)
+    sub = commands.add_parser("size", help="size both options for least area, verify on extracted cells, "
+                              "and write the sizing file, its report and netlists")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing file to write, or to rerun with --equations-only")
+    sub.add_argument("--spec", default=DEFAULT_SPEC)
+    sub.add_argument("--parasitics", default=str(parasitics.TABLE), help="fitted parasitic table of the drawn cells")
+    sub.add_argument("--report", default=DEFAULT_REPORT)
+    sub.add_argument("--runs", default="build/size", help="folder of the extracted candidates")
+    sub.add_argument("--max-step", default=None, help="maximum transient step, for example 40p")
+    sub.add_argument("--equations-only", action="store_true",
+                     help="rerun the equation stage with the sizing file's settings and margins, and write --out")
+    sub.add_argument("--out", default="cells", help="netlist folder, or the sizing file of --equations-only")
+    sub.set_defaults(function=command_size)
+    sub = commands.add_parser("netlist", help="write cells/*.spice from a sizing file")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING)
+    sub.add_argument("--out", default="cells")
+    sub.set_defaults(function=command_netlist)
     sub = commands.add_parser("characterise", help="simulate every device of a sizing file at the five corners and write their table")
     sub.add_argument("--sizing", default=DEFAULT_SIZING)
     sub.add_argument("--table", default=DEFAULT_TABLE)
@@ -103,7 +135,8 @@ def main(argv=None):
         args.function(args)
     except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
             equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError,
-            parasitics.ParasiticError, extracted.ExtractionError) as error:
+            parasitics.ParasiticError, extracted.ExtractionError,
+            optimise.OptimiseError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

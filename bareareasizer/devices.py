@@ -354,7 +354,7 @@ def _store(job, result):
     partial.replace(path)
 
 
-def _measure(jobs):
+def measure_jobs(jobs):
     """Return the result of every job, from the cache or from one parallel batch of runs."""
     unique = {}
     for job in jobs:
@@ -378,7 +378,7 @@ def mos(kind, w_um, l_um, ng, corner, drawn=False):
     capacitances cgg, cgd, cdg and cdd (F, Im(Y)/omega, current into the first terminal per
     volt at the second), and noise, the drain current noise at 1 GHz (A2/Hz).
     """
-    return _measure([_mos_job(kind, w_um, l_um, ng, corner, drawn)])[0]
+    return measure_jobs([_mos_job(kind, w_um, l_um, ng, corner, drawn)])[0]
 
 
 def switch(w_um, l_um, ng, corner, drawn=False):
@@ -387,20 +387,20 @@ def switch(w_um, l_um, ng, corner, drawn=False):
     Returns arrays against vgs (V): gon (S, at VDS = 0) and the 1 GHz capacitances
     c_drain, c_source and c_gate (F) of each node to everything else held.
     """
-    return _measure([_switch_job(w_um, l_um, ng, corner, drawn)])[0]
+    return measure_jobs([_switch_job(w_um, l_um, ng, corner, drawn)])[0]
 
 
 def rppd(w_um, l_um, corner):
     """Return the DC resistance (ohm) and the capacitance of both ends to bn (F)."""
-    return _measure([_rppd_job(w_um, l_um, corner)])[0]
+    return measure_jobs([_rppd_job(w_um, l_um, corner)])[0]
 
 
 def cmim(w_um, l_um, corner):
     """Return the capacitance (F) and the series resistance (ohm) of one plate at 1 GHz."""
-    return _measure([_cmim_job(w_um, l_um, corner)])[0]
+    return measure_jobs([_cmim_job(w_um, l_um, corner)])[0]
 
 
-def _device_job(device, entry, corner, drawn=False):
+def device_job(device, entry, corner, drawn=False):
     if device in KINDS:
         return _mos_job(device, entry["w_um"], entry["l_um"], entry["ng"], corner, drawn)
     if device == "switch":
@@ -425,19 +425,22 @@ def characterise(sizing, corners, drawn=False):
             for device in devices:
                 entry = sizing[cell][device]
                 places.append((corner, cell, device, entry))
-                jobs.append(_device_job(device, entry, corner, drawn))
+                jobs.append(device_job(device, entry, corner, drawn))
     print(f"devices: {len(jobs) // max(1, len(corners))} devices at {', '.join(corners)}", flush=True)
 
     results = {corner: {cell: {} for cell in sizing_file.LAYOUT} for corner in corners}
-    for (corner, cell, device, entry), result in zip(places, _measure(jobs)):
-        result = dict(result)
-
-        # Give a capacitor as drawn, with its plates in parallel
-        if "plates" in entry:
-            result["capacitance"] *= entry["plates"]
-            result["resistance"] /= entry["plates"]
-        results[corner][cell][device] = result
+    for (corner, cell, device, entry), result in zip(places, measure_jobs(jobs)):
+        results[corner][cell][device] = with_plates(result, entry)
     return results
+
+
+def with_plates(result, entry):
+    """A device result as drawn: a capacitor's plates in parallel, anything else as it is."""
+    result = dict(result)
+    if "plates" in entry:
+        result["capacitance"] *= entry["plates"]
+        result["resistance"] /= entry["plates"]
+    return result
 
 
 # Committed table

@@ -42,16 +42,16 @@ def npath_bandwidth(r_node, r_on, c_effective, paths=PATHS):
 
 
 def harmonic_sum(z_port, flo, offset, r_on, paths=PATHS, harmonics=HARMONICS):
-    """Sum of |a_m|^2 / (Z(m fLO + offset) + R_on) over the harmonics that the paths fold onto fLO + offset."""
-    total = 0j
-    for index in range(-harmonics, harmonics + 1):
-        m = 1 + index * paths
-        frequency = m * flo + offset
-        z = z_port(abs(frequency))
-        if frequency < 0:
-            z = z.conjugate()
-        total += conversion_weight(m, paths) / (z + r_on)
-    return total
+    """Sum of |a_m|^2 / (Z(m fLO + offset) + R_on) over the harmonics that the paths fold onto fLO + offset.
+
+    offset may be an array. z_port is called once, with the array of every folded frequency.
+    """
+    orders = 1 + paths * np.arange(-harmonics, harmonics + 1)
+    frequencies = orders * flo + np.asarray(offset, dtype=float)[..., None]
+    z = np.asarray(z_port(np.abs(frequencies)), dtype=complex)
+    z = np.where(frequencies < 0, z.conjugate(), z)
+    weights = np.sinc(orders / paths) ** 2
+    return np.sum(weights / (z + r_on), axis=-1)
 
 
 def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
@@ -59,20 +59,22 @@ def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HA
 
     Each path is a switch of r_on and a capacitor c_path that holds its baseband voltage. The
     harmonics that the staircase of capacitor voltages drives into the port load the filter, so
-    the result depends on z_port at every harmonic, not only at the tone.
+    the result depends on z_port at every harmonic, not only at the tone. offset may be an array.
     """
+    offset = np.asarray(offset, dtype=float)
     omega = 2 * math.pi * offset
-    y_tone = 1.0 / (z_port(flo + offset) + r_on)
+    z_tone = z_port(flo + offset)
+    y_tone = 1.0 / (z_tone + r_on)
     folded = harmonic_sum(z_port, flo, offset, r_on, paths, harmonics)
     denominator = 1j * omega * paths * c_path + folded
     current = y_tone * (1 - conversion_weight(1, paths) * y_tone / denominator)
-    return 1.0 / current - z_port(flo + offset)
+    return 1.0 / current - z_tone
 
 
 def centre_offset(z_port, flo, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
     """Approximate shift (Hz) of the filter centre from fLO, set by the reactance across the port."""
     folded = harmonic_sum(z_port, flo, 0.0, r_on, paths, harmonics)
-    return -folded.imag / (2 * math.pi * paths * c_path)
+    return -float(folded.imag) / (2 * math.pi * paths * c_path)
 
 
 def out_of_band_gain(gm, z1, z_load):
@@ -156,50 +158,57 @@ def _connect(matrix, a, b, admittance):
 
 
 def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
-    """Nodal admittance matrix of everything but the N-path filter, at a positive frequency."""
-    omega = 2 * math.pi * frequency
-    matrix = np.zeros((NODES, NODES), dtype=complex)
+    """Nodal admittance matrix of everything but the N-path filter, at a positive frequency.
+
+    An array of frequencies gives a stack of matrices, one per frequency.
+    """
+    conductance = np.zeros((NODES, NODES))
+    capacitance = np.zeros((NODES, NODES))
     if r_source is not None:
-        _connect(matrix, IN, None, 1 / r_source)
+        _connect(conductance, IN, None, 1 / r_source)
 
     # Resistors with their body capacitance split between the ends
     for a, b, r, name in ((OUT, FB, stage.r_feedback, "feedback"),
                           (OUT, GATE, stage.r_gate_bias, "gate_bias"),
                           (IN, None, stage.r_input_bias, "input_bias")):
-        _connect(matrix, a, b, 1 / r)
-        half = 0.5j * omega * stage.c_resistor_bulk[name]
-        _connect(matrix, a, None, half)
+        _connect(conductance, a, b, 1 / r)
+        half = 0.5 * stage.c_resistor_bulk[name]
+        _connect(capacitance, a, None, half)
         if b is not None:
-            _connect(matrix, b, None, half)
+            _connect(capacitance, b, None, half)
 
     # Coupling capacitors and the load
-    _connect(matrix, IN, GATE, 1j * omega * stage.c_input)
-    _connect(matrix, IN, FB, 1j * omega * stage.c_feedback)
-    _connect(matrix, OUT, None, 1j * omega * stage.c_load)
+    _connect(capacitance, IN, GATE, stage.c_input)
+    _connect(capacitance, IN, FB, stage.c_feedback)
+    _connect(capacitance, OUT, None, stage.c_load)
 
     # Inverter, both devices at their self-bias point
     inverter = stage.inverter
-    matrix[GATE, GATE] += 1j * omega * inverter.cgg
-    matrix[GATE, OUT] += 1j * omega * inverter.cgd
-    matrix[OUT, GATE] += inverter.gm + 1j * omega * inverter.cdg
-    matrix[OUT, OUT] += inverter.gds + 1j * omega * inverter.cdd
+    capacitance[GATE, GATE] += inverter.cgg
+    capacitance[GATE, OUT] += inverter.cgd
+    conductance[OUT, GATE] += inverter.gm
+    capacitance[OUT, GATE] += inverter.cdg
+    conductance[OUT, OUT] += inverter.gds
+    capacitance[OUT, OUT] += inverter.cdd
 
     # Wiring capacitance of the drawn cells, None being AC ground
-    for (a, b), capacitance in stage.wiring.items():
-        _connect(matrix, a, b, 1j * omega * capacitance)
+    for (a, b), value in stage.wiring.items():
+        _connect(capacitance, a, b, value)
 
     # Switch drains on IN, gates held by the LO sources
-    _connect(matrix, IN, None, 1j * omega * stage.paths * stage.c_switch_drain)
+    _connect(capacitance, IN, None, stage.paths * stage.c_switch_drain)
 
     # Every switched node of the Miller option follows OUT through its path capacitor, and the
     # capacitance across each open switch ties IN to a node that moves with OUT
     off = stage.paths - 1 if lo_running else stage.paths
     if stage.option == "miller":
-        _connect(matrix, OUT, None, 1j * omega * stage.paths * stage.c_switch_source)
-        _connect(matrix, IN, OUT, 1j * omega * off * stage.c_switch_bridge)
+        _connect(capacitance, OUT, None, stage.paths * stage.c_switch_source)
+        _connect(capacitance, IN, OUT, off * stage.c_switch_bridge)
     else:
-        _connect(matrix, IN, None, 1j * omega * off * stage.c_switch_bridge)
-    return matrix
+        _connect(capacitance, IN, None, off * stage.c_switch_bridge)
+
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    return conductance + 1j * omega[..., None, None] * capacitance
 
 
 def _port(stage):
@@ -207,15 +216,15 @@ def _port(stage):
 
 
 def port_impedance(stage, frequency, r_source=R_SOURCE):
-    """Impedance of the rest of the stage across the N-path port, source EMF shorted."""
+    """Impedance of the rest of the stage across the N-path port, source EMF shorted (frequency may be an array)."""
     matrix = network(stage, frequency, r_source)
     a, b = _port(stage)
-    drive = np.zeros(NODES, dtype=complex)
-    drive[a] += 1
+    drive = np.zeros(matrix.shape[:-1] + (1,), dtype=complex)
+    drive[..., a, 0] += 1
     if b is not None:
-        drive[b] -= 1
-    volts = np.linalg.solve(matrix, drive)
-    return volts[a] - (volts[b] if b is not None else 0)
+        drive[..., b, 0] -= 1
+    volts = np.linalg.solve(matrix, drive)[..., 0]
+    return volts[..., a] - (volts[..., b] if b is not None else 0)
 
 
 def path_capacitance(stage):
@@ -226,20 +235,28 @@ def path_capacitance(stage):
 
 
 def filter_impedance(stage, frequency, flo, r_source=R_SOURCE):
-    """Impedance of the stage's N-path filter across its port at frequency."""
-    return npath_impedance(lambda f: port_impedance(stage, f, r_source), flo, frequency - flo,
+    """Impedance of the stage's N-path filter across its port at frequency (may be an array)."""
+    return npath_impedance(lambda f: port_impedance(stage, f, r_source), flo, np.asarray(frequency) - flo,
                            stage.r_on, path_capacitance(stage), stage.paths)
 
 
 def response(stage, frequency, flo=None, r_source=R_SOURCE):
-    """Node voltages for a 1 V source EMF at frequency, with the LO at flo (None: every switch off)."""
+    """Node voltages for a 1 V source EMF at frequency, with the LO at flo (None: every switch off).
+
+    An array of frequencies gives one row of node voltages per frequency.
+    """
     matrix = network(stage, frequency, r_source, lo_running=flo is not None)
     if flo is not None:
         a, b = _port(stage)
-        _connect(matrix, a, b, 1 / filter_impedance(stage, frequency, flo, r_source))
-    drive = np.zeros(NODES, dtype=complex)
-    drive[IN] = 1 / r_source
-    return np.linalg.solve(matrix, drive)
+        admittance = 1 / filter_impedance(stage, frequency, flo, r_source)
+        matrix[..., a, a] += admittance
+        if b is not None:
+            matrix[..., b, b] += admittance
+            matrix[..., a, b] -= admittance
+            matrix[..., b, a] -= admittance
+    drive = np.zeros(matrix.shape[:-1] + (1,), dtype=complex)
+    drive[..., IN, 0] = 1 / r_source
+    return np.linalg.solve(matrix, drive)[..., 0]
 
 
 def feedback_impedance(stage, frequency, flo=None):
@@ -332,10 +349,11 @@ def drawn_stage(stage, wiring):
 def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
     """Every rf row at one corner and LO setting, each side and the worse side, as the rf bench measures them."""
     plan = measure.tone_plan(flo, *offsets)
-    source, port, out = {}, {}, {}
-    for key, frequency in plan.items():
-        volts = response(stage, frequency, flo)
-        source[key], port[key], out[key] = 1.0, volts[IN], volts[OUT]
+    keys = list(plan)
+    volts = response(stage, np.array([plan[key] for key in keys]), flo)
+    source = {key: 1.0 for key in keys}
+    port = {key: complex(row[IN]) for key, row in zip(keys, volts)}
+    out = {key: complex(row[OUT]) for key, row in zip(keys, volts)}
     try:
         figures = measure.tone_figures(plan, flo, source, port, out, R_SOURCE)
     except measure.MeasureError as error:
@@ -380,6 +398,7 @@ MIM_ENCLOSURE_UM = 0.6          # Metal5 around MIM (MIM.c)
 ISLAND_GAP_UM = 3.6             # Metal5 gap between the gm1 plates
 METAL5_MAX_DENSITY = 0.60       # Mn.k
 TOPMETAL1_MAX_DENSITY = 0.70    # TM1.d
+MIM_MAX_AREA_UM2 = 174800.0     # MIM.gR
 ROUTING_UM = 10.0               # channel between path cells for IN and the LO lines
 RING_UM = 5.0                   # margin around the tile for VDD, VSS and fill
 

@@ -111,8 +111,12 @@ def device_count(netlist):
     return counts
 
 
-def simulate(tag, gm1, path, points, max_step=None):
-    """rf bench figures of the tile around the given cell netlists, at each (corner, fLO) point."""
-    tile = tile_netlist(gm1, path, spice.RUNS / f"{tag}_tile.spice")
+def simulate(tag, gm1, path, points, max_step=None, tile=TILE):
+    """rf bench figures of the tile around the given cell netlists, at each (corner, fLO) point.
+
+    tile is a schematic netlist of the tile whose top subcircuit is kept, so the option's own
+    wiring of the path capacitors is used.
+    """
+    tile = tile_netlist(gm1, path, spice.RUNS / f"{tag}_tile.spice", tile)
     print(f"extracted: {len(points)} rf runs of the {tag} tile", flush=True)
     return benches.run_rf(tag, [tile], points, max_step)

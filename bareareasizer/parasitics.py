@@ -429,7 +429,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bareareasizer.parasitics")
     commands = parser.add_subparsers(dest="command", required=True)
     sub = commands.add_parser("fit", help="draw, extract and fit the fitting set, and write the table")
-    sub.add_argument("--sizing", default="sizing/gm1_z1_tile.json")
+    sub.add_argument("--sizing", default="sizing/hand.json", help="base sizing of the fitting set")
     sub.add_argument("--table", default=str(TABLE))
     sub.set_defaults(function=command_fit)
     args = parser.parse_args(argv)

@@ -1,6 +1,7 @@
 """Predicted and simulated figures of a sizing"""
 
 import json
+import math
 import tomllib
 from pathlib import Path
 
@@ -24,17 +25,32 @@ def read_limits(path):
         raise SpecError(f"{path}: cannot read the specification ({error.strerror})") from None
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
+    rows = data.get("spec", [])
+    if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+        raise SpecError(f"{path}: spec must be a list of [[spec]] tables")
     limits = {}
-    for row in data.get("spec", []):
+    for row in rows:
         if row.get("stretch") or row.get("samples"):
             continue
-        figure = row.get("figure", "").split(".")[-1]
-        if "min" in row:
-            limits[figure] = (row["name"], "min", float(row["min"]))
-        elif "max" in row:
-            limits[figure] = (row["name"], "max", float(row["max"]))
-        else:
-            raise SpecError(f"{path}: row {row.get('name')!r} has neither min nor max")
+        name = row.get("name")
+        figure = str(row.get("figure", "")).split(".")[-1]
+        if not figure:
+            raise SpecError(f"{path}: row {name!r} names no figure")
+        bounds = {sense: row[sense] for sense in ("min", "max") if sense in row}
+        for sense, value in bounds.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SpecError(f"{path}: row {name!r} has {sense} = {value!r}, not a number")
+        if len(bounds) == 2:
+            problem = "leave no value between them" if bounds["min"] > bounds["max"] else "make it two-sided"
+            raise SpecError(f"{path}: row {name!r} is contradictory, its min and max {problem}; "
+                            "give each bound its own figure")
+        if not bounds:
+            raise SpecError(f"{path}: row {name!r} has neither min nor max")
+        if figure in limits:
+            raise SpecError(f"{path}: rows {limits[figure][0]!r} and {name!r} both bind {figure}, "
+                            "which is contradictory or repeated")
+        sense, value = next(iter(bounds.items()))
+        limits[figure] = (name, sense, float(value))
     if not limits:
         raise SpecError(f"{path}: holds no binding [[spec]] row")
     return limits
@@ -71,18 +87,28 @@ def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, la
     return rf, noise, equations.tile_box(sizing)
 
 
+def where(corner, flo, side=None):
+    return f"{corner}, {flo / 1e9:g} GHz" + (f", {side}" if side else "")
+
+
 def worst_rows(rf, noise, box, limits):
-    """Worst (value, where) of every binding row that the equations predict, with the row's limit."""
+    """Worst (value, where, sense, limit) of every binding row, over corners, LO settings and both sides.
+
+    noise or box may be None, when the rows they hold are not asked for.
+    """
     rows = {}
     for figure, (name, sense, limit) in limits.items():
-        if figure in RF_ROWS:
-            entries = [(figures[figure], f"{corner}, {flo / 1e9:g} GHz") for (corner, flo), figures in rf.items()]
-        elif figure == "nf_db":
+        if figure in measure.ROWS:
+            entries = [(figures[f"{figure}_{side}"], where(corner, flo, side))
+                       for (corner, flo), figures in rf.items() for side in measure.SIDES]
+        elif figure in RF_ROWS:
+            entries = [(figures[figure], where(corner, flo)) for (corner, flo), figures in rf.items()]
+        elif figure == "nf_db" and noise is not None:
             entries = [(value, corner) for corner, value in noise.items()]
-        elif figure == "area_um2":
+        elif figure == "area_um2" and box is not None:
             entries = [(box["area_um2"], "floorplan model")]
         else:
-            raise SpecError(f"row {name} holds {figure}, which the equations do not predict")
+            raise SpecError(f"row {name} holds {figure}, which is not among the figures given")
         rows[name] = worst_case(entries, sense) + (sense, limit)
     return rows
 

@@ -27,6 +27,10 @@ LAYOUT = {
 }
 OPTIONS = ("miller", "direct")
 
+# Search settings and margins that the optimiser writes, so a rerun can reproduce its optimum
+OPTIMISER_COUNTS = ("seed", "population", "generations", "polish_evaluations", "rounds")
+OPTIMISER_TABLES = ("margins", "margin_step")
+
 # Smallest sizes the kit's PCells draw
 MINIMUM_UM = {"mos_l": 0.13, "mos_finger_w": 0.15, "rppd": 0.5, "cmim": 1.14}
 
@@ -114,4 +118,50 @@ def load(path):
             if device not in sizing[cell]:
                 raise SizingError(f"{path}: {cell}.{device} is missing")
             _check_device(path, cell, device, keys, sizing[cell][device])
+    if "optimiser" in sizing:
+        _check_optimiser(path, sizing["optimiser"])
     return sizing
+
+
+def _check_optimiser(path, section):
+    if not isinstance(section, dict):
+        raise SizingError(f"{path}: optimiser must be an object")
+    expected = set(OPTIMISER_COUNTS) | set(OPTIMISER_TABLES)
+    if set(section) != expected:
+        raise SizingError(f"{path}: optimiser must hold exactly {', '.join(sorted(expected))}")
+    for key in OPTIMISER_COUNTS:
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise SizingError(f"{path}: optimiser.{key} must be a whole number of 0 or more, got {value!r}")
+    for key in OPTIMISER_TABLES:
+        table = section[key]
+        if not isinstance(table, dict):
+            raise SizingError(f"{path}: optimiser.{key} must be an object of row names")
+        for row, value in table.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise SizingError(f"{path}: optimiser.{key}.{row} must be a number of 0 or more, got {value!r}")
+
+
+def dumps(sizing):
+    """Text of a sizing file: a device to a line, in the order of LAYOUT."""
+    lines = ["{", f'  "option": {json.dumps(sizing["option"])},', f'  "paths": {sizing["paths"]},']
+    sections = list(LAYOUT) + (["optimiser"] if "optimiser" in sizing else [])
+    for number, section in enumerate(sections):
+        entries = list(sizing[section].items())
+        lines.append(f'  "{section}": {{')
+        for index, (name, value) in enumerate(entries):
+            comma = "," if index < len(entries) - 1 else ""
+            lines.append(f'    "{name}": {json.dumps(value)}{comma}')
+        lines.append("  }" + ("," if number < len(sections) - 1 else ""))
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write(sizing, path):
+    """Write a sizing file beside its place and rename it, so no reader sees half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.name}.partial")
+    partial.write_text(dumps(sizing))
+    partial.replace(path)
+    return path

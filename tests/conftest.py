@@ -6,12 +6,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "gm1_z1_tile.json"
+HAND = ROOT / "sizing" / "hand.json"
 CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture
 def sizing():
-    return json.loads(SIZING.read_text())
+    return json.loads(HAND.read_text())
 
 
 @pytest.fixture

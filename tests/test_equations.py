@@ -8,30 +8,36 @@ import shutil
 import numpy as np
 import pytest
 
-from bareareasizer import agreement, benches, devices, equations, measure, sizing as sizing_file, spice
-from conftest import ROOT, SIZING
+from bareareasizer import agreement, benches, devices, equations, measure, netlist, sizing as sizing_file, spice
+from conftest import HAND, ROOT
 
 CORNERS = tuple(spice.CORNERS)
-CELLS = ROOT / "cells"
 OFFSETS = (5e6, 10e6, 100e6)
 
 # Ideal-switch filter on a resistive source, in the 20 MHz class of the design
 IDEAL = {"r_node": 50.0, "r_on": 5.0, "c_path": 40e-12}
 
-# Ron sweep of the rejection null, around 1 / Gm of the committed inverter
+# Ron sweep of the rejection null, around 1 / Gm of the hand sizing's inverter
 NULL_SWEEP_OHMS = (4.0, 8.0, 12.0, 18.0, 27.0, 40.0)
 
 
 @pytest.fixture(scope="module")
 def sizing():
-    return sizing_file.load(SIZING)
+    return sizing_file.load(HAND)
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hand_cells")
+    netlist.write(HAND, folder)
+    return folder
 
 
 @pytest.fixture(scope="module")
 def characterised(sizing):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH, so the equation checks cannot run")
-    print("characterising the committed sizing at every corner")
+    print("characterising the hand sizing at every corner")
     return devices.characterise(sizing, CORNERS)
 
 
@@ -211,7 +217,7 @@ def test_feedback_branch_against_ac(sizing, stages):
     assert all(results)
 
 
-def test_path_held_on_against_ac(sizing, stages, characterised):
+def test_path_held_on_against_ac(sizing, stages, characterised, cells):
     print("Z1 out of band: one path with its switch held on, X to Y at fLO + 100 MHz for each LO setting, tt")
     switch = characterised["tt"]["z1_path"]["switch"]
     stage = stages["tt"]
@@ -220,7 +226,7 @@ def test_path_held_on_against_ac(sizing, stages, characterised):
     for flo in (0.5e9, 1e9, 2e9):
         frequency = flo + 100e6
         _, values = benches.run(f"equations_path_static_{flo / 1e9:g}g", "checks/path_static", "tt",
-                                [CELLS / "z1_path.spice"], {"frequency": spice_value(frequency)},
+                                [cells / "z1_path.spice"], {"frequency": spice_value(frequency)},
                                 figures=["real(z)", "imag(z)"])
         simulated = complex(values["real(z)"], values["imag(z)"])
         predicted = equations.static_path_impedance(stage.r_on, stage.c_path, frequency, c_drain_on)
@@ -248,14 +254,14 @@ def ideal_stage(stage, r_on, option):
     return dataclasses.replace(stage, r_on=r_on, option=option, c_switch_drain=0.0, c_switch_source=0.0)
 
 
-def ideal_tile_jobs(sizing, flo, option, ohms):
+def ideal_tile_jobs(sizing, cells, flo, option, ohms):
     capacitor = sizing["z1_path"]["capacitor"]
     jobs = []
     for r_on in ohms:
         parameters = dict(benches.RF_CONDITIONS, flo=spice_value(flo), direct=int(option == "direct"),
                           r_on=r_on, c_path_w=f"{capacitor['w_um']}u", c_path_l=f"{capacitor['l_um']}u")
         name = f"equations_tile_ideal_{option}_{r_on:g}"
-        jobs.append((name, benches.render("checks/tile_ideal", "tt", [CELLS / "gm1.spice"], parameters), []))
+        jobs.append((name, benches.render("checks/tile_ideal", "tt", [cells / "gm1.spice"], parameters), []))
     return jobs
 
 
@@ -287,10 +293,10 @@ def test_peak_picks_the_inner_maximum(ohms, values, expected):
     assert found == pytest.approx(expected) if expected else found is None
 
 
-def test_rejection_null_against_ron_sweep(sizing, stages):
+def test_rejection_null_against_ron_sweep(sizing, stages, cells):
     print(f"Miller tile of ideal switches, fLO 1 GHz, tt: rejection against Ron over {NULL_SWEEP_OHMS} ohm")
     flo = 1e9
-    simulated = measured_tiles(ideal_tile_jobs(sizing, flo, "miller", NULL_SWEEP_OHMS), flo)
+    simulated = measured_tiles(ideal_tile_jobs(sizing, cells, flo, "miller", NULL_SWEEP_OHMS), flo)
     predicted = [equations.stage_figures(ideal_stage(stages["tt"], r_on, "miller"), flo) for r_on in NULL_SWEEP_OHMS]
     results = []
     for r_on, model, run in zip(NULL_SWEEP_OHMS, predicted, simulated):
@@ -307,11 +313,11 @@ def test_rejection_null_against_ron_sweep(sizing, stages):
     assert all(results)
 
 
-def test_rejection_of_direct_option_from_source(sizing, stages):
+def test_rejection_of_direct_option_from_source(sizing, stages, cells):
     print("direct tile of ideal switches, fLO 1 GHz, tt: rejection from the source EMF, both sides")
     flo = 1e9
     r_on = 12.0
-    run = measured_tiles(ideal_tile_jobs(sizing, flo, "direct", (r_on,)), flo)[0]
+    run = measured_tiles(ideal_tile_jobs(sizing, cells, flo, "direct", (r_on,)), flo)[0]
     model = equations.stage_figures(ideal_stage(stages["tt"], r_on, "direct"), flo)
     results = [report("rejection", model[f"rejection_db_{side}"], run[f"rejection_db_{side}"]) for side in measure.SIDES]
     assert all(results)
@@ -319,13 +325,13 @@ def test_rejection_of_direct_option_from_source(sizing, stages):
 
 # Resistor-only configuration
 
-def test_resistor_only_against_ac_and_noise(stages, needs_ngspice):
+def test_resistor_only_against_ac_and_noise(stages, cells, needs_ngspice):
     print("every switch off: S11 and gain at 0.5, 1 and 2 GHz and NF at 1 GHz, model against AC and .noise, every corner")
     results = []
     for corner in CORNERS:
         for frequency in (0.5e9, 1e9, 2e9):
             _, values = benches.run(f"equations_resistor_only_{corner}_{frequency / 1e9:g}g", "checks/resistor_only",
-                                    corner, [CELLS / "gm1_z1_tile.spice"],
+                                    corner, [cells / "gm1_z1_tile.spice"],
                                     {"cload": "200f", "frequency": spice_value(frequency)},
                                     figures=["real(gamma)", "imag(gamma)", "real(gain)", "imag(gain)", "nf_db"])
             model = equations.resistor_only(stages[corner], frequency)
@@ -351,7 +357,7 @@ def test_cell_boxes_against_layout(sizing, tmp_path):
     predicted = equations.cell_boxes(sizing)
     results = []
     for cell in ("gm1", "z1_path"):
-        result = draw(cell, SIZING, tmp_path / f"{cell}.gds")
+        result = draw(cell, HAND, tmp_path / f"{cell}.gds")
         assert result.returncode == 0, result.stderr
         match = re.search(rf"^{cell}: ([0-9.]+) x ([0-9.]+) um", result.stdout, re.MULTILINE)
         assert match, f"the {cell} layout script printed no box: {result.stdout[-400:]}"
@@ -362,7 +368,7 @@ def test_cell_boxes_against_layout(sizing, tmp_path):
 
 
 def test_tile_box_grows_for_metal5_density(sizing):
-    print("tile box: Metal5 of the committed sizing needs more than the floorplan, so density sets the box")
+    print("tile box: Metal5 of the hand sizing needs more than the floorplan, so density sets the box")
     box = equations.tile_box(sizing)
     print({key: round(value) for key, value in box.items()})
     assert box["area_um2"] == pytest.approx(box["metal5_um2"] / equations.METAL5_MAX_DENSITY)

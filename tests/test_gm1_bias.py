@@ -3,7 +3,7 @@
 import pytest
 
 from bareareasizer import netlist, spice
-from conftest import SIZING
+from conftest import HAND
 
 # Hand calculation in the design notes, section Hand sizing
 HAND_BIAS_V = 0.578
@@ -42,8 +42,8 @@ def test_tolerance_edges(value, reference, inside):
 
 
 def test_gm1_bias_matches_hand_calculation(tmp_path, needs_ngspice):
-    print("simulating the generated gm1 at tt")
-    netlist.write(SIZING, tmp_path, cells=("gm1",))
+    print("simulating the generated gm1 of the hand sizing at tt")
+    netlist.write(HAND, tmp_path, cells=("gm1",))
     figures = spice.run("test_gm1_bias", bias_deck(tmp_path.resolve()), ["v(out)", "supply_ma"])
     print(f"self-bias {figures['v(out)']:.4f} V (hand {HAND_BIAS_V}), "
           f"supply {figures['supply_ma']:.3f} mA (hand {HAND_SUPPLY_MA})")

@@ -51,8 +51,9 @@ def test_committed_sizing_writes_every_cell(tmp_path):
     tile = (tmp_path / "gm1_z1_tile.spice").read_text()
     assert "+ IN OUT LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 VDD VSS" in tile
     assert tile.count("+ z1_path") == 8
+    switch = sizing_file.load(SIZING)["z1_path"]["switch"]
     path = (tmp_path / "z1_path.spice").read_text()
-    assert "w=48u l=0.13u ng=4" in path
+    assert f"w={switch['w_um']:g}u l={switch['l_um']:g}u ng={switch['ng']}" in path
 
 
 def test_direct_option_returns_paths_to_vss(tmp_path, sizing, write_sizing):

@@ -1,0 +1,338 @@
+"""Least-area optimiser"""
+
+import json
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from bareareasizer import cli, devices, equations, optimise, predict, scaling
+from bareareasizer import sizing as sizing_file
+from conftest import CASES, HAND, ROOT, SIZING
+
+LIMITS = ROOT / "signoff" / "gm1_z1_tile.limits.toml"
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return predict.read_limits(LIMITS)
+
+
+# Worst figure over corners, LO settings and sides
+
+def _point(gain_lower, gain_upper, s11_lower, s11_upper, bandwidth, current):
+    return {"gain_db_lower": gain_lower, "gain_db_upper": gain_upper, "s11_db_lower": s11_lower,
+            "s11_db_upper": s11_upper, "rejection_db_lower": 20.0, "rejection_db_upper": 20.0,
+            "bw_mhz": bandwidth, "idd_ma": current}
+
+
+POINTS = [
+    (("tt", 0.5e9), _point(14.0, 13.5, -12.0, -11.0, 25.0, 4.0)),
+    (("slow_hot", 2e9), _point(12.5, 11.2, -10.5, -13.0, 21.0, 3.0)),
+    (("fast_cold", 1e9), _point(13.0, 12.9, -9.7, -12.0, 23.0, 6.5)),
+]
+EXPECTED = {
+    "gain": (11.2, "slow_hot, 2 GHz, upper"),
+    "s11": (-9.7, "fast_cold, 1 GHz, lower"),
+    "channel_bandwidth": (21.0, "slow_hot, 2 GHz"),
+    "supply_current": (6.5, "fast_cold, 1 GHz"),
+}
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_worst_over_lo_settings_sides_and_corners_in_both_orders(limits, order):
+    print(f"the worst of three corners, LO settings and both sides, points in {order} order")
+    points = POINTS if order == "given" else POINTS[::-1]
+    rf = dict(points)
+    rows = {figure: row for figure, row in limits.items() if figure in optimise.SIMULATED}
+    worst = predict.worst_rows(rf, None, None, rows)
+    for name, (value, where) in EXPECTED.items():
+        print(f"{name}: {worst[name][0]} at {worst[name][1]}, expected {value} at {where}")
+        assert worst[name][:2] == (value, where)
+
+
+def test_worst_without_the_figures_of_a_row_fails(limits):
+    print("asking for the noise figure row without noise figures must raise")
+    with pytest.raises(predict.SpecError, match="nf_db"):
+        predict.worst_rows(dict(POINTS), None, None, limits)
+
+
+# Constraints
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("supply_current", 9.99, 10.01),
+    ("s11", -10.01, -9.99),
+    ("gain", 12.01, 11.99),
+    ("rejection", 15.01, 14.99),
+    ("channel_bandwidth", 20.01, 19.99),
+    ("noise_figure", 4.49, 4.51),
+    ("tile_area", 199999.0, 200001.0),
+    ("metal5_density", 0.5999, 0.6001),
+    ("topmetal1_density", 0.6999, 0.7001),
+    ("mim_area", 174799.0, 174801.0),
+])
+def test_constraint_just_past_its_limit_is_infeasible(limits, name, inside, outside):
+    print(f"{name}: {inside} must be feasible and {outside} infeasible")
+    row = next(row for row in optimise.rows(limits, "miller") if row.name == name)
+    assert optimise.shortfall([optimise.slack(row, inside)]) == 0
+    assert optimise.shortfall([optimise.slack(row, outside)]) > 0
+
+
+def test_margin_tightens_the_limit(limits):
+    print("a gain of 12.3 dB meets the row, and misses it with a margin of 0.5 dB")
+    row = next(row for row in optimise.rows(limits, "miller") if row.name == "gain")
+    assert optimise.slack(row, 12.3) > 0
+    assert optimise.slack(row, 12.3, 0.5) == pytest.approx(-0.2)
+
+
+def _density_slack(limits, kit_figures):
+    row = next(row for row in optimise.rows(limits, "miller") if row.name == "metal5_density")
+    return optimise.slack(row, kit_figures["metal5_density"][0])
+
+
+def test_density_of_the_grown_box_holds(limits):
+    print("the hand sizing's plates fill 66 % of its floorplan, so the box grows until Metal5 is at 60 %")
+    loaded = sizing_file.load(HAND)
+    box = equations.tile_box(loaded)
+    figures = optimise.kit_figures(loaded, box)
+    print(f"floorplan density {box['metal5_um2'] / box['floorplan_um2']:.3f}, box density {figures['metal5_density'][0]:.3f}")
+    assert box["metal5_um2"] / box["floorplan_um2"] > 0.6
+    assert figures["metal5_density"][0] == pytest.approx(0.6)
+    assert _density_slack(limits, figures) > -1e-9
+
+
+def test_density_row_catches_a_box_that_does_not_grow(tmp_path):
+    print("with the planted fault tile_box_without_growth the hand sizing must miss the density row")
+    shutil.copytree(ROOT / "bareareasizer", tmp_path / "bareareasizer", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "tile_box_without_growth.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    script = ("from bareareasizer import equations, optimise, predict, sizing\n"
+              f"limits = predict.read_limits({str(LIMITS)!r})\n"
+              "row = next(row for row in optimise.rows(limits, 'miller') if row.name == 'metal5_density')\n"
+              f"loaded = sizing.load({str(HAND)!r})\n"
+              "figures = optimise.kit_figures(loaded, equations.tile_box(loaded))\n"
+              "print(optimise.slack(row, figures['metal5_density'][0]))\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    print(f"density slack with the fault: {result.stdout.strip()}")
+    assert float(result.stdout) < 0
+
+
+def test_direct_option_is_judged_on_its_figures_only(limits):
+    print("the direct option must carry every figure row and none of the area rows")
+    names = {row.name for row in optimise.rows(limits, "direct")}
+    assert names.isdisjoint(optimise.AREA_ROWS)
+    assert {"gain", "s11", "rejection", "channel_bandwidth", "supply_current", "noise_figure"} <= names
+
+
+@pytest.mark.parametrize("value", [float("nan"), "12", None, True])
+def test_garbled_figure_fails(limits, value):
+    print(f"a figure of {value!r} must raise")
+    row = next(row for row in optimise.rows(limits, "miller") if row.name == "gain")
+    with pytest.raises(optimise.OptimiseError, match="not a finite number"):
+        optimise.slack(row, value)
+
+
+@pytest.mark.parametrize("first, second, first_wins", [
+    ((30000.0, 0.0), (20000.0, 0.5), True),
+    ((20000.0, 0.5), (30000.0, 0.0), False),
+    ((20000.0, 0.0), (30000.0, 0.0), True),
+    ((30000.0, 0.0), (20000.0, 0.0), False),
+    ((30000.0, 0.2), (20000.0, 0.5), True),
+    ((20000.0, 0.5), (30000.0, 0.2), False),
+])
+def test_ranking_in_both_orders(first, second, first_wins):
+    print(f"{first} against {second}: the first must {'win' if first_wins else 'lose'}")
+    assert optimise.better(first, second) is first_wins
+
+
+# Search
+
+def _settings(**changes):
+    return dict(optimise.SETTINGS, **changes)
+
+
+def test_search_stops_at_its_evaluation_count():
+    print("a search of 2 x 7 x (3 + 1) evolution and 5 polish evaluations must make no more")
+    calls = []
+
+    def evaluate(sizing):
+        calls.append(sizing)
+        return optimise.area(sizing), max(0.0, 60.0 - sizing["z1_path"]["capacitor"]["w_um"])
+
+    search = optimise.Search("miller", evaluate, _settings(population=2, generations=3, polish_evaluations=5))
+    result = search.run()
+    print(f"{len(calls)} evaluations of at most {search.limit()}")
+    assert search.limit() == 2 * 7 * 4 + 5
+    assert len(calls) == search.evaluations <= search.limit()
+    assert result.evaluations == search.evaluations
+
+
+def test_search_refuses_an_evaluation_past_its_count():
+    print("a search that has spent its count must raise on a new candidate")
+    search = optimise.Search("miller", lambda sizing: (1.0, 0.0), _settings(population=1, generations=0, polish_evaluations=0))
+    search.evaluations = search.limit()
+    with pytest.raises(optimise.OptimiseError, match="passed its count"):
+        search.score([0] * len(search.variables))
+
+
+def test_search_with_a_fixed_seed_repeats():
+    print("two searches with the same seed must return the same sizing")
+    def evaluate(sizing):
+        return optimise.area(sizing), max(0.0, 55.0 - sizing["z1_path"]["capacitor"]["w_um"]) / 10
+    settings = _settings(population=3, generations=4, polish_evaluations=10)
+    first = optimise.Search("miller", evaluate, settings).run()
+    second = optimise.Search("miller", evaluate, settings).run()
+    assert sizing_file.dumps(first.sizing) == sizing_file.dumps(second.sizing)
+
+
+def test_polish_finds_the_feasible_least_area_on_a_line():
+    print("a search whose only feasible candidates have a path plate of 60 um or more must end at 60 um")
+    def evaluate(sizing):
+        return optimise.area(sizing), max(0.0, 60.0 - sizing["z1_path"]["capacitor"]["w_um"])
+    result = optimise.Search("miller", evaluate, _settings(population=4, generations=20, polish_evaluations=200)).run()
+    print(result.values)
+    assert result.shortfall == 0
+    assert result.values["path_side_um"] == 60.0
+    assert result.values["switch_fingers"] == 2
+
+
+@pytest.mark.parametrize("option", ["miller", "direct"])
+def test_every_grid_point_is_a_valid_sizing(option, tmp_path):
+    print(f"{option}: the corners of the grid must give sizing files on the layout grid with even fingers")
+    chosen = optimise.variables(option)
+    for corner in ("low", "high"):
+        values = {variable.name: variable.value(0 if corner == "low" else variable.steps) for variable in chosen}
+        path = sizing_file.write(optimise.sizing_of(option, values), tmp_path / f"{corner}.json")
+        loaded = sizing_file.load(path)
+        for device in ("nmos", "pmos"):
+            assert loaded["gm1"][device]["ng"] % 2 == 0
+        assert loaded["z1_path"]["switch"]["ng"] % 2 == 0
+        scaling.units("switch", loaded["z1_path"]["switch"])
+
+
+def test_variables_stay_inside_the_parasitic_fit():
+    print("the Miller option's switch, plate and gm1 ranges must lie inside the fitting set")
+    ranges = {variable.name: (variable.value(0), variable.value(variable.steps)) for variable in optimise.variables("miller")}
+    assert ranges["switch_fingers"] == (2, 8)
+    assert ranges["path_side_um"] == (40, 72)
+    assert 100 <= 15 * ranges["nmos_fingers"][0] and 15 * ranges["nmos_fingers"][1] <= 250
+    assert ranges["input_side_um"] == (55, 74)
+
+
+# Figures that signoff does not simulate
+
+def test_objective_by_hand():
+    print("the objective of the hand sizing by hand: 8 plates of 72 um, 2 of 65 um, one of 70 um, and 8 switches")
+    loaded = sizing_file.load(HAND)
+    mim = 8 * 72 * 72 + 2 * 65 * 65 + 70 * 70
+    switch = 8 * 12 * (2 * 0.34 + 4 * 0.13 + 3 * 0.38)
+    print(f"MIM {mim} um2, switches {switch:.2f} um2")
+    assert equations.mim_area(loaded) == pytest.approx(mim)
+    assert optimise.switch_area(loaded) == pytest.approx(switch)
+    assert optimise.area(loaded) == pytest.approx(mim + switch)
+
+
+# Specification and sizing files
+
+@pytest.mark.parametrize("case, message", [
+    ("predict_limits_garbled.toml", "not valid TOML"),
+    ("size_spec_contradictory.toml", "contradictory"),
+    ("size_spec_repeated.toml", "both bind gain_db"),
+    ("size_spec_text_limit.toml", "not a number"),
+    ("no_such_spec.toml", "cannot read"),
+])
+def test_bad_specification_writes_no_sizing(capsys, tmp_path, case, message):
+    print(f"size with {case} must exit 2 with '{message}' and write no sizing file")
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "--spec", str(CASES / case), "--sizing", str(out), "--report", str(tmp_path / "size.md")]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists() and not (tmp_path / "size.md").exists()
+
+
+def test_equation_rerun_needs_settings(capsys, tmp_path):
+    print("an equation-only rerun of a sizing file without optimiser settings must exit 2")
+    out = tmp_path / "rerun.json"
+    assert cli.main(["size", "--equations-only", "--sizing", str(HAND), "--out", str(out)]) == 2
+    assert "holds no optimiser settings" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"seed": -1}, "optimiser.seed"),
+    ({"rounds": 2.5}, "optimiser.rounds"),
+    ({"margins": {"gain": "half"}}, "optimiser.margins.gain"),
+    ({"margin_step": {"gain": float("inf")}}, "optimiser.margin_step.gain"),
+    ({"extra": 1}, "exactly"),
+])
+def test_garbled_optimiser_section_fails(write_sizing, change, message):
+    print(f"an optimiser section with {change} must fail naming {message}")
+    loaded = json.loads(HAND.read_text())
+    loaded["optimiser"] = {"seed": 1, "population": 2, "generations": 3, "polish_evaluations": 4, "rounds": 3,
+                           "margins": {"gain": 0.5}, "margin_step": {"gain": 0.5}}
+    loaded["optimiser"].update(change)
+    with pytest.raises(sizing_file.SizingError, match=message):
+        sizing_file.load(write_sizing(loaded))
+
+
+def test_sizing_text_round_trips(tmp_path):
+    print("the hand sizing written again must give the same text")
+    loaded = sizing_file.load(HAND)
+    assert sizing_file.dumps(loaded) == HAND.read_text()
+
+
+def test_committed_sizing_names_its_search():
+    print("the committed sizing must carry the seed, counts and margins that reproduce it")
+    loaded = sizing_file.load(SIZING)
+    assert "optimiser" in loaded
+    assert loaded["optimiser"]["rounds"] <= 3
+    assert set(loaded["optimiser"]["margins"]) <= set(optimise.MARGINS)
+
+
+# Scaled device figures
+
+def test_scaled_devices_against_their_own_characterisation(tmp_path):
+    print("devices scaled from the units must equal their own drawn characterisation at tt and slow_hot")
+    values = {"switch_fingers": 6, "path_side_um": 61.3, "nmos_fingers": 12, "pmos_fingers": 18,
+              "feedback_length_um": 3.305, "input_side_um": 58.2, "feedback_side_um": 66.6}
+    loaded = sizing_file.load(sizing_file.write(optimise.sizing_of("miller", values), tmp_path / "sizing.json"))
+    corners = ("tt", "slow_hot")
+    scaled = scaling.characterise(loaded, corners)
+    direct = devices.characterise(loaded, corners, drawn=True)
+    largest = 0.0
+    for corner in corners:
+        for cell, cell_devices in direct[corner].items():
+            for device, result in cell_devices.items():
+                for key, reference in result.items():
+                    reference = [reference] if isinstance(reference, float) else list(reference)
+                    value = scaled[corner][cell][device][key]
+                    value = [value] if isinstance(value, float) else list(value)
+                    error = max(abs(a - b) for a, b in zip(value, reference)) / max(abs(b) for b in reference)
+                    largest = max(largest, error)
+                    assert error < 1e-4, f"{corner} {device} {key}: {error:.2e}"
+    print(f"largest relative error {largest:.1e}")
+
+
+@pytest.mark.parametrize("device, entry, message", [
+    ("switch", {"w_um": 36, "l_um": 0.13, "ng": 3}, "even count"),
+    ("switch", {"w_um": 40, "l_um": 0.13, "ng": 4}, "finger width"),
+    ("nmos", {"w_um": 150, "l_um": 0.15, "ng": 10}, "length"),
+])
+def test_size_the_units_cannot_give_fails(device, entry, message):
+    print(f"{device} {entry} must raise '{message}'")
+    with pytest.raises(devices.DeviceError, match=message):
+        scaling.units(device, entry)
+
+
+def test_unit_weights_by_hand():
+    print("six fingers are twice the four-finger unit less the two-finger one")
+    units, features = scaling.units("switch", {"w_um": 72, "l_um": 0.13, "ng": 6})
+    weights = scaling.weights(units, features, {"w_um": 72, "l_um": 0.13, "ng": 6})
+    assert [unit["ng"] for unit in units] == [2, 4]
+    assert weights == pytest.approx([-1.0, 2.0])
+    assert math.fsum(weights) == pytest.approx(1.0)

@@ -11,7 +11,7 @@ make size    # main job: sizing, netlists and layouts
 make test    # netlists and layouts from source, pytest, then signoff run
 ```
 
-Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. The optimiser is not built yet, so `make size` uses the committed hand sizing in `sizing/gm1_z1_tile.json` as it stands and says so.
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It runs about half an hour on eight cores, and a second run writes the same sizing file byte for byte.
 
 `make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 
@@ -19,6 +19,8 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 
 | Command | What it does |
 |---|---|
+| `bareareasizer size` | sizes the Miller and direct options for least cap_cmim and switch area, verifies the Miller optimum on its extracted cells at every corner and LO setting, and writes the sizing file, `docs/size.md` and the netlists |
+| `bareareasizer size --equations-only --out FILE` | reruns the equation stage with the seed, counts and margins of the sizing file and writes the result to FILE; `make test` compares it with the committed sizing |
 | `bareareasizer netlist --sizing FILE` | writes `cells/*.spice` with Hdl21 |
 | `bareareasizer characterise --sizing FILE` | simulates every device at the five corners and writes `docs/devices.md` |
 | `bareareasizer predict --sizing FILE` | prints the predicted figures of every row, schematic and layout-aware (equations of `bareareasizer/equations.py`) |
@@ -27,6 +29,7 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
 | `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
 | `benches/time_step.py` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step |
+| `benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
 
 Device results are cached under `build/devices/` and every ngspice run has its own folder under `build/runs/`. Runs share out over the smaller of the usable cores and the free memory over 4 GB, one thread each.
 
@@ -50,7 +53,7 @@ Device results are cached under `build/devices/` and every ngspice run has its o
 | Folder | Contents |
 |---|---|
 | `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, tone measurement, device characterisation, equations, command line |
-| `sizing/` | the committed sizing and the generated parasitic table |
+| `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, and the generated parasitic table |
 | `cells/` | generated schematic netlists (their first line names the generator) |
 | `layout/` | KLayout scripts, one per cell, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |
@@ -62,4 +65,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against the extracted tile of the hand sizing (design notes, section Equations). The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The optimiser and the tile layout are not built yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, and the design notes (section Optimiser) give the figures and the study that shows these rows out of reach. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.

@@ -58,6 +58,8 @@ In the chosen scheme the coupling capacitors only have to be large against the i
 
 ## Hand sizing
 
+The hand sizing came first and is kept as `sizing/hand.json`. The parasitic fit, the equation checks and the layout-aware check against the extracted tile use it, while the optimiser writes `sizing/gm1_z1_tile.json` (section Optimiser).
+
 ### Bias and supply current
 
 The self-bias point follows from the unit-device currents below (diode-connected 10 um devices, L = 0.13 um, tt, 27 °C, the pmos source at 1.2 V). At self-bias the nmos and pmos carry the same current at the same gate and drain voltage V.
@@ -80,7 +82,7 @@ The plan asked for a supply current near 8 mA. That sizing was simulated and rej
 | 200 | 2.0 | 5.63 | 3 | -14.2 / -11.9 / -10.1 / -8.9 | 19.5 / 17.9 |
 | 250 | 2.0 | 7.21 | 3 | -12.4 / -9.6 / -7.8 / -6.7 | 19.5 / 18.2 |
 
-These sweeps and the tile runs below were scratch ngspice runs made during the hand sizing (schematic devices, tt, ideal sources). They are not project files, and the optimiser will replace the sizing.
+These sweeps and the tile runs below were scratch ngspice runs made during the hand sizing (schematic devices, tt, ideal sources). They are not project files.
 
 ### Feedback resistor
 
@@ -133,7 +135,7 @@ The schematic tile was simulated with the rf bench at tt and at slow_hot_bcs, on
 | slow_hot_bcs | 1 | 17.13 / 15.67 | -4.08 / -4.89 | 2.67 / 2.67 |
 | slow_hot_bcs | 2 | 12.92 / 11.07 | -8.07 / -9.11 | 2.67 / 2.67 |
 
-The hand sizing misses the channel bandwidth at every LO setting, because the filter centre sits 2 to 8 MHz below fLO and the signed figure counts that offset against the half-width. At slow_hot_bcs it also misses gain and rejection at 2 GHz. `bareareasizer predict` puts the worst figures of the five corners, schematic / layout-aware, at 10.36 / 7.06 dB of gain and 14.07 / 12.56 dB of rejection (slow_hot_bcs, 2 GHz), -8.61 / -8.74 dB of S11 (fast_cold_wcs, 0.5 GHz) and 6.79 / 0.46 MHz of bandwidth (slow_hot, 2 GHz). These rows are the optimiser's work, and it sizes on the layout-aware figures. The earlier figures of this section came from a measurement on a resampled grid and from tones above fLO only, and are replaced by the table above.
+The hand sizing misses the channel bandwidth at every LO setting, because the filter centre sits 2 to 8 MHz below fLO and the signed figure counts that offset against the half-width. At slow_hot_bcs it also misses gain and rejection at 2 GHz. `bareareasizer predict` puts the worst figures of the five corners, schematic / layout-aware, at 10.36 / 7.06 dB of gain and 14.07 / 12.56 dB of rejection (slow_hot_bcs, 2 GHz), -8.61 / -8.74 dB of S11 (fast_cold_wcs, 0.5 GHz) and 6.79 / 0.46 MHz of bandwidth (slow_hot, 2 GHz). The optimiser sizes on the layout-aware figures (section Optimiser). The earlier figures of this section came from a measurement on a resampled grid and from tones above fLO only, and are replaced by the table above.
 
 ## Benches
 
@@ -208,7 +210,7 @@ Its transistors are characterised as drawn (`devices.characterise(..., drawn=Tru
 
 ### Checks against ngspice
 
-Each derivation is held to ngspice by a pytest case in `tests/test_equations.py` or `tests/test_parasitics.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from the pytest runs of the equations and parasitics issues.
+Each derivation is held to ngspice by a pytest case in `tests/test_equations.py` or `tests/test_parasitics.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from the pytest runs of the equations, parasitics and optimiser issues.
 
 | Derivation | Case | Tolerance | Measured error |
 |---|---|---|---|
@@ -229,6 +231,8 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 | Parasitic fit | the same: switch wiring on the X and S sides | 10 % | 7.38 % at six fingers; 23.2 % and 16.4 % at three fingers, a listed miss |
 | Lumped capacitance | S of the 72 um path: the reduction against an ngspice AC run of the extracted R and C network | 0.5 % | 0.00 % (53.525 fF) |
 | Layout-aware prediction | the extracted tile of the hand sizing at tt and 2 GHz (`tests/cases/extracted_tile_hand_tt_2g.json`, run `compare_extracted_tt_2g`), lower / upper side | 0.5 dB gain, 1 dB S11, 1 dB rejection | gain 0.31 / 0.19 dB, S11 0.26 / 0.86 dB, rejection 0.72 / 0.24 dB |
+| Scaled devices | a sizing of 6-finger switches, 12- and 18-finger inverter devices, a 3.305 um R_F and plates of 58.2 to 66.6 um, scaled from the unit devices against its own drawn characterisation at tt and slow_hot (`test_scaled_devices_against_their_own_characterisation`) | 1e-4 relative | 6.9e-7 (the 40 um bias resistors) |
+| Objective | the hand sizing's cap_cmim and switch area against a hand sum of its plates and diffusions (`test_objective_by_hand`) | 1e-6 relative | below 1e-6 |
 
 ### Listed misses and limits
 
@@ -239,6 +243,95 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 - The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 0.8 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The comparison on unseen sizings (`release:prediction_check`) will hold the bandwidth, and it is not one of the checks above.
 - The switch wiring is fitted at even finger counts. With three fingers S takes an outer diffusion column and the fit misses the extracted wiring by 23 % on the X side and 16 % on the S side (`test_fit_holds_the_series_resistance_outside_the_set`, two listed misses). The optimiser must keep an even finger count, and the `release:parasitic_model` row stays in `signoff/pending` for this case. The wiring is under 2 ohm against an R_on of 12 ohm.
 - The wiring resistance of `gm1` is not in the equations. Shorting it in the extracted netlist raised the gain by about 0.3 dB (section Layout of the cells), so the layout-aware gain reads high by about that much.
+
+## Optimiser
+
+`bareareasizer size` (`make size`) sizes the stage for the locked specification. It minimises the cap_cmim area of every plate, C_IN and C_FB included, plus the drawn diffusion area of the eight path switches, on the layout-aware equations. Each candidate is judged at the five corners, the three LO settings and both sides of fLO, and the worst figure of each row must clear its limit by that row's margin.
+
+| Variable | Grid | Miller range | Direct range |
+|---|---|---|---|
+| path switch | pairs of 12 um fingers | 2 to 8 fingers | 2 to 8 fingers |
+| path plate, one square plate | 0.1 um | 40 to 72 um | 40 to 200 um |
+| nmos | pairs of 15 um fingers | 8 to 16 fingers | 8 to 16 fingers |
+| pmos | pairs of 14 um fingers | 12 to 26 fingers | 12 to 26 fingers |
+| R_F length, 2 um wide | 0.005 um | 1 to 6 um | 1 to 6 um |
+| C_IN, two square plates | 0.1 um | 55 to 74 um | 55 to 74 um |
+| C_FB, one square plate | 0.1 um | 55 to 74 um | 55 to 74 um |
+
+The ranges are those of the parasitic fit, so the Miller option never leaves it. The direct option needs about 1 + A times the path capacitance, so its plate may grow past the fit, which is then extrapolated. Transistors keep an even finger count, because the switch wiring of the fit holds only there and because a drawn device of an even count is two edge fingers plus identical inner ones. `bareareasizer/scaling.py` therefore simulates each family at two or three unit sizes per corner (2 and 4 fingers, rppd lengths of 1 and 8 um, cap_cmim sides of 30, 50 and 75 um) and gives every other size as a weighted sum of the units, exact for any figure linear in the finger count, the rppd length, or the plate area and perimeter. `test_scaled_devices_against_their_own_characterisation` holds the sum to a direct characterisation within 1e-4.
+
+| Constraint | Limit | Source |
+|---|---|---|
+| every binding row of the specification | its limit less the row's margin, at the worst corner, LO setting and side | the locked table |
+| tile box of the floorplan model | 200,000 um2 | tile_area row |
+| Metal5 of every plate over the tile box | 60 % | Mn.k |
+| TopMetal1 of every plate over the tile box | 70 % | TM1.d |
+| MIM area | 174,800 um2 | MIM.gR |
+
+The box model grows the floorplan until both densities hold (section Equations), so the two density rows guard that model. `test_density_row_catches_a_box_that_does_not_grow` applies the deliberate test bug `tests/faults/tile_box_without_growth.patch` to a copy of the package and finds the hand sizing infeasible. The architecture also named the device count of the extracted tile as a constraint. It is left out, because the ranges above already bound the extracted tile at 42 fingers in `gm1` and 8 in each path, 106 transistors against the hand sizing's 58.
+
+The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in dB, mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. One evaluation takes about 55 ms, and a search of 1,850 evaluations about 100 s on one core.
+
+### Verification on extracted cells
+
+The Miller optimum is written to `build/size/roundN/`, drawn with the layout scripts, and `gm1` and `z1_path` are extracted (R and C) with `signoff extract`. The tile of the optimum's own schematic, around the extracted `gm1` and eight extracted `z1_path`, then runs the rf bench at the five corners and the three LO settings, both sides of fLO in each run, 40 ps step, the figures read by `bareareasizer/measure.py`. The 15 runs share the run pool. A row that misses on the extracted tile gains its margin step and the search runs again, at most three rounds in all. A round that lands on an earlier round's sizing reuses its runs. The round whose extracted tile misses least is kept, and its margins go into the sizing file.
+
+| Row | First margin | Step |
+|---|---|---|
+| supply_current | 0.5 mA | 0.5 mA |
+| s11 | 0.5 dB | 0.5 dB |
+| gain | 0.5 dB | 0.5 dB |
+| rejection | 0.5 dB | 0.5 dB |
+| channel_bandwidth | 1 MHz | 1 MHz |
+| noise_figure | 0.2 dB | not simulated |
+| tile_area | 0 | not simulated |
+
+The noise figure and the tile area are predicted only. The noise bench and the drawn tile come with the sized core and tile layout issues.
+
+The direct option gets its own search, held to the figure rows only. When its predicted box passes the tile_area row, it is printed as out of reach with that area and gets no runs. Otherwise its extracted tile runs at tt for each LO setting.
+
+The sizing file carries the seed, the counts and the kept margins. `make test` reruns the equation stage from them (`bareareasizer size --equations-only`), and `signoff`'s `[[rebuilt]]` compares the result with the committed file byte for byte.
+
+### Committed optimum
+
+The committed sizing was made by `make size` at commit COMMIT (runs `size_round1_*`, in `build/size/`). Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command.
+
+| Device | Hand sizing | Miller optimum |
+|---|---|---|
+| path switch | 48 um, 4 fingers | 24 um, 2 fingers |
+| path capacitor | 72 x 72 um | 61 x 61 um |
+| nmos | 150 um, 10 fingers | 150 um, 10 fingers |
+| pmos | 225 um, 16 fingers | 252 um, 18 fingers |
+| R_F | 2 x 2.5 um | 2 x 2.825 um |
+| C_IN | 2 x 65 x 65 um | 2 x 55 x 55 um |
+| C_FB | 70 x 70 um | 74 x 74 um |
+| cap_cmim area | 54,822 um2 | 41,294 um2 |
+| tile box, floorplan model | 96,031 um2 | 75,548 um2 |
+
+| Row | Limit | Predicted worst | Extracted cells, worst | At (extracted) |
+|---|---|---|---|---|
+| supply_current | at most 10 mA | 5.35 mA | 5.29 mA | fast_cold, 0.5 GHz |
+| s11 | at most -10 dB | -10.50 dB | -10.90 dB | fast_cold_wcs, 0.5 GHz, upper |
+| gain | at least 12 dB | 9.34 dB | 9.21 dB | slow_hot_bcs, 2 GHz, upper |
+| rejection | at least 15 dB | 11.89 dB | 11.63 dB | slow_hot_bcs, 2 GHz, upper |
+| channel_bandwidth | at least 20 MHz | 3.92 MHz | 4.39 MHz | slow_hot, 2 GHz |
+| noise_figure | at most 4.5 dB | 3.50 dB | not simulated | |
+| tile_area | at most 200,000 um2 | 75,548 um2 | not drawn | |
+
+The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, both as predicted and on its extracted cells, so these three rows stay in `signoff/pending` with the figures above. The predicted worst figures agree with the extracted cells within 0.26 dB of gain, 0.40 dB of S11, 0.26 dB of rejection and 0.47 MHz of bandwidth. The direct option is out of reach. Its least-shortfall sizing needs 166.6 um path plates and 8-finger switches, and its predicted box of 391,554 um2 passes the tile_area row, as does its MIM area of 231,119 um2 the MIM.gR limit. It still misses S11 (-6.42 dB) and rejection (9.71 dB), and it got no runs.
+
+### Reach of the specification
+
+The three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. The optimum also sits on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searches a grid wider than the fit (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
+
+| Study (`benches/reach.py STUDY`) | Summed shortfall | Gain (dB) | Rejection (dB) | Bandwidth (MHz) | Path plate |
+|---|---|---|---|---|---|
+| the committed optimum, fitted grid, margins taken off | 9.80 | 9.34 | 11.89 | 3.92 | 61 um |
+| `every_row` | 9.37 | 9.39 | 11.80 | 5.77 | 63.1 um |
+| `without_bandwidth` | 4.28 | 10.65 | 12.09 | -4.15 | 59.2 um |
+| `without_rejection` | 0 | 12.00 | -0.55 | 20.09 | 30 um |
+
+Each figure is the worst over the five corners and three LO settings, and each shortfall falls at 2 GHz at slow_hot_bcs (gain, rejection) or slow_hot (bandwidth). Without the rejection row every other row is met, with the smallest path plate and no filtering left at all. With the bandwidth row dropped, gain and rejection still miss by 1.35 and 2.91 dB. The path capacitance that sets the rejection is what costs the gain and the bandwidth at 2 GHz: its plate puts about 48 fF per path on S and 10 fF on OUT (section Layout of the cells), and a larger capacitance narrows the band while the reactance of IN and OUT moves its centre below fLO. On the equations, gain of at least 12 dB and rejection of at least 15 dB together at slow_hot_bcs and 2 GHz are out of reach with this stage, so the three rows stay open as unmet with the figures of the extracted cells above.
 
 ## Device characterisation
 
@@ -286,6 +379,17 @@ Other runs of the equations issue:
 | `bareareasizer compare --corner tt` | rf runs at 0.5, 1 and 2 GHz in parallel | 10, 17 and 31 s on one core |
 | `bareareasizer predict`, cold device cache | 40 device runs of under 1 s in a pool of 8, then the equations | 6 s |
 | equation checks (`tests/test_equations.py`) | 6 Miller and 1 direct tile transients of ideal switches (about 5 s each), 2 ideal-switch filters, AC, .noise and operating points | 41 s on 8 cores |
+
+Runs of the optimiser issue, on the 8-core machine:
+
+| Step | Runs | Time |
+|---|---|---|
+| `make size`, first run | three Miller searches of 1,845 equation evaluations each, one extraction of the optimum and 15 rf runs of its extracted tile (rounds 2 and 3 landed on the same sizing and reused them), and the direct option's search | 10 min 25 s, three `benches/reach.py` studies sharing three cores for its first 5 minutes |
+| one search of the equation stage (`bareareasizer size --equations-only`) | 1,845 evaluations of about 55 ms | about 100 s on one core |
+| rf runs of the optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 28 to 38 s at 0.5 GHz, 50 to 66 s at 1 GHz, 95 to 116 s at 2 GHz |
+| `benches/reach.py`, each study | 3,433 to 3,513 evaluations | one core each |
+
+The design target for `make size` was 15 minutes on eight cores. The first run met it only because its three rounds found one sizing. Three different sizings would each cost a search, an extraction and 15 runs, an estimated 20 minutes in all.
 
 The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit f76b8f5 of the parasitics issue.
 

@@ -19,7 +19,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction to the extracted tile of the hand sizing (gain within 0.31 dB, S11 0.86 dB, rejection 0.72 dB on both sides). The optimiser's verify step on the candidate's own extracted cells comes with the optimiser issue | Covered for the hand sizing; the optimiser's verify step is not built |
+| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction to the extracted tile of the hand sizing (gain within 0.31 dB, S11 0.86 dB, rejection 0.72 dB on both sides). `bareareasizer size` sizes on the layout-aware equations and verifies each round's optimum on its own extracted `gm1` and `z1_path` at every corner and LO setting (design notes, section Optimiser) | Covered; the drawn tile's routing is not yet in the model (tile layout issue) |
 | S2 | A resampled waveform read the rejection 0.9 dB low | `measure.phasor` integrates over the simulator's own time points. Its tests compare it with closed-form phasors of a ramp, a square wave and a sine with a kink on an uneven grid with repeated points. The time-step table in the design notes, section Time step, reads 15.41 to 15.43 dB at 5 to 40 ps, the figure of the exact DFT in the kit's notes | Covered |
 | S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered for the schematic tile; the step is not converged on the extracted tile, and the cost of an extracted run is cut with the sized core |
 | S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
