@@ -336,3 +336,79 @@ def test_unit_weights_by_hand():
     assert [unit["ng"] for unit in units] == [2, 4]
     assert weights == pytest.approx([-1.0, 2.0])
     assert math.fsum(weights) == pytest.approx(1.0)
+
+
+# Rounds of the Miller option
+
+class FakeModel:
+    corners = ["tt"]
+    lo_settings = [2e9]
+
+    def __init__(self, limits):
+        self.limits = limits
+
+
+def _fake_rounds(monkeypatch, limits, gains):
+    """Run size_miller with the search and the extracted runs replaced: round N finds path plate 40 + N
+    and its extracted tile has gains[N - 1] on both sides."""
+    calls = {"margins": [], "verified": 0}
+
+    def optimum(option, model, margins, settings):
+        calls["margins"].append(dict(margins))
+        number = len(calls["margins"])
+        values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
+        values["path_side_um"] = 40 + number
+        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
+        return optimise.Optimum(option, result, None, dict(margins), 0)
+
+    def verify(sizing, folder, tag, points, max_step=None):
+        calls["verified"] += 1
+        gain = gains[int(sizing["z1_path"]["capacitor"]["w_um"]) - 41]
+        return {point: _point(gain, gain, -12.0, -12.0, 25.0, 4.0) for point in points}
+
+    monkeypatch.setattr(optimise, "optimum", optimum)
+    monkeypatch.setattr(optimise, "verify", verify)
+    return optimise.size_miller(FakeModel(limits), _settings(rounds=3), {"gain": 0.5}, {"gain": 0.5}, "unused"), calls
+
+
+def test_a_missed_row_raises_its_margin_and_a_met_round_stops(monkeypatch, limits):
+    print("round 1 misses gain, so round 2 runs with the gain margin raised by its step, meets, and is kept")
+    (kept, history), calls = _fake_rounds(monkeypatch, limits, [11.5, 12.5, 13.0])
+    assert [entry.missed for entry in history] == [["gain"], []]
+    assert calls["margins"] == [{"gain": 0.5}, {"gain": 1.0}]
+    assert kept.number == 2
+
+
+@pytest.mark.parametrize("gains, kept_round", [
+    ([11.8, 11.2, 11.5], 1),
+    ([11.2, 11.5, 11.8], 3),
+])
+def test_every_round_missing_keeps_the_least_miss_in_both_orders(monkeypatch, limits, gains, kept_round):
+    print(f"extracted gains {gains} over three rounds must keep round {kept_round}")
+    (kept, history), calls = _fake_rounds(monkeypatch, limits, gains)
+    assert len(history) == 3 and calls["verified"] == 3
+    assert [margins["gain"] for margins in calls["margins"]] == [0.5, 1.0, 1.5]
+    assert kept.number == kept_round
+
+
+@pytest.mark.parametrize("box, runs", [(200001.0, False), (199999.0, True)])
+def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, runs):
+    print(f"a direct optimum with a predicted box of {box:.0f} um2 must {'get its tt runs' if runs else 'get no runs'}")
+    verified = []
+
+    def optimum(option, model, margins, settings):
+        values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
+        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
+        return optimise.Optimum(option, result, optimise.Prediction(None, None, {"area_um2": box}, None), {}, 0)
+
+    def verify(sizing, folder, tag, points, max_step=None):
+        verified.append(points)
+        return {}
+
+    monkeypatch.setattr(optimise, "optimum", optimum)
+    monkeypatch.setattr(optimise, "verify", verify)
+    model = FakeModel(limits)
+    model.lo_settings = [0.5e9, 1e9, 2e9]
+    _, simulated = optimise.size_direct(model, _settings(), {}, "unused")
+    assert (simulated is not None) is runs
+    assert verified == ([[("tt", 0.5e9), ("tt", 1e9), ("tt", 2e9)]] if runs else [])

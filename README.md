@@ -11,7 +11,7 @@ make size    # main job: sizing, netlists and layouts
 make test    # netlists and layouts from source, pytest, then signoff run
 ```
 
-Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It runs about half an hour on eight cores, and a second run writes the same sizing file byte for byte.
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It took 10 to 12 minutes on eight cores (design notes, section Run ledger), and a second run writes the same sizing file byte for byte.
 
 `make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 

@@ -270,7 +270,7 @@ The ranges are those of the parasitic fit, so the Miller option never leaves it.
 
 The box model grows the floorplan until both densities hold (section Equations), so the two density rows guard that model. `test_density_row_catches_a_box_that_does_not_grow` applies the deliberate test bug `tests/faults/tile_box_without_growth.patch` to a copy of the package and finds the hand sizing infeasible. The architecture also named the device count of the extracted tile as a constraint. It is left out, because the ranges above already bound the extracted tile at 42 fingers in `gm1` and 8 in each path, 106 transistors against the hand sizing's 58.
 
-The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in dB, mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. One evaluation takes about 55 ms, and a search of 1,850 evaluations about 100 s on one core.
+The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. One evaluation takes about 55 ms, and a search of 1,850 evaluations about 100 s on one core.
 
 ### Verification on extracted cells
 
@@ -294,7 +294,7 @@ The sizing file carries the seed, the counts and the kept margins. `make test` r
 
 ### Committed optimum
 
-The committed sizing was made by `make size` at commit COMMIT (runs `size_round1_*`, in `build/size/`). Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command.
+The committed sizing was made by `make size` at commit 5bc7811 (runs `size_round1_*`, in `build/size/`), and two earlier runs of the same search wrote the same file byte for byte. Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command.
 
 | Device | Hand sizing | Miller optimum |
 |---|---|---|
@@ -318,7 +318,7 @@ The committed sizing was made by `make size` at commit COMMIT (runs `size_round1
 | noise_figure | at most 4.5 dB | 3.50 dB | not simulated | |
 | tile_area | at most 200,000 um2 | 75,548 um2 | not drawn | |
 
-The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, both as predicted and on its extracted cells, so these three rows stay in `signoff/pending` with the figures above. The predicted worst figures agree with the extracted cells within 0.26 dB of gain, 0.40 dB of S11, 0.26 dB of rejection and 0.47 MHz of bandwidth. The direct option is out of reach. Its least-shortfall sizing needs 166.6 um path plates and 8-finger switches, and its predicted box of 391,554 um2 passes the tile_area row, as does its MIM area of 231,119 um2 the MIM.gR limit. It still misses S11 (-6.42 dB) and rejection (9.71 dB), and it got no runs.
+The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, both as predicted and on its extracted cells, so these three rows stay in `signoff/pending` with the figures above. The predicted worst figures agree with the extracted cells within 0.26 dB of gain, 0.40 dB of S11, 0.26 dB of rejection and 0.47 MHz of bandwidth. The direct option is out of reach. Its least-shortfall sizing needs 166.6 um path plates and 8-finger switches, and its predicted box of 391,554 um2 passes the tile_area row, as does its MIM area of 231,119 um2 the MIM.gR limit. It still misses S11 (-6.42 dB) and rejection (9.71 dB), and it got no runs. Its search met two candidates that the equations could not describe (the first a band-pass fit that missed a tone by 0.103 dB) and ranked them last.
 
 ### Reach of the specification
 
@@ -384,12 +384,14 @@ Runs of the optimiser issue, on the 8-core machine:
 
 | Step | Runs | Time |
 |---|---|---|
-| `make size`, first run | three Miller searches of 1,845 equation evaluations each, one extraction of the optimum and 15 rf runs of its extracted tile (rounds 2 and 3 landed on the same sizing and reused them), and the direct option's search | 10 min 25 s, three `benches/reach.py` studies sharing three cores for its first 5 minutes |
-| one search of the equation stage (`bareareasizer size --equations-only`) | 1,845 evaluations of about 55 ms | about 100 s on one core |
-| rf runs of the optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 28 to 38 s at 0.5 GHz, 50 to 66 s at 1 GHz, 95 to 116 s at 2 GHz |
+| `make size` at 5bc7811, the committed optimum | three Miller searches of 1,845 equation evaluations each, one extraction of the optimum and 15 rf runs of its extracted tile (rounds 2 and 3 landed on the same sizing and reused them), and the direct option's search | 12 min 25 s |
+| the same run, step by step | round 1 search, extraction of both cells, the 15 rf runs eight at a time, round 2 and 3 searches, the direct search | 113 s, 18 s, 327 s, 114 s, 88 s, 73 s |
+| rf runs of the optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 38 to 44 s at 0.5 GHz, 71 to 82 s at 1 GHz, 125 to 140 s at 2 GHz |
+| two earlier `make size` runs of the same search | the same | 10 min 25 s (three `benches/reach.py` studies shared three cores for its first minutes) and 12 min 5 s |
+| `bareareasizer size --equations-only` | one search of 1,845 evaluations of about 55 ms | about 100 s on one core |
 | `benches/reach.py`, each study | 3,433 to 3,513 evaluations | one core each |
 
-The design target for `make size` was 15 minutes on eight cores. The first run met it only because its three rounds found one sizing. Three different sizings would each cost a search, an extraction and 15 runs, an estimated 20 minutes in all.
+The design target for `make size` was 15 minutes on eight cores. It was met only because the three rounds found one sizing. Three different sizings would each cost a search, an extraction and 15 runs, an estimated 24 minutes in all.
 
 The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit f76b8f5 of the parasitics issue.
 
