@@ -389,17 +389,17 @@ def size_miller(model, settings, margins, steps, folder, max_step=None):
     points = [(corner, flo) for corner in model.corners for flo in model.lo_settings]
     limits = simulated_rows(model.limits)
     margins = dict(margins)
-    history, verified = [], {}
+    history, runs_by_sizing = [], {}
     for number in range(1, settings["rounds"] + 1):
         print(f"size: round {number} of at most {settings['rounds']}", flush=True)
         found = optimum("miller", model, margins, settings)
         key = sizing_file.dumps(found.result.sizing)
-        if key not in verified:
-            verified[key] = verify(found.result.sizing, Path(folder) / f"round{number}", f"size_round{number}",
-                                   points, max_step)
+        if key not in runs_by_sizing:
+            runs_by_sizing[key] = verify(found.result.sizing, Path(folder) / f"round{number}",
+                                         f"size_round{number}", points, max_step)
         else:
             print("size: the same sizing as an earlier round, its runs are reused", flush=True)
-        simulated = verified[key]
+        simulated = runs_by_sizing[key]
         worst = predict.worst_rows(simulated, None, None, limits)
         missed = misses(worst)
         history.append(Round(number, found, simulated, worst, missed))

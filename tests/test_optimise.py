@@ -351,7 +351,7 @@ class FakeModel:
 def _fake_rounds(monkeypatch, limits, gains):
     """Run size_miller with the search and the extracted runs replaced: round N finds path plate 40 + N
     and its extracted tile has gains[N - 1] on both sides."""
-    calls = {"margins": [], "verified": 0}
+    calls = {"margins": [], "verify": 0}
 
     def optimum(option, model, margins, settings):
         calls["margins"].append(dict(margins))
@@ -362,7 +362,7 @@ def _fake_rounds(monkeypatch, limits, gains):
         return optimise.Optimum(option, result, None, dict(margins), 0)
 
     def verify(sizing, folder, tag, points, max_step=None):
-        calls["verified"] += 1
+        calls["verify"] += 1
         gain = gains[int(sizing["z1_path"]["capacitor"]["w_um"]) - 41]
         return {point: _point(gain, gain, -12.0, -12.0, 25.0, 4.0) for point in points}
 
@@ -386,7 +386,7 @@ def test_a_missed_row_raises_its_margin_and_a_met_round_stops(monkeypatch, limit
 def test_every_round_missing_keeps_the_least_miss_in_both_orders(monkeypatch, limits, gains, kept_round):
     print(f"extracted gains {gains} over three rounds must keep round {kept_round}")
     (kept, history), calls = _fake_rounds(monkeypatch, limits, gains)
-    assert len(history) == 3 and calls["verified"] == 3
+    assert len(history) == 3 and calls["verify"] == 3
     assert [margins["gain"] for margins in calls["margins"]] == [0.5, 1.0, 1.5]
     assert kept.number == kept_round
 
@@ -394,7 +394,7 @@ def test_every_round_missing_keeps_the_least_miss_in_both_orders(monkeypatch, li
 @pytest.mark.parametrize("box, runs", [(200001.0, False), (199999.0, True)])
 def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, runs):
     print(f"a direct optimum with a predicted box of {box:.0f} um2 must {'get its tt runs' if runs else 'get no runs'}")
-    verified = []
+    verify_calls = []
 
     def optimum(option, model, margins, settings):
         values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
@@ -402,7 +402,7 @@ def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, 
         return optimise.Optimum(option, result, optimise.Prediction(None, None, {"area_um2": box}, None), {}, 0)
 
     def verify(sizing, folder, tag, points, max_step=None):
-        verified.append(points)
+        verify_calls.append(points)
         return {}
 
     monkeypatch.setattr(optimise, "optimum", optimum)
@@ -411,4 +411,4 @@ def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, 
     model.lo_settings = [0.5e9, 1e9, 2e9]
     _, simulated = optimise.size_direct(model, _settings(), {}, "unused")
     assert (simulated is not None) is runs
-    assert verified == ([[("tt", 0.5e9), ("tt", 1e9), ("tt", 2e9)]] if runs else [])
+    assert verify_calls == ([[("tt", 0.5e9), ("tt", 1e9), ("tt", 2e9)]] if runs else [])

@@ -270,7 +270,7 @@ The ranges are those of the parasitic fit, so the Miller option never leaves it.
 
 The box model grows the floorplan until both densities hold (section Equations), so the two density rows guard that model. `test_density_row_catches_a_box_that_does_not_grow` applies the deliberate test bug `tests/faults/tile_box_without_growth.patch` to a copy of the package and finds the hand sizing infeasible. The architecture also named the device count of the extracted tile as a constraint. It is left out, because the ranges above already bound the extracted tile at 42 fingers in `gm1` and 8 in each path, 106 transistors against the hand sizing's 58.
 
-The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. One evaluation takes about 55 ms, and a search of 1,850 evaluations about 100 s on one core.
+The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. A search of 1,845 evaluations takes 75 s on one core of an idle machine, and 88 to 114 s beside other runs (section Run ledger).
 
 ### Verification on extracted cells
 
@@ -388,15 +388,16 @@ Runs of the optimiser issue, on the 8-core machine:
 | the same run, step by step | round 1 search, extraction of both cells, the 15 rf runs eight at a time, round 2 and 3 searches, the direct search | 113 s, 18 s, 327 s, 114 s, 88 s, 73 s |
 | rf runs of the optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 38 to 44 s at 0.5 GHz, 71 to 82 s at 1 GHz, 125 to 140 s at 2 GHz |
 | two earlier `make size` runs of the same search | the same | 10 min 25 s (three `benches/reach.py` studies shared three cores for its first minutes) and 12 min 5 s |
-| `bareareasizer size --equations-only` | one search of 1,845 evaluations of about 55 ms | about 100 s on one core |
+| `bareareasizer size --equations-only` | one search of 1,845 evaluations | 75 s on one core with the other cores idle |
 | `benches/reach.py`, each study | 3,433 to 3,513 evaluations | one core each |
 
 The design target for `make size` was 15 minutes on eight cores. It was met only because the three rounds found one sizing. Three different sizings would each cost a search, an extraction and 15 runs, an estimated 24 minutes in all.
 
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit f76b8f5 of the parasitics issue.
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit 0cd5298 of the optimiser issue.
 
 | Step | Runs | Two cores |
 |---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, layouts, pytest, `signoff run`) | 1 | 5 min 4 s |
-| pytest | 246 cases and 4 listed misses, the fitting set and the three held-out sizings extracted again | 202 s |
-| `signoff run` (DRC, LVS, extraction and rebuilt of `gm1` and `z1_path`) | 1 | DRC 25 s, extraction 11 s, LVS 2 s |
+| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 6 min 3 s |
+| `bareareasizer size --equations-only` in the same clone, one core, unit devices cached | one search of 1,845 evaluations | 75 s |
+| pytest | 305 cases and 4 listed misses, the fitting set and the three held-out sizings extracted again | 167 s |
+| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 15 s, extraction 6 s, LVS 2 s |
