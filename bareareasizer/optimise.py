@@ -212,12 +212,7 @@ class Model:
     def predict(self, sizing):
         characterised = self.library.characterise(sizing)
         wiring = parasitics.terms(self.table, sizing)
-        rf, noise = {}, {}
-        for corner in self.corners:
-            stage = equations.build_stage(sizing, corner, characterised, wiring)
-            for flo in self.lo_settings:
-                rf[corner, flo] = equations.stage_figures(stage, flo)
-            noise[corner] = equations.noise_figure(stage, predict.NOISE_FREQUENCY)
+        rf, noise, _ = predict.corner_figures(sizing, characterised, wiring, self.corners, self.lo_settings)
         box = equations.tile_box(sizing)
         worst = predict.worst_rows(rf, noise, box, self.limits)
         worst.update({name: (value, "floorplan model", "max", limit) for name, (value, limit) in kit_figures(sizing, box).items()})
@@ -372,8 +367,7 @@ def simulated_rows(limits):
 
 def misses(worst):
     """Names of the rows whose worst figure is outside the limit, margins aside."""
-    return [name for name, (value, _, sense, limit) in worst.items()
-            if (value < limit if sense == "min" else value > limit)]
+    return [name for name, (value, _, sense, limit) in worst.items() if not predict.meets(value, sense, limit)]
 
 
 def simulated_shortfall(worst, limits):
@@ -430,14 +424,6 @@ def size_direct(model, settings, margins, folder, max_step=None):
 
 # Report
 
-def _bound(sense, limit):
-    return f"at least {limit:g}" if sense == "min" else f"at most {limit:g}"
-
-
-def _meets(value, sense, limit):
-    return value >= limit if sense == "min" else value <= limit
-
-
 def _figure(name, value):
     if name.endswith("_density"):
         return f"{value:.3f}"
@@ -463,11 +449,11 @@ def format_option(found, simulated, limits):
         if name in simulated_worst:
             measured, measured_where, *_ = simulated_worst[name]
             cells = f"{measured:.2f} | {measured_where}"
-            meets = _meets(measured, sense, limit)
+            meets = predict.meets(measured, sense, limit)
         else:
             cells = "not simulated | "
-            meets = _meets(value, sense, limit)
-        lines.append(f"| {name} | {_bound(sense, limit)} | {margin:g} | {_figure(name, value)} | {where} | {cells} | "
+            meets = predict.meets(value, sense, limit)
+        lines.append(f"| {name} | {predict.bound(sense, limit)} | {margin:g} | {_figure(name, value)} | {where} | {cells} | "
                      f"{'yes' if meets else 'no'} |")
     return "\n".join(lines)
 

@@ -76,15 +76,31 @@ def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, la
     """
     characterised = devices.characterise(sizing, corners, drawn=layout)
     wiring = parasitics.terms(parasitics.read_table(table), sizing) if layout else None
-    rf, noise = {}, {}
-    for corner in corners:
-        stage = equations.build_stage(sizing, corner, characterised, wiring)
+    rf, noise, stages = corner_figures(sizing, characterised, wiring, corners, lo_settings)
+    for corner, stage in stages.items():
         print(f"predict: {corner}, {VIEWS[layout]}: self-bias {stage.inverter.bias:.3f} V, Gm {1e3 * stage.inverter.gm:.1f} mS, "
               f"R_on {stage.r_on:.1f} ohm, path capacitor {1e12 * stage.c_path:.2f} pF", flush=True)
+    return rf, noise, equations.tile_box(sizing)
+
+
+def corner_figures(sizing, characterised, wiring, corners, lo_settings):
+    """rf figures by (corner, fLO), the noise figure by corner, and the stage of each corner."""
+    rf, noise, stages = {}, {}, {}
+    for corner in corners:
+        stage = stages[corner] = equations.build_stage(sizing, corner, characterised, wiring)
         for flo in lo_settings:
             rf[corner, flo] = equations.stage_figures(stage, flo)
         noise[corner] = equations.noise_figure(stage, NOISE_FREQUENCY)
-    return rf, noise, equations.tile_box(sizing)
+    return rf, noise, stages
+
+
+def meets(value, sense, limit):
+    """Whether a figure holds a min or max row's limit."""
+    return value >= limit if sense == "min" else value <= limit
+
+
+def bound(sense, limit):
+    return f"at least {limit:g}" if sense == "min" else f"at most {limit:g}"
 
 
 def where(corner, flo, side=None):
@@ -141,9 +157,8 @@ def format_prediction(sizing, predictions, limits):
     worst = {view: worst_rows(*predictions[view], limits) for view in VIEWS}
     for name, (value, where, sense, limit) in worst["layout-aware"].items():
         first, first_where, _, _ = worst["schematic"][name]
-        meets = value >= limit if sense == "min" else value <= limit
-        bound = f"at least {limit:g}" if sense == "min" else f"at most {limit:g}"
-        lines.append(f"| {name} | {first:.2f} | {first_where} | {value:.2f} | {where} | {bound} | {'yes' if meets else 'no'} |")
+        lines.append(f"| {name} | {first:.2f} | {first_where} | {value:.2f} | {where} | {bound(sense, limit)} | "
+                     f"{'yes' if meets(value, sense, limit) else 'no'} |")
 
     box = layout[2]
     lines += ["", f"Tile box {box['area_um2']:.0f} um2 (floorplan {box['floorplan_um2']:.0f} um2, "
