@@ -13,7 +13,7 @@ GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH
 
-.PHONY: setup size netlist layout pytest signoff test ledger predict parasitics clean
+.PHONY: setup size netlist layout pytest signoff test ledger predict bound parasitics clean
 
 setup: $(VENV)/.done
 
@@ -54,6 +54,9 @@ test: setup
 
 predict: setup
 	$(PYTHON) -m bareareasizer.cli predict --sizing $(SIZING)
+
+bound: setup
+	$(PYTHON) -m bareareasizer.cli bound --sizing $(SIZING)
 
 parasitics: setup
 	$(PYTHON) -m bareareasizer.parasitics fit --sizing $(HAND)

@@ -47,10 +47,10 @@ def render(bench, corner, cells, parameters, max_step=None, stop=None):
 
 
 def run(name, bench, corner, cells, parameters, max_step=None, figures=(), timeout=1800):
-    """Run one bench in build/runs/NAME and return the run folder and its printed figures."""
+    """Run one bench in a folder under build/runs/NAME and return the run folder and its printed figures."""
     deck = render(bench, corner, cells, parameters, max_step)
     values = spice.run(name, deck, list(figures), timeout=timeout)
-    return spice.RUNS / name, values
+    return values["folder"], values
 
 
 def run_rf(tag, cells, points, max_step=None):
@@ -62,7 +62,7 @@ def run_rf(tag, cells, points, max_step=None):
     results = spice.run_many(jobs)
     figures = {}
     for point, (name, _, _), values in zip(points, jobs, results):
-        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
+        waves = measure.read_wrdata(values["folder"] / "rf.txt")
         figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *RF_WINDOW)
         figures[point]["seconds"] = values["seconds"]
     return figures

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice
+from . import benches, bound, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
@@ -22,6 +22,11 @@ def command_size(args):
     print(f"size: reading {args.spec}")
     limits = predict.read_limits(args.spec)
     model = optimise.Model(limits, args.parasitics)
+
+    # Show what the channel and rejection rows leave to the search
+    if Path(args.sizing).exists():
+        print(f"size: bound of the present {args.sizing}")
+        print_bound(sizing.load(args.sizing), limits, args.parasitics)
 
     # Rerun the equation stage alone with the settings and margins a sizing file holds
     if args.equations_only:
@@ -74,6 +79,18 @@ def command_predict(args):
     print(predict.format_prediction(loaded, predictions, limits))
 
 
+def command_bound(args):
+    print(f"bound: reading {args.sizing} and {args.spec}")
+    print_bound(sizing.load(args.sizing), predict.read_limits(args.spec), args.parasitics)
+
+
+def print_bound(loaded, limits, table):
+    points, lo_settings = bound.bound(loaded, limits, table)
+    print()
+    print(bound.format_bound(points, lo_settings, limits))
+    print()
+
+
 def command_compare(args):
     print(f"compare: reading {args.sizing}")
     loaded = sizing.load(args.sizing)
@@ -121,6 +138,12 @@ def main(argv=None):
     sub.add_argument("--spec", default=DEFAULT_SPEC)
     sub.add_argument("--parasitics", default=str(parasitics.TABLE), help="fitted parasitic table of the drawn cells")
     sub.set_defaults(function=command_predict)
+    sub = commands.add_parser("bound", help="print the filter's centre shift and the rejection that the channel row leaves, "
+                              "at every corner and LO setting")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING)
+    sub.add_argument("--spec", default=DEFAULT_SPEC)
+    sub.add_argument("--parasitics", default=str(parasitics.TABLE), help="fitted parasitic table of the drawn cells")
+    sub.set_defaults(function=command_bound)
     sub = commands.add_parser("compare", help="simulate the schematic tile's rf bench and print it beside the prediction")
     sub.add_argument("--sizing", default=DEFAULT_SIZING)
     sub.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
@@ -136,7 +159,7 @@ def main(argv=None):
     except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
             equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError,
             parasitics.ParasiticError, extracted.ExtractionError,
-            optimise.OptimiseError) as error:
+            optimise.OptimiseError, bound.BoundError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -293,8 +293,8 @@ def _kit_digest():
 
 
 def _stamp(job):
-    # Stamp each result with its deck and the kit's model files, so an edited deck or a new kit is simulated again
-    return hashlib.sha256((_kit_digest() + job.deck).encode()).hexdigest()
+    # Stamp each result with its deck, the kit's model files and the simulator, so any of them changed is simulated again
+    return hashlib.sha256((spice.version() + "\0" + _kit_digest() + job.deck).encode()).hexdigest()
 
 
 def _load(job):
@@ -321,7 +321,7 @@ def _load(job):
     if problem is not None:
         raise DeviceError(f"{path}: garbled cache file ({problem}); delete it to simulate again")
     if data.get("stamp") != _stamp(job):
-        print(f"devices: {path} was made by another deck or kit, simulating again", flush=True)
+        print(f"devices: {path} was made by another deck, kit or simulator, simulating again", flush=True)
         return None
     return result
 

@@ -16,9 +16,14 @@ VDD = 1.2
 # Harmonics m = 1 + l N kept in the N-path sum, for l from -HARMONICS to HARMONICS
 HARMONICS = 64
 
-# Nodes of the stage's small-signal network
-IN, GATE, OUT, FB = range(4)
+# Nodes of the stage's small-signal network: the IN and OUT ports, the inverter gate and the
+# feedback node, then the IN plates of C_IN and C_FB, the G plates of C_IN and the inverter drains
+IN, GATE, OUT, FB, IN_PLATES, GATE_PLATES, DRAIN = range(7)
 NODES = 4
+
+# Inner nodes, each apart from the node it hangs from only through the wiring of gm1 named here.
+# Without that wiring an inner node is the same node as the one it hangs from.
+INNER = {IN_PLATES: (IN, "IN"), GATE_PLATES: (GATE, "G"), DRAIN: (OUT, "OUT")}
 
 
 class EquationError(ValueError):
@@ -117,6 +122,8 @@ class Stage:
     c_load: float = 200e-15
     wiring: dict = field(default_factory=dict)
     c_switch_bridge: float = 0.0
+    r_wiring: dict = field(default_factory=dict)
+    inductors: dict = field(default_factory=dict)
 
 
 def _at(table, key, volts, axis="vgs"):
@@ -157,58 +164,92 @@ def _connect(matrix, a, b, admittance):
         matrix[b, a] -= admittance
 
 
+def node_index(stage):
+    """Row of every node in the stage's network, and the number of rows."""
+    index = {node: node for node in range(NODES)}
+    size = NODES
+    for inner, (outer, key) in INNER.items():
+        if stage.r_wiring.get(key, 0.0) > 0:
+            index[inner] = size
+            size += 1
+        else:
+            index[inner] = index[outer]
+    index[None] = None
+    return index, size
+
+
 def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
     """Nodal admittance matrix of everything but the N-path filter, at a positive frequency.
 
-    An array of frequencies gives a stack of matrices, one per frequency.
+    An array of frequencies gives a stack of matrices, one per frequency. Rows follow node_index.
     """
-    conductance = np.zeros((NODES, NODES))
-    capacitance = np.zeros((NODES, NODES))
+    index, size = node_index(stage)
+    conductance = np.zeros((size, size))
+    capacitance = np.zeros((size, size))
+
+    def connect(matrix, a, b, admittance):
+        _connect(matrix, index[a], index[b], admittance)
+
     if r_source is not None:
-        _connect(conductance, IN, None, 1 / r_source)
+        connect(conductance, IN, None, 1 / r_source)
 
     # Resistors with their body capacitance split between the ends
     for a, b, r, name in ((OUT, FB, stage.r_feedback, "feedback"),
-                          (OUT, GATE, stage.r_gate_bias, "gate_bias"),
-                          (IN, None, stage.r_input_bias, "input_bias")):
-        _connect(conductance, a, b, 1 / r)
+                          (OUT, GATE_PLATES, stage.r_gate_bias, "gate_bias"),
+                          (IN_PLATES, None, stage.r_input_bias, "input_bias")):
+        connect(conductance, a, b, 1 / r)
         half = 0.5 * stage.c_resistor_bulk[name]
-        _connect(capacitance, a, None, half)
+        connect(capacitance, a, None, half)
         if b is not None:
-            _connect(capacitance, b, None, half)
+            connect(capacitance, b, None, half)
 
     # Coupling capacitors and the load
-    _connect(capacitance, IN, GATE, stage.c_input)
-    _connect(capacitance, IN, FB, stage.c_feedback)
-    _connect(capacitance, OUT, None, stage.c_load)
+    connect(capacitance, IN_PLATES, GATE_PLATES, stage.c_input)
+    connect(capacitance, IN_PLATES, FB, stage.c_feedback)
+    connect(capacitance, OUT, None, stage.c_load)
 
     # Inverter, both devices at their self-bias point
     inverter = stage.inverter
-    capacitance[GATE, GATE] += inverter.cgg
-    capacitance[GATE, OUT] += inverter.cgd
-    conductance[OUT, GATE] += inverter.gm
-    capacitance[OUT, GATE] += inverter.cdg
-    conductance[OUT, OUT] += inverter.gds
-    capacitance[OUT, OUT] += inverter.cdd
+    gate, drain = index[GATE], index[DRAIN]
+    capacitance[gate, gate] += inverter.cgg
+    capacitance[gate, drain] += inverter.cgd
+    conductance[drain, gate] += inverter.gm
+    capacitance[drain, gate] += inverter.cdg
+    conductance[drain, drain] += inverter.gds
+    capacitance[drain, drain] += inverter.cdd
 
-    # Wiring capacitance of the drawn cells, None being AC ground
+    # Wiring of the drawn cells, None being AC ground
     for (a, b), value in stage.wiring.items():
-        _connect(capacitance, a, b, value)
+        connect(capacitance, a, b, value)
+    for inner, (outer, key) in INNER.items():
+        if index[inner] != index[outer]:
+            connect(conductance, outer, inner, 1 / stage.r_wiring[key])
 
     # Switch drains on IN, gates held by the LO sources
-    _connect(capacitance, IN, None, stage.paths * stage.c_switch_drain)
+    connect(capacitance, IN, None, stage.paths * stage.c_switch_drain)
 
     # Every switched node of the Miller option follows OUT through its path capacitor, and the
     # capacitance across each open switch ties IN to a node that moves with OUT
     off = stage.paths - 1 if lo_running else stage.paths
     if stage.option == "miller":
-        _connect(capacitance, OUT, None, stage.paths * stage.c_switch_source)
-        _connect(capacitance, IN, OUT, off * stage.c_switch_bridge)
+        connect(capacitance, OUT, None, stage.paths * stage.c_switch_source)
+        connect(capacitance, IN, OUT, off * stage.c_switch_bridge)
     else:
-        _connect(capacitance, IN, None, off * stage.c_switch_bridge)
+        connect(capacitance, IN, None, off * stage.c_switch_bridge)
 
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    return conductance + 1j * omega[..., None, None] * capacitance
+    matrix = conductance + 1j * omega[..., None, None] * capacitance
+
+    # Inductors of the screens, (henry, series ohm) between two nodes
+    for (a, b), (henry, ohm) in stage.inductors.items():
+        admittance = 1 / (ohm + 1j * omega * henry)
+        rows = [index[a]] + ([index[b]] if b is not None else [])
+        for row in rows:
+            matrix[..., row, row] += admittance
+        if b is not None:
+            matrix[..., rows[0], rows[1]] -= admittance
+            matrix[..., rows[1], rows[0]] -= admittance
+    return matrix
 
 
 def _port(stage):
@@ -317,30 +358,39 @@ def build_stage(sizing, corner, devices, wiring=None):
 
 
 def drawn_stage(stage, wiring):
-    """The stage with the fitted wiring terms of gm1 and z1_path (F and ohm) added."""
-    amplifier, path = wiring["gm1"], wiring["z1_path"]
+    """The stage with the fitted wiring terms of gm1 and z1_path (F and ohm) added.
+
+    The capacitance of gm1's IN, OUT and G nets sits on the IN plates, the drains and the gate,
+    where most of it is drawn. The paths reach IN and OUT at the ports.
+    """
+    amplifier, path, series = wiring["gm1"], wiring["z1_path"], wiring["gm1_resistance"]
     paths = stage.paths
     miller = stage.option == "miller"
     terms = {
-        (IN, None): amplifier["IN-VSS"] + amplifier["IN-VDD"] + (0.0 if miller else paths * path["X-Y"]),
-        (OUT, None): amplifier["OUT-VSS"] + amplifier["OUT-VDD"] + (paths * (path["Y-VSS"] + path["Y-LO"]) if miller else 0.0),
+        (IN_PLATES, None): amplifier["IN-VSS"] + amplifier["IN-VDD"],
+        (IN, None): 0.0 if miller else paths * path["X-Y"],
+        (DRAIN, None): amplifier["OUT-VSS"] + amplifier["OUT-VDD"],
+        (OUT, None): paths * (path["Y-VSS"] + path["Y-LO"]) if miller else 0.0,
         (GATE, None): amplifier["G-VSS"] + amplifier["G-VDD"],
         (FB, None): amplifier["FB-VSS"] + amplifier["FB-VDD"],
-        (IN, GATE): amplifier["IN-G"],
-        (IN, FB): amplifier["IN-FB"],
-        (OUT, GATE): amplifier["OUT-G"],
-        (IN, OUT): amplifier["IN-OUT"] + (paths * path["X-Y"] if miller else 0.0),
+        (IN_PLATES, GATE): amplifier["IN-G"],
+        (IN_PLATES, FB): amplifier["IN-FB"],
+        (DRAIN, GATE): amplifier["OUT-G"],
+        (IN_PLATES, DRAIN): amplifier["IN-OUT"],
+        (IN, OUT): paths * path["X-Y"] if miller else 0.0,
         (GATE, FB): amplifier["G-FB"],
-        (OUT, FB): amplifier["OUT-FB"],
+        (DRAIN, FB): amplifier["OUT-FB"],
     }
     return replace(
         stage,
         r_on=stage.r_on + wiring["resistance"]["X"] + wiring["resistance"]["S"],
+        r_feedback=stage.r_feedback + series["RF_OUT"] + series["FB"],
         c_switch_drain=stage.c_switch_drain + path["X-VSS"] + path["X-LO"],
         c_switch_source=stage.c_switch_source + path["S-VSS"] + path["S-LO"],
         c_switch_bridge=path["X-S"],
         c_path=stage.c_path + path["Y-S"],
         wiring=terms,
+        r_wiring={key: series[key] for key in ("IN", "G", "OUT")},
     )
 
 
@@ -375,18 +425,21 @@ def noise_figure(stage, frequency, r_source=R_SOURCE):
     """Noise figure (dB) of the resistor-only configuration, the source referred to 290 K."""
     matrix = network(stage, frequency, r_source, lo_running=False)
     inverse = np.linalg.inv(matrix)
+    index, _ = node_index(stage)
     kt = BOLTZMANN * (stage.temperature + 273.15)
 
     def to_out(a, b):
-        return inverse[OUT, a] - (inverse[OUT, b] if b is not None else 0)
+        return inverse[OUT, index[a]] - (inverse[OUT, index[b]] if b is not None else 0)
 
-    # Sum the output noise of every element of the stage
+    # Sum the output noise of every element of the stage, the wiring of gm1 included
     sources = [
         (OUT, FB, 4 * kt / stage.r_feedback),
-        (OUT, GATE, 4 * kt / stage.r_gate_bias),
-        (IN, None, 4 * kt / stage.r_input_bias),
-        (OUT, None, stage.inverter.noise),
+        (OUT, GATE_PLATES, 4 * kt / stage.r_gate_bias),
+        (IN_PLATES, None, 4 * kt / stage.r_input_bias),
+        (DRAIN, None, stage.inverter.noise),
     ]
+    sources += [(outer, inner, 4 * kt / stage.r_wiring[key])
+                for inner, (outer, key) in INNER.items() if index[inner] != index[outer]]
     stage_noise = sum(abs(to_out(a, b)) ** 2 * density for a, b, density in sources)
     source_noise = abs(to_out(IN, None)) ** 2 * 4 * BOLTZMANN * T0 / r_source
     return 10 * math.log10(1 + stage_noise / source_noise)

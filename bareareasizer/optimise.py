@@ -37,6 +37,9 @@ AREA_ROWS = ("tile_area", "metal5_density", "topmetal1_density", "mim_area")
 # Rows that the rf bench on the extracted tile measures, and so can raise a margin
 SIMULATED = ("idd_ma", "s11_db", "gain_db", "rejection_db", "bw_mhz")
 
+# Where a figure of the box, the densities or the MIM area comes from
+FLOORPLAN = "floorplan model"
+
 # Largest path plate of the direct option, past the fitted sides (um)
 DIRECT_PLATE_MAX_UM = 200
 
@@ -215,7 +218,7 @@ class Model:
         rf, noise, _ = predict.corner_figures(sizing, characterised, wiring, self.corners, self.lo_settings)
         box = equations.tile_box(sizing)
         worst = predict.worst_rows(rf, noise, box, self.limits)
-        worst.update({name: (value, "floorplan model", "max", limit) for name, (value, limit) in kit_figures(sizing, box).items()})
+        worst.update({name: (value, FLOORPLAN, "max", limit) for name, (value, limit) in kit_figures(sizing, box).items()})
         return Prediction(rf, noise, box, worst)
 
 
@@ -232,11 +235,12 @@ Result = namedtuple("Result", "values sizing area shortfall evaluations")
 class Search:
     """Differential evolution over the variables' grid indices, then a neighbour search on the grid."""
 
-    def __init__(self, option, evaluate, settings, variables_=None):
+    def __init__(self, option, evaluate, settings, variables_=None, build=None):
         self.option = option
         self.evaluate = evaluate
         self.settings = settings
         self.variables = variables_ or variables(option)
+        self.build = build or (lambda values: sizing_of(option, values))
         self.memo = {}
         self.evaluations = 0
 
@@ -256,7 +260,7 @@ class Search:
             if self.evaluations >= self.limit():
                 raise OptimiseError(f"the search passed its count of {self.limit()} evaluations")
             self.evaluations += 1
-            self.memo[indices] = self.evaluate(sizing_of(self.option, self.values(indices)))
+            self.memo[indices] = self.evaluate(self.build(self.values(indices)))
         return self.memo[indices]
 
     def neighbours(self, indices):
@@ -305,7 +309,7 @@ class Search:
 
         candidate_area, short = self.score(best)
         values = self.values(best)
-        return Result(values, sizing_of(self.option, values), candidate_area, short, self.evaluations)
+        return Result(values, self.build(values), candidate_area, short, self.evaluations)
 
 
 # Optimum of one option
@@ -442,20 +446,25 @@ def format_option(found, simulated, limits):
              f"| objective | {found.result.area:.0f} |",
              f"| tile bounding box, floorplan model | {box['area_um2']:.0f} |", ""]
     simulated_worst = predict.worst_rows(simulated, None, None, simulated_rows(limits)) if simulated else {}
-    lines += ["| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets |",
-              "|---|---|---|---|---|---|---|---|"]
+    lines += ["The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted "
+              "worst figure of the equations or the floorplan model. The Judged on column names which.", "",
+              "| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for name, (value, where, sense, limit) in found.prediction.worst.items():
         margin = found.margins.get(name, 0.0)
-        if name in simulated_worst:
-            measured, measured_where, *_ = simulated_worst[name]
-            cells = f"{measured:.2f} | {measured_where}"
-            meets = predict.meets(measured, sense, limit)
-        else:
-            cells = "not simulated | "
-            meets = predict.meets(value, sense, limit)
+        judged, source = judgement(name, value, where, sense, limit, simulated_worst)
+        cells = f"{simulated_worst[name][0]:.2f} | {simulated_worst[name][1]}" if name in simulated_worst else "not simulated | "
         lines.append(f"| {name} | {predict.bound(sense, limit)} | {margin:g} | {_figure(name, value)} | {where} | {cells} | "
-                     f"{'yes' if meets else 'no'} |")
+                     f"{'yes' if judged else 'no'} | {source} |")
     return "\n".join(lines)
+
+
+def judgement(name, value, where, sense, limit, simulated_worst):
+    """Whether a row meets its limit, and the figure that decides: simulated, predicted or floorplan model."""
+    if name in simulated_worst:
+        return predict.meets(simulated_worst[name][0], sense, limit), "simulated"
+    source = FLOORPLAN if where == FLOORPLAN else "predicted"
+    return predict.meets(value, sense, limit), source
 
 
 def format_sizing(sizing):

@@ -26,23 +26,30 @@ MIM_C = 0.6
 NETS = {"z1_path": ("X", "Y", "S", "LO", "VSS"), "gm1": ("IN", "OUT", "G", "FB", "VDD", "VSS")}
 OTHER = "OTHER"
 
-# Node pairs of the table, each named in the order of NETS, and the switch's wiring in series with R_on
+# Node pairs of the table, each named in the order of NETS
 PAIRS = {
     "z1_path": ("S-VSS", "X-S", "Y-S", "Y-VSS", "X-VSS", "LO-VSS", "X-LO", "S-LO", "Y-LO", "X-Y"),
     "gm1": ("IN-VSS", "IN-VDD", "OUT-VSS", "OUT-VDD", "G-VSS", "G-VDD", "IN-G", "IN-FB", "FB-VSS",
             "FB-VDD", "OUT-G", "IN-OUT", "G-FB", "OUT-FB"),
 }
+# Wiring in series with the switch's R_on, on the X and S sides
 SIDES = ("X", "S")
+
+# Wiring of gm1 between the places where the model's elements attach: IN port to the IN plates of
+# C_IN and C_FB, C_IN plates to the inverter gates, OUT port to the drains, OUT port to R_F, and R_F
+# to the C_FB plate
+WIRES = ("IN", "G", "OUT", "RF_OUT", "FB")
 
 # Groups of the table, the keys each must hold and the name of its coefficient table
 GROUPS = (("z1_path", PAIRS["z1_path"], "capacitance_f"), ("gm1", PAIRS["gm1"], "capacitance_f"),
-          ("resistance", SIDES, "ohm"))
+          ("resistance", SIDES, "ohm"), ("gm1_resistance", WIRES, "ohm"))
 
 # Features of the fit, as functions of a sizing
 FEATURES = {
     "z1_path": ("one", "switch_w_um", "plate_area_um2", "plate_perimeter_um"),
     "gm1": ("one", "inverter_w_um", "input_plate_area_um2", "feedback_plate_area_um2"),
     "resistance": ("one", "per_switch_w"),
+    "gm1_resistance": ("one", "per_inverter_w", "input_plate_length_um"),
 }
 
 # Fitting set: switch widths at 12 um fingers and square path plates, and the gm1 range
@@ -196,6 +203,29 @@ def effective_resistance(resistors, start, ends):
     return float(np.linalg.solve(matrix, drive)[index[start]])
 
 
+def tied(resistors, nodes, name):
+    """The resistors with the given nodes joined into one node called name."""
+    nodes = set(nodes)
+    joined = []
+    for a, b, value in resistors:
+        a, b = (name if node in nodes else node for node in (a, b))
+        if a != b:
+            joined.append((a, b, value))
+    return joined
+
+
+def resistance_between(resistors, first, second):
+    """Resistance between the nodes of first tied together and the nodes of second tied together (ohm)."""
+    first, second = set(first), set(second)
+    if not first or not second:
+        raise ParasiticError("no nodes to measure a resistance between")
+    if first & second:
+        return 0.0
+    # Name the tied start with a space, which no extracted node name holds
+    start = " first"
+    return effective_resistance(tied(resistors, first, start), start, second)
+
+
 def switch_wiring(resistors, devices, nets=NETS["z1_path"]):
     """Wiring resistance of each side of the path switch: X port to the X diffusions, S plate to the S diffusions."""
     mos = [nodes for model, nodes in devices if model.startswith("sg13_lv_")]
@@ -210,8 +240,36 @@ def switch_wiring(resistors, devices, nets=NETS["z1_path"]):
             "S": effective_resistance(resistors, plate_s[0], ends["S"])}
 
 
+def gm1_wiring(resistors, devices, nets=NETS["gm1"]):
+    """Wiring resistance of gm1 (ohm) for each of WIRES, the device terminals of each end tied."""
+    def nets_of(nodes):
+        return {net(node, nets) for node in nodes}
+
+    def on(name, elements):
+        return {node for nodes in elements for node in nodes if net(node, nets) == name}
+
+    mos = [nodes for model, nodes in devices if model.startswith("sg13_lv_")]
+    plates = [nodes for model, nodes in devices if model == "cap_cmim"]
+    rppd = [nodes for model, nodes in devices if model == "rppd"]
+    inputs = [nodes for nodes in plates if nets_of(nodes) == {"IN", "G"}]
+    feedback = [nodes for nodes in plates if nets_of(nodes) == {"IN", "FB"}]
+    resistor = [nodes[:2] for nodes in rppd if nets_of(nodes[:2]) == {"OUT", "FB"}]
+    if not mos or not inputs or len(feedback) != 1 or len(resistor) != 1:
+        raise ParasiticError("a gm1 netlist needs the inverter, the C_IN plates, one C_FB plate and one R_F")
+    drains = {node for nodes in mos for node in (nodes[0], nodes[2]) if net(node, nets) == "OUT"}
+    gates = {nodes[1] for nodes in mos if net(nodes[1], nets) == "G"}
+    ends = {
+        "IN": ({"IN"}, on("IN", inputs + feedback)),
+        "G": (on("G", inputs), gates),
+        "OUT": ({"OUT"}, drains),
+        "RF_OUT": ({"OUT"}, on("OUT", resistor)),
+        "FB": (on("FB", resistor), on("FB", feedback)),
+    }
+    return {key: resistance_between(resistors, first, second) for key, (first, second) in ends.items()}
+
+
 def reduce(path, cell):
-    """Lumped pair capacitances (F) of an extracted cell, and for z1_path the switch's series wiring (ohm)."""
+    """Lumped pair capacitances (F) of an extracted cell, and its wiring in series with the model's elements (ohm)."""
     if cell not in NETS:
         raise ParasiticError(f"no nets known for cell {cell!r}")
     resistors, capacitors, devices = read_netlist(path)
@@ -222,8 +280,7 @@ def reduce(path, cell):
         raise ParasiticError(f"{path}: no capacitance on {', '.join(missing)}, so this is not an extracted {cell}")
     result = {"capacitance": {key: pairs.get(key, 0.0) for key in PAIRS[cell]},
               "totals": node_totals(pairs, NETS[cell])}
-    if cell == "z1_path":
-        result["resistance"] = switch_wiring(resistors, devices)
+    result["resistance"] = (switch_wiring if cell == "z1_path" else gm1_wiring)(resistors, devices)
     return result
 
 
@@ -247,6 +304,11 @@ def features(sizing, group):
                 "feedback_plate_area_um2": plate(amplifier["feedback_capacitor"])[0]}
     if group == "resistance":
         return {"one": 1.0, "per_switch_w": 1 / sizing["z1_path"]["switch"]["w_um"]}
+    if group == "gm1_resistance":
+        # The IN wiring runs down the gap beside the input plates, so it scales with their length
+        amplifier = sizing["gm1"]
+        return {"one": 1.0, "per_inverter_w": 1 / (amplifier["nmos"]["w_um"] + amplifier["pmos"]["w_um"]),
+                "input_plate_length_um": amplifier["input_capacitor"]["l_um"]}
     raise ParasiticError(f"no features for {group!r}")
 
 
@@ -342,9 +404,10 @@ def build_table(members):
         table[cell] = {"features": list(FEATURES[cell]),
                        "capacitance_f": coefficients, "largest_residual_f": residuals,
                        "members": [name for name, member_cell, _, _ in members if member_cell == cell]}
-    rows = [(sizing, reduction["resistance"]) for _, cell, sizing, reduction in members if cell == "z1_path"]
-    coefficients, residuals = fit(rows, "resistance", SIDES)
-    table["resistance"] = {"features": list(FEATURES["resistance"]), "ohm": coefficients, "largest_residual_ohm": residuals}
+    for cell, group, keys in (("z1_path", "resistance", SIDES), ("gm1", "gm1_resistance", WIRES)):
+        rows = [(sizing, reduction["resistance"]) for _, member_cell, sizing, reduction in members if member_cell == cell]
+        coefficients, residuals = fit(rows, group, keys)
+        table[group] = {"features": list(FEATURES[group]), "ohm": coefficients, "largest_residual_ohm": residuals}
     return table
 
 
@@ -358,7 +421,8 @@ def _toml_value(value):
 
 def write_table(table, path=TABLE, source="sizing/gm1_z1_tile.json"):
     lines = [f"# Generated by python -m bareareasizer.parasitics fit from {source}; edit the generator, not this file",
-             "# Capacitance of each pair of nets (F) and the switch's series wiring (ohm), linear in the features"]
+             "# Capacitance of each pair of nets (F), the switch's series wiring and the wiring of gm1 (ohm), "
+             "linear in the features"]
     for group, entry in table.items():
         lines += ["", f"[{group}]"]
         for key, value in entry.items():
@@ -396,7 +460,7 @@ def read_table(path=TABLE):
 
 
 def terms(table, sizing):
-    """The table's pair capacitances (F) of both cells and the switch's series wiring (ohm) at a loaded sizing."""
+    """The table's pair capacitances (F) of both cells and the wiring of the switch and of gm1 (ohm) at a loaded sizing."""
     result = {}
     for group, _, values in GROUPS:
         vector = _vector(sizing, group)
@@ -423,6 +487,9 @@ def command_fit(args):
     for cell in NETS:
         worst = max(table[cell]["largest_residual_f"].items(), key=lambda item: item[1])
         print(f"parasitics: {cell} largest residual {worst[1] * 1e15:.2f} fF ({worst[0]})")
+    for group in ("resistance", "gm1_resistance"):
+        worst = max(table[group]["largest_residual_ohm"].items(), key=lambda item: item[1])
+        print(f"parasitics: {group} largest residual {worst[1]:.4f} ohm ({worst[0]})")
 
 
 def main(argv=None):

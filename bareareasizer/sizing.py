@@ -103,6 +103,9 @@ def load(path):
         raise SizingError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(sizing, dict):
         raise SizingError(f"{path}: top level must be an object")
+    unknown = set(sizing) - {"option", "paths", "optimiser", *LAYOUT}
+    if unknown:
+        raise SizingError(f"{path}: unknown sections {', '.join(sorted(unknown))}")
 
     if sizing.get("option") not in OPTIONS:
         raise SizingError(f"{path}: option must be one of {', '.join(OPTIONS)}")

@@ -1,5 +1,7 @@
 """ngspice runner"""
 
+import functools
+import itertools
 import os
 import re
 import shutil
@@ -12,6 +14,8 @@ KIT = "ihp-sg13g2"
 MEMORY_PER_RUN = 4 * 2**30
 MEMINFO = Path("/proc/meminfo")
 RUNS = Path("build/runs")
+RUN_FOLDER = re.compile(r"^p(\d+)-\d+$")
+_runs_of_this_process = itertools.count(1)
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small")
@@ -49,12 +53,39 @@ def model_lines(corner):
     ]
 
 
-def run(name, deck, figures, timeout=600):
-    """Run one deck in build/runs/NAME and return its printed figures by name."""
-    folder = RUNS / name
-    if folder.exists():
-        shutil.rmtree(folder)
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def run_folder(name):
+    """A new folder build/runs/NAME/pPID-COUNT for one run of this process.
+
+    Folders of the same name left by processes that have ended are removed first, so a
+    rerun replaces its old waveforms while a run of another live process keeps its own.
+    """
+    parent = RUNS / name
+    if parent.is_dir():
+        for old in parent.iterdir():
+            match = RUN_FOLDER.match(old.name)
+            if match and int(match.group(1)) != os.getpid() and not _alive(int(match.group(1))):
+                shutil.rmtree(old, ignore_errors=True)
+    folder = parent / f"p{os.getpid()}-{next(_runs_of_this_process)}"
     folder.mkdir(parents=True)
+    return folder
+
+
+def run(name, deck, figures, timeout=600):
+    """Run one deck in a folder of its own under build/runs/NAME.
+
+    Returns its printed figures by name, with the run's seconds and folder.
+    """
+    folder = run_folder(name)
     shutil.copy(pdk_root() / KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
@@ -95,7 +126,22 @@ def run(name, deck, figures, timeout=600):
         named = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         raise SimulationError(f"{folder}/deck.sp printed no {named}; see {folder}/run.log")
     values["seconds"] = seconds
+    values["folder"] = folder
     return values
+
+
+@functools.cache
+def version():
+    """The line of `ngspice --version` that names the simulator and its release."""
+    # Skip the banner of asterisks that ngspice prints first
+    try:
+        result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    named = [line.strip(" *") for line in result.stdout.splitlines() if "ngspice" in line.lower()]
+    if result.returncode != 0 or not named:
+        raise SimulationError(f"ngspice --version printed no version (exit {result.returncode})")
+    return named[0]
 
 
 def available_cores():
@@ -151,7 +197,7 @@ def run_many(jobs):
                 raise
             except Exception as error:
                 folder = RUNS / names[index]
-                raise SimulationError(f"{folder}/deck.sp failed in its worker ({error}); see {folder}/run.log") from None
+                raise SimulationError(f"{folder}/*/deck.sp failed in its worker ({error}); see {folder}/*/run.log") from None
             _report(done, len(jobs), names[index], results[index])
     finally:
         pool.shutdown(wait=True, cancel_futures=True)

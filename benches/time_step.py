@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bareareasizer import benches, measure, spice  # noqa: E402
+from bareareasizer import benches, extracted, measure, spice  # noqa: E402
 
 STEPS_PS = (5, 10, 20, 40)
 FIGURES = ("gain_db", "s11_db", "rejection_db", "bw_mhz", "idd_ma")
@@ -28,21 +28,32 @@ def converged(finer, coarser):
 def main():
     parser = argparse.ArgumentParser(description="rf bench figures against the maximum time step")
     parser.add_argument("--cells", default="cells/gm1_z1_tile.spice")
+    parser.add_argument("--extract", metavar="SIZING",
+                        help="draw and extract the cells of this sizing file and run the tile around them instead")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--flo", type=float, default=2e9)
     args = parser.parse_args()
 
+    # Draw and extract the cells, and wrap the tile around them
+    cells, tag = args.cells, "time_step"
+    if args.extract:
+        folder = Path("build/time_step")
+        print(f"time_step: drawing and extracting the cells of {args.extract} into {folder}", flush=True)
+        netlists = extracted.extract(args.extract, folder)
+        cells = extracted.tile_netlist(netlists["gm1"], netlists["z1_path"], folder / "tile.spice")
+        tag = "time_step_extracted"
+
     parameters = dict(benches.RF_CONDITIONS, flo=f"{args.flo:g}")
     jobs = []
     for step in STEPS_PS:
-        deck = benches.render("rf", args.corner, [args.cells], parameters, max_step=f"{step}p")
-        jobs.append((f"time_step_{step}p", deck, []))
+        deck = benches.render("rf", args.corner, [cells], parameters, max_step=f"{step}p")
+        jobs.append((f"{tag}_{step}p", deck, []))
     print(f"time_step: {len(jobs)} rf runs at {args.corner}, fLO {args.flo / 1e9:g} GHz, one thread each")
     results = spice.run_many(jobs)
 
     rows = []
     for step, (name, _, _), values in zip(STEPS_PS, jobs, results):
-        waves = measure.read_wrdata(spice.RUNS / name / "rf.txt")
+        waves = measure.read_wrdata(values["folder"] / "rf.txt")
         figures = measure.rf_figures(waves, args.flo, 5e6, 10e6, 100e6, *benches.RF_WINDOW)
         rows.append((step, figures, values["seconds"], len(waves["time"])))
 

@@ -3,6 +3,7 @@
 import difflib
 import json
 import math
+import os
 import shutil
 import subprocess
 import sys
@@ -254,6 +255,83 @@ def test_stale_cache_is_simulated_again(monkeypatch, tmp_path, needs_ngspice):
     assert json.loads(path.read_text())["result"]["resistance"] == resistance
 
 
+def test_entry_of_another_simulator_is_simulated_again(monkeypatch, tmp_path, needs_ngspice):
+    print("a cache entry stamped under another ngspice version must be simulated again")
+    monkeypatch.setattr(devices, "CACHE", tmp_path)
+    first = devices.rppd(2, 2.5, "tt")
+
+    # Stamp the entry as another simulator would, then mark its value so a read would show
+    path = devices.cache_path("rppd_w2_l2.5_tt")
+    monkeypatch.setattr(spice, "version", lambda: "ngspice-44 : Circuit level simulation program")
+    job = devices.device_job("feedback_resistor", {"w_um": 2, "l_um": 2.5}, "tt")
+    data = json.loads(path.read_text())
+    data["stamp"] = devices._stamp(job)
+    data["result"]["resistance"] = 1.0
+    path.write_text(json.dumps(data))
+    monkeypatch.undo()
+    monkeypatch.setattr(devices, "CACHE", tmp_path)
+
+    again = devices.rppd(2, 2.5, "tt")
+    print(f"{again['resistance']:.2f} ohm against 1 ohm in the entry of the other version")
+    assert again["resistance"] == first["resistance"]
+    assert json.loads(path.read_text())["stamp"] == devices._stamp(job)
+
+
+def test_version_names_the_simulator(needs_ngspice):
+    print(f"ngspice --version gives {spice.version()!r}")
+    assert spice.version().startswith("ngspice-")
+
+
+def test_version_without_ngspice_raises(monkeypatch, tmp_path):
+    print("a PATH without ngspice must raise when the cache stamp asks for the version")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    spice.version.cache_clear()
+    try:
+        with pytest.raises(spice.SimulationError, match="ngspice is not on PATH"):
+            spice.version()
+    finally:
+        spice.version.cache_clear()
+
+
+def test_two_processes_characterise_one_device_at_once(tmp_path, needs_ngspice):
+    print("two processes with one empty cache characterise the same nmos at the same moment")
+    code = (
+        "import json, sys\n"
+        "from pathlib import Path\n"
+        "from bareareasizer import devices\n"
+        "devices.CACHE = Path(sys.argv[1])\n"
+        "result = devices.mos('nmos', 30, 0.13, 2, 'slow_hot_bcs', drawn=True)\n"
+        "print(json.dumps({key: list(value) for key, value in result.items()}))\n"
+    )
+    cache = tmp_path / "cache"
+    children = [subprocess.Popen([sys.executable, "-c", code, str(cache)], cwd=ROOT, stdout=subprocess.PIPE,
+                                 stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    outputs = [child.communicate(timeout=600) for child in children]
+    for child, (stdout, stderr) in zip(children, outputs):
+        assert child.returncode == 0, stderr[-2000:]
+    first, second = (json.loads(stdout.strip().splitlines()[-1]) for stdout, _ in outputs)
+    print(f"both finished; current at 0.55 V {first['current'][20]:.4e} and {second['current'][20]:.4e} A")
+    assert first == second
+    assert len(list(cache.glob("*.json"))) == 1
+    assert not list(cache.glob("*.tmp"))
+
+
+def test_run_folder_of_an_ended_process_is_replaced(needs_ngspice):
+    print("a run folder left by an ended process is removed, one of a live process is kept")
+    parent = spice.RUNS / "test_devices_folders"
+    shutil.rmtree(parent, ignore_errors=True)
+    ended = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    gone = parent / f"p{int(ended.stdout)}-1"
+    live = parent / f"p{os.getppid()}-1"
+    for folder in (gone, live):
+        folder.mkdir(parents=True)
+    values = spice.run("test_devices_folders", numbered_deck(3), ["index"])
+    print(f"run in {values['folder']}")
+    assert values["folder"].parent == parent and values["folder"] not in (gone, live)
+    assert not gone.exists() and live.exists()
+    shutil.rmtree(parent)
+
+
 @pytest.mark.parametrize("case", [
     "devices_cache_truncated.json",
     "devices_cache_text_value.json",
@@ -324,7 +402,7 @@ def test_run_many_names_the_failed_deck(needs_ngspice):
     print("a failed job among good ones must raise, naming its deck and log")
     jobs = [(f"test_devices_good_{index}", numbered_deck(index), ["index"]) for index in range(3)]
     jobs.append(("test_devices_bad", "* broken\nxdut a b nosuchcell\n.control\nop\n.endc\n.end\n", ["index"]))
-    with pytest.raises(spice.SimulationError, match="test_devices_bad/deck.sp failed.*test_devices_bad/run.log"):
+    with pytest.raises(spice.SimulationError, match=r"test_devices_bad/p\d+-\d+/deck.sp failed.*test_devices_bad/p\d+-\d+/run.log"):
         spice.run_many(jobs)
 
 
@@ -358,7 +436,7 @@ def test_missing_ngspice_raises(monkeypatch, tmp_path):
 def test_unreadable_figure_raises(control, needs_ngspice):
     print(f"a run that ends with {control.splitlines()[-1]!r} must raise, naming its deck")
     deck = f"* unreadable figure\nr1 a 0 1k\nv1 a 0 dc 1 ac 1\n.control\n{control}\n.endc\n.end\n"
-    with pytest.raises(spice.SimulationError, match=r"test_devices_unreadable/deck.sp printed gain = .*not a number"):
+    with pytest.raises(spice.SimulationError, match=r"test_devices_unreadable/p\d+-\d+/deck.sp printed gain = .*not a number"):
         spice.run("test_devices_unreadable", deck, ["gain"])
 
 

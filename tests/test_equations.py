@@ -266,9 +266,9 @@ def ideal_tile_jobs(sizing, cells, flo, option, ohms):
 
 
 def measured_tiles(jobs, flo):
-    spice.run_many(jobs)
-    return [measure.rf_figures(measure.read_wrdata(spice.RUNS / name / "rf.txt"), flo, *OFFSETS, *benches.RF_WINDOW)
-            for name, _, _ in jobs]
+    results = spice.run_many(jobs)
+    return [measure.rf_figures(measure.read_wrdata(values["folder"] / "rf.txt"), flo, *OFFSETS, *benches.RF_WINDOW)
+            for values in results]
 
 
 def peak(ohms, values):
@@ -348,6 +348,27 @@ def test_resistor_only_against_ac_and_noise(stages, cells, needs_ngspice):
     assert all(results)
 
 
+# Wiring of gm1 in the network
+
+def test_gm1_wiring_adds_one_inner_node_each(stages):
+    print("the schematic network keeps four nodes; each wiring resistance of gm1 adds one inner node joined by 1/R")
+    plain = stages["tt"]
+    assert equations.network(plain, 1e9).shape == (4, 4)
+    wired = dataclasses.replace(plain, r_wiring={"IN": 0.5, "G": 4.0, "OUT": 0.25})
+    index, size = equations.node_index(wired)
+    matrix = equations.network(wired, 1e9)
+    print(f"  {size} nodes, the inner ones at rows " + ", ".join(f"{key} {index[inner]}" for inner, (_, key) in equations.INNER.items()))
+    assert matrix.shape == (7, 7)
+    for inner, (outer, key) in equations.INNER.items():
+        coupling = -matrix[index[outer], index[inner]].real
+        print(f"  {key}: conductance {coupling:.4f} S, 1/R {1 / wired.r_wiring[key]:.4f} S")
+        assert coupling == pytest.approx(1 / wired.r_wiring[key], rel=1e-9)
+
+    # Zero wiring leaves the four-node network exactly as it was
+    unwired = dataclasses.replace(plain, r_wiring={"IN": 0.0, "G": 0.0, "OUT": 0.0})
+    assert np.array_equal(equations.network(unwired, 1e9), equations.network(plain, 1e9))
+
+
 # Floorplan
 
 def test_cell_boxes_against_layout(sizing, tmp_path):
@@ -367,12 +388,54 @@ def test_cell_boxes_against_layout(sizing, tmp_path):
     assert all(results)
 
 
-def test_tile_box_grows_for_metal5_density(sizing):
-    print("tile box: Metal5 of the hand sizing needs more than the floorplan, so density sets the box")
-    box = equations.tile_box(sizing)
-    print({key: round(value) for key, value in box.items()})
-    assert box["area_um2"] == pytest.approx(box["metal5_um2"] / equations.METAL5_MAX_DENSITY)
-    assert box["area_um2"] >= box["floorplan_um2"]
+# Tile box by hand. A path cell is its switch column, 2 + 0.3 + ng (0.38 + l) + 1 um, beside its plate
+# with 0.6 um of Metal5 around the MIM. The ring holds 3 x 3 cells with 10 um channels, gm1 sits below it
+# after another channel, and 5 um goes round the whole. Metal5 counts the eight path plates and the
+# whole gm1 box, the gap between its plates included.
+TILE_BOXES = {
+    # path 5.34 + 73.2 = 78.54 by 73.2 um, gm1 71.2 + 3.6 + 2 x 66.2 = 207.2 by 71.2 um
+    "hand": {"floorplan_um2": (3 * 78.54 + 20 + 10) * (3 * 73.2 + 20 + 10 + 71.2 + 10),
+             "metal5_um2": 8 * 73.2**2 + 207.2 * 71.2,
+             "topmetal1_um2": 8 * 72**2 + 70**2 + 2 * 65**2,
+             "sets": "metal5"},
+    # path 4.32 + 41.2 = 45.52 by 41.2 um, gm1 56.2 + 3.6 + 2 x 56.2 = 172.2 by 56.2 um, wider than the ring
+    "miller low end": {"floorplan_um2": (172.2 + 10) * (3 * 41.2 + 20 + 10 + 56.2 + 10),
+                       "metal5_um2": 8 * 41.2**2 + 172.2 * 56.2,
+                       "topmetal1_um2": 8 * 40**2 + 3 * 55**2,
+                       "sets": "floorplan"},
+}
+MAX_DENSITY = {"metal5": 0.60, "topmetal1": 0.70}
+
+
+def miller_low_end(sizing):
+    """The hand sizing with every variable at the low end of the Miller range."""
+    low = dict(sizing, **{cell: {device: dict(entry) for device, entry in sizing[cell].items()}
+                          for cell in ("gm1", "z1_path")})
+    low["z1_path"]["switch"].update(w_um=24, ng=2)
+    low["z1_path"]["capacitor"].update(w_um=40, l_um=40)
+    low["gm1"]["nmos"].update(w_um=120, ng=8)
+    low["gm1"]["pmos"].update(w_um=168, ng=12)
+    low["gm1"]["feedback_resistor"].update(l_um=1)
+    low["gm1"]["input_capacitor"].update(w_um=55, l_um=55)
+    low["gm1"]["feedback_capacitor"].update(w_um=55, l_um=55)
+    return low
+
+
+@pytest.mark.parametrize("case", list(TILE_BOXES))
+def test_tile_box_against_hand_figures(sizing, case):
+    hand = TILE_BOXES[case]
+    print(f"tile box of the {case} sizing against the hand floorplan and plate sums, set by {hand['sets']}")
+    box = equations.tile_box(sizing if case == "hand" else miller_low_end(sizing))
+    print({key: round(value, 2) for key, value in box.items()})
+    for key in ("floorplan_um2", "metal5_um2", "topmetal1_um2"):
+        assert box[key] == pytest.approx(hand[key], rel=1e-9), key
+
+    # Check which term sets the box
+    terms = {"floorplan": hand["floorplan_um2"]}
+    terms |= {metal: hand[f"{metal}_um2"] / density for metal, density in MAX_DENSITY.items()}
+    print({term: round(value) for term, value in terms.items()})
+    assert max(terms, key=terms.get) == hand["sets"]
+    assert box["area_um2"] == pytest.approx(terms[hand["sets"]], rel=1e-9)
 
 
 # Bad input

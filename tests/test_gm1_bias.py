@@ -1,14 +1,19 @@
 """Self-bias of the generated gm1 netlist"""
 
+import shutil
+import subprocess
+
 import pytest
 
 from bareareasizer import netlist, spice
-from conftest import HAND
+from conftest import HAND, ROOT
 
 # Hand calculation in the design notes, section Hand sizing
-HAND_BIAS_V = 0.578
-HAND_SUPPLY_MA = 3.58
-TOLERANCE = 0.10
+HAND_FIGURES = {"v(out)": 0.578, "supply_ma": 3.58}
+
+# Windows are the measured error of the generated gm1 (0.5708 V, -1.24 %, and 3.743 mA, +4.54 %, at tt)
+# plus 0.5 and 1 point, so a pmos 20 % narrow (-3.0 % and -6.5 %) falls outside both.
+WINDOWS = {"v(out)": 0.0175, "supply_ma": 0.055}
 
 
 def bias_deck(cells):
@@ -27,29 +32,60 @@ def bias_deck(cells):
     return "\n".join(lines) + "\n"
 
 
-def within(value, reference):
-    return abs(value - reference) <= TOLERANCE * abs(reference)
+def error(name, value):
+    return value / HAND_FIGURES[name] - 1
 
 
-@pytest.mark.parametrize("value, reference, inside", [
-    (0.578 * 1.099, 0.578, True),
-    (0.578 * 1.101, 0.578, False),
-    (0.578 * 0.899, 0.578, False),
-])
-def test_tolerance_edges(value, reference, inside):
-    print(f"{value:.4f} against {reference} must be {'inside' if inside else 'outside'} 10 %")
-    assert within(value, reference) is inside
+def misses(figures):
+    """Figures outside their window of the hand calculation, one line each."""
+    return [f"{name} = {figures[name]:.4g} is {error(name, figures[name]):+.2%} from the hand "
+            f"{HAND_FIGURES[name]}, window {window:.2%}"
+            for name, window in WINDOWS.items() if abs(error(name, figures[name])) > window]
+
+
+def simulate(sizing_path, folder, name):
+    netlist.write(sizing_path, folder, cells=("gm1",))
+    figures = spice.run(name, bias_deck(folder.resolve()), ["v(out)", "v(in)", "supply_ma"])
+    print(f"self-bias {figures['v(out)']:.4f} V ({error('v(out)', figures['v(out)']):+.2%}), "
+          f"supply {figures['supply_ma']:.3f} mA ({error('supply_ma', figures['supply_ma']):+.2%})")
+    return figures
+
+
+@pytest.mark.parametrize("name", list(WINDOWS))
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("past, inside", [(-1e-4, True), (1e-4, False)])
+def test_tolerance_edges(name, sign, past, inside):
+    value = HAND_FIGURES[name] * (1 + sign * (WINDOWS[name] + past))
+    other = next(other for other in WINDOWS if other != name)
+    print(f"{name} = {value:.5f} against {HAND_FIGURES[name]} must be {'inside' if inside else 'outside'} "
+          f"{WINDOWS[name]:.2%}")
+    found = misses({name: value, other: HAND_FIGURES[other]})
+    if inside:
+        assert found == []
+    else:
+        assert len(found) == 1 and found[0].startswith(f"{name} = ")
 
 
 def test_gm1_bias_matches_hand_calculation(tmp_path, needs_ngspice):
     print("simulating the generated gm1 of the hand sizing at tt")
-    netlist.write(HAND, tmp_path, cells=("gm1",))
-    figures = spice.run("test_gm1_bias", bias_deck(tmp_path.resolve()), ["v(out)", "supply_ma"])
-    print(f"self-bias {figures['v(out)']:.4f} V (hand {HAND_BIAS_V}), "
-          f"supply {figures['supply_ma']:.3f} mA (hand {HAND_SUPPLY_MA})")
-    assert within(figures["v(out)"], HAND_BIAS_V)
-    assert within(figures["supply_ma"], HAND_SUPPLY_MA)
-    assert figures["v(in)"] < 0.01
+    figures = simulate(HAND, tmp_path, "test_gm1_bias")
+    assert misses(figures) == []
+    assert abs(figures["v(in)"]) < 0.01
+
+
+def test_bias_check_catches_a_narrow_pmos(tmp_path, needs_ngspice):
+    print("with the planted fault gm1_pmos_narrow both the self-bias and the supply current must miss")
+    (tmp_path / "sizing").mkdir()
+    shutil.copy(HAND, tmp_path / "sizing" / "hand.json")
+    patch = ROOT / "tests" / "faults" / "gm1_pmos_narrow.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert '"w_um": 180' in (tmp_path / "sizing" / "hand.json").read_text()
+
+    figures = simulate(tmp_path / "sizing" / "hand.json", tmp_path / "cells", "test_gm1_bias_narrow_pmos")
+    found = misses(figures)
+    print("\n".join(found))
+    assert [line.split(" = ")[0] for line in found] == list(WINDOWS)
 
 
 def test_failed_run_raises(tmp_path, needs_ngspice):

@@ -39,10 +39,11 @@ def lorentz(frequency, gain, centre, half_width):
     return gain / (1 + 1j * (frequency - centre) / half_width)
 
 
-def tone_waves(flo, port_ratio, out_ratio, supply_ma=3.58, step=5e-12):
-    """Waves of the rf bench on a uniform grid, each node a ratio to the EMF at every tone."""
+def tone_waves(flo, port_ratio, out_ratio, supply_ma=3.58, step=5e-12, time=None):
+    """Waves of the rf bench, each node a ratio to the EMF at every tone, on a uniform grid unless given one."""
     plan = measure.tone_plan(flo, INBAND, EDGE, BLOCKER)
-    time = np.arange(round(STOP / step) + 1) * step
+    if time is None:
+        time = np.arange(round(STOP / step) + 1) * step
     waves = {"time": time, "v(source)": 0.0, "v(in)": 0.0, "v(out)": 0.0}
     for frequency in plan.values():
         rotation = -1j * EMF * np.exp(2j * np.pi * frequency * time)
@@ -248,18 +249,58 @@ def test_lo_must_hold_whole_periods():
         measure.rf_figures(waves, flo, 2.5e6, 7.5e6, 97.5e6, START, STOP)
 
 
-@pytest.mark.xfail(strict=True, reason="a window of whole tone periods cannot tell an unsettled start from a tone")
+def ringing(time, flo):
+    """10 % of the output tone at START, at fLO - 7 MHz, decaying in 30 ns."""
+    return 0.4 * EMF * np.exp(-(time - START) / 30e-9) * np.cos(2 * np.pi * (flo - 7e6) * time)
+
+
+# Expect only pytest's DID NOT RAISE, so an error from the settled measurement or a MeasureError
+# about another fault fails the case instead of passing as the listed miss.
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                   reason="a window of whole tone periods cannot tell an unsettled start from a tone, "
+                          "so the measurement returns figures without flagging it")
 def test_unsettled_start_is_flagged():
     print("a ringing of 10 % of the output tone at the window start, decaying in 30 ns, should be flagged")
     flo = 1e9
     waves = tone_waves(flo, lambda f: 0.6, lambda f: lorentz(f, PEAK, flo, 10e6))
     settled = measure.rf_figures(waves, flo, INBAND, EDGE, BLOCKER, START, STOP)
-    time = waves["time"]
-    ringing = 0.4 * EMF * np.exp(-(time - START) / 30e-9) * np.cos(2 * np.pi * (flo - 7e6) * time)
-    waves["v(out)"] = waves["v(out)"] + ringing
-    with pytest.raises(measure.MeasureError):
+    waves["v(out)"] = waves["v(out)"] + ringing(waves["time"], flo)
+    with pytest.raises(measure.MeasureError, match="settle"):
         figures = measure.rf_figures(waves, flo, INBAND, EDGE, BLOCKER, START, STOP)
         print(f"gain {figures['gain_db']:.3f} dB against {settled['gain_db']:.3f} dB settled")
+
+
+# Shift of a settled window, against the ringing above
+LATER = 100e-9
+WINDOW_SHIFT = {"gain_db": 0.002, "s11_db": 0.002, "rejection_db": 0.01, "bw_mhz": 0.02, "idd_ma": 1e-4}
+
+
+def test_settled_window_does_not_shift():
+    print(f"one settled wave on random steps of 5 to 40 ps, measured from 80 to 280 ns and {LATER * 1e9:g} ns later, "
+          "must agree within " + ", ".join(f"{bound:g} ({name})" for name, bound in WINDOW_SHIFT.items()))
+    flo = 1e9
+    end = STOP + LATER
+    steps = np.random.default_rng(11).uniform(5e-12, 40e-12, size=round(end / 5e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.append(time[time < end], end)
+    waves = tone_waves(flo, lambda f: 0.6, lambda f: lorentz(f, PEAK, flo, 10e6), time=time)
+
+    def shifts(waves):
+        first = measure.rf_figures(waves, flo, INBAND, EDGE, BLOCKER, START, STOP)
+        second = measure.rf_figures(waves, flo, INBAND, EDGE, BLOCKER, START + LATER, STOP + LATER)
+        return {name: abs(first[name] - second[name]) for name in WINDOW_SHIFT}
+
+    settled = shifts(waves)
+    print("settled: " + ", ".join(f"{name} {value:.2e}" for name, value in settled.items()))
+    for name, bound in WINDOW_SHIFT.items():
+        assert settled[name] <= bound, f"{name} moved {settled[name]:.3g} between two settled windows"
+
+    # Check that the bounds are far below the shift of the ringing wave
+    waves["v(out)"] = waves["v(out)"] + ringing(time, flo)
+    unsettled = shifts(waves)
+    print("ringing: " + ", ".join(f"{name} {value:.2e}" for name, value in unsettled.items()))
+    assert unsettled["gain_db"] > 10 * WINDOW_SHIFT["gain_db"]
+    assert unsettled["bw_mhz"] > 10 * WINDOW_SHIFT["bw_mhz"]
 
 
 # Worse side

@@ -1,5 +1,11 @@
 """Netlist writer and sizing file"""
 
+import json
+import os
+import shutil
+import subprocess
+import sys
+
 import hdl21 as h
 import pytest
 from hdl21.prefix import µ
@@ -7,7 +13,7 @@ from ihp_hdl21.pdk_data import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS
 
 from bareareasizer import cli, netlist, sizing as sizing_file
-from conftest import CASES, SIZING
+from conftest import CASES, ROOT, SIZING
 
 
 def one_transistor(width):
@@ -48,20 +54,122 @@ def test_committed_sizing_writes_every_cell(tmp_path):
     print("committed sizing must write gm1, z1_path and the tile")
     written = netlist.write(SIZING, tmp_path)
     assert sorted(path.name for path in written) == ["gm1.spice", "gm1_z1_tile.spice", "z1_path.spice"]
-    tile = (tmp_path / "gm1_z1_tile.spice").read_text()
-    assert "+ IN OUT LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 VDD VSS" in tile
-    assert tile.count("+ z1_path") == 8
     switch = sizing_file.load(SIZING)["z1_path"]["switch"]
     path = (tmp_path / "z1_path.spice").read_text()
     assert f"w={switch['w_um']:g}u l={switch['l_um']:g}u ng={switch['ng']}" in path
 
 
-def test_direct_option_returns_paths_to_vss(tmp_path, sizing, write_sizing):
-    print("direct option must return the path capacitors to VSS")
-    sizing["option"] = "direct"
-    netlist.write(write_sizing(sizing), tmp_path)
-    tile = (tmp_path / "gm1_z1_tile.spice").read_text()
-    assert tile.count("+ IN VSS LO") == 8
+# Tile connections
+
+TILE_PORTS = ["IN", "OUT"] + [f"LO{index}" for index in range(1, 9)] + ["VDD", "VSS"]
+
+
+def subcircuits(text):
+    """Ports and instances (cell, nets) of every subcircuit in a SPICE text."""
+    statements = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert statements, f"continuation line with nothing to continue: {line!r}"
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line)
+
+    cells, current = {}, None
+    for statement in statements:
+        fields = statement.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = cells[fields[1]] = {"ports": fields[2:], "instances": {}}
+        elif keyword == ".ends":
+            current = None
+        elif keyword.startswith("x") and current is not None:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            current["instances"][fields[0]] = (nodes[-1], nodes[:-1])
+    return cells
+
+
+def tile_faults(text, option):
+    """Every wrong connection of the tile subcircuit, one line each."""
+    cells = subcircuits(text)
+    missing = {"gm1", "z1_path", "gm1_z1_tile"} - set(cells)
+    if missing:
+        return [f"no subcircuit {name}" for name in sorted(missing)]
+    faults = []
+    tile = cells["gm1_z1_tile"]
+    if tile["ports"] != TILE_PORTS:
+        faults.append(f"tile ports {' '.join(tile['ports'])}")
+
+    # Map each instance's nets onto the ports of its cell
+    connected = {}
+    for name, (cell, nets) in tile["instances"].items():
+        ports = cells.get(cell, {}).get("ports")
+        if ports is None or len(ports) != len(nets):
+            faults.append(f"{name}: {len(nets)} nets on cell {cell}")
+            continue
+        connected[name] = (cell, dict(zip(ports, nets)))
+
+    # Check gm1 once, on the tile ports of the same name
+    amplifiers = [nets for cell, nets in connected.values() if cell == "gm1"]
+    if len(amplifiers) != 1:
+        faults.append(f"{len(amplifiers)} gm1 instances")
+    for nets in amplifiers:
+        faults += [f"gm1: {port} on {net}" for port, net in nets.items() if port != net]
+
+    # Check X, Y and VSS of every path, and each LO on exactly one path
+    paths = {name: nets for name, (cell, nets) in connected.items() if cell == "z1_path"}
+    if len(paths) != 8:
+        faults.append(f"{len(paths)} z1_path instances")
+    expected = {"X": "IN", "Y": "OUT" if option == "miller" else "VSS", "VSS": "VSS"}
+    for name, nets in sorted(paths.items()):
+        faults += [f"{name}: {port} on {nets.get(port)}, not {net}"
+                   for port, net in expected.items() if nets.get(port) != net]
+    gates = sorted(nets.get("LO", "none") for nets in paths.values())
+    if gates != TILE_PORTS[2:10]:
+        faults.append(f"path gates on {' '.join(gates)}, not LO1 to LO8 once each")
+    return faults
+
+
+def committed_sizing(write_sizing, option):
+    data = json.loads(SIZING.read_text())
+    data["option"] = option
+    return write_sizing(data, f"{option}.json")
+
+
+@pytest.mark.parametrize("option", ["miller", "direct"])
+def test_tile_connects_every_path(tmp_path, write_sizing, option):
+    print(f"{option} tile of the committed sizing: X on IN, Y on {'OUT' if option == 'miller' else 'VSS'}, "
+          "LO1 to LO8 on one path each")
+    netlist.write(committed_sizing(write_sizing, option), tmp_path / "cells")
+    tile = (tmp_path / "cells" / "gm1_z1_tile.spice").read_text()
+    connections = subcircuits(tile)["gm1_z1_tile"]["instances"]
+    print(", ".join(f"{name} {' '.join(nets)}" for name, (cell, nets) in connections.items()))
+    assert tile_faults(tile, option) == []
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("tile_paths_on_lo1", "path gates on LO1 LO1 LO1 LO1 LO1 LO1 LO1 LO1, not LO1 to LO8 once each"),
+    ("tile_miller_built_direct", "xpath1: Y on VSS, not OUT"),
+])
+def test_tile_check_catches_a_wrong_generator(tmp_path, fault, message):
+    print(f"with the planted fault {fault} the Miller tile must be reported: {message}")
+    shutil.copytree(ROOT / "bareareasizer", tmp_path / "bareareasizer", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    # Write the tile with the patched copy, not the installed package
+    script = ("import bareareasizer\n"
+              "from bareareasizer import netlist\n"
+              f"assert bareareasizer.__file__.startswith({str(tmp_path)!r}), bareareasizer.__file__\n"
+              f"netlist.write({str(SIZING)!r}, {str(tmp_path / 'cells')!r})\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=tmp_path,
+                            env=dict(os.environ, PYTHONPATH=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    faults = tile_faults((tmp_path / "cells" / "gm1_z1_tile.spice").read_text(), "miller")
+    print("\n".join(faults))
+    assert message in faults
 
 
 @pytest.mark.parametrize("case, message", [
@@ -89,8 +197,12 @@ def test_bad_sizing_file_writes_nothing(tmp_path, capsys, case, message):
     ("z1_path", "switch", "w_um", 1.21, True),
     ("gm1", "feedback_resistor", "w_um", 0.5, True),
     ("gm1", "feedback_resistor", "w_um", 0.495, False),
+    ("gm1", "feedback_resistor", "l_um", 0.5, True),
+    ("gm1", "feedback_resistor", "l_um", 0.495, False),
     ("z1_path", "capacitor", "w_um", 1.14, True),
     ("z1_path", "capacitor", "w_um", 1.135, False),
+    ("z1_path", "capacitor", "l_um", 1.14, True),
+    ("z1_path", "capacitor", "l_um", 1.135, False),
     ("z1_path", "capacitor", "w_um", 72.003, False),
     ("z1_path", "switch", "ng", 4.5, False),
     ("z1_path", "capacitor", "plates", 0, False),
@@ -104,6 +216,38 @@ def test_sizing_limits(sizing, write_sizing, cell, device, key, value, passes):
     else:
         with pytest.raises(sizing_file.SizingError):
             sizing_file.load(path)
+
+
+def garble(change):
+    data = json.loads(SIZING.read_text())
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("option Miller", lambda data: data.update(option="Miller"), "option must be one of miller, direct"),
+    ("unknown device", lambda data: data["gm1"].update(cascode={"w_um": 10, "l_um": 0.13, "ng": 2}),
+     "gm1 has unknown devices cascode"),
+    ("unknown key", lambda data: data["z1_path"]["switch"].update(m=2), "z1_path.switch has unknown keys m"),
+    ("missing cell", lambda data: data.pop("z1_path"), "z1_path section is missing"),
+    ("missing device", lambda data: data["gm1"].pop("pmos"), "gm1.pmos is missing"),
+    ("short rppd", lambda data: data["gm1"]["gate_bias_resistor"].update(l_um=0.4),
+     "gm1.gate_bias_resistor.l_um is under 0.5 um"),
+    ("short cmim", lambda data: data["z1_path"]["capacitor"].update(l_um=1.1),
+     "z1_path.capacitor.l_um is under 1.14 um"),
+    ("misspelt section", lambda data: data.update(optimizer=data.pop("optimiser")), "unknown sections optimizer"),
+])
+def test_garbled_sizing_is_refused(tmp_path, capsys, write_sizing, case, change, message):
+    print(f"committed sizing with {case} must fail with '{message}' and write nothing")
+    path = write_sizing(garble(change))
+    with pytest.raises(sizing_file.SizingError) as caught:
+        sizing_file.load(path)
+    assert str(caught.value) == f"{path}: {message}"
+
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", "--sizing", str(path), "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_path_count_other_than_eight_fails(sizing, write_sizing):

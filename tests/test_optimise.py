@@ -412,3 +412,33 @@ def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, 
     _, simulated = optimise.size_direct(model, _settings(), {}, "unused")
     assert (simulated is not None) is runs
     assert verify_calls == ([[("tt", 0.5e9), ("tt", 1e9), ("tt", 2e9)]] if runs else [])
+
+
+# Sizing report
+
+@pytest.mark.parametrize("name, predicted, simulated, expected", [
+    ("gain", 12.4, 11.6, ("no", "simulated")),
+    ("gain", 11.6, 12.4, ("yes", "simulated")),
+    ("noise_figure", 4.4, None, ("yes", "predicted")),
+    ("noise_figure", 4.6, None, ("no", "predicted")),
+    ("tile_area", 199999.0, None, ("yes", "floorplan model")),
+    ("tile_area", 200001.0, None, ("no", "floorplan model")),
+])
+def test_report_judges_each_row_on_its_named_source(monkeypatch, limits, name, predicted, simulated, expected):
+    print(f"{name}: predicted {predicted}, simulated {simulated} must read {expected}")
+    figure = {"gain": "gain_db", "noise_figure": "nf_db", "tile_area": "area_um2"}[name]
+    _, sense, limit = limits[figure]
+    where = optimise.FLOORPLAN if name == "tile_area" else "slow_hot_bcs, 2 GHz, upper"
+    values = {variable.name: variable.value(0) for variable in optimise.variables("miller")}
+    sizing = optimise.sizing_of("miller", values)
+    result = optimise.Result(values, sizing, optimise.area(sizing), 0.0, 1)
+    prediction = optimise.Prediction(None, None, {"area_um2": 1.0}, {name: (predicted, where, sense, limit)})
+    found = optimise.Optimum("miller", result, prediction, {}, 0)
+    simulated_worst = {} if simulated is None else {name: (simulated, "tt, 2 GHz, lower")}
+    monkeypatch.setattr(predict, "worst_rows", lambda *args: simulated_worst)
+    text = optimise.format_option(found, {"unused": {}} if simulated is not None else None, limits)
+    row = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    print(row)
+    assert tuple(cells[-2:]) == expected
+    assert "Judged on" in text and "simulated worst figure where a row has one" in text

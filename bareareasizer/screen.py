@@ -1,0 +1,290 @@
+"""Screens of the centre-shift attempts"""
+
+import math
+from collections import namedtuple
+from dataclasses import replace
+
+import numpy as np
+import scipy.linalg
+
+from . import bound, equations, measure, optimise, parasitics, predict, scaling, spice
+
+# Path capacitor of the trim screen against the committed one, in steps of 2.5 %
+TRIM_SCALES = tuple(round(0.5 + 0.025 * index, 3) for index in range(45))
+
+Candidate = namedtuple("Candidate", "code bw_mhz rejection_db")
+Outcome = namedtuple("Outcome", "flo codes worst rho spread")
+
+
+class ScreenError(ValueError):
+    """A screen that has nothing to pick from or cannot describe its stage."""
+
+
+def pick_code(candidates, channel_mhz):
+    """The code a bandwidth calibration would pick: the one that meets the channel row with the most rejection.
+
+    When no code meets the channel row, the widest band is picked. A tie keeps the first
+    candidate, so the order of equal candidates decides, and unequal ones never depend on it.
+    """
+    candidates = list(candidates)
+    if not candidates:
+        raise ScreenError("no code to pick from")
+    for candidate in candidates:
+        for value in (candidate.bw_mhz, candidate.rejection_db):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ScreenError(f"code {candidate.code!r} has the figure {value!r}, not a finite number")
+    meeting = [candidate for candidate in candidates if candidate.bw_mhz >= channel_mhz]
+    if meeting:
+        return max(meeting, key=lambda candidate: candidate.rejection_db)
+    return max(candidates, key=lambda candidate: candidate.bw_mhz)
+
+
+def worst(figures):
+    """Worst of every rf row over a list of figure dicts, each on its worse side."""
+    result = {}
+    for row, sense in measure.ROWS.items():
+        result[row] = measure.worst([item[row] for item in figures], sense)
+    result["bw_mhz"] = min(item["bw_mhz"] for item in figures)
+    result["idd_ma"] = max(item["idd_ma"] for item in figures)
+    return result
+
+
+def scaled(stage, scale):
+    """The stage with its path capacitor scaled, as an ideal trim would set it."""
+    return replace(stage, c_path=scale * stage.c_path)
+
+
+def _figures(stage, flo, scale):
+    try:
+        return equations.stage_figures(scaled(stage, scale), flo)
+    except equations.EquationError:
+        return None
+
+
+def trim(stages, flo, channel_mhz, per_corner, scales=TRIM_SCALES):
+    """Codes and worst figures of an ideal trimmed path capacitor at one LO setting.
+
+    With per_corner, each corner gets its own code, as a calibration on that chip would pick;
+    otherwise one code serves every corner.
+    """
+    table = {stage.corner: {scale: _figures(stage, flo, scale) for scale in scales} for stage in stages}
+
+    def candidate(scale, figures):
+        return Candidate(scale, figures["bw_mhz"], figures["rejection_db"])
+
+    if per_corner:
+        codes = {}
+        for corner, rows in table.items():
+            described = [candidate(scale, figures) for scale, figures in rows.items() if figures is not None]
+            codes[corner] = pick_code(described, channel_mhz).code
+    else:
+        described = [candidate(scale, worst([table[corner][scale] for corner in table]))
+                     for scale in scales if all(table[corner][scale] is not None for corner in table)]
+        chosen = pick_code(described, channel_mhz).code
+        codes = {corner: chosen for corner in table}
+
+    picked = [table[corner][code] for corner, code in codes.items()]
+    points = [bound.point(scaled(stage, codes[stage.corner]), flo) for stage in stages]
+    widths = [item.half_width_hz for item in points]
+    return Outcome(flo, codes, worst(picked), max(item.rho for item in points), max(widths) / min(widths))
+
+
+def format_trim(outcomes):
+    lines = ["| fLO (GHz) | Codes | Scale of the path capacitor by corner | Largest rho | Spread of the half-width "
+             "| Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) |", "|---|---|---|---|---|---|---|---|---|"]
+    for scheme, outcome in outcomes:
+        scales = ", ".join(f"{corner} {scale:g}" for corner, scale in outcome.codes.items())
+        figures = outcome.worst
+        lines.append(f"| {outcome.flo / 1e9:g} | {scheme} | {scales} | {outcome.rho:.2f} | {outcome.spread:.3f} "
+                     f"| {figures['gain_db']:.2f} | {figures['s11_db']:.2f} | {figures['rejection_db']:.2f} "
+                     f"| {figures['bw_mhz']:.2f} |")
+    return "\n".join(lines)
+
+
+def code_range(outcomes):
+    """Smallest and largest scale that the picked codes use, over every outcome."""
+    scales = [scale for _, outcome in outcomes for scale in outcome.codes.values()]
+    return min(scales), max(scales)
+
+
+
+# Ideal elements of the screens
+
+def matrices(stage, lo_running):
+    """Conductance and capacitance matrices of the stage, the source included.
+
+    With the LO running, the filter is taken as it looks far from fLO, one switch's R_on across
+    its port, because a pole far from the channel sees the path capacitors as shorts.
+    """
+    if stage.inductors:
+        raise ScreenError("the pole check takes no inductor, whose branch current is a state of its own")
+    conductance = np.array(equations.network(stage, 0.0, lo_running=lo_running).real)
+    capacitance = np.array((equations.network(stage, 1 / (2 * math.pi), lo_running=lo_running) - conductance).imag)
+    if lo_running:
+        a, b = equations._port(stage)
+        equations._connect(conductance, a, b, 1 / stage.r_on)
+    return conductance, capacitance
+
+
+def poles(conductance, capacitance):
+    """Finite natural frequencies s (rad/s) of C dv/dt + G v = 0, the generalised eigenvalues of (-G, C)."""
+    conductance, capacitance = np.asarray(conductance, dtype=float), np.asarray(capacitance, dtype=float)
+    if conductance.ndim != 2 or conductance.shape != capacitance.shape or conductance.shape[0] != conductance.shape[1]:
+        raise ScreenError(f"G {conductance.shape} and C {capacitance.shape} must be square and of one size")
+    if not (np.isfinite(conductance).all() and np.isfinite(capacitance).all()):
+        raise ScreenError("G and C must be finite")
+    values = scipy.linalg.eigvals(-conductance, capacitance)
+    return values[np.isfinite(values)]
+
+
+def unstable(stages):
+    """(corner, LO state) of every stage with a pole in the right half plane, the LO running and held low."""
+    found = []
+    for stage in stages:
+        for lo_running in (True, False):
+            if (poles(*matrices(stage, lo_running)).real > 0).any():
+                found.append((stage.corner, "running" if lo_running else "held low"))
+    return found
+
+
+def to_ground(stage, node):
+    """Capacitance (F) from a node to AC ground, every coupling to another node left out."""
+    return float(matrices(stage, False)[1][node].sum())
+
+
+def cancelled(stage, out_f, in_f):
+    """The stage with ideal negative capacitors of out_f at OUT and in_f at IN."""
+    wiring = dict(stage.wiring)
+    for node, value in ((equations.OUT, out_f), (equations.IN, in_f)):
+        wiring[node, None] = wiring.get((node, None), 0.0) - value
+    return replace(stage, wiring=wiring)
+
+
+def inductor_at_out(stage, henry, ohm):
+    """The stage with an ideal inductor and its series resistance from OUT to AC ground."""
+    return replace(stage, inductors={**stage.inductors, (equations.OUT, None): (henry, ohm)})
+
+
+def set_current(stage, factor):
+    """The stage with its inverter at factor times the current and the same widths, gm following its square root."""
+    inverter = stage.inverter
+    root = math.sqrt(factor)
+    return replace(stage, inverter=replace(inverter, current=factor * inverter.current, gm=root * inverter.gm,
+                                           gds=factor * inverter.gds, noise=root * inverter.noise))
+
+
+def calibrated(stage, flo, channel_mhz, step=0.025, tries=8):
+    """Scale and figures of the largest capacitor on a grid of step that meets the channel row at one corner.
+
+    The harmonic sum gives the first guess, b (1 - rho) at half the channel, and the grid is then
+    walked until the fitted band meets the row with the next step up missing it. It assumes that
+    the rejection rises with the capacitor, as it does across the trim screen's range.
+    """
+    item = bound.point(stage, flo)
+    if item.rho >= 1:
+        return None, None
+    guess = item.half_width_hz * (1 - item.rho) / (channel_mhz * 1e6 / 2)
+    scale = max(step, step * math.floor(guess / step))
+
+    def figures_at(value):
+        return _figures(stage, flo, round(value, 6))
+
+    current = figures_at(scale)
+    for _ in range(tries):
+        if current is not None and current["bw_mhz"] >= channel_mhz:
+            larger = figures_at(scale + step)
+            if larger is None or larger["bw_mhz"] < channel_mhz:
+                return round(scale, 6), current
+            scale, current = scale + step, larger
+        elif scale - step >= step:
+            scale -= step
+            current = figures_at(scale)
+        else:
+            break
+    return None, None
+
+
+# Searches of the screens
+
+CANCEL = (optimise.Variable("cancel_out_ff", 0, 1000, 25), optimise.Variable("cancel_in_ff", 0, 400, 25))
+RESIZED = ("nmos_fingers", "pmos_fingers", "feedback_length_um")
+SEARCH = {"seed": 12, "population": 6, "generations": 20, "polish_evaluations": 120, "rounds": 1}
+
+Found = namedtuple("Found", "values sizing codes worst rho spread unstable shortfall evaluations")
+
+
+def values_of(sizing):
+    """Variable values of the optimiser that give a Miller sizing."""
+    amplifier, path = sizing["gm1"], sizing["z1_path"]
+    return {"switch_fingers": path["switch"]["ng"], "path_side_um": path["capacitor"]["w_um"],
+            "nmos_fingers": amplifier["nmos"]["ng"], "pmos_fingers": amplifier["pmos"]["ng"],
+            "feedback_length_um": amplifier["feedback_resistor"]["l_um"],
+            "input_side_um": amplifier["input_capacitor"]["w_um"],
+            "feedback_side_um": amplifier["feedback_capacitor"]["w_um"]}
+
+
+def attempt_stages(library, table, sizing, values):
+    """Layout-aware stages of a sizing with the ideal elements that values name."""
+    characterised = library.characterise(sizing)
+    wiring = parasitics.terms(table, sizing)
+    stages = []
+    for corner in library.corners:
+        stage = equations.build_stage(sizing, corner, characterised, wiring)
+        stage = set_current(stage, values.get("current_factor", 1.0))
+        stages.append(cancelled(stage, 1e-15 * values.get("cancel_out_ff", 0.0), 1e-15 * values.get("cancel_in_ff", 0.0)))
+    return stages
+
+
+def judge_calibrated(stages, flo, limits, channel_mhz):
+    """Codes, worst figures and summed shortfall of stages that each pick their own capacitor code."""
+    codes, figures = {}, []
+    for stage in stages:
+        code, result = calibrated(stage, flo, channel_mhz)
+        if code is None:
+            return None
+        codes[stage.corner], result = code, dict(result)
+        figures.append(result)
+    result = worst(figures)
+    result["nf_db"] = max(equations.noise_figure(stage, predict.NOISE_FREQUENCY) for stage in stages)
+    rows_ = [row for row in optimise.rows(limits, "miller") if row.figure in result]
+    slacks = [optimise.slack(row, result[row.figure]) for row in rows_]
+    return codes, result, optimise.shortfall(slacks)
+
+
+def search(base, limits, flo, variables_, fixed=None, table=parasitics.TABLE, settings=SEARCH):
+    """Least summed shortfall at one LO setting over variables_, every corner calibrating its own code.
+
+    fixed holds the values of ideal elements that the search does not move. A stage with a pole
+    in the right half plane, with the LO running or held low, ranks behind every stable one.
+    """
+    library = scaling.Library(list(spice.CORNERS))
+    parasitic_table = parasitics.read_table(table)
+    start = {**values_of(base), **(fixed or {})}
+    channel_mhz = limits["bw_mhz"][2]
+
+    def build(values):
+        return {**start, **values}
+
+    def evaluate(values):
+        sizing = optimise.sizing_of("miller", values)
+        try:
+            stages = attempt_stages(library, parasitic_table, sizing, values)
+            if unstable(stages):
+                return 0.0, math.inf
+            judged = judge_calibrated(stages, flo, limits, channel_mhz)
+        except (equations.EquationError, bound.BoundError, measure.MeasureError):
+            return 0.0, math.inf
+        if judged is None:
+            return 0.0, math.inf
+        return values.get("cancel_out_ff", 0.0) + values.get("cancel_in_ff", 0.0), judged[2]
+
+    runner = optimise.Search("miller", evaluate, settings, tuple(variables_), build)
+    result = runner.run()
+    values = build(result.values)
+    sizing = optimise.sizing_of("miller", values)
+    stages = attempt_stages(library, parasitic_table, sizing, values)
+    codes, figures, short = judge_calibrated(stages, flo, limits, channel_mhz)
+    points = [bound.point(scaled(stage, codes[stage.corner]), flo) for stage in stages]
+    widths = [item.half_width_hz for item in points]
+    return Found(values, sizing, codes, figures, max(item.rho for item in points), max(widths) / min(widths),
+                 unstable(stages), short, result.evaluations)

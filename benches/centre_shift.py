@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Screens of the centre-shift attempts"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bareareasizer import bound, equations, optimise, parasitics, predict, screen, sizing  # noqa: E402
+
+CURRENT_FACTORS = (1.0, 1.5, 2.25, 3.0)
+INDUCTOR_FLO = 2e9
+INDUCTOR_SERIES_OHM = 10.0
+
+
+def figures_row(label, flo, found_codes, figures, rho, spread, extra=""):
+    return (f"| {label} | {flo / 1e9:g} | {rho:.2f} | {spread:.3f} | {figures['gain_db']:.2f} | {figures['s11_db']:.2f} "
+            f"| {figures['rejection_db']:.2f} | {figures['bw_mhz']:.2f} | {figures['idd_ma']:.2f} "
+            f"| {figures.get('nf_db', float('nan')):.2f} | {min(found_codes.values()):g} to {max(found_codes.values()):g} |{extra}")
+
+
+HEADER = ("| Attempt | fLO (GHz) | Largest rho | Spread of the half-width | Gain (dB) | S11 (dB) | Rejection (dB) "
+          "| Bandwidth (MHz) | IDD (mA) | NF (dB) | Capacitor scale |")
+
+
+def study_trim(base, limits, lo_settings):
+    stages = bound.stages(base)
+    outcomes = []
+    for flo in lo_settings:
+        for per_corner in (False, True):
+            outcome = screen.trim(stages, flo, limits["bw_mhz"][2], per_corner)
+            outcomes.append(("one per LO and corner" if per_corner else "one per LO", outcome))
+    print(screen.format_trim(outcomes))
+    low, high = screen.code_range(outcomes)
+    print(f"\ncentre_shift: the picked codes span {low:g} to {high:g} times the committed path capacitor")
+
+
+def study_current(base, limits, lo_settings):
+    library = optimise.scaling.Library(list(predict.spice.CORNERS))
+    table = parasitics.read_table(parasitics.TABLE)
+    print(HEADER + " Unstable |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for factor in CURRENT_FACTORS:
+        stages = screen.attempt_stages(library, table, base, {"current_factor": factor})
+        for flo in lo_settings:
+            judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
+            if judged is None:
+                print(f"| current x {factor:g} | {flo / 1e9:g} | no code meets the channel row |")
+                continue
+            codes, figures, _ = judged
+            points = [bound.point(screen.scaled(stage, codes[stage.corner]), flo) for stage in stages]
+            widths = [item.half_width_hz for item in points]
+            print(figures_row(f"current x {factor:g}", flo, codes, figures, max(item.rho for item in points),
+                              max(widths) / min(widths), f" {len(screen.unstable(stages))} |"))
+
+
+def study_search(base, limits, lo_settings, cancel):
+    resized = [variable for variable in optimise.variables("miller") if variable.name in screen.RESIZED]
+    chosen = resized + (list(screen.CANCEL) if cancel else [])
+    label = "cancelled, resized" if cancel else "resized"
+    rows = [HEADER + " Cancelled at OUT / IN (fF) | R_F (um) | nmos / pmos fingers | Shortfall |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for flo in lo_settings:
+        start = time.monotonic()
+        found = screen.search(base, limits, flo, chosen)
+        print(f"centre_shift: {label} at {flo / 1e9:g} GHz, {found.evaluations} evaluations in "
+              f"{time.monotonic() - start:.0f} s", flush=True)
+        values = found.values
+        rows.append(figures_row(label, flo, found.codes, found.worst, found.rho, found.spread,
+                                f" {values.get('cancel_out_ff', 0):g} / {values.get('cancel_in_ff', 0):g} "
+                                f"| {values['feedback_length_um']:g} | {values['nmos_fingers']} / {values['pmos_fingers']} "
+                                f"| {found.shortfall:.3f} |"))
+    print()
+    print("\n".join(rows))
+
+
+def study_inductor(base, limits, lo_settings):
+    stages = bound.stages(base)
+    tt = next(stage for stage in stages if stage.corner == "tt")
+    total = screen.to_ground(tt, equations.OUT)
+    henry = 1 / ((2 * equations.math.pi * INDUCTOR_FLO) ** 2 * total)
+    print(f"centre_shift: {total * 1e15:.0f} fF on OUT at tt, cancelled at {INDUCTOR_FLO / 1e9:g} GHz by "
+          f"{henry * 1e9:.2f} nH with {INDUCTOR_SERIES_OHM:g} ohm in series")
+    print()
+    print("| fLO (GHz) | Corner | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | rho |")
+    print("|---|---|---|---|---|---|---|")
+    for flo in lo_settings:
+        for stage in stages:
+            with_inductor = screen.inductor_at_out(stage, henry, INDUCTOR_SERIES_OHM)
+            try:
+                figures = equations.stage_figures(with_inductor, flo)
+                rho = f"{bound.point(with_inductor, flo).rho:.2f}"
+            except (equations.EquationError, bound.BoundError) as error:
+                print(f"| {flo / 1e9:g} | {stage.corner} | {error} |")
+                continue
+            print(f"| {flo / 1e9:g} | {stage.corner} | {figures['gain_db']:.2f} | {figures['s11_db']:.2f} "
+                  f"| {figures['rejection_db']:.2f} | {figures['bw_mhz']:.2f} | {rho} |")
+
+
+STUDIES = {
+    "trim": study_trim,
+    "current": study_current,
+    "resized": lambda base, limits, lo: study_search(base, limits, lo, cancel=False),
+    "cancel": lambda base, limits, lo: study_search(base, limits, lo, cancel=True),
+    "inductor": study_inductor,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="screen an attempt on the centre shift with ideal elements")
+    parser.add_argument("study", choices=sorted(STUDIES))
+    parser.add_argument("--sizing", default="sizing/gm1_z1_tile.json")
+    parser.add_argument("--spec", default="signoff/gm1_z1_tile.limits.toml")
+    parser.add_argument("--flo", nargs="*", type=float, help="LO settings in GHz (default 0.5 1 2)")
+    args = parser.parse_args()
+
+    lo_settings = [value * 1e9 for value in args.flo] if args.flo else list(predict.LO_SETTINGS)
+    if args.study == "inductor" and not args.flo:
+        lo_settings = [0.5e9, 2e9]
+    print(f"centre_shift: {args.study} on {args.sizing}", flush=True)
+    STUDIES[args.study](sizing.load(args.sizing), predict.read_limits(args.spec), lo_settings)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,103 @@
+"""Screens of the centre-shift attempts"""
+
+import pytest
+
+from bareareasizer import bound, screen, sizing
+from conftest import SIZING
+
+CHANNEL_MHZ = 20.0
+Candidate = screen.Candidate
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("candidates, expected", [
+    # Both meet the channel row, so the more rejection wins
+    ([Candidate(1, 24.0, 14.0), Candidate(2, 21.0, 15.5)], 2),
+    # Only one meets the channel row, although the other rejects more
+    ([Candidate(1, 20.5, 13.0), Candidate(2, 19.5, 16.0)], 1),
+    # Neither meets it, so the wider band wins
+    ([Candidate(1, 18.0, 12.0), Candidate(2, 19.0, 11.0)], 2),
+])
+def test_pick_code_in_both_orders(order, candidates, expected):
+    candidates = candidates if order == "given" else candidates[::-1]
+    picked = screen.pick_code(candidates, CHANNEL_MHZ)
+    print(f"{candidates} in {order} order picks code {picked.code}, expected {expected}")
+    assert picked.code == expected
+
+
+@pytest.mark.parametrize("bandwidth, picked", [(CHANNEL_MHZ - 1e-6, 1), (CHANNEL_MHZ, 2)])
+def test_code_just_past_the_channel_row(bandwidth, picked):
+    print(f"a code of {bandwidth} MHz against a wider one with less rejection must {'lose' if picked == 1 else 'win'}")
+    candidates = [Candidate(1, 25.0, 12.0), Candidate(2, bandwidth, 15.0)]
+    assert screen.pick_code(candidates, CHANNEL_MHZ).code == picked
+
+
+@pytest.mark.parametrize("candidates, message", [
+    ([], "no code"),
+    ([Candidate(1, float("nan"), 15.0)], "not a finite number"),
+    ([Candidate(1, 21.0, "15")], "not a finite number"),
+    ([Candidate(1, 21.0, None)], "not a finite number"),
+])
+def test_missing_or_garbled_codes_fail(candidates, message):
+    with pytest.raises(screen.ScreenError, match=message):
+        screen.pick_code(candidates, CHANNEL_MHZ)
+
+
+def test_trim_per_corner_meets_the_channel_row_at_half_a_gigahertz(needs_ngspice):
+    print("ideal trim of the committed sizing at 0.5 GHz, one code per corner and one code for all")
+    stages = bound.stages(sizing.load(SIZING))
+    common = screen.trim(stages, 0.5e9, CHANNEL_MHZ, per_corner=False)
+    own = screen.trim(stages, 0.5e9, CHANNEL_MHZ, per_corner=True)
+    print(f"one code: {common.worst['rejection_db']:.2f} dB, {common.worst['bw_mhz']:.2f} MHz, spread {common.spread:.3f}; "
+          f"per corner: {own.worst['rejection_db']:.2f} dB, {own.worst['bw_mhz']:.2f} MHz, spread {own.spread:.3f}")
+    assert len(set(common.codes.values())) == 1
+    assert common.worst["bw_mhz"] >= CHANNEL_MHZ and own.worst["bw_mhz"] >= CHANNEL_MHZ
+    assert own.worst["rejection_db"] > common.worst["rejection_db"]
+    assert own.spread < common.spread
+
+
+# Pole check
+
+def test_pole_of_a_negative_conductance_by_hand():
+    print("1 pF with -1 mS across it has its pole at +1e9 rad/s, and with +1 mS at -1e9 rad/s")
+    for conductance, expected in ((-1e-3, 1e9), (1e-3, -1e9)):
+        (pole,) = screen.poles([[conductance]], [[1e-12]])
+        print(f"G {conductance:g} S: pole {pole.real:.4g} rad/s")
+        assert pole.real == pytest.approx(expected) and abs(pole.imag) < 1e-3
+
+
+def test_poles_of_two_nodes_with_one_held_by_no_capacitor():
+    print("a node without capacitance gives an infinite eigenvalue, which is dropped")
+    poles = screen.poles([[2e-3, -1e-3], [-1e-3, 1e-3]], [[1e-12, 0.0], [0.0, 0.0]])
+    print(f"poles {poles}")
+    assert len(poles) == 1 and poles[0].real == pytest.approx(-1e9)
+
+
+@pytest.mark.parametrize("conductance, capacitance", [
+    ([[1.0, 0.0]], [[1.0, 0.0]]),
+    ([[1.0]], [[1.0, 0.0], [0.0, 1.0]]),
+    ([[float("nan")]], [[1.0]]),
+])
+def test_garbled_matrices_fail(conductance, capacitance):
+    with pytest.raises(screen.ScreenError):
+        screen.poles(conductance, capacitance)
+
+
+def test_cancelling_more_than_out_holds_is_unstable(needs_ngspice):
+    print("the committed stage is stable; a negative capacitor larger than all of OUT's own is not")
+    stages = bound.stages(sizing.load(SIZING), corners=("tt",))
+    assert screen.unstable(stages) == []
+    total = screen.to_ground(stages[0], screen.equations.OUT)
+    print(f"{total * 1e15:.0f} fF from OUT to ground at tt")
+    over = [screen.cancelled(stages[0], 1.2 * total, 0.0)]
+    assert ("tt", "held low") in screen.unstable(over)
+
+
+def test_calibrated_code_equals_the_grid_pick(needs_ngspice):
+    print("the walked code of each corner at 0.5 GHz must equal the pick over the whole grid")
+    stages = bound.stages(sizing.load(SIZING))
+    grid = screen.trim(stages, 0.5e9, CHANNEL_MHZ, per_corner=True)
+    for stage in stages:
+        code, _ = screen.calibrated(stage, 0.5e9, CHANNEL_MHZ)
+        print(f"{stage.corner}: walked {code}, grid {grid.codes[stage.corner]}")
+        assert code == grid.codes[stage.corner]

@@ -24,14 +24,16 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `bareareasizer netlist --sizing FILE` | writes `cells/*.spice` with Hdl21 |
 | `bareareasizer characterise --sizing FILE` | simulates every device at the five corners and writes `docs/devices.md` |
 | `bareareasizer predict --sizing FILE` | prints the predicted figures of every row, schematic and layout-aware (equations of `bareareasizer/equations.py`) |
+| `bareareasizer bound --sizing FILE` | prints the filter's centre shift (rho) and half-width at every corner and LO setting, and the rejection that the channel row leaves with one fixed path capacitor (`make bound`); `size` prints it before its search |
 | `bareareasizer compare --sizing FILE --corner tt` | runs the rf bench on the schematic tile at 0.5, 1 and 2 GHz and prints it beside the prediction |
 | `bareareasizer compare --view extracted --corner tt --flo 2` | draws and extracts both cells with `signoff extract`, runs the rf bench on the extracted tile and prints it beside the layout-aware prediction (`--save FILE` keeps the figures) |
 | `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
 | `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
-| `benches/time_step.py` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step |
+| `benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
+| `benches/centre_shift.py STUDY` | screens an attempt on the centre shift with ideal elements: `trim`, `current`, `resized`, `cancel` or `inductor` |
 | `benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
 
-Device results are cached under `build/devices/` and every ngspice run has its own folder under `build/runs/`. Runs share out over the smaller of the usable cores and the free memory over 4 GB, one thread each.
+Device results are cached under `build/devices/`, and every ngspice run has its own folder `build/runs/NAME/pPID-COUNT`, so two commands may run at once in one checkout. Runs share out over the smaller of the usable cores and the free memory over 4 GB, one thread each.
 
 ## Tools
 
@@ -65,4 +67,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, and the design notes (section Optimiser) give the figures and the study that shows these rows out of reach. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form, which now holds the wiring resistance of `gm1`, is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses the channel and rejection rows at every LO setting and the gain row at 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners, so with one fixed path capacitor the two rows cannot hold together at any LO setting. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which meets every rf row at 0.5 GHz, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements and is not yet realised. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.

@@ -71,7 +71,7 @@ The self-bias point follows from the unit-device currents below (diode-connected
 | 0.60 | 304.1 | 130.9 |
 | 0.65 | 475.9 | 77.0 |
 
-With W_n = 150 um and W_p = 225 um the balance is 15 I_n(V) = 22.5 I_p(V), so I_n/I_p = 1.5. Interpolating the logarithm of the ratio between 0.55 V (0.88) and 0.60 V (2.32) gives V = 0.578 V. The nmos current there, interpolated the same way, is 238 uA per 10 um, so the supply current is 15 x 238 uA = 3.58 mA. The pytest case `test_gm1_bias_matches_hand_calculation` holds the generated `gm1` netlist to these two figures within 10 % (it measured 0.571 V and 3.74 mA).
+With W_n = 150 um and W_p = 225 um the balance is 15 I_n(V) = 22.5 I_p(V), so I_n/I_p = 1.5. Interpolating the logarithm of the ratio between 0.55 V (0.88) and 0.60 V (2.32) gives V = 0.578 V. The nmos current there, interpolated the same way, is 238 uA per 10 um, so the supply current is 15 x 238 uA = 3.58 mA. The pytest case `test_gm1_bias_matches_hand_calculation` measured 0.571 V and 3.74 mA, 1.24 % and 4.54 % from the hand figures, and it holds the generated `gm1` netlist to windows of 1.75 % on the bias and 5.5 % on the current, each the measured error and a margin. A pmos 20 % narrow (the deliberate test bug `tests/faults/gm1_pmos_narrow.patch`) gives 0.560 V and 3.35 mA and misses both windows.
 
 The plan asked for a supply current near 8 mA. That sizing was simulated and rejected. An inverter of W_n = 285 um and W_p = 570 um draws 8.2 mA, but its gate and Miller capacitance load IN so heavily that S11 of `gm1` alone was no better than -7.6 dB at 1.25 GHz for any R_F from 180 to about 680 ohm. The table gives the AC sweep of `gm1` alone (50 ohm source, 200 fF load, tt) that set the current instead.
 
@@ -166,6 +166,17 @@ The maximum transient step is the largest at which halving it moves no figure by
 
 Every step from 5 to 40 ps agrees within 0.03 dB and 0.6 % of bandwidth, so 40 ps is used in every transient of the project. The LO edges set the time points at 2 GHz, so a longer step saves little time there.
 
+The same table for the extracted tile of the committed sizing (`gm1` and `z1_path` drawn and extracted with `signoff extract`, 44 MOS, 551 R and 272 C), at tt with the LO at 2 GHz, both sides, came from `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_5p` to `time_step_extracted_40p`, four in parallel on the 8-core machine):
+
+| Maximum step (ps) | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | Time points | One core (s) |
+|---|---|---|---|---|---|---|---|
+| 5 | 11.514 | -17.403 | 12.442 | 8.280 | 3.951 | 91204 | 137.0 |
+| 10 | 11.515 | -17.410 | 12.448 | 8.241 | 3.950 | 62404 | 99.3 |
+| 20 | 11.507 | -17.490 | 12.446 | 8.244 | 3.950 | 56003 | 97.5 |
+| 40 | 11.507 | -17.490 | 12.446 | 8.244 | 3.950 | 56003 | 96.0 |
+
+Halving the step from 40 to 20 ps changes nothing, and from 10 to 5 ps it moves S11 by 0.007 dB and the bandwidth by 0.5 %, so the 40 ps step holds on the extracted tile too. At 20 and 40 ps the simulator already takes every time point from the LO edges and the devices, so both runs are the same.
+
 ## Equations
 
 `bareareasizer/equations.py` predicts every row from the device characterisation. The stage outside the N-path filter is linear at its operating point, so `network()` writes its nodal admittance matrix over IN, the inverter gate, OUT and the feedback node. The inverter enters with the admittances of both devices at the self-bias point, where the diode-connected sweeps of the nmos and the pmos carry the same current. The switch drains add their capacitance to IN. The filter is a port across IN and OUT (Miller) or across IN and VSS (direct).
@@ -191,6 +202,19 @@ The noise figure of the resistor-only configuration sums the thermal noise of R_
 | `z1_path` | switch width, Metal5 plate area, Metal5 plate perimeter |
 | `gm1` | nmos plus pmos width, Metal5 area of the input plates, Metal5 area of the feedback plate |
 | switch wiring | 1 / switch width |
+| `gm1` wiring | 1 / (nmos plus pmos width), length of the input plates |
+
+The wiring resistance of `gm1` is reduced the same way. Each extracted netlist gives the resistance between the places where the model's elements attach, with the device terminals at each end tied:
+
+| Term | From | To | Enters as |
+|---|---|---|---|
+| IN | the IN port | the IN plates of C_IN and C_FB | a resistor from the IN port to a node that carries C_IN, C_FB, the input bias resistor and the IN capacitance of `gm1` |
+| G | the G plates of C_IN | the inverter gates | a resistor from the C_IN plates, which also carry the gate bias resistor, to the inverter gate |
+| OUT | the OUT port | the inverter drains | a resistor from a drain node, which carries the OUT capacitance of `gm1`, to the OUT port |
+| RF_OUT | the OUT port | R_F | added to R_F |
+| FB | R_F | the C_FB plate | added to R_F |
+
+At the hand sizing the five terms are 0.50, 3.60, 0.11, 5.05 and 8.79 ohm, with a largest residual of 0.005 ohm over the fitting set. The placement follows the extracted netlists. The OUT port lies on the drain strap 0.1 ohm from the drains, while R_F is 5 ohm away on its own wire, and the paths reach IN and OUT at the ports, outside these resistors. The bias resistors connect 25 to 40 ohm from their nodes, which is negligible against their 20.5 kohm, so they get no wiring term. The gate term matters most: at 2 GHz it lowers the gain of the extracted tile of the hand sizing by 0.17 to 0.21 dB (runs `gm1wiring_tile_as_drawn_tt_2g` and `gm1wiring_tile_gate_shorted_tt_2g`), and the model by the same amount. The thermal noise of each term enters the noise figure and adds about 0.25 dB. The wiring of the supply rails, worth about 0.1 dB of gain, is not in the model. A wiring term of zero merges its inner node into the port, so the schematic stage keeps its four nodes.
 
 The fit is the generated table `sizing/parasitics.toml`, written by `python -m bareareasizer.parasitics fit` (`make parasitics`). Its largest residual over the fitting set is 0.004 fF in `z1_path`, where Magic's terms are linear in the drawn sizes, and 0.81 fF in `gm1` (IN to the gate). The extracted netlists stay under `build/parasitics/`.
 
@@ -230,7 +254,9 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 | Parasitic fit | three sizings outside the fitting set, drawn and extracted (`z1_path` of 36 um at three fingers and of 72 um at six, both with 64 um plates, and `gm1` of 180 um with 65 and 60 um plates): each net's total capacitance | 10 % | at most 8.11 % (Y of both paths, 12.84 fF extracted) |
 | Parasitic fit | the same: switch wiring on the X and S sides | 10 % | 7.38 % at six fingers; 23.2 % and 16.4 % at three fingers, a listed miss |
 | Lumped capacitance | S of the 72 um path: the reduction against an ngspice AC run of the extracted R and C network | 0.5 % | 0.00 % (53.525 fF) |
-| Layout-aware prediction | the extracted tile of the hand sizing at tt and 2 GHz (`tests/cases/extracted_tile_hand_tt_2g.json`, run `compare_extracted_tt_2g`), lower / upper side | 0.5 dB gain, 1 dB S11, 1 dB rejection | gain 0.31 / 0.19 dB, S11 0.26 / 0.86 dB, rejection 0.72 / 0.24 dB |
+| Parasitic fit | the held-out `gm1`: the five wiring resistances | 10 % | at most 0.38 % (G) |
+| `gm1` wiring | the held-out `gm1` alone, extracted, in AC and .noise against the model at 2 GHz | 10 % of the change the wiring makes | gain change -0.343 against -0.341 dB, noise figure change 0.253 against 0.263 dB |
+| Layout-aware prediction | the extracted tile of the hand sizing at tt and 2 GHz (`tests/cases/extracted_tile_hand_tt_2g.json`, run `compare_extracted_tt_2g`), lower / upper side | 0.5 dB gain, 1 dB S11, 1 dB rejection | gain 0.09 / 0.00 dB, S11 0.81 / 1.74 dB, rejection 0.63 / 0.08 dB; the upper-side S11 is a listed miss |
 | Scaled devices | a sizing of 6-finger switches, 12- and 18-finger inverter devices, a 3.305 um R_F and plates of 58.2 to 66.6 um, scaled from the unit devices against its own drawn characterisation at tt and slow_hot (`test_scaled_devices_against_their_own_characterisation`) | 1e-4 relative | 6.9e-7 (the 40 um bias resistors) |
 | Objective | the hand sizing's cap_cmim and switch area against a hand sum of its plates and diffusions (`test_objective_by_hand`) | 1e-6 relative | below 1e-6 |
 
@@ -240,9 +266,9 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 - The tone measurement cannot resolve a band much wider than its four tones. A 400 MHz band with the edge tones 0.02 dB high fails as not a band-pass (`test_wide_band_with_small_tone_error`, a listed miss that does not fail CI).
 - Nothing in the measurement detects a window that starts before the bench has settled. A ringing of 10 % that decays in 30 ns moved the gain by 0.025 dB (`test_unsettled_start_is_flagged`, a listed miss). The bench's 100 ns of settling must cover it.
 - The equations treat each capacitor voltage as continuous in time, while it is updated once per LO period. Their rejection is symmetric about fLO, while ngspice gives more rejection below fLO. With ideal switches at 0.5 GHz the lower side read 0.9 dB low and the upper side 0.16 dB, and on the transistor tile the lower side reads up to 3.0 dB low. The reported figure is the lower side, where the equations agree within 0.5 dB in every case above, so the error is on the safe side.
-- The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 0.8 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The comparison on unseen sizings (`release:prediction_check`) will hold the bandwidth, and it is not one of the checks above.
+- The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 1.6 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The comparison on unseen sizings (`release:prediction_check`) will hold the bandwidth, and it is not one of the checks above.
 - The switch wiring is fitted at even finger counts. With three fingers S takes an outer diffusion column and the fit misses the extracted wiring by 23 % on the X side and 16 % on the S side (`test_fit_holds_the_series_resistance_outside_the_set`, two listed misses). The optimiser must keep an even finger count, and the `release:parasitic_model` row stays in `signoff/pending` for this case. The wiring is under 2 ohm against an R_on of 12 ohm.
-- The wiring resistance of `gm1` is not in the equations. Shorting it in the extracted netlist raised the gain by about 0.3 dB (section Layout of the cells), so the layout-aware gain reads high by about that much.
+- The layout-aware S11 of the hand sizing on the upper side reads -18.44 dB against -16.71 dB on its extracted tile at tt and 2 GHz, 1.74 dB optimistic against the 1 dB tolerance (`test_layout_aware_prediction_holds_the_extracted_tile`, a listed miss). Before the wiring of `gm1` entered the model the same case read 0.86 dB, but only because the missing gate resistance cancelled part of an error that was already there. Against the extracted tile with the gate wiring shorted, the earlier model already read the upper S11 1.39 dB low. The lower side, which is the worse side and so the figure of the s11 row, reads 0.81 dB pessimistic. The committed optimum shows the same pattern at tt (upper side 1.21 dB optimistic at 2 GHz, run `compare_extracted_tt_2g` of the `gm1` wiring work), while its gain now agrees within -0.01 to +0.10 dB where the earlier model read 0.11 to 0.31 dB high.
 
 ## Optimiser
 
@@ -294,35 +320,37 @@ The sizing file carries the seed, the counts and the kept margins. `make test` r
 
 ### Committed optimum
 
-The committed sizing was made by `make size` at commit 5bc7811 (runs `size_round1_*`, in `build/size/`), and two earlier runs of the same search wrote the same file byte for byte. Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command.
+The committed sizing was made by `make size` after the wiring resistance of `gm1` entered the model (runs `size_round1_*`, in `build/size/`, 16 min 21 s on the 8-core machine). Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command, and `make test` reruns the equation stage and compares the result with the committed file byte for byte.
 
 | Device | Hand sizing | Miller optimum |
 |---|---|---|
 | path switch | 48 um, 4 fingers | 24 um, 2 fingers |
-| path capacitor | 72 x 72 um | 61 x 61 um |
-| nmos | 150 um, 10 fingers | 150 um, 10 fingers |
-| pmos | 225 um, 16 fingers | 252 um, 18 fingers |
-| R_F | 2 x 2.5 um | 2 x 2.825 um |
-| C_IN | 2 x 65 x 65 um | 2 x 55 x 55 um |
+| path capacitor | 72 x 72 um | 61.1 x 61.1 um |
+| nmos | 150 um, 10 fingers | 180 um, 12 fingers |
+| pmos | 225 um, 16 fingers | 224 um, 16 fingers |
+| R_F | 2 x 2.5 um | 2 x 2.555 um |
+| C_IN | 2 x 65 x 65 um | 2 x 55.2 x 55.2 um |
 | C_FB | 70 x 70 um | 74 x 74 um |
-| cap_cmim area | 54,822 um2 | 41,294 um2 |
-| tile box, floorplan model | 96,031 um2 | 75,548 um2 |
+| cap_cmim area | 54,822 um2 | 41,436 um2 |
+| tile box, floorplan model | 96,031 um2 | 75,764 um2 |
 
-| Row | Limit | Predicted worst | Extracted cells, worst | At (extracted) |
+The worst figure of every row at each LO setting, over the five corners and both sides, on the optimum's own extracted cells (runs `size_round1_*`), with the prediction of the layout-aware equations after the slash:
+
+| Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
-| supply_current | at most 10 mA | 5.35 mA | 5.29 mA | fast_cold, 0.5 GHz |
-| s11 | at most -10 dB | -10.50 dB | -10.90 dB | fast_cold_wcs, 0.5 GHz, upper |
-| gain | at least 12 dB | 9.34 dB | 9.21 dB | slow_hot_bcs, 2 GHz, upper |
-| rejection | at least 15 dB | 11.89 dB | 11.63 dB | slow_hot_bcs, 2 GHz, upper |
-| channel_bandwidth | at least 20 MHz | 3.92 MHz | 4.39 MHz | slow_hot, 2 GHz |
-| noise_figure | at most 4.5 dB | 3.50 dB | not simulated | |
-| tile_area | at most 200,000 um2 | 75,548 um2 | not drawn | |
+| supply_current | at most 10 mA | 5.39 / 5.45 | 5.39 / 5.45 | 5.38 / 5.45 |
+| s11 | at most -10 dB | -10.55 / -10.50 | -11.65 / -11.58 | -13.13 / -13.24 |
+| gain | at least 12 dB | 14.54 / 14.50 | 12.63 / 12.59 | 9.21 / 9.18 |
+| rejection | at least 15 dB | 14.32 / 14.52 | 13.37 / 13.55 | 11.50 / 11.63 |
+| channel_bandwidth | at least 20 MHz | 17.14 / 15.82 | 14.14 / 12.75 | 5.73 / 4.43 |
+| noise_figure | at most 4.5 dB | 3.78 dB predicted (slow_hot_bcs), not simulated | | |
+| tile_area | at most 200,000 um2 | 75,764 um2 from the floorplan model, not drawn | | |
 
-The optimum misses gain, rejection and channel bandwidth at 2 GHz at the slow corners, both as predicted and on its extracted cells, so these three rows stay in `signoff/pending` with the figures above. The predicted worst figures agree with the extracted cells within 0.26 dB of gain, 0.40 dB of S11, 0.26 dB of rejection and 0.47 MHz of bandwidth. The direct option is out of reach. Its least-shortfall sizing needs 166.6 um path plates and 8-finger switches, and its predicted box of 391,554 um2 passes the tile_area row, as does its MIM area of 231,119 um2 the MIM.gR limit. It still misses S11 (-6.42 dB) and rejection (9.71 dB), and it got no runs. Its search met two candidates that the equations could not describe (the first a band-pass fit that missed a tone by 0.103 dB) and ranked them last.
+The optimum misses the channel row and the rejection row at every LO setting, and the gain row at 2 GHz. The bandwidth misses at slow_hot, the narrowest corner, and the rejection at fast_cold at 0.5 and 1 GHz and at slow_hot_bcs at 2 GHz. These rows stay in `signoff/pending` with the figures above. The prediction agrees with the extracted cells within 0.04 dB of gain, 0.11 dB of S11 and 0.20 dB of rejection, while it reads the bandwidth 1.3 to 1.4 MHz low, because the fitted centre of the equations lies further below fLO. The direct option is out of reach. Its least-shortfall sizing needs 116.2 um path plates and 4-finger switches, and its predicted box of 203,331 um2 passes the tile_area row. It still misses rejection (6.11 dB predicted at fast_cold and 2 GHz), and it got no runs.
 
 ### Reach of the specification
 
-The three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. The optimum also sits on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searches a grid wider than the fit (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
+The rows miss at every LO setting, not only at 2 GHz. The channel and rejection rows cannot hold together at any LO setting with one fixed path capacitor, because the centre of the filter sits below fLO by 0.27 to 0.32 of its half-width at 0.5 GHz, 0.42 to 0.53 at 1 GHz and 0.71 to 0.90 at 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners (section Centre shift). The three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. The optimum also sits on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searched a grid wider than the fit, on the model of commit 71a5c5f (before the wiring resistance of `gm1` entered it) (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
 
 | Study (`benches/reach.py STUDY`) | Summed shortfall | Gain (dB) | Rejection (dB) | Bandwidth (MHz) | Path plate |
 |---|---|---|---|---|---|
@@ -331,13 +359,59 @@ The three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 
 | `without_bandwidth` | 4.28 | 10.65 | 12.09 | -4.15 | 59.2 um |
 | `without_rejection` | 0 | 12.00 | -0.55 | 20.09 | 30 um |
 
-Each figure is the worst over the five corners and three LO settings, and each shortfall falls at 2 GHz at slow_hot_bcs (gain, rejection) or slow_hot (bandwidth). Without the rejection row every other row is met, with the smallest path plate and no filtering left at all. With the bandwidth row dropped, gain and rejection still miss by 1.35 and 2.91 dB. The path capacitance that sets the rejection is what costs the gain and the bandwidth at 2 GHz: its plate puts about 48 fF per path on S and 10 fF on OUT (section Layout of the cells), and a larger capacitance narrows the band while the reactance of IN and OUT moves its centre below fLO. On the equations, gain of at least 12 dB and rejection of at least 15 dB together at slow_hot_bcs and 2 GHz are out of reach with this stage, so the three rows stay open as unmet with the figures of the extracted cells above.
+Each figure is the worst over the five corners and three LO settings, and each shortfall falls at 2 GHz at slow_hot_bcs (gain, rejection) or slow_hot (bandwidth). Without the rejection row every other row is met, with the smallest path plate and no filtering left at all. With the bandwidth row dropped, gain and rejection still miss by 1.35 and 2.91 dB. The path capacitance that sets the rejection is what costs the gain and the bandwidth at 2 GHz: its plate puts about 48 fF per path on S and 10 fF on OUT (section Layout of the cells), and a larger capacitance narrows the band while the reactance of IN and OUT moves its centre below fLO. On the equations, gain of at least 12 dB and rejection of at least 15 dB together at slow_hot_bcs and 2 GHz are out of reach with this stage, so the three rows stay open as unmet with the figures of the extracted cells above. At 0.5 GHz a path capacitor trimmed per corner meets every rf row in the screen, and at 1 GHz only the cancelled reactance does (section Centre shift).
+
+## Centre shift
+
+The filter's fitted centre lies below fLO by a fraction rho of its half-width b, and the channel row holds b (1 - rho) against 10 MHz at the narrowest corner while the rejection row must hold where the band is widest. Each path's baseband voltage is driven through R_on from the rest of the stage, which is an impedance Z across IN and OUT. With S the harmonic sum of the equations (section Equations), the centre moves by -Im(S) / (2 pi N C) and the half-width is Re(S) / (2 pi N C), so rho is Im(S) / Re(S) and does not depend on the path capacitor C. Z is capacitive because the inverter's gain lags and because IN and OUT carry the gate, switch and wiring capacitances. The half-width also spreads over the corners, mostly with the rppd and cap_cmim corners.
+
+`bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until the narrowest band meets the channel row, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. For the committed sizing on the layout-aware equations:
+
+| fLO (GHz) | rho over the corners | Spread of the half-width | Rejection left with 20 MHz of channel (dB) |
+|---|---|---|---|
+| 0.5 | 0.27 to 0.31 | 1.403 (slow_hot to fast_cold) | 13.42 |
+| 1 | 0.41 to 0.51 | 1.374 | 10.25 |
+| 2 | 0.68 to 0.86 | 1.341 | -1.46 |
+
+On the optimum's extracted cells (runs `size_round1_*`) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
+
+### Attempts
+
+Each attempt was first screened on the layout-aware equations with ideal elements, which gives its upper limit (`benches/centre_shift.py STUDY` on the committed sizing, except where a row names the sizing of commit 71a5c5f, the optimum before the wiring resistance of `gm1` entered the model). Where a screen picks a capacitor code, it is the code a bandwidth calibration would pick on that chip: the largest capacitor on a grid of 2.5 % steps whose band still meets the channel row, which is the one with the most rejection (`screen.pick_code`). The figures are the worst over the five corners at each LO setting, and the noise figure is that of the resistor-only configuration at 1 GHz.
+
+| Attempt | fLO (GHz) | Largest rho | Spread of b | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | NF (dB) | Objective (um2) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| committed design | 0.5 | 0.31 | 1.403 | 14.50 | -10.50 | 14.52 | 15.82 | 5.45 | 3.78 | 41,562 |
+| committed design | 1 | 0.51 | 1.374 | 12.59 | -11.58 | 13.55 | 12.75 | 5.45 | 3.78 | 41,562 |
+| committed design | 2 | 0.86 | 1.341 | 9.18 | -13.24 | 11.63 | 4.43 | 5.45 | 3.78 | 41,562 |
+| trimmed capacitor, one code per LO setting | 0.5 | 0.31 | 1.403 | 14.66 | -11.35 | 12.96 | 20.36 | 5.45 | 3.78 | |
+| trimmed capacitor, one code per LO setting | 1 | 0.51 | 1.374 | 12.85 | -12.66 | 10.05 | 20.24 | 5.45 | 3.78 | |
+| trimmed capacitor, one code per LO setting and corner | 0.5 | 0.31 | 1.080 | 14.44 | -10.28 | 15.12 | 20.08 | 5.45 | 3.78 | 46,789 with the largest code |
+| trimmed capacitor, one code per LO setting and corner | 1 | 0.51 | 1.193 | 12.64 | -11.68 | 12.53 | 20.24 | 5.45 | 3.78 | |
+| trimmed capacitor, one code per LO setting and corner | 2 | 0.86 | 1.321 | 9.46 | -14.70 | 4.68 | 8.26 | 5.45 | 3.78 | |
+| Gm at 1.5 times the current, trimmed per corner | 0.5 | 0.28 | 1.054 | 14.85 | -9.52 | 15.18 | 20.05 | 8.17 | 3.36 | |
+| Gm at 1.5 times the current, trimmed per corner | 1 | 0.45 | 1.170 | 13.43 | -10.34 | 12.95 | 20.26 | 8.17 | 3.36 | |
+| Gm at 2.25 times the current, trimmed per corner | 1 | 0.41 | 1.116 | 13.83 | -9.42 | 13.31 | 20.20 | 12.25 | 3.01 | |
+| R_F and inverter resized, trimmed per corner | 1 | 0.45 | 1.128 | 12.08 | -10.09 | 13.32 | 20.02 | 5.65 | 4.10 | |
+| negative capacitance, R_F and inverter resized, trimmed per corner | 1 | 0.34 | 1.069 | 13.17 | -10.30 | 15.00 | 20.05 | 4.22 | 4.46 | |
+| the same, sizing of commit 71a5c5f | 0.5 | 0.30 | 1.069 | 13.16 | -10.52 | 15.44 | 20.00 | 4.66 | 4.36 | |
+| the same, sizing of commit 71a5c5f | 1 | 0.34 | 1.066 | 13.41 | -10.80 | 15.11 | 20.04 | 3.88 | 4.50 | |
+| the same, sizing of commit 71a5c5f | 2 | 0.48 | 1.099 | 12.41 | -9.82 | 13.06 | 20.01 | 3.88 | 4.56 | |
+
+The committed design's rows come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz). The ideal elements of the other screens carry no area.
+
+- **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
+- **Gm at a set current.** Dropped. The same widths at 1.5 times the current (gm rising with its square root) move rho at 1 GHz from 0.51 to 0.45 and at 2 GHz from 0.86 to 0.78, but the rejection at 1 GHz reaches only 12.95 dB with the trim, and S11 at 0.5 GHz falls to -9.52 dB. At 2.25 times the current the supply row fails (12.25 mA) and the rejection at 1 GHz is still 13.31 dB.
+- **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. The circuit is not realised yet: an auxiliary inverter pair driving a cap_cmim from OUT, its netlist, its elements in the equations, its current in the supply row, a start-up transient at fast_cold with every LO input low and the rf bench of its best sizing at slow_hot and fast_cold are still to be built.
+- **Active inductor at OUT.** Not tried. On the sizing of commit 71a5c5f, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
+
+The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
 
 ## Device characterisation
 
-`bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. With `drawn=True` the transistors are simulated as laid out, one device per finger with the drawn diffusions and `pre_layout=0`, for the layout-aware model. Results are cached under `build/devices/`, stamped with their deck and the kit's model files. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
+`bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. With `drawn=True` the transistors are simulated as laid out, one device per finger with the drawn diffusions and `pre_layout=0`, for the layout-aware model. Results are cached under `build/devices/`, stamped with their deck, the kit's model files and the ngspice release (the line of `ngspice --version` that names it, because its first line is a row of asterisks). An entry with another stamp is simulated again. Each entry is written to a temporary file and renamed into place, so a reader never sees half of one. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
 
-Runs go through a process pool of the smaller of the usable cores (`os.sched_getaffinity`) and the free memory over 4 GB, one thread and one folder per run.
+Runs go through a process pool of the smaller of the usable cores (`os.sched_getaffinity`) and the free memory over 4 GB, one thread per run. Each run gets a folder of its own, `build/runs/NAME/pPID-COUNT`, from the process id and a counter of that process, so two commands in one checkout (`make predict` while `make size` runs, for example) never share a folder. Folders of the same name left by processes that have ended are removed when the name runs again. `test_two_processes_characterise_one_device_at_once` starts two processes that characterise one drawn nmos with an empty cache at the same moment and holds both to equal figures. The earlier runner, which gave every run of a name the same folder, failed that case in one of three tries here.
 
 ## Run ledger
 
@@ -401,3 +475,19 @@ The steps of CI were timed on a clean clone with an empty HOME, pinned to two co
 | `bareareasizer size --equations-only` in the same clone, one core, unit devices cached | one search of 1,845 evaluations | 75 s |
 | pytest | 305 cases and 4 listed misses, the fitting set and the three held-out sizings extracted again | 167 s |
 | `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 15 s, extraction 6 s, LVS 2 s |
+
+Runs of the repairs and of the centre-shift study, on the 8-core machine:
+
+| Step | Runs | Time |
+|---|---|---|
+| `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_*`) | one extraction and 4 rf runs of the extracted tile at tt and 2 GHz, in parallel | 96 to 137 s each on one core |
+| `python -m bareareasizer.parasitics fit` with the wiring of `gm1` | 16 sizings drawn and extracted | 36 s |
+| rf runs `gm1wiring_tile_as_drawn_tt_2g`, `gm1wiring_tile_gate_shorted_tt_2g` and `gm1wiring_tile_signal_shorted_tt_2g` | 3, in parallel | 141 to 153 s each |
+| `make size`, the committed optimum | three Miller searches (rounds 2 and 3 reused the runs of round 1), one extraction and 15 rf runs of the extracted tile, the direct search, the layouts | 16 min 21 s |
+| rf runs of the optimum's extracted tile, runs `size_round1_*` | 15, eight at a time beside other work | 38 to 48 s at 0.5 GHz, 68 to 86 s at 1 GHz, 120 to 138 s at 2 GHz |
+| `bareareasizer size --equations-only` | one search of 1,845 evaluations on the 7-node network | 2 min 51 s on one core beside other work |
+| `bareareasizer bound` with the device cache warm | 15 corner and LO points | about 6 s |
+| `benches/centre_shift.py trim` and `current` | equations only | under 1 min each |
+| `benches/centre_shift.py cancel` | one search of about 640 evaluations per LO setting | 42 to 49 s per LO setting |
+| `benches/centre_shift.py resized` | one search per LO setting | 12 to 29 s per LO setting |
+| pytest, whole suite | 386 cases and 5 listed misses | 158 s |

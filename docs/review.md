@@ -19,13 +19,23 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction to the extracted tile of the hand sizing (gain within 0.31 dB, S11 0.86 dB, rejection 0.72 dB on both sides). `bareareasizer size` sizes on the layout-aware equations and verifies each round's optimum on its own extracted `gm1` and `z1_path` at every corner and LO setting (design notes, section Optimiser) | Covered; the drawn tile's routing is not yet in the model (tile layout issue) |
+| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction, with the wiring resistance of `gm1` in its network, to the extracted tile of the hand sizing (gain within 0.09 dB and rejection within 0.63 dB on both sides, S11 within 0.81 dB on the lower side and 1.74 dB on the upper side, where the 1 dB tolerance is a listed miss). `bareareasizer size` sizes on the layout-aware equations and verifies each round's optimum on its own extracted `gm1` and `z1_path` at every corner and LO setting (design notes, section Optimiser) | Covered; the drawn tile's routing is not yet in the model (tile layout issue) |
 | S2 | A resampled waveform read the rejection 0.9 dB low | `measure.phasor` integrates over the simulator's own time points. Its tests compare it with closed-form phasors of a ramp, a square wave and a sine with a kink on an uneven grid with repeated points. The time-step table in the design notes, section Time step, reads 15.41 to 15.43 dB at 5 to 40 ps, the figure of the exact DFT in the kit's notes | Covered |
-| S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered for the schematic tile; the step is not converged on the extracted tile, and the cost of an extracted run is cut with the sized core |
+| S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered. The extracted tile of the committed sizing (runs `time_step_extracted_5p` to `_40p`) moves no figure past the rule from 40 to 5 ps (0.007 dB of S11 and 0.5 % of bandwidth at most), and takes 96 s at 40 ps against 137 s at 5 ps. The cost of an extracted run is cut with the sized core |
 | S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
 | S5 | The gate drive breaks the rating at the stretch blocker level | The device-voltage check on every transient bench (sized core and stretch issues) | Open, not built |
 | S6 | A phase-blind check approved the shared two-sided run | The image-amplitude check on one-sided runs (sized core issue) | Open, not built |
 | S7 | The run pool ignored the two-core pin | `spice.pool_size` takes the smaller of `os.sched_getaffinity` and the free memory over 4 GB. `test_devices.py` pins a child process to one core (pool of 1, while `os.cpu_count()` says 8) and fakes the memory | Covered |
+
+## Third round: the centre shift
+
+| ID | Finding | Covered by | State |
+|---|---|---|---|
+| C1 | The half-width spreads with the rppd and cap_cmim corners, not with Gm | `bareareasizer bound` prints the spread of the half-width at each LO setting (1.403, 1.374 and 1.341 for the committed sizing, narrowest at slow_hot and widest at fast_cold). `benches/centre_shift.py trim` screens one code per LO setting and one code per LO setting and corner, and the design notes (section Centre shift) give both. `tests/test_bound.py` holds the first-order bound to hand figures at two values of rho and spread, and just past the largest rho | Covered |
+| C2 | Negative capacitance can put a pole in the right half plane | `screen.poles` and `screen.unstable`: generalised eigenvalues of the stage's conductance and capacitance matrices at every corner, with the LO running and held low, a constraint of the cancellation search. `tests/test_screen.py` holds them to a hand case with a known right-half-plane pole and flags a negative capacitor larger than everything on OUT | Covered for the screen; the start-up transient waits for the realised circuit |
+| C3 | An active inductor at OUT over-cancels at 0.5 GHz | `benches/centre_shift.py inductor`: an ideal inductor sized for 2 GHz gives S11 of -1.7 to -2.6 dB at 0.5 GHz, recorded in the design notes as the reason it is not tried | Covered |
+| C4 | Gm at a set current moves rho but not b | `benches/centre_shift.py current`: the same widths at 1.5, 2.25 and 3 times the current, with the trim per corner. The rejection at 1 GHz reaches 12.95 dB at 1.5 times, and 2.25 times fails the supply row | Covered, attempt dropped |
+| C5 | The closed form of rho reads 25 to 43 % high | `bound.point` takes rho as Im(S) / Re(S) of the harmonic sum. `test_rho_against_the_extracted_tile` holds it to the fitted centre and half-width of the extracted tile of the hand sizing at tt and 2 GHz (0.87 against 0.84, within 0.1) | Covered |
 
 ## Planted faults
 

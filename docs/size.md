@@ -8,69 +8,73 @@ Areas and worst figures of both options. The predicted figures come from the lay
 | Device | Size |
 |---|---|
 | path switch | W 24 um, 2 fingers |
-| path capacitor | 61 x 61 um |
-| nmos | W 150 um, 10 fingers |
-| pmos | W 252 um, 18 fingers |
-| R_F | 2 x 2.825 um |
-| C_IN | 2 x 55 x 55 um |
+| path capacitor | 61.1 x 61.1 um |
+| nmos | W 180 um, 12 fingers |
+| pmos | W 224 um, 16 fingers |
+| R_F | 2 x 2.555 um |
+| C_IN | 2 x 55.2 x 55.2 um |
 | C_FB | 74 x 74 um |
 
 | Part | Area (um2) |
 |---|---|
-| cap_cmim, every plate | 41294 |
+| cap_cmim, every plate | 41436 |
 | path switches | 127 |
-| objective | 41421 |
-| tile bounding box, floorplan model | 75548 |
+| objective | 41562 |
+| tile bounding box, floorplan model | 75764 |
 
-| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets |
-|---|---|---|---|---|---|---|---|
-| supply_current | at most 10 | 0.5 | 5.35 | fast_cold, 0.5 GHz | 5.29 | fast_cold, 0.5 GHz | yes |
-| s11 | at most -10 | 0.5 | -10.50 | fast_cold_wcs, 0.5 GHz, upper | -10.90 | fast_cold_wcs, 0.5 GHz, upper | yes |
-| gain | at least 12 | 0.5 | 9.34 | slow_hot_bcs, 2 GHz, upper | 9.21 | slow_hot_bcs, 2 GHz, upper | no |
-| rejection | at least 15 | 0.5 | 11.89 | slow_hot_bcs, 2 GHz, lower | 11.63 | slow_hot_bcs, 2 GHz, upper | no |
-| channel_bandwidth | at least 20 | 1 | 3.92 | slow_hot, 2 GHz | 4.39 | slow_hot, 2 GHz | no |
-| noise_figure | at most 4.5 | 0.2 | 3.50 | slow_hot_bcs | not simulated |  | yes |
-| tile_area | at most 200000 | 0 | 75548 | floorplan model | not simulated |  | yes |
-| metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes |
-| topmetal1_density | at most 0.7 | 0 | 0.547 | floorplan model | not simulated |  | yes |
-| mim_area | at most 174800 | 0 | 41294 | floorplan model | not simulated |  | yes |
+The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted worst figure of the equations or the floorplan model. The Judged on column names which.
+
+| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |
+|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 10 | 0.5 | 5.45 | fast_cold, 0.5 GHz | 5.39 | fast_cold, 0.5 GHz | yes | simulated |
+| s11 | at most -10 | 0.5 | -10.50 | fast_cold_wcs, 0.5 GHz, upper | -10.55 | fast_cold_wcs, 0.5 GHz, upper | yes | simulated |
+| gain | at least 12 | 0.5 | 9.18 | slow_hot_bcs, 2 GHz, upper | 9.21 | slow_hot_bcs, 2 GHz, upper | no | simulated |
+| rejection | at least 15 | 0.5 | 11.63 | slow_hot_bcs, 2 GHz, upper | 11.50 | slow_hot_bcs, 2 GHz, upper | no | simulated |
+| channel_bandwidth | at least 20 | 1 | 4.43 | slow_hot, 2 GHz | 5.73 | slow_hot, 2 GHz | no | simulated |
+| noise_figure | at most 4.5 | 0.2 | 3.78 | slow_hot_bcs | not simulated |  | yes | predicted |
+| tile_area | at most 200000 | 0 | 75764 | floorplan model | not simulated |  | yes | floorplan model |
+| metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes | floorplan model |
+| topmetal1_density | at most 0.7 | 0 | 0.547 | floorplan model | not simulated |  | yes | floorplan model |
+| mim_area | at most 174800 | 0 | 41436 | floorplan model | not simulated |  | yes | floorplan model |
 
 | Round | Margins (row units) | Objective (um2) | Predicted shortfall | Missed on the extracted tile |
 |---|---|---|---|---|
-| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 41421 | 11.046 | gain, rejection, channel_bandwidth |
-| 2 | supply_current 0.5, s11 0.5, gain 1, rejection 1, channel_bandwidth 2, noise_figure 0.2 | 41421 | 12.296 | gain, rejection, channel_bandwidth |
-| 3 | supply_current 0.5, s11 0.5, gain 1.5, rejection 1.5, channel_bandwidth 3, noise_figure 0.2 | 41421 | 13.546 | gain, rejection, channel_bandwidth |
+| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 41562 | 11.334 | gain, rejection, channel_bandwidth |
+| 2 | supply_current 0.5, s11 0.5, gain 1, rejection 1, channel_bandwidth 2, noise_figure 0.2 | 41562 | 12.584 | gain, rejection, channel_bandwidth |
+| 3 | supply_current 0.5, s11 0.5, gain 1.5, rejection 1.5, channel_bandwidth 3, noise_figure 0.2 | 41562 | 13.834 | gain, rejection, channel_bandwidth |
 
 ## Direct option
 
 | Device | Size |
 |---|---|
-| path switch | W 96 um, 8 fingers |
-| path capacitor | 166.6 x 166.6 um |
+| path switch | W 48 um, 4 fingers |
+| path capacitor | 116.2 x 116.2 um |
 | nmos | W 120 um, 8 fingers |
 | pmos | W 168 um, 12 fingers |
-| R_F | 2 x 2.965 um |
-| C_IN | 2 x 55 x 55 um |
+| R_F | 2 x 2.855 um |
+| C_IN | 2 x 61.9 x 61.9 um |
 | C_FB | 55 x 55 um |
 
 | Part | Area (um2) |
 |---|---|
-| cap_cmim, every plate | 231119 |
-| path switches | 420 |
-| objective | 231540 |
-| tile bounding box, floorplan model | 391554 |
+| cap_cmim, every plate | 118708 |
+| path switches | 225 |
+| objective | 118932 |
+| tile bounding box, floorplan model | 203331 |
 
-| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets |
-|---|---|---|---|---|---|---|---|
-| supply_current | at most 10 | 0.5 | 3.88 | fast_cold, 0.5 GHz | not simulated |  | yes |
-| s11 | at most -10 | 0.5 | -6.42 | slow_hot, 2 GHz, upper | not simulated |  | no |
-| gain | at least 12 | 0.5 | 13.20 | slow_hot_bcs, 2 GHz, upper | not simulated |  | yes |
-| rejection | at least 15 | 0.5 | 9.71 | fast_cold, 2 GHz, lower | not simulated |  | no |
-| channel_bandwidth | at least 20 | 1 | 21.74 | slow_hot, 2 GHz | not simulated |  | yes |
-| noise_figure | at most 4.5 | 0.2 | 4.30 | slow_hot_bcs | not simulated |  | yes |
-| tile_area | at most 200000 | 0 | 391554 | floorplan model | not simulated |  | no |
-| metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes |
-| topmetal1_density | at most 0.7 | 0 | 0.590 | floorplan model | not simulated |  | yes |
-| mim_area | at most 174800 | 0 | 231119 | floorplan model | not simulated |  | no |
+The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted worst figure of the equations or the floorplan model. The Judged on column names which.
 
-The direct option is out of reach: its predicted box is 391554 um2, so it got no runs.
+| Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |
+|---|---|---|---|---|---|---|---|---|
+| supply_current | at most 10 | 0.5 | 3.88 | fast_cold, 0.5 GHz | not simulated |  | yes | predicted |
+| s11 | at most -10 | 0.5 | -10.50 | slow_hot, 2 GHz, upper | not simulated |  | yes | predicted |
+| gain | at least 12 | 0.5 | 13.13 | slow_hot_bcs, 2 GHz, upper | not simulated |  | yes | predicted |
+| rejection | at least 15 | 0.5 | 6.11 | fast_cold, 2 GHz, lower | not simulated |  | no | predicted |
+| channel_bandwidth | at least 20 | 1 | 40.94 | slow_hot, 2 GHz | not simulated |  | yes | predicted |
+| noise_figure | at most 4.5 | 0.2 | 4.42 | slow_hot_bcs | not simulated |  | yes | predicted |
+| tile_area | at most 200000 | 0 | 203331 | floorplan model | not simulated |  | no | floorplan model |
+| metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes | floorplan model |
+| topmetal1_density | at most 0.7 | 0 | 0.584 | floorplan model | not simulated |  | yes | floorplan model |
+| mim_area | at most 174800 | 0 | 118708 | floorplan model | not simulated |  | yes | floorplan model |
+
+The direct option is out of reach: its predicted box is 203331 um2, so it got no runs.
