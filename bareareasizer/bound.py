@@ -3,8 +3,6 @@
 import math
 from collections import namedtuple
 
-import numpy as np
-
 from . import devices, equations, parasitics, predict, spice
 
 # Tones of the rejection row, from fLO (Hz)
@@ -109,6 +107,9 @@ def format_bound(points, lo_settings, limits):
 def largest_rho(spread, channel_hz, rejection_db, step=1e-4):
     """Largest rho, the same at every corner, for which a band of the given spread still meets both rows."""
     rho = 0.0
-    while rho < 1 and (channel_rejection([(1.0, rho), (spread, rho)], channel_hz) or -np.inf) >= rejection_db:
+    while rho < 1:
+        left = channel_rejection([(1.0, rho), (spread, rho)], channel_hz)
+        if left is None or left < rejection_db:
+            break
         rho += step
     return rho - step if rho > 0 else None
