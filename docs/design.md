@@ -403,6 +403,17 @@ The committed design's rows come from `bareareasizer predict` and `bareareasizer
 - **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
 - **Gm at a set current.** Dropped. The same widths at 1.5 times the current (gm rising with its square root) move rho at 1 GHz from 0.51 to 0.45 and at 2 GHz from 0.86 to 0.78, but the rejection at 1 GHz reaches only 12.95 dB with the trim, and S11 at 0.5 GHz falls to -9.52 dB. At 2.25 times the current the supply row fails (12.25 mA) and the rejection at 1 GHz is still 13.31 dB.
 - **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. The circuit is not realised yet: an auxiliary inverter pair driving a cap_cmim from OUT, its netlist, its elements in the equations, its current in the supply row, a start-up transient at fast_cold with every LO input low and the rf bench of its best sizing at slow_hot and fast_cold are still to be built.
+- **First realisation of the cancellation.** A schematic prototype drives a cap_cmim C_N (11.9 x 11.9 um, about 214 fF) from OUT through two identical inverter-ratio stages (`benches/checks/negative_capacitance.sp`, sizes in `benches/negative_capacitance.py`). Each stage is an inverter of 12 fingers of 4 um loaded by a diode-connected inverter of 4 fingers, every pmos 1.4 times its nmos. The stages are DC-coupled from OUT, so their bias tracks the self-bias of `gm1` over the corners, and together they give about 5.5 in phase with OUT. It runs on `gm1` of the 1 GHz screen of the sizing of commit 71a5c5f (`tests/cases/negative_capacitance_sizing.json`) with the 200 fF load and without the paths. The added capacitance is not a constant:
+
+| Corner | Added C at 0.5 / 1 / 2 GHz (fF) | Added G at 1 GHz (mS) | Auxiliary / total supply (mA) |
+|---|---|---|---|
+| tt | -772 / -573 / -112 | -3.61 | 2.88 / 5.76 |
+| slow_hot | -798 / -473 / +99 | -4.52 | 2.05 / 4.10 |
+| fast_cold | -702 / -585 / -258 | -2.72 | 3.87 / 7.74 |
+| slow_hot_bcs | -626 / -382 / +78 | -3.59 | 2.05 / 4.10 |
+| fast_cold_wcs | -907 / -748 / -320 | -3.50 | 3.87 / 7.74 |
+
+  Each stage lags by about 15 degrees at 1 GHz, so the element falls off toward 2 GHz and adds a negative conductance, and it spreads by a factor of two over the corners at 1 GHz. It must therefore enter the equations as a frequency-dependent admittance per corner, not as the fixed capacitor of the screen. A start-up transient of 200 ns at every corner, from the operating point and after a 1 mV step, settles to under 0.013 mV over its last 50 ns, while a C_N of 18 um sides oscillates at fast_cold (86 mV), and `tests/test_negative_capacitance.py` holds both. In scratch runs the auxiliary pair raised the noise figure of `gm1` alone at 1 GHz from 2.99 to 3.11 dB at tt and from 3.95 to 4.23 dB at slow_hot, against a screen that sits on the 4.5 dB limit. The tile with its eight paths, the element in the equations, the rf bench and a layout are still to be built.
 - **Active inductor at OUT.** Not tried. On the sizing of commit 71a5c5f, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
 
 The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
