@@ -502,3 +502,12 @@ Runs of the repairs and of the centre-shift study, on the 8-core machine:
 | `benches/centre_shift.py cancel` | one search of about 640 evaluations per LO setting | 42 to 49 s per LO setting |
 | `benches/centre_shift.py resized` | one search per LO setting | 12 to 29 s per LO setting |
 | pytest, whole suite | 386 cases and 5 listed misses | 158 s |
+| prototype of the cancelled reactance (runs `negcap_*` of `benches/negative_capacitance.py`) | 5 corner runs, three at a time | 5 to 6 s each |
+
+The steps of CI were timed again on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit fa7fab8 of the repairs issue, while other runs used the other cores for part of the time:
+
+| Step | Runs | Two cores |
+|---|---|---|
+| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 8 min 22 s |
+| pytest | 386 cases and 5 listed misses | 225 s |
+| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 22 s, extraction 10 s, LVS 1 s |
