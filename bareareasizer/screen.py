@@ -84,9 +84,14 @@ def trim(stages, flo, channel_mhz, per_corner, scales=TRIM_SCALES):
         codes = {corner: chosen for corner in table}
 
     picked = [table[corner][code] for corner, code in codes.items()]
+    return Outcome(flo, codes, worst(picked), *rho_and_spread(stages, codes, flo))
+
+
+def rho_and_spread(stages, codes, flo):
+    """Largest rho and the spread of the half-width over stages that each hold their own code."""
     points = [bound.point(scaled(stage, codes[stage.corner]), flo) for stage in stages]
     widths = [item.half_width_hz for item in points]
-    return Outcome(flo, codes, worst(picked), max(item.rho for item in points), max(widths) / min(widths))
+    return max(item.rho for item in points), max(widths) / min(widths)
 
 
 def format_trim(outcomes):
@@ -105,7 +110,6 @@ def code_range(outcomes):
     """Smallest and largest scale that the picked codes use, over every outcome."""
     scales = [scale for _, outcome in outcomes for scale in outcome.codes.values()]
     return min(scales), max(scales)
-
 
 
 # Ideal elements of the screens
@@ -251,15 +255,15 @@ def judge_calibrated(stages, flo, limits, channel_mhz):
     return codes, result, optimise.shortfall(slacks)
 
 
-def search(base, limits, flo, variables_, fixed=None, table=parasitics.TABLE, settings=SEARCH):
+def search(base, limits, flo, variables_, table=parasitics.TABLE, settings=SEARCH):
     """Least summed shortfall at one LO setting over variables_, every corner calibrating its own code.
 
-    fixed holds the values of ideal elements that the search does not move. A stage with a pole
-    in the right half plane, with the LO running or held low, ranks behind every stable one.
+    A stage with a pole in the right half plane, with the LO running or held low, ranks behind
+    every stable one.
     """
     library = scaling.Library(list(spice.CORNERS))
     parasitic_table = parasitics.read_table(table)
-    start = {**values_of(base), **(fixed or {})}
+    start = values_of(base)
     channel_mhz = limits["bw_mhz"][2]
 
     def build(values):
@@ -284,7 +288,5 @@ def search(base, limits, flo, variables_, fixed=None, table=parasitics.TABLE, se
     sizing = optimise.sizing_of("miller", values)
     stages = attempt_stages(library, parasitic_table, sizing, values)
     codes, figures, short = judge_calibrated(stages, flo, limits, channel_mhz)
-    points = [bound.point(scaled(stage, codes[stage.corner]), flo) for stage in stages]
-    widths = [item.half_width_hz for item in points]
-    return Found(values, sizing, codes, figures, max(item.rho for item in points), max(widths) / min(widths),
-                 unstable(stages), short, result.evaluations)
+    return Found(values, sizing, codes, figures, *rho_and_spread(stages, codes, flo), unstable(stages), short,
+                 result.evaluations)

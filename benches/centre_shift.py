@@ -50,10 +50,9 @@ def study_current(base, limits, lo_settings):
                 print(f"| current x {factor:g} | {flo / 1e9:g} | no code meets the channel row |")
                 continue
             codes, figures, _ = judged
-            points = [bound.point(screen.scaled(stage, codes[stage.corner]), flo) for stage in stages]
-            widths = [item.half_width_hz for item in points]
-            print(figures_row(f"current x {factor:g}", flo, codes, figures, max(item.rho for item in points),
-                              max(widths) / min(widths), f" {len(screen.unstable(stages))} |"))
+            rho, spread = screen.rho_and_spread(stages, codes, flo)
+            print(figures_row(f"current x {factor:g}", flo, codes, figures, rho, spread,
+                              f" {len(screen.unstable(stages))} |"))
 
 
 def study_search(base, limits, lo_settings, cancel):
