@@ -5,7 +5,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import measure, spice
+from . import cancel, measure, spice
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -124,6 +124,7 @@ class Stage:
     c_switch_bridge: float = 0.0
     r_wiring: dict = field(default_factory=dict)
     inductors: dict = field(default_factory=dict)
+    auxiliary: object = None
 
 
 def _at(table, key, volts, axis="vgs"):
@@ -249,6 +250,10 @@ def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
         if b is not None:
             matrix[..., rows[0], rows[1]] -= admittance
             matrix[..., rows[1], rows[0]] -= admittance
+
+    # Auxiliary circuit of a cancel section, an admittance from OUT to ground that depends on frequency
+    if stage.auxiliary is not None:
+        matrix[..., index[OUT], index[OUT]] += stage.auxiliary.admittance(frequency)
     return matrix
 
 
@@ -352,6 +357,8 @@ def build_stage(sizing, corner, devices, wiring=None):
         c_switch_source=_at(switch, "c_source", 0.0),
         c_path=path["capacitor"]["capacitance"],
     )
+    if "cancel" in sizing:
+        stage.auxiliary = cancel.characterise(sizing["cancel"], [(corner, stage.inverter.bias)])[0]
     if wiring is None:
         return stage
     return drawn_stage(stage, wiring)
@@ -408,8 +415,13 @@ def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
         figures = measure.tone_figures(plan, flo, source, port, out, R_SOURCE)
     except measure.MeasureError as error:
         raise EquationError(f"{stage.corner}, fLO {flo / 1e9:g} GHz: {error}") from None
-    figures["idd_ma"] = 1e3 * stage.inverter.current
+    figures["idd_ma"] = 1e3 * supply_current(stage)
     return figures
+
+
+def supply_current(stage):
+    """Current (A) from VDD, the auxiliary circuit's included."""
+    return stage.inverter.current + (stage.auxiliary.current if stage.auxiliary is not None else 0.0)
 
 
 def resistor_only(stage, frequency):
@@ -440,6 +452,8 @@ def noise_figure(stage, frequency, r_source=R_SOURCE):
     ]
     sources += [(outer, inner, 4 * kt / stage.r_wiring[key])
                 for inner, (outer, key) in INNER.items() if index[inner] != index[outer]]
+    if stage.auxiliary is not None:
+        sources.append((OUT, None, stage.auxiliary.noise_at(frequency)))
     stage_noise = sum(abs(to_out(a, b)) ** 2 * density for a, b, density in sources)
     source_noise = abs(to_out(IN, None)) ** 2 * 4 * BOLTZMANN * T0 / r_source
     return 10 * math.log10(1 + stage_noise / source_noise)

@@ -64,6 +64,10 @@ def build(sizing):
         instance = CAP_CMIM(capacitor(path["capacitor"]))(p=z1_path.Y, n=z1_path.S)
         z1_path.add(instance, name=f"capacitor_{plate}")
 
+    modules = {"gm1": gm1, "z1_path": z1_path}
+    if "cancel" in sizing:
+        modules["cancel"] = cancel_module(sizing["cancel"])
+
     # Tile ports in the order IN, OUT, LO1..LO8, VDD, VSS
     gm1_z1_tile = h.Module(name="gm1_z1_tile")
     names = ["IN", "OUT"] + [f"LO{index + 1}" for index in range(int(sizing["paths"]))] + ["VDD", "VSS"]
@@ -75,8 +79,36 @@ def build(sizing):
     for index in range(int(sizing["paths"])):
         instance = z1_path(X=port["IN"], Y=ret, LO=port[f"LO{index + 1}"], VSS=port["VSS"])
         gm1_z1_tile.add(instance, name=f"path{index + 1}")
+    if "cancel" in modules:
+        gm1_z1_tile.add(modules["cancel"](OUT=port["OUT"], VDD=port["VDD"], VSS=port["VSS"]), name="cancel")
 
-    return {"gm1": gm1, "z1_path": z1_path, "gm1_z1_tile": gm1_z1_tile}
+    return {**modules, "gm1_z1_tile": gm1_z1_tile}
+
+
+def cancel_module(devices):
+    """Two inverter stages driving C_N back onto OUT, each loaded by an inverter whose gates reach its drains through rppd."""
+    @h.module
+    class cancel:
+        OUT, VDD, VSS = h.Ports(3)
+        FIRST, FIRST_GATE, DRIVE, DRIVE_GATE = h.Signals(4)
+
+    # Wire each stage from its input to its output
+    stages = (("first", cancel.OUT, cancel.FIRST, cancel.FIRST_GATE), ("second", cancel.FIRST, cancel.DRIVE, cancel.DRIVE_GATE))
+    for stage, net_in, net_out, load_gate in stages:
+        for role, gate in (("", net_in), ("load_", load_gate)):
+            nmos = LV_NMOS(mos(devices[f"{stage}_{role}n"]))(d=net_out, g=gate, s=cancel.VSS, b=cancel.VSS)
+            pmos = LV_PMOS(mos(devices[f"{stage}_{role}p"]))(d=net_out, g=gate, s=cancel.VDD, b=cancel.VDD)
+            cancel.add(nmos, name=f"{stage}_{role}n")
+            cancel.add(pmos, name=f"{stage}_{role}p")
+
+        # Feed the load's gates through rppd, which turns the load inductive and offsets the stage's lag
+        resistor_ = RPPD(resistor(devices[f"{stage}_load_resistor"]))(p=net_out, n=load_gate, b=cancel.VSS)
+        cancel.add(resistor_, name=f"{stage}_load_resistor")
+
+    # Put C_N's Metal5 plate on DRIVE, so its substrate capacitance loads the stage and not OUT
+    for plate in range(int(devices["capacitor"]["plates"])):
+        cancel.add(CAP_CMIM(capacitor(devices["capacitor"]))(p=cancel.OUT, n=cancel.DRIVE), name=f"capacitor_{plate}")
+    return cancel
 
 
 def check_units(module):
@@ -131,6 +163,9 @@ def write(sizing_path, out_dir, cells=CELLS):
     """Write cells/CELL.spice for each cell; write nothing if any check fails."""
     sizing = sizing_file.load(sizing_path)
     modules = build(sizing)
+    missing = [cell for cell in cells if cell not in modules]
+    if missing:
+        raise NetlistError(f"{sizing_path}: the sizing has no {', '.join(missing)} cell")
     source = Path(sizing_path).as_posix()
     texts = {cell: render(modules[cell], source) for cell in cells}
 

@@ -7,7 +7,7 @@ from dataclasses import replace
 import numpy as np
 import scipy.linalg
 
-from . import bound, equations, measure, optimise, parasitics, predict, scaling, spice
+from . import bound, cancel, equations, measure, optimise, parasitics, predict, scaling, spice
 
 # Path capacitor of the trim screen against the committed one, in steps of 2.5 %
 TRIM_SCALES = tuple(round(0.5 + 0.025 * index, 3) for index in range(45))
@@ -212,7 +212,12 @@ def calibrated(stage, flo, channel_mhz, step=0.025, tries=8):
 
 CANCEL = (optimise.Variable("cancel_out_ff", 0, 1000, 25), optimise.Variable("cancel_in_ff", 0, 400, 25))
 RESIZED = ("nmos_fingers", "pmos_fingers", "feedback_length_um")
+REALISED = (optimise.Variable("cn_side_um", 4, 16, 0.5), optimise.Variable("load_resistor_um", 0.5, 6, 0.5),
+            optimise.Variable("aux_fingers", 4, 16, 2), optimise.Variable("aux_load_fingers", 2, 8, 1))
+AUX_FINGER_UM = 4.0
+AUX_PMOS_RATIO = 1.4
 SEARCH = {"seed": 12, "population": 6, "generations": 20, "polish_evaluations": 120, "rounds": 1}
+REALISED_SEARCH = {"seed": 12, "population": 4, "generations": 8, "polish_evaluations": 80, "rounds": 1}
 
 Found = namedtuple("Found", "values sizing codes worst rho spread unstable shortfall evaluations")
 
@@ -227,15 +232,39 @@ def values_of(sizing):
             "feedback_side_um": amplifier["feedback_capacitor"]["w_um"]}
 
 
+def realised(base_devices, values):
+    """The cancel section of base_devices with the sizes of the REALISED variables that values hold."""
+    devices = {name: dict(entry) for name, entry in base_devices.items()}
+    for stage in ("first", "second"):
+        for role, count in (("", "aux_fingers"), ("load_", "aux_load_fingers")):
+            if count in values:
+                fingers = int(values[count])
+                width = AUX_FINGER_UM * fingers
+                devices[f"{stage}_{role}n"].update(w_um=width, ng=fingers)
+                devices[f"{stage}_{role}p"].update(w_um=round(AUX_PMOS_RATIO * width, 3), ng=fingers)
+        if "load_resistor_um" in values:
+            devices[f"{stage}_load_resistor"]["l_um"] = values["load_resistor_um"]
+    if "cn_side_um" in values:
+        devices["capacitor"].update(w_um=values["cn_side_um"], l_um=values["cn_side_um"])
+    return devices
+
+
 def attempt_stages(library, table, sizing, values):
     """Layout-aware stages of a sizing with the ideal elements that values name."""
     characterised = library.characterise(sizing)
     wiring = parasitics.terms(table, sizing)
+    bare = {key: value for key, value in sizing.items() if key != "cancel"}
     stages = []
     for corner in library.corners:
-        stage = equations.build_stage(sizing, corner, characterised, wiring)
+        stage = equations.build_stage(bare, corner, characterised, wiring)
         stage = set_current(stage, values.get("current_factor", 1.0))
         stages.append(cancelled(stage, 1e-15 * values.get("cancel_out_ff", 0.0), 1e-15 * values.get("cancel_in_ff", 0.0)))
+
+    # Characterise the auxiliary circuit of every corner in one batch of runs
+    if "cancel" in sizing:
+        points = [(stage.corner, stage.inverter.bias) for stage in stages]
+        stages = [replace(stage, auxiliary=auxiliary)
+                  for stage, auxiliary in zip(stages, cancel.characterise(sizing["cancel"], points))]
     return stages
 
 
@@ -255,7 +284,7 @@ def judge_calibrated(stages, flo, limits, channel_mhz):
     return codes, result, optimise.shortfall(slacks)
 
 
-def search(base, limits, flo, variables_, table=parasitics.TABLE, settings=SEARCH):
+def search(base, limits, flo, variables_, table=parasitics.TABLE, settings=None):
     """Least summed shortfall at one LO setting over variables_, every corner calibrating its own code.
 
     A stage with a pole in the right half plane, with the LO running or held low, ranks behind
@@ -264,28 +293,36 @@ def search(base, limits, flo, variables_, table=parasitics.TABLE, settings=SEARC
     library = scaling.Library(list(spice.CORNERS))
     parasitic_table = parasitics.read_table(table)
     start = values_of(base)
+    settings = settings or (REALISED_SEARCH if "cancel" in base else SEARCH)
     channel_mhz = limits["bw_mhz"][2]
 
     def build(values):
         return {**start, **values}
 
-    def evaluate(values):
+    def sizing_of(values):
         sizing = optimise.sizing_of("miller", values)
+        if "cancel" in base:
+            sizing["cancel"] = realised(base["cancel"], values)
+        return sizing
+
+    def evaluate(values):
+        sizing = sizing_of(values)
         try:
             stages = attempt_stages(library, parasitic_table, sizing, values)
             if unstable(stages):
                 return 0.0, math.inf
             judged = judge_calibrated(stages, flo, limits, channel_mhz)
-        except (equations.EquationError, bound.BoundError, measure.MeasureError):
+        except (equations.EquationError, bound.BoundError, measure.MeasureError, cancel.CancelError):
             return 0.0, math.inf
         if judged is None:
             return 0.0, math.inf
-        return values.get("cancel_out_ff", 0.0) + values.get("cancel_in_ff", 0.0), judged[2]
+        size = values.get("cancel_out_ff", 0.0) + values.get("cancel_in_ff", 0.0) + values.get("cn_side_um", 0.0) ** 2
+        return size, judged[2]
 
     runner = optimise.Search("miller", evaluate, settings, tuple(variables_), build)
     result = runner.run()
     values = build(result.values)
-    sizing = optimise.sizing_of("miller", values)
+    sizing = sizing_of(values)
     stages = attempt_stages(library, parasitic_table, sizing, values)
     codes, figures, short = judge_calibrated(stages, flo, limits, channel_mhz)
     return Found(values, sizing, codes, figures, *rho_and_spread(stages, codes, flo), unstable(stages), short,

@@ -27,6 +27,15 @@ LAYOUT = {
 }
 OPTIONS = ("miller", "direct")
 
+# Auxiliary inverter pair that cancels part of OUT's capacitance, a cell only some sizings carry
+CANCEL = {
+    **{f"{stage}_{role}{kind}": MOS_KEYS for stage in ("first", "second") for role in ("", "load_") for kind in ("n", "p")},
+    "first_load_resistor": RESISTOR_KEYS,
+    "second_load_resistor": RESISTOR_KEYS,
+    "capacitor": CAPACITOR_KEYS,
+}
+OPTIONAL = {"cancel": CANCEL}
+
 # Search settings and margins that the optimiser writes, so a rerun can reproduce its optimum
 OPTIMISER_COUNTS = ("seed", "population", "generations", "polish_evaluations", "rounds")
 OPTIMISER_TABLES = ("margins", "margin_step")
@@ -103,7 +112,7 @@ def load(path):
         raise SizingError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(sizing, dict):
         raise SizingError(f"{path}: top level must be an object")
-    unknown = set(sizing) - {"option", "paths", "optimiser", *LAYOUT}
+    unknown = set(sizing) - {"option", "paths", "optimiser", *LAYOUT, *OPTIONAL}
     if unknown:
         raise SizingError(f"{path}: unknown sections {', '.join(sorted(unknown))}")
 
@@ -111,7 +120,8 @@ def load(path):
         raise SizingError(f"{path}: option must be one of {', '.join(OPTIONS)}")
     if sizing.get("paths") != 8:
         raise SizingError(f"{path}: paths must be 8")
-    for cell, devices in LAYOUT.items():
+    cells = {**LAYOUT, **{cell: devices for cell, devices in OPTIONAL.items() if cell in sizing}}
+    for cell, devices in cells.items():
         if not isinstance(sizing.get(cell), dict):
             raise SizingError(f"{path}: {cell} section is missing")
         extra = set(sizing[cell]) - set(devices)
@@ -148,7 +158,8 @@ def _check_optimiser(path, section):
 def dumps(sizing):
     """Text of a sizing file: a device to a line, in the order of LAYOUT."""
     lines = ["{", f'  "option": {json.dumps(sizing["option"])},', f'  "paths": {sizing["paths"]},']
-    sections = list(LAYOUT) + (["optimiser"] if "optimiser" in sizing else [])
+    sections = list(LAYOUT) + [cell for cell in OPTIONAL if cell in sizing]
+    sections += ["optimiser"] if "optimiser" in sizing else []
     for number, section in enumerate(sections):
         entries = list(sizing[section].items())
         lines.append(f'  "{section}": {{')

@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bareareasizer import bound, equations, optimise, parasitics, predict, screen, sizing  # noqa: E402
 
 CURRENT_FACTORS = (1.0, 1.5, 2.25, 3.0)
+CN_SIDES_UM = (6.0, 8.0, 10.0, 12.0, 14.0)
+LOAD_RESISTOR_UM = (2.0, 3.0, 4.0)
 INDUCTOR_FLO = 2e9
 INDUCTOR_SERIES_OHM = 10.0
 
@@ -55,10 +57,13 @@ def study_current(base, limits, lo_settings):
                               f" {len(screen.unstable(stages))} |"))
 
 
-def study_search(base, limits, lo_settings, cancel):
+def study_search(base, limits, lo_settings, cancel, write=None):
     resized = [variable for variable in optimise.variables("miller") if variable.name in screen.RESIZED]
-    chosen = resized + (list(screen.CANCEL) if cancel else [])
-    label = "cancelled, resized" if cancel else "resized"
+    if "cancel" in base:
+        chosen, label = resized + list(screen.REALISED), "realised, resized"
+    else:
+        chosen = resized + (list(screen.CANCEL) if cancel else [])
+        label = "cancelled, resized" if cancel else "resized"
     rows = [HEADER + " Cancelled at OUT / IN (fF) | R_F (um) | nmos / pmos fingers | Shortfall |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for flo in lo_settings:
@@ -71,6 +76,13 @@ def study_search(base, limits, lo_settings, cancel):
                                 f" {values.get('cancel_out_ff', 0):g} / {values.get('cancel_in_ff', 0):g} "
                                 f"| {values['feedback_length_um']:g} | {values['nmos_fingers']} / {values['pmos_fingers']} "
                                 f"| {found.shortfall:.3f} |"))
+        if "cancel" in found.sizing:
+            aux = found.sizing["cancel"]
+            print(f"centre_shift: C_N side {aux['capacitor']['w_um']:g} um, load resistor {aux['first_load_resistor']['l_um']:g} um, "
+                  f"stage {aux['first_n']['ng']} and load {aux['first_load_n']['ng']} fingers", flush=True)
+        if write:
+            sizing.write(found.sizing, write)
+            print(f"centre_shift: wrote {write}", flush=True)
     print()
     print("\n".join(rows))
 
@@ -98,11 +110,53 @@ def study_inductor(base, limits, lo_settings):
                   f"| {figures['rejection_db']:.2f} | {figures['bw_mhz']:.2f} | {rho} |")
 
 
+def study_judged(base, limits, lo_settings):
+    library = optimise.scaling.Library(list(predict.spice.CORNERS))
+    stages = screen.attempt_stages(library, parasitics.read_table(parasitics.TABLE), base, {})
+    print(HEADER + " Codes tt, slow_hot, fast_cold, slow_hot_bcs, fast_cold_wcs | Shortfall |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for flo in lo_settings:
+        judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
+        if judged is None:
+            print(f"| as sized | {flo / 1e9:g} | no code meets the channel row |")
+            continue
+        codes, figures, short = judged
+        rho, spread = screen.rho_and_spread(stages, codes, flo)
+        listed = ", ".join(f"{codes[corner]:g}" for corner in predict.spice.CORNERS)
+        print(figures_row("as sized", flo, codes, figures, rho, spread, f" {listed} | {short:.3f} |"), flush=True)
+
+
+def study_realised(base, limits, lo_settings):
+    if "cancel" not in base:
+        raise SystemExit("centre_shift: the realised study needs a sizing with a cancel section")
+    library = optimise.scaling.Library(list(predict.spice.CORNERS))
+    table = parasitics.read_table(parasitics.TABLE)
+    print(HEADER + " C_N side (um) | Load resistor (um) | Shortfall |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for side in CN_SIDES_UM:
+        for length in LOAD_RESISTOR_UM:
+            devices = {**base["cancel"], "capacitor": {"w_um": side, "l_um": side, "plates": 1}}
+            for stage in ("first", "second"):
+                devices[f"{stage}_load_resistor"] = {**devices[f"{stage}_load_resistor"], "l_um": length}
+            stages = screen.attempt_stages(library, table, {**base, "cancel": devices}, {})
+            for flo in lo_settings:
+                judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
+                if judged is None:
+                    print(f"| realised | {flo / 1e9:g} | no code meets the channel row | {side:g} | {length:g} |")
+                    continue
+                codes, figures, short = judged
+                rho, spread = screen.rho_and_spread(stages, codes, flo)
+                print(figures_row("realised", flo, codes, figures, rho, spread, f" {side:g} | {length:g} | {short:.3f} |"),
+                      flush=True)
+
+
 STUDIES = {
+    "judged": study_judged,
+    "realised": study_realised,
     "trim": study_trim,
     "current": study_current,
     "resized": lambda base, limits, lo: study_search(base, limits, lo, cancel=False),
-    "cancel": lambda base, limits, lo: study_search(base, limits, lo, cancel=True),
+    "cancel": lambda base, limits, lo, write=None: study_search(base, limits, lo, cancel=True, write=write),
     "inductor": study_inductor,
 }
 
@@ -113,13 +167,15 @@ def main():
     parser.add_argument("--sizing", default="sizing/gm1_z1_tile.json")
     parser.add_argument("--spec", default="signoff/gm1_z1_tile.limits.toml")
     parser.add_argument("--flo", nargs="*", type=float, help="LO settings in GHz (default 0.5 1 2)")
+    parser.add_argument("--write", help="sizing file for the found sizing of the cancel search")
     args = parser.parse_args()
 
     lo_settings = [value * 1e9 for value in args.flo] if args.flo else list(predict.LO_SETTINGS)
     if args.study == "inductor" and not args.flo:
         lo_settings = [0.5e9, 2e9]
     print(f"centre_shift: {args.study} on {args.sizing}", flush=True)
-    STUDIES[args.study](sizing.load(args.sizing), predict.read_limits(args.spec), lo_settings)
+    extra = {"write": args.write} if args.study == "cancel" else {}
+    STUDIES[args.study](sizing.load(args.sizing), predict.read_limits(args.spec), lo_settings, **extra)
 
 
 if __name__ == "__main__":

@@ -67,4 +67,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form, which now holds the wiring resistance of `gm1`, is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses the channel and rejection rows at every LO setting and the gain row at 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners, so with one fixed path capacitor the two rows cannot hold together at any LO setting. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which meets every rf row at 0.5 GHz, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements and is not yet realised. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form, which now holds the wiring resistance of `gm1`, is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses the channel and rejection rows at every LO setting and the gain row at 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners, so with one fixed path capacitor the two rows cannot hold together at any LO setting. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which meets every rf row at 0.5 GHz, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices, an auxiliary inverter pair driving a cap_cmim back onto OUT (`sizing/cancel.json`), brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.

@@ -397,12 +397,15 @@ Each attempt was first screened on the layout-aware equations with ideal element
 | the same, sizing of commit 71a5c5f | 0.5 | 0.30 | 1.069 | 13.16 | -10.52 | 15.44 | 20.00 | 4.66 | 4.36 | |
 | the same, sizing of commit 71a5c5f | 1 | 0.34 | 1.066 | 13.41 | -10.80 | 15.11 | 20.04 | 3.88 | 4.50 | |
 | the same, sizing of commit 71a5c5f | 2 | 0.48 | 1.099 | 12.41 | -9.82 | 13.06 | 20.01 | 3.88 | 4.56 | |
+| realised cancellation, searched at 1 GHz, trimmed per corner | 0.5 | 0.26 | 1.029 | 13.25 | -11.61 | 15.83 | 20.10 | 9.27 | 4.58 | 51,359 with the largest code |
+| realised cancellation, searched at 1 GHz, trimmed per corner | 1 | 0.35 | 1.127 | 12.11 | -10.56 | 14.87 | 20.01 | 9.27 | 4.58 | |
+| realised cancellation, searched at 1 GHz, trimmed per corner | 2 | no code meets the channel row | | | | | | 9.27 | 4.58 | |
 
-The committed design's rows come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz). The ideal elements of the other screens carry no area.
+The committed design's rows come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The realised cancellation's rows come from `benches/centre_shift.py judged --sizing sizing/cancel.json`. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz), and that of the realised cancellation its largest code at 1 GHz (1.325) and C_N. The ideal elements of the other screens carry no area.
 
 - **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
 - **Gm at a set current.** Dropped. The same widths at 1.5 times the current (gm rising with its square root) move rho at 1 GHz from 0.51 to 0.45 and at 2 GHz from 0.86 to 0.78, but the rejection at 1 GHz reaches only 12.95 dB with the trim, and S11 at 0.5 GHz falls to -9.52 dB. At 2.25 times the current the supply row fails (12.25 mA) and the rejection at 1 GHz is still 13.31 dB.
-- **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. The circuit is not realised yet: an auxiliary inverter pair driving a cap_cmim from OUT, its netlist, its elements in the equations, its current in the supply row, a start-up transient at fast_cold with every LO input low and the rf bench of its best sizing at slow_hot and fast_cold are still to be built.
+- **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. Its realisation follows.
 - **First realisation of the cancellation.** A schematic prototype drives a cap_cmim C_N (11.9 x 11.9 um, about 214 fF) from OUT through two identical inverter-ratio stages (`benches/checks/negative_capacitance.sp`, sizes in `benches/negative_capacitance.py`). Each stage is an inverter of 12 fingers of 4 um loaded by a diode-connected inverter of 4 fingers, every pmos 1.4 times its nmos. The stages are DC-coupled from OUT, so their bias tracks the self-bias of `gm1` over the corners, and together they give about 5.5 in phase with OUT. It runs on `gm1` of the 1 GHz screen of the sizing of commit 71a5c5f (`tests/cases/negative_capacitance_sizing.json`) with the 200 fF load and without the paths. The added capacitance is not a constant:
 
 | Corner | Added C at 0.5 / 1 / 2 GHz (fF) | Added G at 1 GHz (mS) | Auxiliary / total supply (mA) |
@@ -413,7 +416,17 @@ The committed design's rows come from `bareareasizer predict` and `bareareasizer
 | slow_hot_bcs | -626 / -382 / +78 | -3.59 | 2.05 / 4.10 |
 | fast_cold_wcs | -907 / -748 / -320 | -3.50 | 3.87 / 7.74 |
 
-  Each stage lags by about 15 degrees at 1 GHz, so the element falls off toward 2 GHz and adds a negative conductance, and it spreads by a factor of two over the corners at 1 GHz. It must therefore enter the equations as a frequency-dependent admittance per corner, not as the fixed capacitor of the screen. A start-up transient of 200 ns at every corner, from the operating point and after a 1 mV step, settles to under 0.013 mV over its last 50 ns, while a C_N of 18 um sides oscillates at fast_cold (86 mV), and `tests/test_negative_capacitance.py` holds both. In scratch runs the auxiliary pair raised the noise figure of `gm1` alone at 1 GHz from 2.99 to 3.11 dB at tt and from 3.95 to 4.23 dB at slow_hot, against a screen that sits on the 4.5 dB limit. The tile with its eight paths, the element in the equations, the rf bench and a layout are still to be built.
+  Each stage lags by about 15 degrees at 1 GHz, so the element adds a negative conductance about as large as its susceptance and falls off toward 2 GHz. With these stages in the equations, on `gm1` of the 1 GHz screen of the committed model (R_F 2.41 um, 8 and 14 fingers), no C_N side from 8 to 16 um moved rho at 1 GHz below 0.49, and S11 fell as the gain rose (`benches/centre_shift.py realised` before the load resistors were added). A start-up transient of 200 ns at every corner settles, while a C_N of 18 um sides oscillates at fast_cold (86 mV), and `tests/test_negative_capacitance.py` holds both.
+- **Realised cancellation.** Kept for layout and fitting, not yet meeting the rows. The gates of each diode-connected load now reach its drains through an rppd resistor (0.5 um wide), which makes the load inductive and gives each stage a zero that offsets its pole. With OUT held at 0.55 V, stages of 12 fingers loaded by 4 and C_N of 9 um sides, a 3 um resistor brings the conductance at 1 GHz down from about 1 to 0.06 times the susceptance at tt (0.33 at slow_hot, -0.17 at fast_cold). The circuit is the `cancel` cell of `bareareasizer.netlist` (ports OUT, VDD, VSS), built from an optional `cancel` section of the sizing file and placed in the tile on OUT. `bareareasizer.cancel` characterises it at OUT's self-bias at each corner (admittance and short-circuit noise current from 10 MHz to 100 GHz, 10 points a decade, and its supply current), and the equations add it to OUT as an admittance that depends on frequency, to the noise figure and to the supply row. A search over R_F, the inverter, C_N, the load resistors and the auxiliary stage and load fingers, every corner trimmed (`benches/centre_shift.py cancel --sizing` with a cancel section, 300 evaluations), found `sizing/cancel.json`: R_F 2.465 um, an inverter of 10 and 12 fingers, stages of 14 fingers loaded by 6, load resistors of 3.5 um and C_N of 9.5 um sides. A longer search of 700 evaluations ended at a summed shortfall of 0.296 against 0.284. On the layout-aware equations (`benches/centre_shift.py judged --sizing sizing/cancel.json`) it brings rho at 1 GHz from 0.51 to 0.35, as the ideal screen did, and every rf row holds at 0.5 GHz. At 1 GHz the rejection misses by 0.13 dB and the noise figure by 0.08 dB. At 2 GHz no code meets the channel row. The auxiliary circuit draws 4.99 mA at fast_cold, more than `gm1` itself (4.28 mA), so the supply reaches 9.27 mA against the 10 mA limit.
+
+  The rf bench on the schematic tile of `sizing/cancel.json` at 1 GHz, each corner with the code that the schematic equations pick (`benches/cancel.py`, runs `cancel_rf_slow_hot_1g` and `cancel_rf_fast_cold_1g`), agrees with the equations to 0.3 dB:
+
+| Corner | Code | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) |
+|---|---|---|---|---|---|---|
+| slow_hot | 1.125 | 14.71 / 14.68 | -10.77 / -11.09 | 17.45 / 17.52 | 20.45 / 20.15 | 4.91 / 4.90 |
+| fast_cold | 1.475 | 15.75 / 15.65 | -9.37 / -9.48 | 16.42 / 16.63 | 21.18 / 20.22 | 9.27 / 9.27 |
+
+  Each cell is the rf bench / the schematic equations, on the worse side. On the schematic the rejection holds with 1.4 dB to spare, but S11 misses at fast_cold, because the auxiliary circuit's gain raises the loop gain of `gm1` most where the devices are fastest. The cell's own wiring and the path wiring, which cost the committed design 3.8 dB of gain at 2 GHz, are not in these figures, so the layout-aware screen above is the one to judge by. `tests/test_cancel.py` checks the element against ngspice at tt and 1 GHz with every switch off (gain 17.90 dB in both, S11 -12.21 dB in both, noise figure 3.16 against 3.15 dB, against 16.39 dB, -23.49 dB and no added noise for the model without the element) and runs the start-up transient of the tile at fast_cold with every LO input low: from the operating point and after a 1 mV step it settles to under 0.001 mV over its last 50 ns, and no two nodes are more than 1.207 V apart, inside the 1.32 V rating. The pole check of the screens cannot see the element's inner nodes, because the equations hold it as a table of admittance, so this transient stands in for it.
 - **Active inductor at OUT.** Not tried. On the sizing of commit 71a5c5f, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
 
 The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
@@ -503,6 +516,12 @@ Runs of the repairs and of the centre-shift study, on the 8-core machine:
 | `benches/centre_shift.py resized` | one search per LO setting | 12 to 29 s per LO setting |
 | pytest, whole suite | 386 cases and 5 listed misses | 158 s |
 | prototype of the cancelled reactance (runs `negcap_*` of `benches/negative_capacitance.py`) | 5 corner runs, three at a time | 5 to 6 s each |
+| `benches/centre_shift.py realised` on `sizing/cancel.json`, C_N and load resistor grid | 15 sizings, each with 5 characterisations of the auxiliary circuit (under 1 s each, in a pool) | 31 s |
+| `benches/centre_shift.py cancel` with a cancel section, the search that wrote `sizing/cancel.json` | 300 evaluations | 3 min 9 s |
+| the same with 6 a generation, 16 generations and 150 polish evaluations, not kept | about 700 evaluations | 8 min 9 s |
+| `benches/cancel.py`, runs `cancel_rf_slow_hot_1g` and `cancel_rf_fast_cold_1g` | 2 rf runs of the schematic tile with the auxiliary circuit | 22 and 19 s |
+| `tests/test_cancel.py`, runs `cancel_startup_fast_cold` and `cancel_resistor_only_tt_1g` | a 2 x 200 ns transient and an AC and .noise run | 6 s and under 3 s |
+| pytest, whole suite | 406 cases and 5 listed misses | 197 s beside a search |
 
 The steps of CI were timed again on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit fa7fab8 of the repairs issue, while other runs used the other cores for part of the time:
 

@@ -32,7 +32,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
 | C1 | The half-width spreads with the rppd and cap_cmim corners, not with Gm | `bareareasizer bound` prints the spread of the half-width at each LO setting (1.403, 1.374 and 1.341 for the committed sizing, narrowest at slow_hot and widest at fast_cold). `benches/centre_shift.py trim` screens one code per LO setting and one code per LO setting and corner, and the design notes (section Centre shift) give both. `tests/test_bound.py` holds the first-order bound to hand figures at two values of rho and spread, and just past the largest rho | Covered |
-| C2 | Negative capacitance can put a pole in the right half plane | `screen.poles` and `screen.unstable`: generalised eigenvalues of the stage's conductance and capacitance matrices at every corner, with the LO running and held low, a constraint of the cancellation search. `tests/test_screen.py` holds them to a hand case with a known right-half-plane pole and flags a negative capacitor larger than everything on OUT | Covered for the screen; the start-up transient waits for the realised circuit |
+| C2 | Negative capacitance can put a pole in the right half plane | `screen.poles` and `screen.unstable`: generalised eigenvalues of the stage's conductance and capacitance matrices at every corner, with the LO running and held low, a constraint of the cancellation search. `tests/test_screen.py` holds them to a hand case with a known right-half-plane pole and flags a negative capacitor larger than everything on OUT. The realised circuit is held as a table of admittance, which the pole check cannot see into, so `test_startup_with_every_lo_input_low` (`tests/test_cancel.py`) runs its tile at fast_cold with every LO input low from the operating point and after a 1 mV step | Covered |
 | C3 | An active inductor at OUT over-cancels at 0.5 GHz | `benches/centre_shift.py inductor`: an ideal inductor sized for 2 GHz gives S11 of -1.7 to -2.6 dB at 0.5 GHz, recorded in the design notes as the reason it is not tried | Covered |
 | C4 | Gm at a set current moves rho but not b | `benches/centre_shift.py current`: the same widths at 1.5, 2.25 and 3 times the current, with the trim per corner. The rejection at 1 GHz reaches 12.95 dB at 1.5 times, and 2.25 times fails the supply row | Covered, attempt dropped |
 | C5 | The closed form of rho reads 25 to 43 % high | `bound.point` takes rho as Im(S) / Re(S) of the harmonic sum. `test_rho_against_the_extracted_tile` holds it to the fitted centre and half-width of the extracted tile of the hand sizing at tt and 2 GHz (0.87 against 0.84, within 0.1) | Covered |
