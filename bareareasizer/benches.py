@@ -53,11 +53,14 @@ def run(name, bench, corner, cells, parameters, max_step=None, figures=(), timeo
     return values["folder"], values
 
 
-def run_rf(tag, cells, points, max_step=None):
-    """rf bench figures of the given cell netlists at each (corner, fLO) point, the runs named TAG_CORNER_FLOg."""
+def run_rf(tag, cells, points, max_step=None, codes=None):
+    """rf bench figures of the given cell netlists at each (corner, fLO) point, the runs named TAG_CORNER_FLOg.
+
+    codes gives the trim code of each point; a point without one runs at code 0.
+    """
     jobs = []
     for corner, flo in points:
-        parameters = dict(RF_CONDITIONS, flo=f"{flo:g}")
+        parameters = dict(RF_CONDITIONS, flo=f"{flo:g}", code=(codes or {}).get((corner, flo), 0))
         jobs.append((f"{tag}_{corner}_{flo / 1e9:g}g", render("rf", corner, cells, parameters, max_step), []))
     results = spice.run_many(jobs)
     figures = {}

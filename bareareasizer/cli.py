@@ -35,7 +35,8 @@ def command_size(args):
             raise optimise.OptimiseError(f"{args.sizing} holds no optimiser settings to rerun")
         settings = committed["optimiser"]
         found = optimise.optimum(committed["option"], model, settings["margins"], settings)
-        result = optimise.with_settings(found.result.sizing, settings, settings["margins"], settings["margin_step"])
+        result = optimise.with_settings(found.result.sizing, settings, settings["margins"], settings["margin_step"],
+                                        found.prediction.rf)
         path = sizing.write(result, args.out)
         print(f"size: wrote {path}")
         print()
@@ -46,7 +47,8 @@ def command_size(args):
     kept, history = optimise.size_miller(model, settings, optimise.MARGINS, optimise.MARGIN_STEP, args.runs, args.max_step)
     direct, direct_simulated = optimise.size_direct(model, settings, optimise.MARGINS, args.runs, args.max_step)
 
-    result = optimise.with_settings(kept.optimum.result.sizing, settings, kept.optimum.margins, optimise.MARGIN_STEP)
+    result = optimise.with_settings(kept.optimum.result.sizing, settings, kept.optimum.margins, optimise.MARGIN_STEP,
+                                    kept.optimum.prediction.rf)
     path = sizing.write(result, args.sizing)
     print(f"size: wrote {path}")
     text = optimise.report(f"bareareasizer size --sizing {args.sizing}", kept, history, direct, direct_simulated, limits)
@@ -73,7 +75,8 @@ def command_predict(args):
     print(f"predict: reading {args.sizing} and {args.spec}")
     loaded = sizing.load(args.sizing)
     limits = predict.read_limits(args.spec)
-    predictions = {view: predict.prediction(loaded, layout=view == "layout-aware", table=args.parasitics)
+    predictions = {view: predict.prediction(loaded, layout=view == "layout-aware", table=args.parasitics,
+                                            channel_mhz=limits["bw_mhz"][2])
                    for view in predict.VIEWS}
     print()
     print(predict.format_prediction(loaded, predictions, limits))
@@ -96,11 +99,19 @@ def command_compare(args):
     loaded = sizing.load(args.sizing)
     lo_settings = [float(value) * 1e9 for value in args.flo] if args.flo else predict.LO_SETTINGS
     layout = args.view == "extracted"
+
+    # Predict first, so the runs take the codes of the sizing's table or the ones the equations pick
+    predicted, _, _ = predict.prediction(loaded, corners=(args.corner,), lo_settings=lo_settings, layout=layout,
+                                         channel_mhz=predict.read_limits(DEFAULT_SPEC)["bw_mhz"][2])
+    codes = predict.codes_of(predicted)
+    if codes:
+        print("compare: trim codes " + ", ".join(f"{code} at {flo / 1e9:g} GHz" for (_, flo), code in codes.items()))
     if layout:
-        simulated = predict.extracted_simulation(args.sizing, args.corner, lo_settings, max_step=args.max_step)
+        simulated = predict.extracted_simulation(args.sizing, args.corner, lo_settings, max_step=args.max_step,
+                                                 codes=codes)
     else:
-        simulated = predict.simulation(args.sizing, loaded, args.corner, lo_settings, max_step=args.max_step)
-    predicted, _, _ = predict.prediction(loaded, corners=(args.corner,), lo_settings=lo_settings, layout=layout)
+        simulated = predict.simulation(args.sizing, loaded, args.corner, lo_settings, max_step=args.max_step,
+                                       codes=codes)
     if args.save:
         path = predict.save_figures(args.save, args.sizing, args.view, args.corner, simulated)
         print(f"compare: wrote {path}")

@@ -403,7 +403,7 @@ def cmim(w_um, l_um, corner):
 def device_job(device, entry, corner, drawn=False):
     if device in KINDS:
         return _mos_job(device, entry["w_um"], entry["l_um"], entry["ng"], corner, drawn)
-    if device == "switch":
+    if device == "switch" or device.startswith("trim_switch"):
         return _switch_job(entry["w_um"], entry["l_um"], entry["ng"], corner, drawn)
     if "plates" in entry:
         return _cmim_job(entry["w_um"], entry["l_um"], corner)
@@ -421,11 +421,9 @@ def characterise(sizing, corners, drawn=False):
     places = []
     jobs = []
     for corner in corners:
-        for cell, devices in sizing_file.LAYOUT.items():
-            for device in devices:
-                entry = sizing[cell][device]
-                places.append((corner, cell, device, entry))
-                jobs.append(device_job(device, entry, corner, drawn))
+        for cell, device, entry in sizing_file.device_entries(sizing):
+            places.append((corner, cell, device, entry))
+            jobs.append(device_job(device, entry, corner, drawn))
     print(f"devices: {len(jobs) // max(1, len(corners))} devices at {', '.join(corners)}", flush=True)
 
     results = {corner: {cell: {} for cell in sizing_file.LAYOUT} for corner in corners}

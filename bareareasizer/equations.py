@@ -6,6 +6,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import cancel, measure, spice
+from . import sizing as sizing_file
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -103,6 +104,17 @@ class Inverter:
 
 
 @dataclass
+class TrimBit:
+    """One bit of a path's trim bank: its plates, its switch on and off, and the wiring of its plate node T."""
+    c_plate: float
+    r_on: float
+    c_s_on: float
+    c_s_off: float
+    c_t_off: float
+    c_t_wiring: float = 0.0
+
+
+@dataclass
 class Stage:
     corner: str
     temperature: float
@@ -125,6 +137,8 @@ class Stage:
     r_wiring: dict = field(default_factory=dict)
     inductors: dict = field(default_factory=dict)
     auxiliary: object = None
+    trim: tuple = ()
+    code: int = None
 
 
 def _at(table, key, volts, axis="vgs"):
@@ -324,6 +338,24 @@ def static_path_impedance(r_on, c_path, frequency, c_drain=0.0, c_source=0.0):
     return z_on
 
 
+def static_bank_impedance(stage, code, frequency, c_drain=0.0):
+    """One path of a stage with a trim bank, switch held on at code, X to Y with Y at AC ground.
+
+    Each on bit's switch stays in series with its own plates here, where coded() folds it into R_on.
+    """
+    omega = 2 * math.pi * frequency
+    admittance = 1j * omega * (stage.c_path + stage.c_switch_source)
+    for index, bit in enumerate(stage.trim):
+        if code >> index & 1:
+            admittance += 1j * omega * bit.c_s_on + 1 / (bit.r_on + 1 / (1j * omega * bit.c_plate))
+        else:
+            admittance += 1j * omega * bit.c_s_off
+    z_on = stage.r_on + 1 / admittance
+    if c_drain:
+        return 1 / (1 / z_on + 1j * omega * c_drain)
+    return z_on
+
+
 def build_stage(sizing, corner, devices, wiring=None):
     """Element values of a loaded sizing at one corner, from the device characterisation.
 
@@ -357,11 +389,54 @@ def build_stage(sizing, corner, devices, wiring=None):
         c_switch_source=_at(switch, "c_source", 0.0),
         c_path=path["capacitor"]["capacitance"],
     )
+    if sizing_file.has_trim(sizing):
+        stage.trim = trim_bank(path)
     if "cancel" in sizing:
         stage.auxiliary = cancel.characterise(sizing["cancel"], [(corner, stage.inverter.bias)])[0]
     if wiring is None:
         return stage
     return drawn_stage(stage, wiring)
+
+
+def trim_bank(path):
+    """Bits of the trim bank from the characterised z1_path devices, the gate at VDD when on and at 0 V when off."""
+    bits = []
+    for bit in range(sizing_file.TRIM_BITS):
+        switch = path[f"trim_switch_{bit}"]
+        bits.append(TrimBit(
+            c_plate=2 ** bit * path["trim_capacitor"]["capacitance"],
+            r_on=1 / _at(switch, "gon", VDD),
+            c_s_on=_at(switch, "c_drain", VDD) + _at(switch, "c_source", VDD),
+            c_s_off=_at(switch, "c_drain", 0.0),
+            c_t_off=_at(switch, "c_source", 0.0),
+        ))
+    return tuple(bits)
+
+
+def coded(stage, code):
+    """The stage with its trim bank set to code: bit k of code turns bit k's switch on.
+
+    An on bit adds its plates to the path capacitor, both sides of its switch and its plate node
+    to S, and its switch resistance to R_on weighted by the square of its share of the capacitor.
+    An off bit leaves its switch's drain on S, and its plates in series with the plate node's own
+    capacitance from Y to ground, which loads OUT in the Miller option and nothing in the direct one.
+    """
+    if not stage.trim:
+        raise EquationError(f"{stage.corner}: the sizing has no trim bank to set")
+    if stage.code is not None:
+        raise EquationError(f"{stage.corner}: the trim bank is already set to code {stage.code}")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** len(stage.trim):
+        raise EquationError(f"{stage.corner}: trim code must be a whole number from 0 to {2 ** len(stage.trim) - 1}, got {code!r}")
+    on = [bit for index, bit in enumerate(stage.trim) if code >> index & 1]
+    off = [bit for index, bit in enumerate(stage.trim) if not code >> index & 1]
+    c_path = stage.c_path + sum(bit.c_plate for bit in on)
+    r_on = stage.r_on + sum((bit.c_plate / c_path) ** 2 * bit.r_on for bit in on)
+    c_source = stage.c_switch_source + sum(bit.c_s_on + bit.c_t_wiring for bit in on) + sum(bit.c_s_off for bit in off)
+    floating = sum(bit.c_plate * (bit.c_t_off + bit.c_t_wiring) / (bit.c_plate + bit.c_t_off + bit.c_t_wiring) for bit in off)
+    wiring = dict(stage.wiring)
+    if stage.option == "miller":
+        wiring[OUT, None] = wiring.get((OUT, None), 0.0) + stage.paths * floating
+    return replace(stage, c_path=c_path, r_on=r_on, c_switch_source=c_source, wiring=wiring, code=code)
 
 
 def drawn_stage(stage, wiring):
@@ -530,4 +605,16 @@ def mim_area(sizing):
         total += int(part["plates"]) * part["w_um"] * part["l_um"]
     part = sizing["z1_path"]["capacitor"]
     total += int(sizing["paths"]) * int(part["plates"]) * part["w_um"] * part["l_um"]
+    if sizing_file.has_trim(sizing):
+        total += int(sizing["paths"]) * trim_plates(sizing) * trim_plate_area(sizing)
     return total
+
+
+def trim_plates(sizing):
+    """Unit plates of one path's trim bank."""
+    return (2 ** sizing_file.TRIM_BITS - 1) * int(sizing["z1_path"]["trim_capacitor"]["plates"])
+
+
+def trim_plate_area(sizing):
+    unit = sizing["z1_path"]["trim_capacitor"]
+    return unit["w_um"] * unit["l_um"]

@@ -7,10 +7,12 @@ import subprocess
 from pathlib import Path
 
 from . import benches, netlist, spice
+from . import sizing as sizing_file
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/gm1_z1_tile.limits.toml"
 PORTS = {"gm1": "IN OUT VDD VSS", "z1_path": "X Y LO VSS"}
+TRIM_PATH_PORTS = "X Y LO " + " ".join(netlist.TRIM_PORTS) + " VSS"
 TILE = ROOT / "cells/gm1_z1_tile.spice"
 LAYOUT_TIMEOUT = 600
 EXTRACT_TIMEOUT = 900
@@ -20,7 +22,14 @@ class ExtractionError(RuntimeError):
     """A cell that could not be drawn or extracted."""
 
 
-def _config(folder, cells):
+def ports(cell, sizing):
+    """Port order of a cell of a loaded sizing, as its schematic gives it."""
+    if cell == "z1_path" and sizing_file.has_trim(sizing):
+        return TRIM_PATH_PORTS
+    return PORTS[cell]
+
+
+def _config(folder, cells, sizing):
     """An extraction-only configuration of the given cells, drawn into folder."""
     lines = [
         "# Extraction of the cells in this folder, written by bareareasizer.extracted",
@@ -33,7 +42,7 @@ def _config(folder, cells):
         'parasitics = "rc"',
     ]
     for cell in cells:
-        lines += ["", "[[cell]]", f'name = "{cell}"', f'ports = "{PORTS[cell]}"']
+        lines += ["", "[[cell]]", f'name = "{cell}"', f'ports = "{ports(cell, sizing)}"']
     path = folder / "extract.toml"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -70,7 +79,7 @@ def extract(sizing_path, folder, cells=("gm1", "z1_path")):
     # Give the extraction's own LVS the schematic of the same sizing
     for written in netlist.write(sizing_path, folder, cells=cells):
         written.replace(written.with_suffix(".schematic.spice"))
-    config = _config(folder, cells)
+    config = _config(folder, cells, sizing_file.load(sizing_path))
     if shutil.which("signoff") is None:
         raise ExtractionError("signoff is not on PATH")
     result = subprocess.run(
@@ -111,7 +120,7 @@ def device_count(netlist):
     return counts
 
 
-def simulate(tag, gm1, path, points, max_step=None, tile=TILE):
+def simulate(tag, gm1, path, points, max_step=None, tile=TILE, codes=None):
     """rf bench figures of the tile around the given cell netlists, at each (corner, fLO) point.
 
     tile is a schematic netlist of the tile whose top subcircuit is kept, so the option's own
@@ -119,4 +128,4 @@ def simulate(tag, gm1, path, points, max_step=None, tile=TILE):
     """
     tile = tile_netlist(gm1, path, spice.RUNS / f"{tag}_tile.spice", tile)
     print(f"extracted: {len(points)} rf runs of the {tag} tile", flush=True)
-    return benches.run_rf(tag, [tile], points, max_step)
+    return benches.run_rf(tag, [tile], points, max_step, codes)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from . import devices, equations, extracted, netlist, parasitics, predict, scaling, spice
+from . import devices, equations, extracted, netlist, parasitics, predict, scaling, spice, trim
 from . import sizing as sizing_file
 
 PATHS = 8
@@ -85,6 +85,9 @@ def _even(value, up):
     return whole + (whole % 2 if up else -(whole % 2))
 
 
+# Trim bank of the Miller option: the unit plate's side and the finger width of its switches
+TRIM_VARIABLES = (Variable("trim_side_um", 5.0, 14.0, 0.1), Variable("trim_finger_um", 0.5, 4.0, 0.5))
+
 def variables(option):
     """Sizing variables of an option, inside the range of the parasitic fit.
 
@@ -107,7 +110,7 @@ def variables(option):
         Variable("feedback_length_um", 1.0, 6.0, sizing_file.GRID_UM),
         Variable("input_side_um", min(inputs), max(inputs), 0.1),
         Variable("feedback_side_um", min(feedback), max(feedback), 0.1),
-    )
+    ) + (TRIM_VARIABLES if option == "miller" else ())
 
 
 def _number(value):
@@ -128,18 +131,29 @@ def sizing_of(option, values):
                           ng=int(values["switch_fingers"]))
     path["capacitor"].update(w_um=_number(values["path_side_um"]), l_um=_number(values["path_side_um"]))
 
+    # Add the trim bank, its LSB switch two fingers wide
+    if "trim_side_um" in values:
+        side = _number(values["trim_side_um"])
+        path["trim_capacitor"] = {"w_um": side, "l_um": side, "plates": 1}
+        path["trim_switch"] = {"w_um": _number(2 * values["trim_finger_um"]), "l_um": scaling.MOS_L_UM, "ng": 2}
+
     # Keep the keys in the order of the sizing file
-    for cell, cell_devices in sizing_file.LAYOUT.items():
+    for cell, cell_devices in sizing_file.devices_of(sizing).items():
         sizing[cell] = {device: {key: sizing[cell][device][key] for key in keys} for device, keys in cell_devices.items()}
     return sizing
 
 
 def switch_area(sizing):
-    """Drawn diffusion area (um2) of every path switch."""
-    switch = sizing["z1_path"]["switch"]
-    fingers = int(switch["ng"])
-    length = 2 * devices.OUTER_DIFFUSION + fingers * switch["l_um"] + (fingers - 1) * devices.INNER_DIFFUSION
-    return int(sizing["paths"]) * switch["w_um"] / fingers * length
+    """Drawn diffusion area (um2) of every path switch, the trim switches included."""
+    switches = [sizing["z1_path"]["switch"]]
+    if sizing_file.has_trim(sizing):
+        switches += [sizing_file.trim_switch(sizing, bit) for bit in range(sizing_file.TRIM_BITS)]
+    total = 0.0
+    for switch in switches:
+        fingers = int(switch["ng"])
+        length = 2 * devices.OUTER_DIFFUSION + fingers * switch["l_um"] + (fingers - 1) * devices.INNER_DIFFUSION
+        total += switch["w_um"] / fingers * length
+    return int(sizing["paths"]) * total
 
 
 def area(sizing):
@@ -215,7 +229,8 @@ class Model:
     def predict(self, sizing):
         characterised = self.library.characterise(sizing)
         wiring = parasitics.terms(self.table, sizing)
-        rf, noise, _ = predict.corner_figures(sizing, characterised, wiring, self.corners, self.lo_settings)
+        rf, noise, _ = predict.corner_figures(sizing, characterised, wiring, self.corners, self.lo_settings,
+                                              self.limits["bw_mhz"][2])
         box = equations.tile_box(sizing)
         worst = predict.worst_rows(rf, noise, box, self.limits)
         worst.update({name: (value, FLOORPLAN, "max", limit) for name, (value, limit) in kit_figures(sizing, box).items()})
@@ -344,16 +359,21 @@ def optimum(option, model, margins, settings, chosen_rows=None, chosen_variables
     return Optimum(option, result, model.predict(result.sizing), dict(margins), len(unjudged))
 
 
-def with_settings(sizing, settings, margins, steps):
-    """The sizing with the search settings and margins that reproduce it."""
-    return dict(sizing, optimiser={**{key: settings[key] for key in sizing_file.OPTIMISER_COUNTS},
-                                   "margins": dict(margins), "margin_step": dict(steps)})
+def with_settings(sizing, settings, margins, steps, rf=None):
+    """The sizing with the search settings and margins that reproduce it, and the code table of its predicted figures."""
+    result = dict(sizing)
+    codes = predict.codes_of(rf or {})
+    if codes:
+        result["codes"] = trim.code_table(codes)
+    result["optimiser"] = {**{key: settings[key] for key in sizing_file.OPTIMISER_COUNTS},
+                           "margins": dict(margins), "margin_step": dict(steps)}
+    return result
 
 
 # Verification on extracted cells
 
-def verify(sizing, folder, tag, points, max_step=None):
-    """rf figures of the tile around the sizing's own gm1 and z1_path, drawn and extracted."""
+def verify(sizing, folder, tag, points, max_step=None, codes=None):
+    """rf figures of the tile around the sizing's own gm1 and z1_path, drawn and extracted, each point at its trim code."""
     folder = Path(folder)
     sizing_path = sizing_file.write(sizing, folder / "gm1_z1_tile.json")
     print(f"size: drawing and extracting {sizing_path}", flush=True)
@@ -361,7 +381,7 @@ def verify(sizing, folder, tag, points, max_step=None):
     tile = folder / "tile"
     netlist.write(sizing_path, tile, cells=("gm1_z1_tile",))
     return extracted.simulate(tag, netlists["gm1"], netlists["z1_path"], points, max_step,
-                              tile=tile / "gm1_z1_tile.spice")
+                              tile=tile / "gm1_z1_tile.spice", codes=codes)
 
 
 def simulated_rows(limits):
@@ -394,7 +414,7 @@ def size_miller(model, settings, margins, steps, folder, max_step=None):
         key = sizing_file.dumps(found.result.sizing)
         if key not in runs_by_sizing:
             runs_by_sizing[key] = verify(found.result.sizing, Path(folder) / f"round{number}",
-                                         f"size_round{number}", points, max_step)
+                                         f"size_round{number}", points, max_step, predict.codes_of(found.prediction.rf))
         else:
             print("size: the same sizing as an earlier round, its runs are reused", flush=True)
         simulated = runs_by_sizing[key]
@@ -477,7 +497,28 @@ def format_sizing(sizing):
              ("C_IN", f"{amplifier['input_capacitor']['plates']} x {amplifier['input_capacitor']['w_um']:g} x "
                       f"{amplifier['input_capacitor']['l_um']:g} um"),
              ("C_FB", f"{amplifier['feedback_capacitor']['w_um']:g} x {amplifier['feedback_capacitor']['l_um']:g} um")]
+    if sizing_file.has_trim(sizing):
+        unit, switch = path["trim_capacitor"], path["trim_switch"]
+        rows_[2:2] = [("trim plate", f"{unit['w_um']:g} x {unit['l_um']:g} um, bit k has 2^k plates"),
+                      ("trim switch", f"W {switch['w_um']:g} um, {switch['ng']} fingers, bit k has 2^k times both")]
+        rows_[1] = ("fixed path capacitor", rows_[1][1])
     return "\n".join(["| Device | Size |", "|---|---|"] + [f"| {device} | {size} |" for device, size in rows_])
+
+
+def format_by_setting(simulated, limits, codes=None):
+    """The worst simulated figure of every rf row at each LO setting, with its corner, side and trim code."""
+    rows_ = simulated_rows(limits)
+    names = [name for _, (name, _, _) in rows_.items()]
+    lines = ["| fLO (GHz) | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
+    for flo in sorted({flo for _, flo in simulated}):
+        setting = {point: figures for point, figures in simulated.items() if point[1] == flo}
+        cells = []
+        for name, (value, where, _, _) in predict.worst_rows(setting, None, None, rows_).items():
+            corner = where.split(",")[0]
+            code = f", code {codes[corner, flo]}" if codes else ""
+            cells.append(f"{value:.2f} ({where.replace(f', {flo / 1e9:g} GHz', '')}{code})")
+        lines.append(f"| {flo / 1e9:g} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
 
 
 def report(command, kept, history, direct, direct_simulated, limits):
@@ -489,7 +530,14 @@ def report(command, kept, history, direct, direct_simulated, limits):
              "figures come from the rf bench on the tile around the option's own `gm1` and `z1_path`, "
              "drawn and extracted with `signoff extract`. The noise figure and the tile area are predicted only.", "",
              "## Miller option", "", format_sizing(kept.optimum.result.sizing), "",
-             format_option(kept.optimum, kept.simulated, limits), "",
+             format_option(kept.optimum, kept.simulated, limits), ""]
+    codes = predict.codes_of(kept.optimum.prediction.rf)
+    if codes:
+        lines += ["Each corner and LO setting runs at the trim code that the equations pick, the code a bandwidth "
+                  "calibration would pick on that chip. The code table of the sizing file:", "",
+                  trim.format_table(trim.code_table(codes)), ""]
+    lines += ["The worst simulated figure of each rf row at each LO setting, with its corner, side and code:", "",
+              format_by_setting(kept.simulated, limits, codes), "",
              "| Round | Margins (row units) | Objective (um2) | Predicted shortfall | Missed on the extracted tile |",
              "|---|---|---|---|---|"]
     for entry in history:

@@ -5,7 +5,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import benches, devices, equations, extracted, measure, netlist, parasitics, spice
+from . import benches, devices, equations, extracted, measure, netlist, parasitics, spice, trim
+from . import sizing as sizing_file
 
 LO_SETTINGS = (0.5e9, 1e9, 2e9)
 NOISE_FREQUENCY = 1e9
@@ -68,7 +69,8 @@ def worst_case(entries, sense):
 VIEWS = ("schematic", "layout-aware")
 
 
-def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, layout=False, table=parasitics.TABLE):
+def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, layout=False, table=parasitics.TABLE,
+               channel_mhz=None):
     """Predicted figures by (corner, fLO), the noise figure by corner, and the tile box.
 
     With layout, the transistors are characterised as drawn and the fitted wiring of the drawn
@@ -76,21 +78,41 @@ def prediction(sizing, corners=tuple(spice.CORNERS), lo_settings=LO_SETTINGS, la
     """
     characterised = devices.characterise(sizing, corners, drawn=layout)
     wiring = parasitics.terms(parasitics.read_table(table), sizing) if layout else None
-    rf, noise, stages = corner_figures(sizing, characterised, wiring, corners, lo_settings)
+    rf, noise, stages = corner_figures(sizing, characterised, wiring, corners, lo_settings, channel_mhz)
     for corner, stage in stages.items():
         print(f"predict: {corner}, {VIEWS[layout]}: self-bias {stage.inverter.bias:.3f} V, Gm {1e3 * stage.inverter.gm:.1f} mS, "
               f"R_on {stage.r_on:.1f} ohm, path capacitor {1e12 * stage.c_path:.2f} pF", flush=True)
     return rf, noise, equations.tile_box(sizing)
 
 
-def corner_figures(sizing, characterised, wiring, corners, lo_settings):
-    """rf figures by (corner, fLO), the noise figure by corner, and the stage of each corner."""
+def corner_figures(sizing, characterised, wiring, corners, lo_settings, channel_mhz=None):
+    """rf figures by (corner, fLO), the noise figure by corner, and the stage of each corner.
+
+    A stage with a trim bank runs each LO setting at the code of the sizing's code table, or at
+    the code trim.pick finds when the sizing has none, and each figure set then holds its code.
+    The noise figure takes the code of the LO setting nearest the noise frequency.
+    """
     rf, noise, stages = {}, {}, {}
     for corner in corners:
         stage = stages[corner] = equations.build_stage(sizing, corner, characterised, wiring)
+        codes = {}
         for flo in lo_settings:
-            rf[corner, flo] = equations.stage_figures(stage, flo)
-        noise[corner] = equations.noise_figure(stage, NOISE_FREQUENCY)
+            if not stage.trim:
+                rf[corner, flo] = equations.stage_figures(stage, flo)
+                continue
+            if "codes" in sizing:
+                codes[flo] = trim.table(sizing, corner, flo)
+                rf[corner, flo] = equations.stage_figures(equations.coded(stage, codes[flo]), flo)
+            elif channel_mhz is None:
+                raise trim.TrimError("a sizing with a trim bank and no code table needs the channel row to pick its codes")
+            else:
+                codes[flo], rf[corner, flo] = trim.pick(stage, flo, channel_mhz)
+            rf[corner, flo] = dict(rf[corner, flo], code=codes[flo])
+        if codes:
+            nearest = min(codes, key=lambda flo: abs(flo - NOISE_FREQUENCY))
+            noise[corner] = equations.noise_figure(equations.coded(stage, codes[nearest]), NOISE_FREQUENCY)
+        else:
+            noise[corner] = equations.noise_figure(stage, NOISE_FREQUENCY)
     return rf, noise, stages
 
 
@@ -167,22 +189,30 @@ def format_prediction(sizing, predictions, limits):
     return "\n".join(lines)
 
 
-def simulation(sizing_path, sizing, corner, lo_settings=LO_SETTINGS, max_step=None):
+def simulation(sizing_path, sizing, corner, lo_settings=LO_SETTINGS, max_step=None, codes=None):
     """rf bench figures of the schematic tile at one corner, one run per LO setting."""
     cells = Path("build/compare/cells")
     netlist.write(sizing_path, cells, cells=("gm1_z1_tile",))
     print(f"compare: {len(lo_settings)} rf runs of the schematic tile at {corner}", flush=True)
-    figures = benches.run_rf("compare", [cells / "gm1_z1_tile.spice"], [(corner, flo) for flo in lo_settings], max_step)
+    points = [(corner, flo) for flo in lo_settings]
+    figures = benches.run_rf("compare", [cells / "gm1_z1_tile.spice"], points, max_step, codes)
     return {flo: figures[corner, flo] for flo in lo_settings}
 
 
-def extracted_simulation(sizing_path, corner, lo_settings=LO_SETTINGS, max_step=None, folder="build/compare/extracted"):
+def extracted_simulation(sizing_path, corner, lo_settings=LO_SETTINGS, max_step=None, folder="build/compare/extracted",
+                         codes=None):
     """rf bench figures of the tile around the sizing's cells as drawn and extracted, one run per LO setting."""
     netlists = extracted.extract(sizing_path, folder)
     print(f"compare: extracted {', '.join(str(path) for path in netlists.values())}", flush=True)
     points = [(corner, flo) for flo in lo_settings]
-    figures = extracted.simulate("compare_extracted", netlists["gm1"], netlists["z1_path"], points, max_step)
+    figures = extracted.simulate("compare_extracted", netlists["gm1"], netlists["z1_path"], points, max_step, codes=codes)
     return {flo: figures[corner, flo] for _, flo in points}
+
+
+def codes_of(rf):
+    """Trim code of each (corner, fLO) point of predicted figures; None when the stage has no bank."""
+    codes = {point: figures["code"] for point, figures in rf.items() if "code" in figures}
+    return codes or None
 
 
 def save_figures(path, sizing_path, view, corner, simulated):

@@ -40,15 +40,16 @@ def units(device, entry):
     width, and the cap_cmim in its area and perimeter. Any size the family cannot give raises
     DeviceError.
     """
-    if device in FINGER_UM:
+    if device in FINGER_UM or device.startswith("trim_switch"):
         finger = entry["w_um"] / entry["ng"]
-        if not math.isclose(finger, FINGER_UM[device], rel_tol=1e-9):
-            raise devices.DeviceError(f"{device}: finger width {finger:g} um is not the unit's {FINGER_UM[device]} um")
+        unit_finger = FINGER_UM.get(device, round(finger, 6))
+        if not math.isclose(finger, unit_finger, rel_tol=1e-9):
+            raise devices.DeviceError(f"{device}: finger width {finger:g} um is not the unit's {unit_finger} um")
         if not math.isclose(entry["l_um"], MOS_L_UM, rel_tol=1e-9):
             raise devices.DeviceError(f"{device}: length {entry['l_um']:g} um is not the unit's {MOS_L_UM} um")
         if entry["ng"] < 2 or entry["ng"] % 2:
             raise devices.DeviceError(f"{device}: {entry['ng']} fingers; only an even count of 2 or more scales")
-        unit_entries = [{"w_um": FINGER_UM[device] * ng, "l_um": MOS_L_UM, "ng": ng} for ng in MOS_UNIT_FINGERS]
+        unit_entries = [{"w_um": round(unit_finger * ng, 6), "l_um": MOS_L_UM, "ng": ng} for ng in MOS_UNIT_FINGERS]
         return unit_entries, mos_features
     if "plates" in entry:
         return [{"w_um": side, "l_um": side, "plates": 1} for side in CMIM_UNIT_SIDES_UM], cmim_features
@@ -94,12 +95,10 @@ class Library:
         """Drawn device figures of a loaded sizing, as devices.characterise(drawn=True) gives them."""
         places, requests = [], []
         for corner in self.corners:
-            for cell, cell_devices in sizing_file.LAYOUT.items():
-                for device in cell_devices:
-                    entry = sizing[cell][device]
-                    unit_entries, features = units(device, entry)
-                    places.append((corner, cell, device, entry, len(unit_entries), weights(unit_entries, features, entry)))
-                    requests += [(device, unit, corner) for unit in unit_entries]
+            for cell, device, entry in sizing_file.device_entries(sizing):
+                unit_entries, features = units(device, entry)
+                places.append((corner, cell, device, entry, len(unit_entries), weights(unit_entries, features, entry)))
+                requests += [(device, unit, corner) for unit in unit_entries]
 
         measured = iter(self.unit_results(requests))
         results = {corner: {cell: {} for cell in sizing_file.LAYOUT} for corner in self.corners}

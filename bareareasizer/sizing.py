@@ -27,6 +27,12 @@ LAYOUT = {
 }
 OPTIONS = ("miller", "direct")
 
+# Trim bank of each path: bit k has 2^k plates of trim_capacitor and a switch 2^k times trim_switch
+TRIM = {"trim_capacitor": CAPACITOR_KEYS, "trim_switch": MOS_KEYS}
+TRIM_BITS = 5
+CODE_CORNERS = ("tt", "slow_hot", "fast_cold", "slow_hot_bcs", "fast_cold_wcs")
+CODE_SETTINGS = ("0.5", "1", "2")
+
 # Auxiliary inverter pair that cancels part of OUT's capacitance, a cell only some sizings carry
 CANCEL = {
     **{f"{stage}_{role}{kind}": MOS_KEYS for stage in ("first", "second") for role in ("", "load_") for kind in ("n", "p")},
@@ -112,7 +118,7 @@ def load(path):
         raise SizingError(f"{path}: not valid JSON ({error.msg}, line {error.lineno})") from None
     if not isinstance(sizing, dict):
         raise SizingError(f"{path}: top level must be an object")
-    unknown = set(sizing) - {"option", "paths", "optimiser", *LAYOUT, *OPTIONAL}
+    unknown = set(sizing) - {"option", "paths", "optimiser", "codes", *LAYOUT, *OPTIONAL}
     if unknown:
         raise SizingError(f"{path}: unknown sections {', '.join(sorted(unknown))}")
 
@@ -120,7 +126,12 @@ def load(path):
         raise SizingError(f"{path}: option must be one of {', '.join(OPTIONS)}")
     if sizing.get("paths") != 8:
         raise SizingError(f"{path}: paths must be 8")
-    cells = {**LAYOUT, **{cell: devices for cell, devices in OPTIONAL.items() if cell in sizing}}
+    path_section = sizing.get("z1_path")
+    if isinstance(path_section, dict) and any(device in path_section for device in TRIM):
+        if not all(device in path_section for device in TRIM):
+            raise SizingError(f"{path}: z1_path needs both {' and '.join(TRIM)} for a trim bank, or neither")
+    cells = devices_of(sizing)
+    cells.update({cell: devices for cell, devices in OPTIONAL.items() if cell in sizing})
     for cell, devices in cells.items():
         if not isinstance(sizing.get(cell), dict):
             raise SizingError(f"{path}: {cell} section is missing")
@@ -131,9 +142,54 @@ def load(path):
             if device not in sizing[cell]:
                 raise SizingError(f"{path}: {cell}.{device} is missing")
             _check_device(path, cell, device, keys, sizing[cell][device])
+    if "codes" in sizing:
+        _check_codes(path, sizing)
     if "optimiser" in sizing:
         _check_optimiser(path, sizing["optimiser"])
     return sizing
+
+
+def has_trim(sizing):
+    return all(device in sizing["z1_path"] for device in TRIM)
+
+
+def devices_of(sizing):
+    """Device groups of a sizing's gm1 and z1_path, the trim bank's included when it has one."""
+    cells = {cell: dict(devices) for cell, devices in LAYOUT.items()}
+    path = sizing.get("z1_path")
+    if isinstance(path, dict) and all(device in path for device in TRIM):
+        cells["z1_path"].update(TRIM)
+    return cells
+
+
+def trim_switch(sizing, bit):
+    """Switch of trim bit: 2^bit times the fingers and width of the sizing's trim_switch."""
+    unit = sizing["z1_path"]["trim_switch"]
+    return {"w_um": round(unit["w_um"] * 2 ** bit, 6), "l_um": unit["l_um"], "ng": int(unit["ng"]) * 2 ** bit}
+
+
+def device_entries(sizing):
+    """(cell, device, entry) of every device to characterise, each trim switch as its own bit."""
+    entries = [(cell, device, sizing[cell][device]) for cell, devices in LAYOUT.items() for device in devices]
+    if has_trim(sizing):
+        entries.append(("z1_path", "trim_capacitor", sizing["z1_path"]["trim_capacitor"]))
+        entries += [("z1_path", f"trim_switch_{bit}", trim_switch(sizing, bit)) for bit in range(TRIM_BITS)]
+    return entries
+
+
+def _check_codes(path, sizing):
+    table = sizing["codes"]
+    if not has_trim(sizing):
+        raise SizingError(f"{path}: a code table needs a trim bank in z1_path")
+    if not isinstance(table, dict) or set(table) != set(CODE_SETTINGS):
+        raise SizingError(f"{path}: codes must hold exactly the LO settings {', '.join(CODE_SETTINGS)} (GHz)")
+    for setting, codes in table.items():
+        if not isinstance(codes, dict) or set(codes) != set(CODE_CORNERS):
+            raise SizingError(f"{path}: codes.{setting} must hold exactly the corners {', '.join(CODE_CORNERS)}")
+        for corner, code in codes.items():
+            if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
+                raise SizingError(f"{path}: codes.{setting}.{corner} must be a whole number from 0 to "
+                                  f"{2 ** TRIM_BITS - 1}, got {code!r}")
 
 
 def _check_optimiser(path, section):
@@ -159,7 +215,7 @@ def dumps(sizing):
     """Text of a sizing file: a device to a line, in the order of LAYOUT."""
     lines = ["{", f'  "option": {json.dumps(sizing["option"])},', f'  "paths": {sizing["paths"]},']
     sections = list(LAYOUT) + [cell for cell in OPTIONAL if cell in sizing]
-    sections += ["optimiser"] if "optimiser" in sizing else []
+    sections += [section for section in ("codes", "optimiser") if section in sizing]
     for number, section in enumerate(sections):
         entries = list(sizing[section].items())
         lines.append(f'  "{section}": {{')

@@ -43,7 +43,7 @@ def main():
         devices = {key: gm1_devices[key] + PATHS * path_devices[key] for key in gm1_devices}
         print(f"ledger: {stop_ns:g} ns rf bench of the {view} tile at 2 GHz, one thread")
         tile = extracted.tile_netlist(gm1, path, root / f"build/ledger/{view}.spice")
-        deck = benches.render("rf", "tt", [tile], dict(benches.RF_CONDITIONS, flo=f"{FLO:g}"), stop=f"{stop_ns:g}n")
+        deck = benches.render("rf", "tt", [tile], dict(benches.RF_CONDITIONS, flo=f"{FLO:g}", code=0), stop=f"{stop_ns:g}n")
         figures = spice.run(f"ledger_{view}", deck, [], timeout=3600)
         seconds = figures["seconds"]
         full = seconds * FULL_NS / stop_ns

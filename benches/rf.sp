@@ -1,9 +1,16 @@
 * rf: six tones from a 50 ohm source, LO running
 .param tone_emf=1m
 
-xdut in out lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 vdd 0 gm1_z1_tile
+xdut in out lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 trim0 trim1 trim2 trim3 trim4 vdd 0 gm1_z1_tile
 vdd vdd 0 {vdd}
 cload out 0 {cload}
+
+* Trim code, bit k of code on TRIMk
+vtrim0 trim0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * Tones below and above fLO, in series with the source resistor
 rsource source in 50

@@ -43,7 +43,7 @@ def main():
         cells = extracted.tile_netlist(netlists["gm1"], netlists["z1_path"], folder / "tile.spice")
         tag = "time_step_extracted"
 
-    parameters = dict(benches.RF_CONDITIONS, flo=f"{args.flo:g}")
+    parameters = dict(benches.RF_CONDITIONS, flo=f"{args.flo:g}", code=0)
     jobs = []
     for step in STEPS_PS:
         deck = benches.render("rf", args.corner, [cells], parameters, max_step=f"{step}p")

@@ -12,7 +12,7 @@ from bareareasizer import sizing as sizing_file  # noqa: E402
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10,
     "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126,
+    "TopVia1": 125, "TopMetal1": 126, "MIM": 36,
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -171,15 +171,17 @@ def label(cell, metal, text, x, y, half=0.5):
     rect(cell, metal, x - half, y - half, x + half, y + half, PIN)
 
 
-def transistor(layout, device, width_um, length_um, fingers, tap_to_even):
+def transistor(layout, device, width_um, length_um, fingers, tap_to_even, name=None, strap_gap=STRAP_GAP):
     """A MOS PCell in its own cell, with its fingers strapped.
 
     The diffusion columns are counted from the left. The even ones, the two outer columns among them, are
     strapped in Metal2 over the lower half of the fingers, and the odd ones over the upper half. The gates
     are joined by a poly bar below the active area, which ends in a Metal1 pad at the left (x < 0), and a
     tap row runs below the gate bar. Returns the cell and its boxes in the cell's coordinates.
+
+    Fingers shorter than about 1.3 um need a strap_gap below the default, so that a Via1 fits on each half.
     """
-    cell = layout.create_cell(f"{device}_strapped_{fingers}")
+    cell = layout.create_cell(name or f"{device}_strapped_{fingers}")
     place(cell, device, {"w": um(width_um), "l": um(length_um), "ng": fingers})
     finger = pya.Region(cell.begin_shapes_rec(layer(layout, "Activ"))).bbox().to_dtype(layout.dbu).top
     pitch = CNT_A + 2 * CNT_F + length_um
@@ -193,13 +195,13 @@ def transistor(layout, device, width_um, length_um, fingers, tap_to_even):
     via_half = V1_A / 2 + GRID
     for column, x in enumerate(columns):
         if column % 2 == 0:
-            low, high = VIA_END_MARGIN, middle - STRAP_GAP - V1_C1
+            low, high = VIA_END_MARGIN, middle - strap_gap - V1_C1
         else:
-            low, high = middle + STRAP_GAP + V1_C1, finger - VIA_END_MARGIN
+            low, high = middle + strap_gap + V1_C1, finger - VIA_END_MARGIN
         via_array(cell, "Via1", pya.DBox(x - via_half, low, x + via_half, high))
         rect(cell, "Metal1", x - V1_A / 2 - V1_C, low - V1_C1, x + V1_A / 2 + V1_C, high + V1_C1)
-    even = rect(cell, "Metal2", 0, -(TAP_GAP + TAP_HEIGHT) if tap_to_even else 0, right, middle - STRAP_GAP)
-    odd = rect(cell, "Metal2", 0, middle + STRAP_GAP, right, finger)
+    even = rect(cell, "Metal2", 0, -(TAP_GAP + TAP_HEIGHT) if tap_to_even else 0, right, middle - strap_gap)
+    odd = rect(cell, "Metal2", 0, middle + strap_gap, right, finger)
 
     # join the gates and bring them to a pad
     gate_left, gate_right = columns[0] + CNT_A / 2 + CNT_F, columns[-1] - CNT_A / 2 - CNT_F

@@ -40,3 +40,67 @@ def test_committed_sizing_draws_each_cell(tmp_path, cell):
     assert result.returncode == 0, result.stderr
     assert out.stat().st_size > 0
     assert f"{cell}:" in result.stdout
+
+
+# Print every port label of a GDS as "NAME LAYER X Y PINNED" and the top cell's box as "BOX L B R T"
+LABEL_READER = """
+import pya
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cell()
+box = top.dbbox()
+print(f"BOX {box.left} {box.bottom} {box.right} {box.top}")
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    if info.datatype != 25:
+        continue
+    pins = pya.Region(top.begin_shapes_rec(layout.layer(info.layer, 2)))
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            point = shape.text.trans.disp
+            pinned = pins.interacting(pya.Region(pya.Box(point, point).enlarged(1, 1))).count() > 0
+            where = point.to_dtype(layout.dbu)
+            print(f"{shape.text.string} {info.layer} {where.x} {where.y} {int(pinned)}")
+"""
+
+
+def labels(tmp_path, gds):
+    """Port labels of a drawn GDS, read with KLayout's own Python."""
+    reader = tmp_path / "labels.py"
+    reader.write_text(LABEL_READER)
+    result = subprocess.run(["klayout", "-zz", "-r", str(reader), "-rd", f"gds={gds}"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    found, box = {}, None
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["BOX"]:
+            box = [float(word) for word in words[1:]]
+        elif len(words) == 5:
+            found.setdefault(words[0], []).append((int(words[1]), float(words[2]), float(words[3]), words[4] == "1"))
+    return found, box
+
+
+def test_trim_sizing_draws_trim_pins(tmp_path):
+    print("z1_path from the trim sizing must label TRIM0..TRIM4 on metal at the cell's edge")
+    out = tmp_path / "z1_path.gds"
+    result = draw("z1_path", CASES / "trim_sizing.json", out)
+    assert result.returncode == 0, result.stderr
+    found, (left, bottom, right, top) = labels(tmp_path, out)
+    print(f"labels: {', '.join(sorted(found))}")
+    for port in ["X", "Y", "LO", "VSS"] + [f"TRIM{bit}" for bit in range(5)]:
+        assert port in found, f"{port} is not labelled"
+        assert all(pinned for *_, pinned in found[port]), f"{port} has no pin shape under its label"
+    for bit in range(5):
+        (metal, x, y, _), = found[f"TRIM{bit}"]
+        assert metal in (8, 10, 30, 50, 67), f"TRIM{bit} is not on Metal1 to Metal5"
+        assert min(x - left, right - x, y - bottom, top - y) < 1.0, f"TRIM{bit} is not at the cell's edge"
+
+
+def test_committed_sizing_has_no_trim_pins(tmp_path):
+    print("z1_path from the committed sizing, which has no trim bank, must carry no TRIM label")
+    out = tmp_path / "z1_path.gds"
+    result = draw("z1_path", SIZING, out)
+    assert result.returncode == 0, result.stderr
+    found, _ = labels(tmp_path, out)
+    assert sorted(found) == ["LO", "VSS", "X", "Y"]

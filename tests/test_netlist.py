@@ -1,6 +1,7 @@
 """Netlist writer and sizing file"""
 
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -61,7 +62,8 @@ def test_committed_sizing_writes_every_cell(tmp_path):
 
 # Tile connections
 
-TILE_PORTS = ["IN", "OUT"] + [f"LO{index}" for index in range(1, 9)] + ["VDD", "VSS"]
+TRIM_PORTS = [f"TRIM{bit}" for bit in range(5)]
+TILE_PORTS = ["IN", "OUT"] + [f"LO{index}" for index in range(1, 9)] + TRIM_PORTS + ["VDD", "VSS"]
 
 
 def subcircuits(text):
@@ -122,6 +124,8 @@ def tile_faults(text, option):
     if len(paths) != 8:
         faults.append(f"{len(paths)} z1_path instances")
     expected = {"X": "IN", "Y": "OUT" if option == "miller" else "VSS", "VSS": "VSS"}
+    if "TRIM0" in cells["z1_path"]["ports"]:
+        expected.update({name: name for name in TRIM_PORTS})
     for name, nets in sorted(paths.items()):
         faults += [f"{name}: {port} on {nets.get(port)}, not {net}"
                    for port, net in expected.items() if nets.get(port) != net]
@@ -255,3 +259,52 @@ def test_path_count_other_than_eight_fails(sizing, write_sizing):
     sizing["paths"] = 7
     with pytest.raises(sizing_file.SizingError, match="paths must be 8"):
         sizing_file.load(write_sizing(sizing))
+
+
+# Trim bank
+
+def test_trim_tile_connects_every_bank(tmp_path):
+    print("tile of the trim sizing: TRIM0 to TRIM4 on every path, bit k with 2^k plates and 2^k times the switch")
+    netlist.write(CASES / "trim_sizing.json", tmp_path)
+    tile = (tmp_path / "gm1_z1_tile.spice").read_text()
+    assert tile_faults(tile, "miller") == []
+    path = subcircuits(tile)["z1_path"]
+    assert path["ports"] == ["X", "Y", "LO"] + TRIM_PORTS + ["VSS"]
+    text = (tmp_path / "z1_path.spice").read_text()
+    for bit in range(5):
+        plates = [name for name, (cell, nets) in path["instances"].items() if cell == "cap_cmim" and nets == ["Y", f"T{bit}"]]
+        assert plates == [f"xtrim_capacitor_{bit}"]
+        assert re.search(rf"xtrim_capacitor_{bit}\n.*\n.*\n\+ w=9.66u l=9.66u m={2 ** bit} ", text)
+        assert path["instances"][f"xtrim_switch_{bit}"] == ("sg13_lv_nmos", ["S", f"TRIM{bit}", f"T{bit}", "VSS"])
+        assert re.search(rf"xtrim_switch_{bit}\n.*\n.*\n\+ w={2 * 2 ** bit}u l=0.13u ng={2 * 2 ** bit} ", text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["z1_path"].pop("trim_switch"), "both trim_capacitor and trim_switch"),
+    (lambda data: data.update(codes={"0.5": {}, "1": {}, "2": {}}), "must hold exactly the corners"),
+    (lambda data: data.update(codes={"1": {}}), "exactly the LO settings"),
+    (lambda data: data.update(codes={flo: {corner: 32 for corner in sizing_file.CODE_CORNERS}
+                                     for flo in sizing_file.CODE_SETTINGS}), "from 0 to 31, got 32"),
+    (lambda data: data.update(codes={flo: {corner: "3" for corner in sizing_file.CODE_CORNERS}
+                                     for flo in sizing_file.CODE_SETTINGS}), "got '3'"),
+])
+def test_garbled_trim_or_code_table_is_refused(write_sizing, change, message):
+    data = json.loads((CASES / "trim_sizing.json").read_text())
+    change(data)
+    with pytest.raises(sizing_file.SizingError, match=message):
+        sizing_file.load(write_sizing(data))
+
+
+def test_code_table_needs_a_bank(write_sizing):
+    data = json.loads(SIZING.read_text())
+    data["codes"] = {flo: {corner: 0 for corner in sizing_file.CODE_CORNERS} for flo in sizing_file.CODE_SETTINGS}
+    with pytest.raises(sizing_file.SizingError, match="needs a trim bank"):
+        sizing_file.load(write_sizing(data))
+
+
+def test_code_table_just_inside_its_range_round_trips(write_sizing):
+    data = json.loads((CASES / "trim_sizing.json").read_text())
+    data["codes"] = {flo: {corner: 31 if corner == "tt" else 0 for corner in sizing_file.CODE_CORNERS}
+                     for flo in sizing_file.CODE_SETTINGS}
+    loaded = sizing_file.load(write_sizing(data))
+    assert sizing_file.dumps(loaded).count('"tt": 31') == 3

@@ -158,7 +158,7 @@ def _settings(**changes):
 
 
 def test_search_stops_at_its_evaluation_count():
-    print("a search of 2 x 7 x (3 + 1) evolution and 5 polish evaluations must make no more")
+    print("a search of 2 x 9 x (3 + 1) evolution and 5 polish evaluations must make no more")
     calls = []
 
     def evaluate(sizing):
@@ -168,7 +168,7 @@ def test_search_stops_at_its_evaluation_count():
     search = optimise.Search("miller", evaluate, _settings(population=2, generations=3, polish_evaluations=5))
     result = search.run()
     print(f"{len(calls)} evaluations of at most {search.limit()}")
-    assert search.limit() == 2 * 7 * 4 + 5
+    assert search.limit() == 2 * 9 * 4 + 5
     assert len(calls) == search.evaluations <= search.limit()
     assert result.evaluations == search.evaluations
 
@@ -359,9 +359,9 @@ def _fake_rounds(monkeypatch, limits, gains):
         values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
         values["path_side_um"] = 40 + number
         result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
-        return optimise.Optimum(option, result, None, dict(margins), 0)
+        return optimise.Optimum(option, result, optimise.Prediction({}, None, None, None), dict(margins), 0)
 
-    def verify(sizing, folder, tag, points, max_step=None):
+    def verify(sizing, folder, tag, points, max_step=None, codes=None):
         calls["verify"] += 1
         gain = gains[int(sizing["z1_path"]["capacitor"]["w_um"]) - 41]
         return {point: _point(gain, gain, -12.0, -12.0, 25.0, 4.0) for point in points}
@@ -401,7 +401,7 @@ def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, 
         result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
         return optimise.Optimum(option, result, optimise.Prediction(None, None, {"area_um2": box}, None), {}, 0)
 
-    def verify(sizing, folder, tag, points, max_step=None):
+    def verify(sizing, folder, tag, points, max_step=None, codes=None):
         verify_calls.append(points)
         return {}
 

@@ -1,5 +1,5 @@
-* cancel_startup: the tile with its auxiliary circuit and every LO input low, from the operating point and after a 1 mV step
-xdut in out 0 0 0 0 0 0 0 0 vdd 0 gm1_z1_tile
+* cancel_startup: the tile with its auxiliary circuit and every LO and TRIM input low, from the operating point and after a 1 mV step
+xdut in out 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 gm1_z1_tile
 vdd vdd 0 {vdd}
 cload out 0 {cload}
 vsource source 0 dc 0 pulse(0 0 1n 20p 20p 1 2)

@@ -1,5 +1,5 @@
-* resistor_only: the tile with every LO input at 0 V, AC gain, S11 and noise
-xdut in out 0 0 0 0 0 0 0 0 vdd 0 gm1_z1_tile
+* resistor_only: the tile with every LO and TRIM input at 0 V, AC gain, S11 and noise
+xdut in out 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 gm1_z1_tile
 vdd vdd 0 {vdd}
 cload out 0 {cload}
 
