@@ -550,6 +550,11 @@ SWITCH_DIFFUSION_UM = 0.38
 SWITCH_END_UM = 0.3
 SWITCH_TO_PLATE_UM = 1.0
 
+# Trim bank of z1_path: unit plates in rows as tall as the fixed plate, beside the switch gap
+BANK_PLATE_SPACE_UM = 0.6
+BANK_GAP_UM = 5.62              # fixed plate to bank, with half a trim switch finger more
+TOP_PLATE_INSET_UM = 0.42
+
 
 def plate_box(w_um, l_um):
     return (w_um + 2 * MIM_ENCLOSURE_UM, l_um + 2 * MIM_ENCLOSURE_UM)
@@ -566,7 +571,24 @@ def cell_boxes(sizing):
     switch = sizing["z1_path"]["switch"]
     plate_w, plate_h = plate_box(capacitor["w_um"], capacitor["l_um"])
     column = SWITCH_MARGIN_UM + SWITCH_END_UM + int(switch["ng"]) * (SWITCH_DIFFUSION_UM + switch["l_um"]) + SWITCH_TO_PLATE_UM
-    return {"gm1": gm1, "z1_path": (column + plate_w, plate_h)}
+    bank = bank_box(sizing)[0] if sizing_file.has_trim(sizing) else 0.0
+    return {"gm1": gm1, "z1_path": (column + plate_w + bank, plate_h)}
+
+
+def bank_grid(sizing):
+    """Rows, columns and pitch (um) of the trim bank's unit plates."""
+    unit = plate_box(sizing["z1_path"]["trim_capacitor"]["w_um"], sizing["z1_path"]["trim_capacitor"]["l_um"])
+    plate_h = plate_box(sizing["z1_path"]["capacitor"]["w_um"], sizing["z1_path"]["capacitor"]["l_um"])[1]
+    pitch = unit[0] + BANK_PLATE_SPACE_UM
+    rows = max(1, int((plate_h + BANK_PLATE_SPACE_UM) / pitch + 1e-6))
+    return rows, math.ceil(trim_plates(sizing) / rows), pitch
+
+
+def bank_box(sizing):
+    """Width added to z1_path by the trim bank and its switch gap, and the bank's own height (um)."""
+    rows, columns, pitch = bank_grid(sizing)
+    finger = sizing["z1_path"]["trim_switch"]["w_um"] / sizing["z1_path"]["trim_switch"]["ng"]
+    return (BANK_GAP_UM + finger / 2 + columns * pitch - BANK_PLATE_SPACE_UM, rows * pitch - BANK_PLATE_SPACE_UM)
 
 
 def tile_box(sizing):
@@ -590,6 +612,14 @@ def tile_box(sizing):
     metal5 = paths * math.prod(plate_box(capacitor["w_um"], capacitor["l_um"])) + gm1_w * gm1_h
     amplifier = sizing["gm1"]
     topmetal1 = paths * sizing["z1_path"]["capacitor"]["w_um"] * sizing["z1_path"]["capacitor"]["l_um"]
+
+    # Count the bank's Metal5 plates and the TopMetal1 sheet over them
+    if sizing_file.has_trim(sizing):
+        unit = sizing["z1_path"]["trim_capacitor"]
+        metal5 += paths * trim_plates(sizing) * math.prod(plate_box(unit["w_um"], unit["l_um"]))
+        rows, columns, pitch = bank_grid(sizing)
+        inset = 2 * (MIM_ENCLOSURE_UM + TOP_PLATE_INSET_UM)
+        topmetal1 += paths * (rows * pitch - BANK_PLATE_SPACE_UM - inset) * (columns * pitch - BANK_PLATE_SPACE_UM - inset)
     for name in ("feedback_capacitor", "input_capacitor"):
         part = amplifier[name]
         topmetal1 += int(part["plates"]) * part["w_um"] * part["l_um"]

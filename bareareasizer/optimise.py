@@ -85,8 +85,11 @@ def _even(value, up):
     return whole + (whole % 2 if up else -(whole % 2))
 
 
-# Trim bank of the Miller option: the unit plate's side and the finger width of its switches
-TRIM_VARIABLES = (Variable("trim_side_um", 5.0, 14.0, 0.1), Variable("trim_finger_um", 0.5, 4.0, 0.5))
+# Trim bank of the Miller option: the unit plate's side and the finger width of its switches. The
+# layout script stacks the five trim switches beside the fixed plate, which needs a plate of 48 um
+# or more, and its straps need fingers of 1 um or more.
+TRIM_VARIABLES = (Variable("trim_side_um", 8.0, 14.0, 0.1), Variable("trim_finger_um", 1.0, 2.0, 0.5))
+FIXED_PLATE_MIN_UM = 48.0
 
 def variables(option):
     """Sizing variables of an option, inside the range of the parasitic fit.
@@ -102,7 +105,7 @@ def variables(option):
     path_high = max(parasitics.PLATE_SIDES) if option == "miller" else DIRECT_PLATE_MAX_UM
     return (
         Variable("switch_fingers", _even(min(switch), True), _even(max(switch), False), 2),
-        Variable("path_side_um", min(parasitics.PLATE_SIDES), path_high, 0.1),
+        Variable("path_side_um", FIXED_PLATE_MIN_UM if option == "miller" else min(parasitics.PLATE_SIDES), path_high, 0.1),
         Variable("nmos_fingers", _even(min(nmos) / parasitics.NMOS_FINGER_UM, True),
                  _even(max(nmos) / parasitics.NMOS_FINGER_UM, False), 2),
         Variable("pmos_fingers", _even(parasitics.PMOS_RATIO * min(nmos) / parasitics.PMOS_FINGER_UM, True),

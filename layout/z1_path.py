@@ -1,6 +1,7 @@
 # Z1 path cell
 
 import math
+import itertools
 import os
 import sys
 
@@ -45,19 +46,41 @@ BANK_CLEARANCE = 0.3
 BRIDGE_HEIGHT = 3.0
 BRIDGE_OVERLAP = 0.1
 
+# Bits along the bank's snake from the bottom left, smallest first, and the first order the switch stack tries
+SNAKE_ORDER = (0, 1, 2, 3, 4)
+STACK_ORDER = (0, 3, 1, 2, 4)
+
 
 def bank_slots(rows, columns):
     """Bit of each (column, row) slot of the trim bank.
 
-    Rows fill from the bottom with the largest bit first. Within a row the smaller bits come first, nearest
-    the switches, so the Metal4 wires that pass under other bits' plates stay short.
+    The plates run in a snake from the bottom left, up each column and down the next. Each bit then
+    holds a run of neighbouring slots, so its plates join as one group, and every bit of two or more
+    columns has a plate in every row, where a wire from its switch can reach it.
     """
-    order = [bit for bit in reversed(range(sizing_file.TRIM_BITS)) for _ in range(2 ** bit)]
-    slots = {}
-    for row in range(rows):
-        for column, bit in enumerate(sorted(order[row * columns:(row + 1) * columns])):
-            slots[(column, row)] = bit
-    return slots
+    order = [bit for bit in SNAKE_ORDER for _ in range(2 ** bit)]
+    snake = [(column, row if column % 2 == 0 else rows - 1 - row) for column in range(columns) for row in range(rows)]
+    return dict(zip(snake, order))
+
+
+def stack(slots, heights, bottom, pitch, plate_height, top, pad_depth):
+    """Order and bottom of the trim switches up the gap, each beside a row that holds a plate of its own bit.
+
+    Returns None when no order fits below top.
+    """
+    rows = {bit: {row for (_, row), owner in slots.items() if owner == bit} for bit in heights}
+    for order in itertools.permutations(STACK_ORDER):
+        placed, below = {}, bottom - TRIM_SWITCH_SPACE
+        for bit in order:
+            y = below + TRIM_SWITCH_SPACE + pad_depth
+            span = (y, y + heights[bit])
+            if span[1] > top or not any(min(span[1], bottom + row * pitch + plate_height)
+                                        - max(span[0], bottom + row * pitch) >= TRIM_WIRE_MIN for row in rows[bit]):
+                break
+            placed[bit], below = y, span[1]
+        else:
+            return list(order), placed
+    return None
 
 
 def joined(slots, bit):
@@ -152,9 +175,14 @@ if trimmed:
         if not joined(slots, bit):
             geometry.fail(f"the plates of trim bit {bit} do not form one group in a {columns} x {rows} bank")
 
+    # find an order of the switches up the gap that reaches every bit's plates
+    heights = {bit: switches[bit][1]["width"] for bit in bits}
+    found = stack(slots, heights, plate.bottom, pitch, unit_plate.height(), plate.top, pad_depth)
+    if found is None:
+        geometry.fail(f"the trim switches do not fit beside the fixed plate next to their own plates in a {columns} x {rows} bank")
+    order, bottoms = found
+
     # give each switch a TRIM track, the lowest switch the track nearest its tap
-    targets = {bit: min(slot for slot, owner in slots.items() if owner == bit) for bit in bits}
-    order = sorted(bits, key=lambda bit: (targets[bit][1], -bit))
     track_left = {bit: tap_right + TRACK_START + index * (TRACK_WIDTH + TRACK_SPACE) for index, bit in enumerate(order)}
     bank_left = geometry.snap(max(track_left.values()) + TRACK_WIDTH + BANK_CLEARANCE)
 
@@ -181,21 +209,19 @@ if trimmed:
         sheet.insert(mim.to_itype(layout.dbu))
     sheet = sheet.sized(round(grow / layout.dbu)).sized(-round((grow + TOP_PLATE_INSET) / layout.dbu))
     top.shapes(geometry.layer(layout, "TopMetal1")).insert(sheet)
-    bridge_top = plates[(0, rows - 1)][1].top - TOP_PLATE_INSET
+    bridge_top = plates[(0, max(row for column, row in plates if column == 0))][1].top - TOP_PLATE_INSET
     geometry.rect(top, "TopMetal1", fixed_top_plate.right - BRIDGE_OVERLAP, bridge_top - BRIDGE_HEIGHT,
                   plates[(0, 0)][1].left + TOP_PLATE_INSET + BRIDGE_OVERLAP, bridge_top)
 
-    # stack the switches up the gap, each level with a plate of its own bit
+    # place the switches up the gap, and wire each to the first plate of its bit in a row its span reaches
     cell_bottom = top.dbbox().bottom
-    below = plate.bottom - TRIM_SWITCH_SPACE
     taps = []
     for bit in order:
         cell, parts = switches[bit]
-        band, mim = plates[targets[bit]]
-        y = max(below + TRIM_SWITCH_SPACE + pad_depth, band.bottom + TRIM_WIRE_MIN - parts["width"])
-        if y > band.top - TRIM_WIRE_MIN or y + parts["width"] > plate.top:
-            geometry.fail(f"trim switch {bit} does not fit beside the fixed plate next to its own plates")
-        below = y + parts["width"]
+        y = bottoms[bit]
+        reached = [slot for slot, owner in slots.items() if owner == bit
+                   and min(y + parts["width"], plates[slot][0].top) - max(y, plates[slot][0].bottom) >= TRIM_WIRE_MIN]
+        band, mim = plates[min(reached)]
         trans = pya.DCplxTrans(1.0, 90, False, switch_x, geometry.snap(y))
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
         drain, source, pad, tap = (parts[key].transformed(trans) for key in ("odd", "even", "pad", "tap"))

@@ -6,6 +6,8 @@ import subprocess
 
 import pytest
 
+from bareareasizer import agreement, equations
+from bareareasizer import sizing as sizing_file
 from conftest import CASES, ROOT, SIZING
 
 CELLS = ("gm1", "z1_path")
@@ -97,10 +99,23 @@ def test_trim_sizing_draws_trim_pins(tmp_path):
         assert min(x - left, right - x, y - bottom, top - y) < 1.0, f"TRIM{bit} is not at the cell's edge"
 
 
-def test_committed_sizing_has_no_trim_pins(tmp_path):
-    print("z1_path from the committed sizing, which has no trim bank, must carry no TRIM label")
+def test_sizing_without_a_bank_has_no_trim_pins(tmp_path):
+    print("z1_path from the hand sizing, which has no trim bank, must carry no TRIM label")
     out = tmp_path / "z1_path.gds"
-    result = draw("z1_path", SIZING, out)
+    result = draw("z1_path", ROOT / "sizing" / "hand.json", out)
     assert result.returncode == 0, result.stderr
     found, _ = labels(tmp_path, out)
     assert sorted(found) == ["LO", "VSS", "X", "Y"]
+
+
+@pytest.mark.parametrize("case", ["trim_sizing.json", "trim_small_plates.json", "trim_large_plates.json"])
+def test_bank_box_against_the_floorplan_model(tmp_path, case):
+    print(f"z1_path with the trim bank of {case}: the drawn box against the floorplan model's, within the cell_box tolerance")
+    out = tmp_path / "z1_path.gds"
+    result = draw("z1_path", CASES / case, out)
+    assert result.returncode == 0, result.stderr
+    _, (left, bottom, right, top) = labels(tmp_path, out)
+    model = equations.cell_boxes(sizing_file.load(CASES / case))["z1_path"]
+    for name, drawn, predicted in (("width", right - left, model[0]), ("height", top - bottom, model[1])):
+        print(f"{name}: drawn {drawn:.2f} um, model {predicted:.2f} um")
+        assert agreement.agrees("cell_box", predicted, drawn)

@@ -217,10 +217,12 @@ def test_every_grid_point_is_a_valid_sizing(option, tmp_path):
 
 
 def test_variables_stay_inside_the_parasitic_fit():
-    print("the Miller option's switch, plate and gm1 ranges must lie inside the fitting set")
+    print("the Miller option's switch, plate, trim and gm1 ranges must lie inside the fitting set and the drawable bank")
     ranges = {variable.name: (variable.value(0), variable.value(variable.steps)) for variable in optimise.variables("miller")}
     assert ranges["switch_fingers"] == (2, 8)
-    assert ranges["path_side_um"] == (40, 72)
+    assert ranges["path_side_um"] == (48, 72)
+    assert ranges["trim_side_um"] == (8, 14)
+    assert ranges["trim_finger_um"] == (1, 2)
     assert 100 <= 15 * ranges["nmos_fingers"][0] and 15 * ranges["nmos_fingers"][1] <= 250
     assert ranges["input_side_um"] == (55, 74)
 
