@@ -463,12 +463,24 @@ def drawn_stage(stage, wiring):
         (GATE, FB): amplifier["G-FB"],
         (DRAIN, FB): amplifier["OUT-FB"],
     }
+    # Share the bank's wiring between its bits by their weight, and hold the TRIM inputs at AC ground
+    trim = stage.trim
+    if trim:
+        total = sum(2 ** bit for bit in range(len(trim)))
+        trim = tuple(replace(bit, c_plate=bit.c_plate + 2 ** index / total * path["Y-T"],
+                             c_s_off=bit.c_s_off + 2 ** index / total * path["S-T"],
+                             c_t_wiring=2 ** index / total * (path["VSS-T"] + path["T-TRIM"] + path["LO-T"]))
+                     for index, bit in enumerate(trim))
+        if miller:
+            terms[OUT, None] += paths * path["Y-TRIM"]
+    bank = path["S-TRIM"] if trim else 0.0
     return replace(
         stage,
+        trim=trim,
         r_on=stage.r_on + wiring["resistance"]["X"] + wiring["resistance"]["S"],
         r_feedback=stage.r_feedback + series["RF_OUT"] + series["FB"],
-        c_switch_drain=stage.c_switch_drain + path["X-VSS"] + path["X-LO"],
-        c_switch_source=stage.c_switch_source + path["S-VSS"] + path["S-LO"],
+        c_switch_drain=stage.c_switch_drain + path["X-VSS"] + path["X-LO"] + (path["X-TRIM"] if trim else 0.0),
+        c_switch_source=stage.c_switch_source + path["S-VSS"] + path["S-LO"] + bank,
         c_switch_bridge=path["X-S"],
         c_path=stage.c_path + path["Y-S"],
         wiring=terms,
@@ -552,7 +564,7 @@ SWITCH_TO_PLATE_UM = 1.0
 
 # Trim bank of z1_path: unit plates in rows as tall as the fixed plate, beside the switch gap
 BANK_PLATE_SPACE_UM = 0.6
-BANK_GAP_UM = 5.62              # fixed plate to bank, with half a trim switch finger more
+BANK_GAP_UM = 5.62              # fixed plate to bank, with half the widest trim switch finger more
 TOP_PLATE_INSET_UM = 0.42
 
 
@@ -587,7 +599,7 @@ def bank_grid(sizing):
 def bank_box(sizing):
     """Width added to z1_path by the trim bank and its switch gap, and the bank's own height (um)."""
     rows, columns, pitch = bank_grid(sizing)
-    finger = sizing["z1_path"]["trim_switch"]["w_um"] / sizing["z1_path"]["trim_switch"]["ng"]
+    finger = max(entry["w_um"] / entry["ng"] for entry in (sizing_file.trim_switch(sizing, bit) for bit in range(sizing_file.TRIM_BITS)))
     return (BANK_GAP_UM + finger / 2 + columns * pitch - BANK_PLATE_SPACE_UM, rows * pitch - BANK_PLATE_SPACE_UM)
 
 

@@ -92,11 +92,11 @@ def path_module(path, trim):
         return z1_path
 
     # Switch bit k's plates onto S, the switch's channel at S's DC level of 0 V so it gets the whole gate drive
-    unit_switch, unit_plate = path["trim_switch"], path["trim_capacitor"]
+    unit_plate = path["trim_capacitor"]
     for bit in range(sizing_file.TRIM_BITS):
         weight = 2 ** bit
         plate_node = z1_path.add(h.Signal(), name=f"T{bit}")
-        entry = {"w_um": unit_switch["w_um"] * weight, "l_um": unit_switch["l_um"], "ng": unit_switch["ng"] * weight}
+        entry = sizing_file.trim_switch({"z1_path": path}, bit)
         z1_path.add(LV_NMOS(mos(entry))(d=node, g=port[f"TRIM{bit}"], s=plate_node, b=port["VSS"]), name=f"trim_switch_{bit}")
 
         # Give the bit's unit plates as one instance of multiplicity 2^k, which LVS matches to the drawn plates in parallel

@@ -23,12 +23,16 @@ BUILD = Path("build/parasitics")
 MIM_C = 0.6
 
 # Nets of each cell, as the extracted netlists name them; every other net counts as OTHER
-NETS = {"z1_path": ("X", "Y", "S", "LO", "VSS"), "gm1": ("IN", "OUT", "G", "FB", "VDD", "VSS")}
+NETS = {"z1_path": ("X", "Y", "S", "LO", "VSS", "T", "TRIM"), "gm1": ("IN", "OUT", "G", "FB", "VDD", "VSS")}
 OTHER = "OTHER"
+
+# Nets of the trim bank, one of each per bit, lumped as T and TRIM; a cell without a bank has neither
+BANK_NETS = {"T": re.compile(r"^T\d+$"), "TRIM": re.compile(r"^TRIM\d+$")}
 
 # Node pairs of the table, each named in the order of NETS
 PAIRS = {
-    "z1_path": ("S-VSS", "X-S", "Y-S", "Y-VSS", "X-VSS", "LO-VSS", "X-LO", "S-LO", "Y-LO", "X-Y"),
+    "z1_path": ("S-VSS", "X-S", "Y-S", "Y-VSS", "X-VSS", "LO-VSS", "X-LO", "S-LO", "Y-LO", "X-Y",
+                "S-T", "Y-T", "VSS-T", "LO-T", "S-TRIM", "X-TRIM", "Y-TRIM", "T-TRIM", "VSS-TRIM", "LO-TRIM"),
     "gm1": ("IN-VSS", "IN-VDD", "OUT-VSS", "OUT-VDD", "G-VSS", "G-VDD", "IN-G", "IN-FB", "FB-VSS",
             "FB-VDD", "OUT-G", "IN-OUT", "G-FB", "OUT-FB"),
 }
@@ -46,7 +50,8 @@ GROUPS = (("z1_path", PAIRS["z1_path"], "capacitance_f"), ("gm1", PAIRS["gm1"], 
 
 # Features of the fit, as functions of a sizing
 FEATURES = {
-    "z1_path": ("one", "switch_w_um", "plate_area_um2", "plate_perimeter_um"),
+    "z1_path": ("one", "switch_w_um", "plate_area_um2", "plate_perimeter_um",
+                "trim_switch_w_um", "trim_plate_area_um2", "trim_plate_perimeter_um"),
     "gm1": ("one", "inverter_w_um", "input_plate_area_um2", "feedback_plate_area_um2"),
     "resistance": ("one", "per_switch_w"),
     "gm1_resistance": ("one", "per_inverter_w", "input_plate_length_um"),
@@ -70,9 +75,19 @@ GM1_SET = (
     (200, 60, 72),
 )
 
+# Trim banks of the fitting set: switch W, fixed plate side, unit trim plate side and trim finger width (um)
+BANK_SET = (
+    (24, 48, 8.0, 1.0),
+    (48, 56, 11.0, 2.0),
+    (96, 64, 14.0, 1.5),
+    (24, 72, 10.0, 2.0),
+    (48, 48, 14.0, 1.0),
+    (96, 72, 8.0, 1.5),
+)
+
 # Sizings outside the fitting set, for the check of the fit: a switch with an odd and one with an
-# even finger count, and one gm1
-HELD_OUT = {"z1_path": ((36, 64), (72, 64)), "gm1": ((180, 65, 60),)}
+# even finger count, two trim banks, and one gm1
+HELD_OUT = {"z1_path": ((36, 64), (72, 64)), "bank": ((36, 60, 9.5, 1.5), (72, 52, 12.5, 1.0)), "gm1": ((180, 65, 60),)}
 
 
 class ParasiticError(ValueError):
@@ -85,9 +100,14 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 def net(node, nets):
-    """The net a piece of an extracted node belongs to."""
+    """The net a piece of an extracted node belongs to, every bit's T and TRIM lumped."""
     name = node.split("__")[0].upper()
-    return name if name in nets else OTHER
+    if name in nets:
+        return name
+    for lumped_name, pattern in BANK_NETS.items():
+        if lumped_name in nets and pattern.match(name):
+            return lumped_name
+    return OTHER
 
 
 def read_netlist(path):
@@ -228,10 +248,12 @@ def resistance_between(resistors, first, second):
 
 def switch_wiring(resistors, devices, nets=NETS["z1_path"]):
     """Wiring resistance of each side of the path switch: X port to the X diffusions, S plate to the S diffusions."""
-    mos = [nodes for model, nodes in devices if model.startswith("sg13_lv_")]
-    plates = [nodes for model, nodes in devices if model == "cap_cmim"]
+    # Take the switch from X and the fixed plate on S, leaving out the trim bank's switches and plates
+    mos = [nodes for model, nodes in devices if model.startswith("sg13_lv_")
+           and any(net(node, nets) == "X" for node in (nodes[0], nodes[2]))]
+    plates = [nodes for model, nodes in devices if model == "cap_cmim" and any(net(node, nets) == "S" for node in nodes)]
     if not mos or len(plates) != 1:
-        raise ParasiticError("a z1_path netlist needs the switch and exactly one path capacitor")
+        raise ParasiticError("a z1_path netlist needs the switch and exactly one path capacitor on S")
     ends = {side: {node for nodes in mos for node in (nodes[0], nodes[2]) if net(node, nets) == side} for side in SIDES}
     plate_s = [node for node in plates[0] if net(node, nets) == "S"]
     if not plate_s or not ends["X"] or not ends["S"]:
@@ -275,7 +297,7 @@ def reduce(path, cell):
     resistors, capacitors, devices = read_netlist(path)
     pairs = lumped(capacitors, NETS[cell])
     present = {net(node, NETS[cell]) for a, b, _ in capacitors for node in (a, b)}
-    missing = [name for name in NETS[cell] if name not in present]
+    missing = [name for name in NETS[cell] if name not in present and name not in BANK_NETS]
     if missing:
         raise ParasiticError(f"{path}: no capacitance on {', '.join(missing)}, so this is not an extracted {cell}")
     result = {"capacitance": {key: pairs.get(key, 0.0) for key in PAIRS[cell]},
@@ -296,7 +318,14 @@ def features(sizing, group):
     if group == "z1_path":
         path = sizing["z1_path"]
         area, perimeter = plate(path["capacitor"])
-        return {"one": 1.0, "switch_w_um": path["switch"]["w_um"], "plate_area_um2": area, "plate_perimeter_um": perimeter}
+        values = {"one": 1.0, "switch_w_um": path["switch"]["w_um"], "plate_area_um2": area, "plate_perimeter_um": perimeter,
+                  "trim_switch_w_um": 0.0, "trim_plate_area_um2": 0.0, "trim_plate_perimeter_um": 0.0}
+        if sizing_file.has_trim(sizing):
+            unit_area, unit_perimeter = plate(path["trim_capacitor"])
+            plates = 2 ** sizing_file.TRIM_BITS - 1
+            values.update(trim_switch_w_um=plates * path["trim_switch"]["w_um"], trim_plate_area_um2=plates * unit_area,
+                          trim_plate_perimeter_um=plates * unit_perimeter)
+        return values
     if group == "gm1":
         amplifier = sizing["gm1"]
         return {"one": 1.0, "inverter_w_um": amplifier["nmos"]["w_um"] + amplifier["pmos"]["w_um"],
@@ -336,9 +365,18 @@ def gm1_sizing(base, nmos_w, feedback_side, input_side):
     return sizing
 
 
-def _members(base, paths, amplifiers):
-    """(name, cell, sizing) of each (switch W, plate side) of z1_path and (nmos W, plate sides) of gm1."""
+def bank_sizing(base, switch_w, side, unit_side, finger):
+    sizing = path_sizing(base, switch_w, side)
+    sizing["z1_path"]["trim_capacitor"] = {"w_um": unit_side, "l_um": unit_side, "plates": 1}
+    sizing["z1_path"]["trim_switch"] = {"w_um": 2 * finger, "l_um": sizing["z1_path"]["switch"]["l_um"], "ng": 2}
+    return sizing
+
+
+def _members(base, paths, amplifiers, banks=()):
+    """(name, cell, sizing) of each (switch W, plate side) of z1_path, each trim bank and (nmos W, plate sides) of gm1."""
     members = [(f"z1_path_w{switch_w}_c{side}", "z1_path", path_sizing(base, switch_w, side)) for switch_w, side in paths]
+    members += [(f"z1_path_w{switch_w}_c{side}_t{unit:g}_f{finger:g}", "z1_path", bank_sizing(base, switch_w, side, unit, finger))
+                for switch_w, side, unit, finger in banks]
     members += [(f"gm1_n{nmos_w}_fb{feedback}_in{inputs}", "gm1", gm1_sizing(base, nmos_w, feedback, inputs))
                 for nmos_w, feedback, inputs in amplifiers]
     return members
@@ -346,12 +384,12 @@ def _members(base, paths, amplifiers):
 
 def fitting_set(base):
     """(name, cell, sizing) of every member of the fitting set."""
-    return _members(base, [(switch_w, side) for switch_w in SWITCH_WIDTHS for side in PLATE_SIDES], GM1_SET)
+    return _members(base, [(switch_w, side) for switch_w in SWITCH_WIDTHS for side in PLATE_SIDES], GM1_SET, BANK_SET)
 
 
 def held_out(base):
     """(name, cell, sizing) of the sizings that check the fit."""
-    return _members(base, HELD_OUT["z1_path"], HELD_OUT["gm1"])
+    return _members(base, HELD_OUT["z1_path"], HELD_OUT["gm1"], HELD_OUT["bank"])
 
 
 def extract_member(name, cell, sizing, folder=BUILD):

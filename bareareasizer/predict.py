@@ -205,7 +205,9 @@ def extracted_simulation(sizing_path, corner, lo_settings=LO_SETTINGS, max_step=
     netlists = extracted.extract(sizing_path, folder)
     print(f"compare: extracted {', '.join(str(path) for path in netlists.values())}", flush=True)
     points = [(corner, flo) for flo in lo_settings]
-    figures = extracted.simulate("compare_extracted", netlists["gm1"], netlists["z1_path"], points, max_step, codes=codes)
+    tile = netlist.write(sizing_path, Path(folder) / "tile", cells=("gm1_z1_tile",))[0]
+    figures = extracted.simulate("compare_extracted", netlists["gm1"], netlists["z1_path"], points, max_step, tile=tile,
+                                 codes=codes)
     return {flo: figures[corner, flo] for _, flo in points}
 
 

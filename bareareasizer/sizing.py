@@ -30,6 +30,7 @@ OPTIONS = ("miller", "direct")
 # Trim bank of each path: bit k has 2^k plates of trim_capacitor and a switch 2^k times trim_switch
 TRIM = {"trim_capacitor": CAPACITOR_KEYS, "trim_switch": MOS_KEYS}
 TRIM_BITS = 5
+TRIM_FINGERS = 4
 CODE_CORNERS = ("tt", "slow_hot", "fast_cold", "slow_hot_bcs", "fast_cold_wcs")
 CODE_SETTINGS = ("0.5", "1", "2")
 
@@ -163,9 +164,13 @@ def devices_of(sizing):
 
 
 def trim_switch(sizing, bit):
-    """Switch of trim bit: 2^bit times the fingers and width of the sizing's trim_switch."""
+    """Switch of trim bit: 2^bit times the width of the sizing's trim_switch, its fingers doubled up to TRIM_FINGERS.
+
+    Past TRIM_FINGERS the fingers widen instead, which keeps the extracted netlist small.
+    """
     unit = sizing["z1_path"]["trim_switch"]
-    return {"w_um": round(unit["w_um"] * 2 ** bit, 6), "l_um": unit["l_um"], "ng": int(unit["ng"]) * 2 ** bit}
+    return {"w_um": round(unit["w_um"] * 2 ** bit, 6), "l_um": unit["l_um"],
+            "ng": min(int(unit["ng"]) * 2 ** bit, max(TRIM_FINGERS, int(unit["ng"])))}
 
 
 def device_entries(sizing):

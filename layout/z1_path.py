@@ -66,18 +66,22 @@ def bank_slots(rows, columns):
 def stack(slots, heights, bottom, pitch, plate_height, top, pad_depth):
     """Order and bottom of the trim switches up the gap, each beside a row that holds a plate of its own bit.
 
+    Each switch takes the lowest row of its bit that it can still reach above the switch below it.
     Returns None when no order fits below top.
     """
-    rows = {bit: {row for (_, row), owner in slots.items() if owner == bit} for bit in heights}
+    rows = {bit: sorted({row for (_, row), owner in slots.items() if owner == bit}) for bit in heights}
     for order in itertools.permutations(STACK_ORDER):
         placed, below = {}, bottom - TRIM_SWITCH_SPACE
         for bit in order:
-            y = below + TRIM_SWITCH_SPACE + pad_depth
-            span = (y, y + heights[bit])
-            if span[1] > top or not any(min(span[1], bottom + row * pitch + plate_height)
-                                        - max(span[0], bottom + row * pitch) >= TRIM_WIRE_MIN for row in rows[bit]):
+            lowest = below + TRIM_SWITCH_SPACE + pad_depth
+            for row in rows[bit]:
+                band_bottom = bottom + row * pitch
+                y = max(lowest, band_bottom + TRIM_WIRE_MIN + geometry.GRID - heights[bit])
+                if y <= band_bottom + plate_height - TRIM_WIRE_MIN and y + heights[bit] <= top:
+                    break
+            else:
                 break
-            placed[bit], below = y, span[1]
+            placed[bit], below = y, y + heights[bit]
         else:
             return list(order), placed
     return None
@@ -158,7 +162,7 @@ if trimmed:
         entry = sizing_file.trim_switch(sizing, bit)
         switches[bit] = geometry.transistor(layout, "nmos", entry["w_um"], entry["l_um"], entry["ng"],
                                             tap_to_even=False, name=f"trim_switch_{bit}", strap_gap=TRIM_STRAP_GAP)
-    finger = switches[0][1]["finger"]
+    finger = max(parts["finger"] for _, parts in switches.values())
     pad_depth = -switches[0][1]["pad"].left
     switch_x = plate.right + TRIM_STRAP_CLEARANCE + finger / 2 - TRIM_STRAP_GAP
     tap_right = switch_x - switches[0][1]["tap"].bottom
@@ -220,7 +224,7 @@ if trimmed:
         cell, parts = switches[bit]
         y = bottoms[bit]
         reached = [slot for slot, owner in slots.items() if owner == bit
-                   and min(y + parts["width"], plates[slot][0].top) - max(y, plates[slot][0].bottom) >= TRIM_WIRE_MIN]
+                   and min(y + parts["width"], plates[slot][0].top) - max(y, plates[slot][0].bottom) >= TRIM_WIRE_MIN - 1e-6]
         band, mim = plates[min(reached)]
         trans = pya.DCplxTrans(1.0, 90, False, switch_x, geometry.snap(y))
         top.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -229,6 +233,8 @@ if trimmed:
 
         # take the drain (S) up into the fixed plate's Metal5 edge
         geometry.stack(top, drain, "Metal2", "Metal5")
+        if drain.right > plate.right:
+            geometry.rect(top, "Metal5", plate.right - TRIM_STRAP_CLEARANCE, drain.bottom, drain.right, drain.top)
 
         # take the source (Tk) on Metal4 to the edge of its nearest plate
         geometry.stack(top, source, "Metal2", "Metal4")

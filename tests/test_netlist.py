@@ -264,7 +264,7 @@ def test_path_count_other_than_eight_fails(sizing, write_sizing):
 # Trim bank
 
 def test_trim_tile_connects_every_bank(tmp_path):
-    print("tile of the trim sizing: TRIM0 to TRIM4 on every path, bit k with 2^k plates and 2^k times the switch")
+    print("tile of the trim sizing: TRIM0 to TRIM4 on every path, bit k with 2^k plates and 2^k times the switch width")
     netlist.write(CASES / "trim_sizing.json", tmp_path)
     tile = (tmp_path / "gm1_z1_tile.spice").read_text()
     assert tile_faults(tile, "miller") == []
@@ -276,7 +276,7 @@ def test_trim_tile_connects_every_bank(tmp_path):
         assert plates == [f"xtrim_capacitor_{bit}"]
         assert re.search(rf"xtrim_capacitor_{bit}\n.*\n.*\n\+ w=9.66u l=9.66u m={2 ** bit} ", text)
         assert path["instances"][f"xtrim_switch_{bit}"] == ("sg13_lv_nmos", ["S", f"TRIM{bit}", f"T{bit}", "VSS"])
-        assert re.search(rf"xtrim_switch_{bit}\n.*\n.*\n\+ w={2 * 2 ** bit}u l=0.13u ng={2 * 2 ** bit} ", text)
+        assert re.search(rf"xtrim_switch_{bit}\n.*\n.*\n\+ w={2 * 2 ** bit}u l=0.13u ng={min(2 * 2 ** bit, 4)} ", text)
 
 
 @pytest.mark.parametrize("change, message", [

@@ -108,8 +108,8 @@ def test_pairs_are_named_in_net_order():
 def _rows(coefficients, group, sizes):
     base = json.loads(HAND.read_text())
     rows = []
-    for switch_w, side in sizes:
-        sizing = parasitics.path_sizing(base, switch_w, side)
+    for size in sizes:
+        sizing = parasitics.path_sizing(base, *size) if len(size) == 2 else parasitics.bank_sizing(base, *size)
         values = parasitics.features(sizing, group)
         vector = np.array([values[name] for name in parasitics.FEATURES[group]])
         rows.append((sizing, {"S-VSS": float(np.dot(coefficients, vector))}))
@@ -118,16 +118,17 @@ def _rows(coefficients, group, sizes):
 
 def test_fit_recovers_known_coefficients():
     print("a fit to values made from known coefficients must return them")
-    known = [1e-15, 2e-17, 7e-18, 3e-17]
-    rows = _rows(known, "z1_path", [(24, 40), (48, 56), (96, 72), (48, 40), (24, 72)])
+    known = [1e-15, 2e-17, 7e-18, 3e-17, 5e-17, 4e-18, 2e-17]
+    rows = _rows(known, "z1_path", [(24, 40), (48, 56), (96, 72), (48, 40), (24, 72),
+                                    (24, 48, 8.0, 1.0), (48, 56, 11.0, 2.0), (96, 64, 14.0, 1.5), (24, 72, 10.0, 2.0)])
     coefficients, residuals = parasitics.fit(rows, "z1_path", ["S-VSS"])
     assert coefficients["S-VSS"] == pytest.approx(known, rel=1e-6)
     assert residuals["S-VSS"] < 1e-24
 
 
 def test_fit_with_too_few_sizings_fails():
-    print("three sizings cannot fit four coefficients")
-    rows = _rows([1e-15, 0, 0, 0], "z1_path", [(24, 40), (48, 56), (96, 72)])
+    print("six sizings cannot fit seven coefficients")
+    rows = _rows([1e-15, 0, 0, 0, 0, 0, 0], "z1_path", [(24, 40), (48, 56), (96, 72), (48, 40), (24, 72), (24, 48, 8.0, 1.0)])
     with pytest.raises(parasitics.ParasiticError, match="cannot fit"):
         parasitics.fit(rows, "z1_path", ["S-VSS"])
 
@@ -147,7 +148,7 @@ def test_committed_table_names_its_generator_and_reads():
 @pytest.mark.parametrize("case, message", [
     ("no_such_table.toml", "cannot read"),
     ("parasitics_table_garbled.toml", "not valid TOML"),
-    ("parasitics_table_text_value.toml", "needs 4 numbers"),
+    ("parasitics_table_text_value.toml", "needs 7 numbers"),
     ("parasitics_table_other_features.toml", "other features"),
     ("parasitics_table_without_gm1_wiring.toml", r"\[gm1_resistance\] is missing"),
 ])
@@ -190,8 +191,11 @@ def held_out(tmp_path_factory):
             for (name, cell, sizing), reduction in zip(members, reductions)}
 
 
-HELD_OUT_NODES = [("z1_path_w36_c64", node) for node in parasitics.NETS["z1_path"]] + \
-                 [("z1_path_w72_c64", node) for node in parasitics.NETS["z1_path"]] + \
+PATH_NODES = [node for node in parasitics.NETS["z1_path"] if node not in parasitics.BANK_NETS]
+BANK_MEMBERS = ("z1_path_w36_c60_t9.5_f1.5", "z1_path_w72_c52_t12.5_f1")
+HELD_OUT_NODES = [("z1_path_w36_c64", node) for node in PATH_NODES] + \
+                 [("z1_path_w72_c64", node) for node in PATH_NODES] + \
+                 [(member, node) for member in BANK_MEMBERS for node in parasitics.NETS["z1_path"]] + \
                  [("gm1_n180_fb65_in60", node) for node in parasitics.NETS["gm1"]]
 
 
