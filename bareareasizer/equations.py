@@ -112,6 +112,7 @@ class TrimBit:
     c_s_off: float
     c_t_off: float
     c_t_wiring: float = 0.0
+    c_s_t: float = 0.0
 
 
 @dataclass
@@ -399,7 +400,11 @@ def build_stage(sizing, corner, devices, wiring=None):
 
 
 def trim_bank(path):
-    """Bits of the trim bank from the characterised z1_path devices, the gate at VDD when on and at 0 V when off."""
+    """Bits of the trim bank from the characterised z1_path devices, the gate at VDD when on and at 0 V when off.
+
+    The layout puts S on the inner diffusion columns of each trim switch and its plate node on the outer
+    ones, which the drawn characterisation calls the source and the drain.
+    """
     bits = []
     for bit in range(sizing_file.TRIM_BITS):
         switch = path[f"trim_switch_{bit}"]
@@ -407,8 +412,8 @@ def trim_bank(path):
             c_plate=2 ** bit * path["trim_capacitor"]["capacitance"],
             r_on=1 / _at(switch, "gon", VDD),
             c_s_on=_at(switch, "c_drain", VDD) + _at(switch, "c_source", VDD),
-            c_s_off=_at(switch, "c_drain", 0.0),
-            c_t_off=_at(switch, "c_source", 0.0),
+            c_s_off=_at(switch, "c_source", 0.0),
+            c_t_off=_at(switch, "c_drain", 0.0),
         ))
     return tuple(bits)
 
@@ -420,6 +425,7 @@ def coded(stage, code):
     to S, and its switch resistance to R_on weighted by the square of its share of the capacitor.
     An off bit leaves its switch's drain on S, and its plates in series with the plate node's own
     capacitance from Y to ground, which loads OUT in the Miller option and nothing in the direct one.
+    Its plate node then follows Y through the plates, so the wiring from S to it joins the path capacitor.
     """
     if not stage.trim:
         raise EquationError(f"{stage.corner}: the sizing has no trim bank to set")
@@ -429,7 +435,7 @@ def coded(stage, code):
         raise EquationError(f"{stage.corner}: trim code must be a whole number from 0 to {2 ** len(stage.trim) - 1}, got {code!r}")
     on = [bit for index, bit in enumerate(stage.trim) if code >> index & 1]
     off = [bit for index, bit in enumerate(stage.trim) if not code >> index & 1]
-    c_path = stage.c_path + sum(bit.c_plate for bit in on)
+    c_path = stage.c_path + sum(bit.c_plate for bit in on) + sum(bit.c_s_t for bit in off)
     r_on = stage.r_on + sum((bit.c_plate / c_path) ** 2 * bit.r_on for bit in on)
     c_source = stage.c_switch_source + sum(bit.c_s_on + bit.c_t_wiring for bit in on) + sum(bit.c_s_off for bit in off)
     floating = sum(bit.c_plate * (bit.c_t_off + bit.c_t_wiring) / (bit.c_plate + bit.c_t_off + bit.c_t_wiring) for bit in off)
@@ -468,7 +474,7 @@ def drawn_stage(stage, wiring):
     if trim:
         total = sum(2 ** bit for bit in range(len(trim)))
         trim = tuple(replace(bit, c_plate=bit.c_plate + 2 ** index / total * path["Y-T"],
-                             c_s_off=bit.c_s_off + 2 ** index / total * path["S-T"],
+                             c_s_t=2 ** index / total * path["S-T"],
                              c_t_wiring=2 ** index / total * (path["VSS-T"] + path["T-TRIM"] + path["LO-T"]))
                      for index, bit in enumerate(trim))
         if miller:

@@ -389,6 +389,46 @@ def test_layout_aware_prediction_holds_the_extracted_tile(layout_prediction, row
     assert agreement.agrees(name, predicted, simulated)
 
 
+# Held-out trim bank at its all-off and all-on codes, against its extracted tile
+
+BANK_CODES = {0: CASES / "bank_held_out_code0.json", 31: CASES / "bank_held_out_code31.json"}
+
+
+@pytest.fixture(scope="module")
+def bank_predictions():
+    predictions = {}
+    for code, path in BANK_CODES.items():
+        rf, _, _ = predict.prediction(sizing_file.load(path), corners=("tt",), lo_settings=(0.5e9, 1e9), layout=True,
+                                      table=ROOT / parasitics.TABLE)
+        predictions[code] = rf
+    return predictions
+
+
+BANK_OFF = pytest.mark.xfail(strict=True, reason="listed miss: with every trim switch off the model puts the bank's "
+                             "plate nodes on OUT through the plates and reads the centre shift high, so the band "
+                             "is too narrow (the schematic tile shows it too)")
+BANK_ON = pytest.mark.xfail(strict=True, reason="listed miss: with every trim switch on, the model folds each switch "
+                            "into R_on by its share of the capacitor, which misses once R C of the largest bit nears "
+                            "the LO's on-time")
+BANK_CASES = [(code, flo, row, name) for code in sorted(BANK_CODES) for flo in (0.5e9, 1e9)
+              for row, name in (("gain_db", "gain"), ("s11_db", "s11"), ("rejection_db", "rejection"), ("bw_mhz", "bandwidth"))]
+BANK_MISSES = {(0, 1e9, "s11_db"): BANK_OFF, (0, 1e9, "rejection_db"): BANK_OFF, (0, 0.5e9, "bw_mhz"): BANK_OFF,
+               (0, 1e9, "bw_mhz"): BANK_OFF, (31, 0.5e9, "rejection_db"): BANK_ON, (31, 1e9, "rejection_db"): BANK_ON,
+               (31, 1e9, "bw_mhz"): BANK_ON}
+
+
+@pytest.mark.parametrize("code, flo, row, name", [
+    pytest.param(*case, marks=BANK_MISSES[case[:3]]) if case[:3] in BANK_MISSES else case for case in BANK_CASES])
+def test_layout_aware_bank_holds_its_extracted_tile(bank_predictions, code, flo, row, name):
+    case = json.loads((CASES / f"extracted_bank_code{code}_tt.json").read_text())
+    assert case["made_by"] == f"bareareasizer compare --sizing tests/cases/bank_held_out_code{code}.json --view extracted --corner tt"
+    simulated = case["figures"][f"{flo / 1e9:g}"][row]
+    predicted = bank_predictions[code]["tt", flo][row]
+    print(f"held-out bank at code {code}, tt, {flo / 1e9:g} GHz, worse side: " + agreement.describe(name, predicted, simulated))
+    assert bank_predictions[code]["tt", flo]["code"] == code
+    assert agreement.agrees(name, predicted, simulated)
+
+
 def test_extracted_case_names_its_run():
     print("the extracted-tile case must name the command that made it")
     case = json.loads(EXTRACTED_CASE.read_text())

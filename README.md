@@ -30,8 +30,11 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
 | `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
 | `benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
-| `benches/centre_shift.py STUDY` | screens an attempt on the centre shift with ideal elements: `trim`, `current`, `resized`, `cancel` or `inductor` |
+| `benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel` or `inductor` with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
+| `benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |
 | `benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
+
+A sizing file holds one entry per device. The Miller option's `z1_path` also holds a trim bank, `trim_capacitor` (the unit plate) and `trim_switch` (the switch of the least bit), and the file then carries a code table, `codes`, with the trim code of every LO setting and corner. Bit k of a code switches 2^k unit plates onto the path capacitor, through the input TRIMk of `z1_path` and of the tile. The table holds the codes that a bandwidth calibration would pick on each chip, and every bench that runs the tile sets them.
 
 Device results are cached under `build/devices/`, and every ngspice run has its own folder `build/runs/NAME/pPID-COUNT`, so two commands may run at once in one checkout. Runs share out over the smaller of the usable cores and the free memory over 4 GB, one thread each.
 

@@ -431,6 +431,40 @@ The committed design's rows come from `bareareasizer predict` and `bareareasizer
 
 The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
 
+## Trimmed path capacitor
+
+Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit bank of unit plates. Bit k puts 2^k unit plates (`trim_capacitor`) on the path through its own sg13_lv_nmos trim switch, whose width is 2^k times that of the least bit (`trim_switch`), its fingers doubled up to four and widened after that, which keeps the extracted bank at 18 trim fingers a path. The static inputs TRIM0 to TRIM4 are ports of `z1_path` and of the tile and are shared by all eight paths. Each trim switch sits between S and its bit's plates, whose Metal5 bottom plates form the node Tk, and the TopMetal1 top plates join Y. S sits at the DC level of IN (0 V), so a switch there gets the whole 1.2 V of gate drive, where one at OUT's level (about 0.55 V) would get 0.65 V. The screen of the centre-shift study (section Centre shift) asked for codes from 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %, so the bank spans 31 steps of the least bit, and the optimiser sizes the unit plate and with it the step.
+
+| Port | Direction | Function |
+|---|---|---|
+| X, Y | analog | path from IN to OUT (Miller) |
+| LO | input | phase of the LO that turns the path switch on |
+| TRIM0 to TRIM4 | static input | bit k at VDD switches 2^k unit plates onto the path |
+| VSS | supply | substrate and the switches' bulk |
+
+### Layout of the bank
+
+`layout/z1_path.py` places the unit plates beside the fixed plate in rows as tall as the fixed plate. They run in a snake from the bottom left, up the first column and down the next, least bit first, so each bit holds a run of neighbouring plates whose Metal5 bottom plates are joined across their gaps, and every bit of two columns or more has a plate in every row. One TopMetal1 sheet covers the bank and bridges to the fixed plate's top plate. The five trim switches are turned by 90 degrees and stacked in the gap between the fixed plate and the bank, each with its S strap under the fixed plate's Metal5 edge, and each reaches the first plate of its bit in a row beside it on Metal4. The TRIM inputs run down their own Metal3 tracks to labelled pins on the bottom edge. The fixed plate must be 48 um or larger for the stack to fit, and the unit plate 8 to 14 um, which the optimiser's ranges hold. The cell is clean in DRC and LVS at the trim sizing of `tests/cases`, at both ends of the optimiser's ranges and at the committed sizing, and the floorplan model (`equations.bank_box`) gives the drawn box within 0.12 % over 45 drawn sizings (`test_bank_box_against_the_floorplan_model` draws three of them).
+
+### Bank in the equations
+
+`equations.coded` sets a stage's bank to a code. An on bit adds its plates to the path capacitor, both sides of its switch and its plate node's wiring to S, and its switch resistance to R_on weighted by the square of its share of the capacitor. An off bit leaves its switch's S side on S, and its plate node, which follows Y through the plates, puts its own capacitance on OUT. The bank's wiring comes from the parasitic table, which now fits the lumped T and TRIM nets of six bank sizings beside the sixteen sizings without a bank, and shares the T terms between the bits by their weight. Two held-out bank sizings hold every node to 10 %.
+
+Checked against ngspice, one path with its switch held on and the bank at codes 0, 21 and 31 agrees with the exact bank network within 0.35 % at 0.6 GHz, and with the folded form of `coded` within 1 % (`test_bank_held_on_against_ac`). The held-out bank sizing of `tests/cases/bank_held_out_code0.json`, drawn and extracted, at tt with all bits off and with all bits on (runs `compare_extracted_tt_*`, `tests/cases/extracted_bank_code*_tt.json`), against the layout-aware prediction, worse side of each row:
+
+| Code | fLO (GHz) | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) |
+|---|---|---|---|---|---|
+| 0 | 0.5 | 13.58 / 13.59 | -11.39 / -10.60 | 12.28 / 12.28 | 26.94 / 20.38 |
+| 0 | 1 | 9.65 / 9.58 | -11.64 / -10.42 | 10.34 / 9.00 | 19.88 / 9.97 |
+| 31 | 0.5 | 12.57 / 12.30 | -5.89 / -5.44 | 16.86 / 18.64 | 7.34 / 7.21 |
+| 31 | 1 | 8.54 / 8.46 | -6.25 / -5.27 | 14.91 / 16.49 | 6.13 / 3.41 |
+
+The gain holds everywhere, but seven of the sixteen figures miss their tolerance, and they stay in `tests/test_parasitics.py` as listed misses. With every bit off the model reads the centre shift high and the band too narrow, and the schematic tile at the same code shows the same error (30.36 against 25.85 MHz at 0.5 GHz, run `compare_tt_0.5g`), so it lies in how the off bank is held and not in the fitted wiring. With every bit on, the largest bit's switch and plates have a time constant of about 80 ps, near the LO's on-time of 125 ps at 1 GHz, where folding the switch into R_on is unlikely to hold. That cause has not been tested yet.
+
+### Codes
+
+`trim.pick` finds the code that a bandwidth calibration would pick on each chip: the one that meets the channel row with the most rejection. The band narrows as the code rises, so it guesses the boundary from the middle code, walks to the largest code that meets the row, and judges it and the two codes below it. `tests/test_trim.py` holds it to all 32 codes at tt and fast_cold at every LO setting. `bareareasizer size` writes the picked codes into the sizing file as `codes`, and `predict`, `compare` and the verification on extracted cells run each corner and LO setting at its code. The rf bench takes the code as the parameter `code`. `signoff help spec` says that a command bench runs once for each corner with `SIGNOFF_CORNER` set, so the sign-off rf bench of the sized-core issue can set each corner's code itself, and no `tool:` row is needed.
+
 ## Device characterisation
 
 `bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. With `drawn=True` the transistors are simulated as laid out, one device per finger with the drawn diffusions and `pre_layout=0`, for the layout-aware model. Results are cached under `build/devices/`, stamped with their deck, the kit's model files and the ngspice release (the line of `ngspice --version` that names it, because its first line is a row of asterisks). An entry with another stamp is simulated again. Each entry is written to a temporary file and renamed into place, so a reader never sees half of one. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
