@@ -13,6 +13,9 @@ TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(\s+\S+\s+)(\S+)(\s*)$", re.MULT
 RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg"}
 RF_WINDOW = (100e-9, 300e-9)
 
+# Longest an rf run may take before it counts as hung (s); an extracted tile with its bank takes up to about 20 min at 2 GHz
+RF_TIMEOUT = 5400
+
 
 class BenchError(ValueError):
     """A bench deck that is missing or cannot take the asked settings."""
@@ -58,11 +61,13 @@ def run_rf(tag, cells, points, max_step=None, codes=None):
 
     codes gives the trim code of each point; a point without one runs at code 0.
     """
+    # Start the highest LO settings first, whose runs take longest
+    points = sorted(points, key=lambda point: -point[1])
     jobs = []
     for corner, flo in points:
         parameters = dict(RF_CONDITIONS, flo=f"{flo:g}", code=(codes or {}).get((corner, flo), 0))
         jobs.append((f"{tag}_{corner}_{flo / 1e9:g}g", render("rf", corner, cells, parameters, max_step), []))
-    results = spice.run_many(jobs)
+    results = spice.run_many(jobs, RF_TIMEOUT)
     figures = {}
     for point, (name, _, _), values in zip(points, jobs, results):
         waves = measure.read_wrdata(values["folder"] / "rf.txt")

@@ -14,8 +14,10 @@ from . import sizing as sizing_file
 
 PATHS = 8
 
-# Search settings of a fresh run, written into the sizing file with the margins they reach
-SETTINGS = {"seed": 12, "population": 6, "generations": 40, "polish_evaluations": 200, "rounds": 3}
+# Search settings of a fresh run, written into the sizing file with the margins they reach. One round
+# is run, because the rows that miss at 2 GHz stay out of reach whatever margin a second round adds,
+# and each round costs about 17 minutes of extracted runs with the trim bank.
+SETTINGS = {"seed": 12, "population": 6, "generations": 40, "polish_evaluations": 200, "rounds": 1}
 
 # Margin of each row at the first round, and the step a missed row gains for the next (row units)
 MARGINS = {"supply_current": 0.5, "s11": 0.5, "gain": 0.5, "rejection": 0.5, "channel_bandwidth": 1.0,
@@ -245,6 +247,22 @@ def judge(rows_, worst, margins):
     return [slack(row, worst[row.name][0], margins.get(row.name, 0.0)) for row in rows_]
 
 
+def judge_each_setting(rows_, prediction, margins):
+    """Slack of every rf row at each LO setting on its own, and of every other row once.
+
+    Summing the misses of each LO setting keeps a setting that can meet its rows from being traded
+    for one that cannot, which the worst over every setting would hide.
+    """
+    rf_rows = [row for row in rows_ if row.figure in SIMULATED]
+    slacks = [slack(row, prediction.worst[row.name][0], margins.get(row.name, 0.0)) for row in rows_ if row not in rf_rows]
+    limits = {row.figure: (row.name, row.sense, row.limit) for row in rf_rows}
+    for flo in sorted({flo for _, flo in prediction.rf}):
+        setting = {point: figures for point, figures in prediction.rf.items() if point[1] == flo}
+        worst = predict.worst_rows(setting, None, None, limits)
+        slacks += [slack(row, worst[row.name][0], margins.get(row.name, 0.0)) for row in rf_rows]
+    return slacks
+
+
 # Search
 
 Result = namedtuple("Result", "values sizing area shortfall evaluations")
@@ -350,7 +368,7 @@ def optimum(option, model, margins, settings, chosen_rows=None, chosen_variables
         except equations.EquationError as error:
             unjudged.append(str(error))
             return area(sizing), math.inf
-        return area(sizing), shortfall(judge(rows_, prediction.worst, margins))
+        return area(sizing), shortfall(judge_each_setting(rows_, prediction, margins))
 
     search = Search(option, evaluate, settings, chosen_variables)
     print(f"size: {option} option, {len(search.variables)} variables, seed {settings['seed']}, "

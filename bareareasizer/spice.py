@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
-MEMORY_PER_RUN = 4 * 2**30
+MEMORY_PER_RUN = 2 * 2**30
 MEMINFO = Path("/proc/meminfo")
 RUNS = Path("build/runs")
 RUN_FOLDER = re.compile(r"^p(\d+)-\d+$")
@@ -166,8 +166,11 @@ def pool_size():
     return max(1, min(available_cores(), available_memory() // MEMORY_PER_RUN))
 
 
-def run_many(jobs):
-    """Run (name, deck, figures) jobs in a process pool; return their figures in job order."""
+def run_many(jobs, timeout=600):
+    """Run (name, deck, figures) jobs in a process pool; return their figures in job order.
+
+    timeout (s) guards each run against a hang.
+    """
     jobs = list(jobs)
     names = [name for name, _, _ in jobs]
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -182,13 +185,13 @@ def run_many(jobs):
     # Run in this process when there is nothing to share out
     if workers == 1:
         for index, (name, deck, figures) in enumerate(jobs):
-            results[index] = run(name, deck, figures)
+            results[index] = run(name, deck, figures, timeout)
             _report(index + 1, len(jobs), name, results[index])
         return results
 
     pool = ProcessPoolExecutor(max_workers=workers)
     try:
-        futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
+        futures = {pool.submit(run, *job, timeout): index for index, job in enumerate(jobs)}
         for done, future in enumerate(as_completed(futures), start=1):
             index = futures[future]
             try:

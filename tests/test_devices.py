@@ -364,7 +364,8 @@ def test_pool_size_follows_core_pin():
 
 
 @pytest.mark.parametrize("cores, memory_gib, expected", [
-    (8, 6, 1),
+    (8, 6, 3),
+    (8, 5.99, 2),
     (2, 64, 2),
     (8, 64, 8),
     (8, 0.5, 1),

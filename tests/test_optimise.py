@@ -444,3 +444,29 @@ def test_report_judges_each_row_on_its_named_source(monkeypatch, limits, name, p
     print(row)
     assert tuple(cells[-2:]) == expected
     assert "Judged on" in text and "simulated worst figure where a row has one" in text
+
+
+# Shortfall of each LO setting
+
+def _prediction(gains, limits):
+    """A prediction whose LO settings have the given gain on both sides, every other rf row met."""
+    rf = {("tt", flo): _point(gain, gain, -12.0, -12.0, 25.0, 4.0) for flo, gain in gains.items()}
+    worst = predict.worst_rows(rf, None, None, optimise.simulated_rows(limits))
+    return optimise.Prediction(rf, None, None, worst)
+
+
+@pytest.mark.parametrize("order", [(0.5e9, 2e9), (2e9, 0.5e9)])
+def test_each_setting_counts_its_own_miss(limits, order):
+    print("gain 1 dB short at 2 GHz only counts 1 dB; short by 0.6 dB at both settings counts 1.2 dB, in both orders")
+    rows_ = [row for row in optimise.rows(limits, "miller") if row.figure in optimise.SIMULATED]
+    one = _prediction({flo: 11.0 if flo == 2e9 else 13.0 for flo in order}, limits)
+    both = _prediction({flo: 11.4 for flo in order}, limits)
+    assert optimise.shortfall(optimise.judge_each_setting(rows_, one, {})) == pytest.approx(1.0)
+    assert optimise.shortfall(optimise.judge_each_setting(rows_, both, {})) == pytest.approx(1.2)
+    assert optimise.shortfall(optimise.judge(rows_, both.worst, {})) == pytest.approx(0.6)
+
+
+def test_each_setting_just_inside_its_limit_counts_nothing(limits):
+    rows_ = [row for row in optimise.rows(limits, "miller") if row.figure in optimise.SIMULATED]
+    prediction = _prediction({0.5e9: 12.0, 1e9: 12.001}, limits)
+    assert optimise.shortfall(optimise.judge_each_setting(rows_, prediction, {})) == 0.0

@@ -272,12 +272,14 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 
 ## Optimiser
 
-`bareareasizer size` (`make size`) sizes the stage for the locked specification. It minimises the cap_cmim area of every plate, C_IN and C_FB included, plus the drawn diffusion area of the eight path switches, on the layout-aware equations. Each candidate is judged at the five corners, the three LO settings and both sides of fLO, and the worst figure of each row must clear its limit by that row's margin.
+`bareareasizer size` (`make size`) sizes the stage for the locked specification. It minimises the cap_cmim area of every plate, C_IN and C_FB included, plus the drawn diffusion area of the eight path switches and their trim switches, on the layout-aware equations. Each candidate is judged at the five corners, the three LO settings and both sides of fLO, each corner and LO setting at the trim code that `trim.pick` finds for it (section Trimmed path capacitor), and the worst figure of each row must clear its limit by that row's margin.
 
 | Variable | Grid | Miller range | Direct range |
 |---|---|---|---|
 | path switch | pairs of 12 um fingers | 2 to 8 fingers | 2 to 8 fingers |
-| path plate, one square plate | 0.1 um | 40 to 72 um | 40 to 200 um |
+| path plate, one square plate (the fixed plate of the Miller option) | 0.1 um | 48 to 72 um | 40 to 200 um |
+| unit trim plate, square | 0.1 um | 8 to 14 um | no bank |
+| finger of the least trim switch, two fingers | 0.5 um | 1 to 2 um | no bank |
 | nmos | pairs of 15 um fingers | 8 to 16 fingers | 8 to 16 fingers |
 | pmos | pairs of 14 um fingers | 12 to 26 fingers | 12 to 26 fingers |
 | R_F length, 2 um wide | 0.005 um | 1 to 6 um | 1 to 6 um |
@@ -296,11 +298,11 @@ The ranges are those of the parasitic fit, so the Miller option never leaves it.
 
 The box model grows the floorplan until both densities hold (section Equations), so the two density rows guard that model. `test_density_row_catches_a_box_that_does_not_grow` applies the deliberate test bug `tests/faults/tile_box_without_growth.patch` to a copy of the package and finds the hand sizing infeasible. The architecture also named the device count of the extracted tile as a constraint. It is left out, because the ranges above already bound the extracted tile at 42 fingers in `gm1` and 8 in each path, 106 transistors against the hand sizing's 58.
 
-The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall, each row's miss counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. A search of 1,845 evaluations takes 75 s on one core of an idle machine, and 88 to 114 s beside other runs (section Run ledger).
+The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall. Each rf row's miss is taken at each LO setting on its own and summed over the settings, so that a setting that can meet its rows is not traded for one that cannot (with the worst over every setting, the first search with the bank put the fixed plate at its largest and every code at 0, which left the channel row short at every setting). Each miss is counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. A search of 1,845 evaluations takes 75 s on one core of an idle machine, and 88 to 114 s beside other runs (section Run ledger).
 
 ### Verification on extracted cells
 
-The Miller optimum is written to `build/size/roundN/`, drawn with the layout scripts, and `gm1` and `z1_path` are extracted (R and C) with `signoff extract`. The tile of the optimum's own schematic, around the extracted `gm1` and eight extracted `z1_path`, then runs the rf bench at the five corners and the three LO settings, both sides of fLO in each run, 40 ps step, the figures read by `bareareasizer/measure.py`. The 15 runs share the run pool. A row that misses on the extracted tile gains its margin step and the search runs again, at most three rounds in all. A round that lands on an earlier round's sizing reuses its runs. The round whose extracted tile misses least is kept, and its margins go into the sizing file.
+The Miller optimum is written to `build/size/roundN/`, drawn with the layout scripts, and `gm1` and `z1_path` are extracted (R and C) with `signoff extract`. The tile of the optimum's own schematic, around the extracted `gm1` and eight extracted `z1_path`, then runs the rf bench at the five corners and the three LO settings, both sides of fLO in each run, 40 ps step, the figures read by `bareareasizer/measure.py`. The 15 runs share the run pool. A row that misses on the extracted tile can gain its margin step for another round of the search, and a round that lands on an earlier round's sizing reuses its runs. The round whose extracted tile misses least is kept, and its margins go into the sizing file. `make size` now runs one round (`optimise.SETTINGS`), because the rows that miss at 2 GHz stay out of reach whatever margin another round adds, and with the trim bank each round costs about 17 minutes of extracted runs. A first run with the bank and three rounds, stopped at its second search, missed s11, gain, rejection and the channel row on its round-1 tile.
 
 | Row | First margin | Step |
 |---|---|---|
@@ -556,6 +558,17 @@ Runs of the repairs and of the centre-shift study, on the 8-core machine:
 | `benches/cancel.py`, runs `cancel_rf_slow_hot_1g` and `cancel_rf_fast_cold_1g` | 2 rf runs of the schematic tile with the auxiliary circuit | 22 and 19 s |
 | `tests/test_cancel.py`, runs `cancel_startup_fast_cold` and `cancel_resistor_only_tt_1g` | a 2 x 200 ns transient and an AC and .noise run | 6 s and under 3 s |
 | pytest, whole suite | 406 cases and 5 listed misses | 197 s beside a search |
+
+Runs of the trimmed path capacitor issue, on the 8-core machine:
+
+| Step | Runs | Time |
+|---|---|---|
+| `python -m bareareasizer.parasitics fit` with the bank | 22 sizings drawn and extracted, 5 at a time | 40 s |
+| `bareareasizer compare --corner tt --flo 0.5 1` of `tests/cases/bank_held_out_code0.json` (runs `compare_tt_*`) | 2 rf runs of the schematic tile with the bank | 31 and 58 s |
+| `bareareasizer compare --view extracted --corner tt --flo 0.5 1` of the held-out bank at codes 0 and 31 (runs `compare_extracted_tt_*`) | one extraction and 2 rf runs for each code, one code after the other | 228 and 344 s at code 0, 211 and 391 s at code 31 |
+| the same extracted tile before the trim fingers were capped at four (68 MOS in each extracted path) | one rf run at 0.5 GHz, stopped | more than 6 min |
+| layouts of 45 bank sizings for the floorplan model | one `klayout -zz` run each | about 1 s each |
+| pytest, whole suite | 466 cases and 12 listed misses | 248 s beside a search |
 
 The steps of CI were timed again on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit fa7fab8 of the repairs issue, while other runs used the other cores for part of the time:
 
