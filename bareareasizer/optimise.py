@@ -521,7 +521,8 @@ def format_sizing(sizing):
     if sizing_file.has_trim(sizing):
         unit, switch = path["trim_capacitor"], path["trim_switch"]
         rows_[2:2] = [("trim plate", f"{unit['w_um']:g} x {unit['l_um']:g} um, bit k has 2^k plates"),
-                      ("trim switch", f"W {switch['w_um']:g} um, {switch['ng']} fingers, bit k has 2^k times both")]
+                      ("trim switch", f"W {switch['w_um']:g} um, {switch['ng']} fingers, bit k has 2^k times the width "
+                                      f"and at most {sizing_file.TRIM_FINGERS} fingers")]
         rows_[1] = ("fixed path capacitor", rows_[1][1])
     return "\n".join(["| Device | Size |", "|---|---|"] + [f"| {device} | {size} |" for device, size in rows_])
 

@@ -8,73 +8,89 @@ Areas and worst figures of both options. The predicted figures come from the lay
 | Device | Size |
 |---|---|
 | path switch | W 24 um, 2 fingers |
-| path capacitor | 61.1 x 61.1 um |
-| nmos | W 180 um, 12 fingers |
-| pmos | W 224 um, 16 fingers |
-| R_F | 2 x 2.555 um |
-| C_IN | 2 x 55.2 x 55.2 um |
+| fixed path capacitor | 63 x 63 um |
+| trim plate | 8 x 8 um, bit k has 2^k plates |
+| trim switch | W 2 um, 2 fingers, bit k has 2^k times the width and at most 4 fingers |
+| nmos | W 240 um, 16 fingers |
+| pmos | W 364 um, 26 fingers |
+| R_F | 2 x 2.03 um |
+| C_IN | 2 x 55 x 55 um |
 | C_FB | 74 x 74 um |
 
 | Part | Area (um2) |
 |---|---|
-| cap_cmim, every plate | 41436 |
-| path switches | 127 |
-| objective | 41562 |
-| tile bounding box, floorplan model | 75764 |
+| cap_cmim, every plate | 59150 |
+| path switches | 418 |
+| objective | 59568 |
+| tile bounding box, floorplan model | 135130 |
 
 The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted worst figure of the equations or the floorplan model. The Judged on column names which.
 
 | Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | at most 10 | 0.5 | 5.45 | fast_cold, 0.5 GHz | 5.39 | fast_cold, 0.5 GHz | yes | simulated |
-| s11 | at most -10 | 0.5 | -10.50 | fast_cold_wcs, 0.5 GHz, upper | -10.55 | fast_cold_wcs, 0.5 GHz, upper | yes | simulated |
-| gain | at least 12 | 0.5 | 9.18 | slow_hot_bcs, 2 GHz, upper | 9.21 | slow_hot_bcs, 2 GHz, upper | no | simulated |
-| rejection | at least 15 | 0.5 | 11.63 | slow_hot_bcs, 2 GHz, upper | 11.50 | slow_hot_bcs, 2 GHz, upper | no | simulated |
-| channel_bandwidth | at least 20 | 1 | 4.43 | slow_hot, 2 GHz | 5.73 | slow_hot, 2 GHz | no | simulated |
-| noise_figure | at most 4.5 | 0.2 | 3.78 | slow_hot_bcs | not simulated |  | yes | predicted |
-| tile_area | at most 200000 | 0 | 75764 | floorplan model | not simulated |  | yes | floorplan model |
-| metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes | floorplan model |
-| topmetal1_density | at most 0.7 | 0 | 0.547 | floorplan model | not simulated |  | yes | floorplan model |
-| mim_area | at most 174800 | 0 | 41436 | floorplan model | not simulated |  | yes | floorplan model |
+| supply_current | at most 10 | 0.5 | 8.10 | fast_cold, 0.5 GHz | 8.00 | fast_cold, 1 GHz | yes | simulated |
+| s11 | at most -10 | 0.5 | -9.46 | fast_cold, 0.5 GHz, upper | -9.81 | fast_cold_wcs, 0.5 GHz, lower | no | simulated |
+| gain | at least 12 | 0.5 | 6.46 | slow_hot_bcs, 2 GHz, upper | 6.93 | slow_hot_bcs, 2 GHz, upper | no | simulated |
+| rejection | at least 15 | 0.5 | 8.04 | slow_hot_bcs, 2 GHz, lower | 8.50 | slow_hot_bcs, 2 GHz, lower | no | simulated |
+| channel_bandwidth | at least 20 | 1 | -0.47 | slow_hot, 2 GHz | 4.23 | slow_hot, 2 GHz | no | simulated |
+| noise_figure | at most 4.5 | 0.2 | 3.38 | slow_hot_bcs | not simulated |  | yes | predicted |
+| tile_area | at most 200000 | 0 | 135130 | floorplan model | not simulated |  | yes | floorplan model |
+| metal5_density | at most 0.6 | 0 | 0.506 | floorplan model | not simulated |  | yes | floorplan model |
+| topmetal1_density | at most 0.7 | 0 | 0.507 | floorplan model | not simulated |  | yes | floorplan model |
+| mim_area | at most 174800 | 0 | 59150 | floorplan model | not simulated |  | yes | floorplan model |
+
+Each corner and LO setting runs at the trim code that the equations pick, the code a bandwidth calibration would pick on that chip. The code table of the sizing file:
+
+| fLO (GHz) | tt | slow_hot | fast_cold | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| 0.5 | 0 | 0 | 13 | 7 | 0 |
+| 1 | 0 | 0 | 2 | 0 | 0 |
+| 2 | 0 | 0 | 0 | 0 | 0 |
+
+The worst simulated figure of each rf row at each LO setting, with its corner, side and code:
+
+| fLO (GHz) | supply_current | s11 | gain | rejection | channel_bandwidth |
+|---|---|---|---|---|---|
+| 0.5 | 8.00 (fast_cold_wcs, code 0) | -9.81 (fast_cold_wcs, lower, code 0) | 13.58 (slow_hot_bcs, upper, code 7) | 13.41 (slow_hot_bcs, upper, code 7) | 17.64 (fast_cold, code 13) |
+| 1 | 8.00 (fast_cold, code 2) | -11.16 (fast_cold_wcs, lower, code 0) | 10.95 (slow_hot_bcs, upper, code 0) | 11.66 (slow_hot_bcs, upper, code 0) | 14.12 (slow_hot, code 0) |
+| 2 | 8.00 (fast_cold, code 0) | -12.37 (slow_hot, lower, code 0) | 6.93 (slow_hot_bcs, upper, code 0) | 8.50 (slow_hot_bcs, lower, code 0) | 4.23 (slow_hot, code 0) |
 
 | Round | Margins (row units) | Objective (um2) | Predicted shortfall | Missed on the extracted tile |
 |---|---|---|---|---|
-| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 41562 | 11.334 | gain, rejection, channel_bandwidth |
-| 2 | supply_current 0.5, s11 0.5, gain 1, rejection 1, channel_bandwidth 2, noise_figure 0.2 | 41562 | 12.584 | gain, rejection, channel_bandwidth |
-| 3 | supply_current 0.5, s11 0.5, gain 1.5, rejection 1.5, channel_bandwidth 3, noise_figure 0.2 | 41562 | 13.834 | gain, rejection, channel_bandwidth |
+| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 59568 | 30.766 | s11, gain, rejection, channel_bandwidth |
 
 ## Direct option
 
 | Device | Size |
 |---|---|
-| path switch | W 48 um, 4 fingers |
-| path capacitor | 116.2 x 116.2 um |
+| path switch | W 96 um, 8 fingers |
+| path capacitor | 147.3 x 147.3 um |
 | nmos | W 120 um, 8 fingers |
 | pmos | W 168 um, 12 fingers |
-| R_F | 2 x 2.855 um |
-| C_IN | 2 x 61.9 x 61.9 um |
-| C_FB | 55 x 55 um |
+| R_F | 2 x 3.52 um |
+| C_IN | 2 x 55 x 55 um |
+| C_FB | 74 x 74 um |
 
 | Part | Area (um2) |
 |---|---|
-| cap_cmim, every plate | 118708 |
-| path switches | 225 |
-| objective | 118932 |
-| tile bounding box, floorplan model | 203331 |
+| cap_cmim, every plate | 185104 |
+| path switches | 420 |
+| objective | 185525 |
+| tile bounding box, floorplan model | 317994 |
 
 The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted worst figure of the equations or the floorplan model. The Judged on column names which.
 
 | Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |
 |---|---|---|---|---|---|---|---|---|
 | supply_current | at most 10 | 0.5 | 3.88 | fast_cold, 0.5 GHz | not simulated |  | yes | predicted |
-| s11 | at most -10 | 0.5 | -10.50 | slow_hot, 2 GHz, upper | not simulated |  | yes | predicted |
-| gain | at least 12 | 0.5 | 13.13 | slow_hot_bcs, 2 GHz, upper | not simulated |  | yes | predicted |
-| rejection | at least 15 | 0.5 | 6.11 | fast_cold, 2 GHz, lower | not simulated |  | no | predicted |
-| channel_bandwidth | at least 20 | 1 | 40.94 | slow_hot, 2 GHz | not simulated |  | yes | predicted |
-| noise_figure | at most 4.5 | 0.2 | 4.42 | slow_hot_bcs | not simulated |  | yes | predicted |
-| tile_area | at most 200000 | 0 | 203331 | floorplan model | not simulated |  | no | floorplan model |
+| s11 | at most -10 | 0.5 | -6.66 | slow_hot, 2 GHz, upper | not simulated |  | no | predicted |
+| gain | at least 12 | 0.5 | 13.51 | slow_hot_bcs, 2 GHz, upper | not simulated |  | yes | predicted |
+| rejection | at least 15 | 0.5 | 9.15 | fast_cold, 2 GHz, lower | not simulated |  | no | predicted |
+| channel_bandwidth | at least 20 | 1 | 25.90 | slow_hot, 2 GHz | not simulated |  | yes | predicted |
+| noise_figure | at most 4.5 | 0.2 | 4.30 | slow_hot_bcs | not simulated |  | yes | predicted |
+| tile_area | at most 200000 | 0 | 317994 | floorplan model | not simulated |  | no | floorplan model |
 | metal5_density | at most 0.6 | 0 | 0.600 | floorplan model | not simulated |  | yes | floorplan model |
-| topmetal1_density | at most 0.7 | 0 | 0.584 | floorplan model | not simulated |  | yes | floorplan model |
-| mim_area | at most 174800 | 0 | 118708 | floorplan model | not simulated |  | yes | floorplan model |
+| topmetal1_density | at most 0.7 | 0 | 0.582 | floorplan model | not simulated |  | yes | floorplan model |
+| mim_area | at most 174800 | 0 | 185104 | floorplan model | not simulated |  | no | floorplan model |
 
-The direct option is out of reach: its predicted box is 203331 um2, so it got no runs.
+The direct option is out of reach: its predicted box is 317994 um2, so it got no runs.
