@@ -11,7 +11,7 @@ make size    # main job: sizing, netlists and layouts
 make test    # netlists and layouts from source, pytest, then signoff run
 ```
 
-Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It took 10 to 12 minutes on eight cores (design notes, section Run ledger), and a second run writes the same sizing file byte for byte.
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It took 25 minutes on eight cores with the trim bank (design notes, section Run ledger), and a second run writes the same sizing file byte for byte.
 
 `make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 
@@ -70,4 +70,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form, which now holds the wiring resistance of `gm1`, is checked against the extracted tile of the hand sizing (design notes, section Equations). `bareareasizer size` sizes both options for least area and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses the channel and rejection rows at every LO setting and the gain row at 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners, so with one fixed path capacitor the two rows cannot hold together at any LO setting. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which meets every rf row at 0.5 GHz, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices, an auxiliary inverter pair driving a cap_cmim back onto OUT (`sizing/cancel.json`), brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The rf bench deck and its measurement exist but are not yet `signoff` benches, because the tile is not drawn. The tile layout is not built yet, and `signoff/pending` lists every row and part that is still open.

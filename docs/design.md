@@ -166,7 +166,7 @@ The maximum transient step is the largest at which halving it moves no figure by
 
 Every step from 5 to 40 ps agrees within 0.03 dB and 0.6 % of bandwidth, so 40 ps is used in every transient of the project. The LO edges set the time points at 2 GHz, so a longer step saves little time there.
 
-The same table for the extracted tile of the committed sizing (`gm1` and `z1_path` drawn and extracted with `signoff extract`, 44 MOS, 551 R and 272 C), at tt with the LO at 2 GHz, both sides, came from `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_5p` to `time_step_extracted_40p`, four in parallel on the 8-core machine):
+The same table for the extracted tile of the sizing committed in the repairs issue (`gm1` and `z1_path` drawn and extracted with `signoff extract`, 44 MOS, 551 R and 272 C), at tt with the LO at 2 GHz, both sides, came from `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_5p` to `time_step_extracted_40p`, four in parallel on the 8-core machine):
 
 | Maximum step (ps) | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | Time points | One core (s) |
 |---|---|---|---|---|---|---|---|
@@ -322,37 +322,46 @@ The sizing file carries the seed, the counts and the kept margins. `make test` r
 
 ### Committed optimum
 
-The committed sizing was made by `make size` after the wiring resistance of `gm1` entered the model (runs `size_round1_*`, in `build/size/`, 16 min 21 s on the 8-core machine). Every round of the Miller option landed on the same sizing, so rounds 2 and 3 reused the runs of round 1. The report `docs/size.md` is written by the same command, and `make test` reruns the equation stage and compares the result with the committed file byte for byte.
+The committed sizing was made by `make size` with the trim bank, one round of the search and its verification on extracted cells (runs `size_round1_*`, in `build/size/`, 25 min 15 s on the 8-core machine). The report `docs/size.md` is written by the same command, and `make test` reruns the equation stage and compares the result, code table included, with the committed file byte for byte.
 
 | Device | Hand sizing | Miller optimum |
 |---|---|---|
 | path switch | 48 um, 4 fingers | 24 um, 2 fingers |
-| path capacitor | 72 x 72 um | 61.1 x 61.1 um |
-| nmos | 150 um, 10 fingers | 180 um, 12 fingers |
-| pmos | 225 um, 16 fingers | 224 um, 16 fingers |
-| R_F | 2 x 2.5 um | 2 x 2.555 um |
-| C_IN | 2 x 65 x 65 um | 2 x 55.2 x 55.2 um |
+| path capacitor | 72 x 72 um | 63 x 63 um fixed, and 31 unit plates of 8 x 8 um in a 5-bit bank |
+| trim switch of the least bit | none | 2 um, 2 fingers |
+| nmos | 150 um, 10 fingers | 240 um, 16 fingers |
+| pmos | 225 um, 16 fingers | 364 um, 26 fingers |
+| R_F | 2 x 2.5 um | 2 x 2.03 um |
+| C_IN | 2 x 65 x 65 um | 2 x 55 x 55 um |
 | C_FB | 70 x 70 um | 74 x 74 um |
-| cap_cmim area | 54,822 um2 | 41,436 um2 |
-| tile box, floorplan model | 96,031 um2 | 75,764 um2 |
+| cap_cmim area | 54,822 um2 | 59,150 um2 |
+| tile box, floorplan model | 96,031 um2 | 135,130 um2 |
 
-The worst figure of every row at each LO setting, over the five corners and both sides, on the optimum's own extracted cells (runs `size_round1_*`), with the prediction of the layout-aware equations after the slash:
+Each corner and LO setting runs at the code that `trim.pick` finds on the layout-aware equations (the sizing file's `codes`):
+
+| fLO (GHz) | tt | slow_hot | fast_cold | slow_hot_bcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| 0.5 | 0 | 0 | 13 | 7 | 0 |
+| 1 | 0 | 0 | 2 | 0 | 0 |
+| 2 | 0 | 0 | 0 | 0 | 0 |
+
+The worst figure of every row at each LO setting, over the five corners and both sides, on the optimum's own extracted cells at those codes (runs `size_round1_*`), with the prediction of the layout-aware equations after the slash:
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
-| supply_current | at most 10 mA | 5.39 / 5.45 | 5.39 / 5.45 | 5.38 / 5.45 |
-| s11 | at most -10 dB | -10.55 / -10.50 | -11.65 / -11.58 | -13.13 / -13.24 |
-| gain | at least 12 dB | 14.54 / 14.50 | 12.63 / 12.59 | 9.21 / 9.18 |
-| rejection | at least 15 dB | 14.32 / 14.52 | 13.37 / 13.55 | 11.50 / 11.63 |
-| channel_bandwidth | at least 20 MHz | 17.14 / 15.82 | 14.14 / 12.75 | 5.73 / 4.43 |
-| noise_figure | at most 4.5 dB | 3.78 dB predicted (slow_hot_bcs), not simulated | | |
-| tile_area | at most 200,000 um2 | 75,764 um2 from the floorplan model, not drawn | | |
+| supply_current | at most 10 mA | 8.00 / 8.10 | 8.00 / 8.10 | 8.00 / 8.10 |
+| s11 | at most -10 dB | -9.81 / -9.46 | -11.16 / -10.50 | -12.37 / -11.42 |
+| gain | at least 12 dB | 13.58 / 13.64 | 10.95 / 10.89 | 6.93 / 6.46 |
+| rejection | at least 15 dB | 13.41 / 13.59 | 11.66 / 11.81 | 8.50 / 8.04 |
+| channel_bandwidth | at least 20 MHz | 17.64 / 16.15 | 14.12 / 11.28 | 4.23 / -0.47 |
+| noise_figure | at most 4.5 dB | 3.38 dB predicted (slow_hot_bcs), not simulated | | |
+| tile_area | at most 200,000 um2 | 135,130 um2 from the floorplan model, not drawn | | |
 
-The optimum misses the channel row and the rejection row at every LO setting, and the gain row at 2 GHz. The bandwidth misses at slow_hot, the narrowest corner, and the rejection at fast_cold at 0.5 and 1 GHz and at slow_hot_bcs at 2 GHz. These rows stay in `signoff/pending` with the figures above. The prediction agrees with the extracted cells within 0.04 dB of gain, 0.11 dB of S11 and 0.20 dB of rejection, while it reads the bandwidth 1.3 to 1.4 MHz low, because the fitted centre of the equations lies further below fLO. The direct option is out of reach. Its least-shortfall sizing needs 116.2 um path plates and 4-finger switches, and its predicted box of 203,331 um2 passes the tile_area row. It still misses rejection (6.11 dB predicted at fast_cold and 2 GHz), and it got no runs.
+At 0.5 GHz the optimum misses the S11 row by 0.19 dB (fast_cold_wcs, lower side, code 0), the rejection row by 1.59 dB (slow_hot_bcs, upper side, code 7) and the channel row by 2.36 MHz (fast_cold, code 13), so the bank does not meet the table at 0.5 GHz after extraction. The search put the codes of three corners at 0, the smallest capacitor, so the fixed plate alone already sets their band there, and the bank trims only the fast corners. The search also widened the inverter to 240 and 364 um, which costs S11 and brings the supply to 8 mA. The bank adds its plate nodes and its off switches to S and OUT of every path, and at the held-out bank sizing the model reads the band at code 0 about a quarter too narrow (section Trimmed path capacitor), so the search saw less room at the low codes than the extracted cells have. At fast_cold and 0.5 GHz the model's 20 MHz at code 13 came out at 17.64 MHz. The direct option is out of reach. Its least-shortfall sizing needs 147.3 um path plates and 8-finger switches, its predicted box of 317,994 um2 fails the tile_area row, and it got no runs.
 
 ### Reach of the specification
 
-The rows miss at every LO setting, not only at 2 GHz. The channel and rejection rows cannot hold together at any LO setting with one fixed path capacitor, because the centre of the filter sits below fLO by 0.27 to 0.32 of its half-width at 0.5 GHz, 0.42 to 0.53 at 1 GHz and 0.71 to 0.90 at 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners (section Centre shift). The three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. The optimum also sits on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searched a grid wider than the fit, on the model of commit 71a5c5f (before the wiring resistance of `gm1` entered it) (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
+The rows miss at every LO setting, not only at 2 GHz, and the trim bank of the committed optimum does not yet meet them at 0.5 GHz after extraction (section Committed optimum). The channel and rejection rows cannot hold together at any LO setting with one fixed path capacitor, because the centre of the filter sits below fLO by 0.27 to 0.32 of its half-width at 0.5 GHz, 0.42 to 0.53 at 1 GHz and 0.71 to 0.90 at 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners (section Centre shift). Before the bank, three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. That optimum also sat on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searched a grid wider than the fit, on the model of commit 71a5c5f (before the wiring resistance of `gm1` entered it) (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
 
 | Study (`benches/reach.py STUDY`) | Summed shortfall | Gain (dB) | Rejection (dB) | Bandwidth (MHz) | Path plate |
 |---|---|---|---|---|---|
@@ -367,7 +376,7 @@ Each figure is the worst over the five corners and three LO settings, and each s
 
 The filter's fitted centre lies below fLO by a fraction rho of its half-width b, and the channel row holds b (1 - rho) against 10 MHz at the narrowest corner while the rejection row must hold where the band is widest. Each path's baseband voltage is driven through R_on from the rest of the stage, which is an impedance Z across IN and OUT. With S the harmonic sum of the equations (section Equations), the centre moves by -Im(S) / (2 pi N C) and the half-width is Re(S) / (2 pi N C), so rho is Im(S) / Re(S) and does not depend on the path capacitor C. Z is capacitive because the inverter's gain lags and because IN and OUT carry the gate, switch and wiring capacitances. The half-width also spreads over the corners, mostly with the rppd and cap_cmim corners.
 
-`bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until the narrowest band meets the channel row, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. For the committed sizing on the layout-aware equations:
+`bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until the narrowest band meets the channel row, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. For the sizing committed before the trim bank (commit b44ab65), on the layout-aware equations:
 
 | fLO (GHz) | rho over the corners | Spread of the half-width | Rejection left with 20 MHz of channel (dB) |
 |---|---|---|---|
@@ -375,17 +384,17 @@ The filter's fitted centre lies below fLO by a fraction rho of its half-width b,
 | 1 | 0.41 to 0.51 | 1.374 | 10.25 |
 | 2 | 0.68 to 0.86 | 1.341 | -1.46 |
 
-On the optimum's extracted cells (runs `size_round1_*`) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
+For the optimum with the trim bank, whose fixed plate alone `bound` reads, the bound leaves 13.45, 10.59 and -0.77 dB, with rho up to 0.31, 0.48 and 0.84 and a spread of 1.404, 1.383 and 1.365. On the extracted cells of the sizing before the bank (runs `size_round1_*` of that sizing) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
 
 ### Attempts
 
-Each attempt was first screened on the layout-aware equations with ideal elements, which gives its upper limit (`benches/centre_shift.py STUDY` on the committed sizing, except where a row names the sizing of commit 71a5c5f, the optimum before the wiring resistance of `gm1` entered the model). Where a screen picks a capacitor code, it is the code a bandwidth calibration would pick on that chip: the largest capacitor on a grid of 2.5 % steps whose band still meets the channel row, which is the one with the most rejection (`screen.pick_code`). The figures are the worst over the five corners at each LO setting, and the noise figure is that of the resistor-only configuration at 1 GHz.
+Each attempt was first screened on the layout-aware equations with ideal elements, which gives its upper limit (`benches/centre_shift.py STUDY` on the sizing committed before the trim bank, commit b44ab65, except where a row names the sizing of commit 71a5c5f, the optimum before the wiring resistance of `gm1` entered the model). Where a screen picks a capacitor code, it is the code a bandwidth calibration would pick on that chip: the largest capacitor on a grid of 2.5 % steps whose band still meets the channel row, which is the one with the most rejection (`screen.pick_code`). The figures are the worst over the five corners at each LO setting, and the noise figure is that of the resistor-only configuration at 1 GHz.
 
 | Attempt | fLO (GHz) | Largest rho | Spread of b | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | NF (dB) | Objective (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| committed design | 0.5 | 0.31 | 1.403 | 14.50 | -10.50 | 14.52 | 15.82 | 5.45 | 3.78 | 41,562 |
-| committed design | 1 | 0.51 | 1.374 | 12.59 | -11.58 | 13.55 | 12.75 | 5.45 | 3.78 | 41,562 |
-| committed design | 2 | 0.86 | 1.341 | 9.18 | -13.24 | 11.63 | 4.43 | 5.45 | 3.78 | 41,562 |
+| design of commit b44ab65 | 0.5 | 0.31 | 1.403 | 14.50 | -10.50 | 14.52 | 15.82 | 5.45 | 3.78 | 41,562 |
+| design of commit b44ab65 | 1 | 0.51 | 1.374 | 12.59 | -11.58 | 13.55 | 12.75 | 5.45 | 3.78 | 41,562 |
+| design of commit b44ab65 | 2 | 0.86 | 1.341 | 9.18 | -13.24 | 11.63 | 4.43 | 5.45 | 3.78 | 41,562 |
 | trimmed capacitor, one code per LO setting | 0.5 | 0.31 | 1.403 | 14.66 | -11.35 | 12.96 | 20.36 | 5.45 | 3.78 | |
 | trimmed capacitor, one code per LO setting | 1 | 0.51 | 1.374 | 12.85 | -12.66 | 10.05 | 20.24 | 5.45 | 3.78 | |
 | trimmed capacitor, one code per LO setting and corner | 0.5 | 0.31 | 1.080 | 14.44 | -10.28 | 15.12 | 20.08 | 5.45 | 3.78 | 46,789 with the largest code |
@@ -403,9 +412,9 @@ Each attempt was first screened on the layout-aware equations with ideal element
 | realised cancellation, searched at 1 GHz, trimmed per corner | 1 | 0.35 | 1.127 | 12.11 | -10.56 | 14.87 | 20.01 | 9.27 | 4.58 | |
 | realised cancellation, searched at 1 GHz, trimmed per corner | 2 | no code meets the channel row | | | | | | 9.27 | 4.58 | |
 
-The committed design's rows come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The realised cancellation's rows come from `benches/centre_shift.py judged --sizing sizing/cancel.json`. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz), and that of the realised cancellation its largest code at 1 GHz (1.325) and C_N. The ideal elements of the other screens carry no area.
+The rows of the design of commit b44ab65 come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The realised cancellation's rows come from `benches/centre_shift.py judged --sizing sizing/cancel.json`. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz), and that of the realised cancellation its largest code at 1 GHz (1.325) and C_N. The ideal elements of the other screens carry no area.
 
-- **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
+- **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times that sizing's capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
 - **Gm at a set current.** Dropped. The same widths at 1.5 times the current (gm rising with its square root) move rho at 1 GHz from 0.51 to 0.45 and at 2 GHz from 0.86 to 0.78, but the rejection at 1 GHz reaches only 12.95 dB with the trim, and S11 at 0.5 GHz falls to -9.52 dB. At 2.25 times the current the supply row fails (12.25 mA) and the rejection at 1 GHz is still 13.31 dB.
 - **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. Its realisation follows.
 - **First realisation of the cancellation.** A schematic prototype drives a cap_cmim C_N (11.9 x 11.9 um, about 214 fF) from OUT through two identical inverter-ratio stages (`benches/checks/negative_capacitance.sp`, sizes in `benches/negative_capacitance.py`). Each stage is an inverter of 12 fingers of 4 um loaded by a diode-connected inverter of 4 fingers, every pmos 1.4 times its nmos. The stages are DC-coupled from OUT, so their bias tracks the self-bias of `gm1` over the corners, and together they give about 5.5 in phase with OUT. It runs on `gm1` of the 1 GHz screen of the sizing of commit 71a5c5f (`tests/cases/negative_capacitance_sizing.json`) with the 200 fF load and without the paths. The added capacitance is not a constant:
@@ -428,14 +437,14 @@ The committed design's rows come from `bareareasizer predict` and `bareareasizer
 | slow_hot | 1.125 | 14.71 / 14.68 | -10.77 / -11.09 | 17.45 / 17.52 | 20.45 / 20.15 | 4.91 / 4.90 |
 | fast_cold | 1.475 | 15.75 / 15.65 | -9.37 / -9.48 | 16.42 / 16.63 | 21.18 / 20.22 | 9.27 / 9.27 |
 
-  Each cell is the rf bench / the schematic equations, on the worse side. On the schematic the rejection holds with 1.4 dB to spare, but S11 misses at fast_cold, because the auxiliary circuit's gain raises the loop gain of `gm1` most where the devices are fastest. The cell's own wiring and the path wiring, which cost the committed design 3.8 dB of gain at 2 GHz, are not in these figures, so the layout-aware screen above is the one to judge by. `tests/test_cancel.py` checks the element against ngspice at tt and 1 GHz with every switch off (gain 17.90 dB in both, S11 -12.21 dB in both, noise figure 3.16 against 3.15 dB, against 16.39 dB, -23.49 dB and no added noise for the model without the element) and runs the start-up transient of the tile at fast_cold with every LO input low: from the operating point and after a 1 mV step it settles to under 0.001 mV over its last 50 ns, and no two nodes are more than 1.207 V apart, inside the 1.32 V rating. The pole check of the screens cannot see the element's inner nodes, because the equations hold it as a table of admittance, so this transient stands in for it.
+  Each cell is the rf bench / the schematic equations, on the worse side. On the schematic the rejection holds with 1.4 dB to spare, but S11 misses at fast_cold, because the auxiliary circuit's gain raises the loop gain of `gm1` most where the devices are fastest. The cell's own wiring and the path wiring, which cost the first cells 3.8 dB of gain at 2 GHz, are not in these figures, so the layout-aware screen above is the one to judge by. `tests/test_cancel.py` checks the element against ngspice at tt and 1 GHz with every switch off (gain 17.90 dB in both, S11 -12.21 dB in both, noise figure 3.16 against 3.15 dB, against 16.39 dB, -23.49 dB and no added noise for the model without the element) and runs the start-up transient of the tile at fast_cold with every LO input low: from the operating point and after a 1 mV step it settles to under 0.001 mV over its last 50 ns, and no two nodes are more than 1.207 V apart, inside the 1.32 V rating. The pole check of the screens cannot see the element's inner nodes, because the equations hold it as a table of admittance, so this transient stands in for it.
 - **Active inductor at OUT.** Not tried. On the sizing of commit 71a5c5f, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
 
 The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
 
 ## Trimmed path capacitor
 
-Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit bank of unit plates. Bit k puts 2^k unit plates (`trim_capacitor`) on the path through its own sg13_lv_nmos trim switch, whose width is 2^k times that of the least bit (`trim_switch`), its fingers doubled up to four and widened after that, which keeps the extracted bank at 18 trim fingers a path. The static inputs TRIM0 to TRIM4 are ports of `z1_path` and of the tile and are shared by all eight paths. Each trim switch sits between S and its bit's plates, whose Metal5 bottom plates form the node Tk, and the TopMetal1 top plates join Y. S sits at the DC level of IN (0 V), so a switch there gets the whole 1.2 V of gate drive, where one at OUT's level (about 0.55 V) would get 0.65 V. The screen of the centre-shift study (section Centre shift) asked for codes from 0.775 to 1.175 times the committed capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %, so the bank spans 31 steps of the least bit, and the optimiser sizes the unit plate and with it the step.
+Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit bank of unit plates. Bit k puts 2^k unit plates (`trim_capacitor`) on the path through its own sg13_lv_nmos trim switch, whose width is 2^k times that of the least bit (`trim_switch`), its fingers doubled up to four and widened after that, which keeps the extracted bank at 18 trim fingers a path. The static inputs TRIM0 to TRIM4 are ports of `z1_path` and of the tile and are shared by all eight paths. Each trim switch sits between S and its bit's plates, whose Metal5 bottom plates form the node Tk, and the TopMetal1 top plates join Y. S sits at the DC level of IN (0 V), so a switch there gets the whole 1.2 V of gate drive, where one at OUT's level (about 0.55 V) would get 0.65 V. The screen of the centre-shift study (section Centre shift) asked for codes from 0.775 to 1.175 times the capacitor of the sizing it screened at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %, so the bank spans 31 steps of the least bit, and the optimiser sizes the unit plate and with it the step.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -465,7 +474,11 @@ The gain holds everywhere, but seven of the sixteen figures miss their tolerance
 
 ### Codes
 
-`trim.pick` finds the code that a bandwidth calibration would pick on each chip: the one that meets the channel row with the most rejection. The band narrows as the code rises, so it guesses the boundary from the middle code, walks to the largest code that meets the row, and judges it and the two codes below it. `tests/test_trim.py` holds it to all 32 codes at tt and fast_cold at every LO setting. `bareareasizer size` writes the picked codes into the sizing file as `codes`, and `predict`, `compare` and the verification on extracted cells run each corner and LO setting at its code. The rf bench takes the code as the parameter `code`. `signoff help spec` says that a command bench runs once for each corner with `SIGNOFF_CORNER` set, so the sign-off rf bench of the sized-core issue can set each corner's code itself, and no `tool:` row is needed.
+`trim.pick` finds the code that a bandwidth calibration would pick on each chip: the one that meets the channel row with the most rejection. The band narrows as the code rises, so it guesses the boundary from the middle code, walks to the largest code that meets the row, and judges it and the two codes below it. `tests/test_trim.py` holds it to all 32 codes at tt and fast_cold at every LO setting. `bareareasizer size` writes the picked codes into the sizing file as `codes`, and `predict`, `compare` and the verification on extracted cells run each corner and LO setting at its code. The rf bench takes the code as the parameter `code`. `signoff help spec` says that a command bench runs once for each corner with `SIGNOFF_CORNER` set, so the sign-off rf bench of the sized-core issue can set each corner's code itself, and no `tool:` row is needed. `signoff/pending` carries `next:bandwidth_calibration`, because the benches set the code that the tool computes and no calibration circuit picks it yet.
+
+### The attempt at 0.5 GHz
+
+The bank was sized with the rest of the stage by `make size` (section Committed optimum). On its extracted cells at 0.5 GHz it misses rejection by 1.59 dB, the channel row by 2.36 MHz and S11 by 0.19 dB, where the study's plate trimmed per corner, without switches, met every rf row on the extracted cells of the sizing of commit 71a5c5f (rejection 15.09 dB, 21.59 MHz). What the bank costs, from the layout-aware equations of the committed sizing at tt: at code 0 its off switches and wiring add 44 fF to S of each path, paid eight times on OUT, and the plate nodes that follow Y put 0.69 pF more on OUT, and with every bit on its switches add 1.16 ohm to the 27.7 ohm of R_on. Two faults of the tool also hold it back, and both are open: the model's error at the low codes, which made the search keep a fixed plate too large for the slow corners, and a search that trades the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met. A search held to the 0.5 GHz rows alone, with the code picking checked against extracted runs at mid codes, is the next step.
 
 ## Device characterisation
 
