@@ -8,11 +8,11 @@ import numpy as np
 import scipy.linalg
 
 from . import bound, cancel, equations, measure, optimise, parasitics, predict, scaling, spice
+from .trim import Candidate, TrimError, best
 
 # Path capacitor of the trim screen against the committed one, in steps of 2.5 %
 TRIM_SCALES = tuple(round(0.5 + 0.025 * index, 3) for index in range(45))
 
-Candidate = namedtuple("Candidate", "code bw_mhz rejection_db")
 Outcome = namedtuple("Outcome", "flo codes worst rho spread")
 
 
@@ -21,22 +21,11 @@ class ScreenError(ValueError):
 
 
 def pick_code(candidates, channel_mhz):
-    """The code a bandwidth calibration would pick: the one that meets the channel row with the most rejection.
-
-    When no code meets the channel row, the widest band is picked. A tie keeps the first
-    candidate, so the order of equal candidates decides, and unequal ones never depend on it.
-    """
-    candidates = list(candidates)
-    if not candidates:
-        raise ScreenError("no code to pick from")
-    for candidate in candidates:
-        for value in (candidate.bw_mhz, candidate.rejection_db):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ScreenError(f"code {candidate.code!r} has the figure {value!r}, not a finite number")
-    meeting = [candidate for candidate in candidates if candidate.bw_mhz >= channel_mhz]
-    if meeting:
-        return max(meeting, key=lambda candidate: candidate.rejection_db)
-    return max(candidates, key=lambda candidate: candidate.bw_mhz)
+    """The code a bandwidth calibration would pick (trim.best), with its faults as ScreenError."""
+    try:
+        return best(candidates, channel_mhz)
+    except TrimError as error:
+        raise ScreenError(str(error)) from None
 
 
 def worst(figures):

@@ -23,6 +23,16 @@ def figures_row(label, flo, found_codes, figures, rho, spread, extra=""):
             f"| {figures.get('nf_db', float('nan')):.2f} | {min(found_codes.values()):g} to {max(found_codes.values()):g} |{extra}")
 
 
+def judged_row(label, stages, flo, limits, extra):
+    """The figures row of stages that each calibrate their own code at flo; extra(codes, shortfall) ends the row."""
+    judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
+    if judged is None:
+        return f"| {label} | {flo / 1e9:g} | no code meets the channel row |"
+    codes, figures, short = judged
+    rho, spread = screen.rho_and_spread(stages, codes, flo)
+    return figures_row(label, flo, codes, figures, rho, spread, extra(codes, short))
+
+
 HEADER = ("| Attempt | fLO (GHz) | Largest rho | Spread of the half-width | Gain (dB) | S11 (dB) | Rejection (dB) "
           "| Bandwidth (MHz) | IDD (mA) | NF (dB) | Capacitor scale |")
 
@@ -46,15 +56,9 @@ def study_current(base, limits, lo_settings):
     print("|---|---|---|---|---|---|---|---|---|---|---|---|")
     for factor in CURRENT_FACTORS:
         stages = screen.attempt_stages(library, table, base, {"current_factor": factor})
+        unstable = len(screen.unstable(stages))
         for flo in lo_settings:
-            judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
-            if judged is None:
-                print(f"| current x {factor:g} | {flo / 1e9:g} | no code meets the channel row |")
-                continue
-            codes, figures, _ = judged
-            rho, spread = screen.rho_and_spread(stages, codes, flo)
-            print(figures_row(f"current x {factor:g}", flo, codes, figures, rho, spread,
-                              f" {len(screen.unstable(stages))} |"))
+            print(judged_row(f"current x {factor:g}", stages, flo, limits, lambda codes, short: f" {unstable} |"))
 
 
 def study_search(base, limits, lo_settings, cancel, write=None):
@@ -115,15 +119,11 @@ def study_judged(base, limits, lo_settings):
     stages = screen.attempt_stages(library, parasitics.read_table(parasitics.TABLE), base, {})
     print(HEADER + " Codes tt, slow_hot, fast_cold, slow_hot_bcs, fast_cold_wcs | Shortfall |")
     print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    def extra(codes, short):
+        return " " + ", ".join(f"{codes[corner]:g}" for corner in predict.spice.CORNERS) + f" | {short:.3f} |"
+
     for flo in lo_settings:
-        judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
-        if judged is None:
-            print(f"| as sized | {flo / 1e9:g} | no code meets the channel row |")
-            continue
-        codes, figures, short = judged
-        rho, spread = screen.rho_and_spread(stages, codes, flo)
-        listed = ", ".join(f"{codes[corner]:g}" for corner in predict.spice.CORNERS)
-        print(figures_row("as sized", flo, codes, figures, rho, spread, f" {listed} | {short:.3f} |"), flush=True)
+        print(judged_row("as sized", stages, flo, limits, extra), flush=True)
 
 
 def study_realised(base, limits, lo_settings):
@@ -140,14 +140,8 @@ def study_realised(base, limits, lo_settings):
                 devices[f"{stage}_load_resistor"] = {**devices[f"{stage}_load_resistor"], "l_um": length}
             stages = screen.attempt_stages(library, table, {**base, "cancel": devices}, {})
             for flo in lo_settings:
-                judged = screen.judge_calibrated(stages, flo, limits, limits["bw_mhz"][2])
-                if judged is None:
-                    print(f"| realised | {flo / 1e9:g} | no code meets the channel row | {side:g} | {length:g} |")
-                    continue
-                codes, figures, short = judged
-                rho, spread = screen.rho_and_spread(stages, codes, flo)
-                print(figures_row("realised", flo, codes, figures, rho, spread, f" {side:g} | {length:g} | {short:.3f} |"),
-                      flush=True)
+                print(judged_row("realised", stages, flo, limits,
+                                 lambda codes, short: f" {side:g} | {length:g} | {short:.3f} |"), flush=True)
 
 
 STUDIES = {

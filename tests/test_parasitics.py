@@ -404,9 +404,9 @@ def bank_predictions():
     return predictions
 
 
-BANK_OFF = pytest.mark.xfail(strict=True, reason="listed miss: with every trim switch off the model puts the bank's "
-                             "plate nodes on OUT through the plates and reads the centre shift high, so the band "
-                             "is too narrow (the schematic tile shows it too)")
+BANK_OFF = pytest.mark.xfail(strict=True, reason="listed miss: the model reads the centre shift of this sizing high "
+                             "even without a bank (its schematic tile gives 31.61 against 28.25 MHz at 0.5 GHz), and "
+                             "the off bank widens the error, so the band is too narrow at code 0")
 BANK_ON = pytest.mark.xfail(strict=True, reason="listed miss: with every trim switch on, the model folds each switch "
                             "into R_on by its share of the capacitor, which misses once R C of the largest bit nears "
                             "the LO's on-time")

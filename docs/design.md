@@ -470,7 +470,7 @@ Checked against ngspice, one path with its switch held on and the bank at codes 
 | 31 | 0.5 | 12.57 / 12.30 | -5.89 / -5.44 | 16.86 / 18.64 | 7.34 / 7.21 |
 | 31 | 1 | 8.54 / 8.46 | -6.25 / -5.27 | 14.91 / 16.49 | 6.13 / 3.41 |
 
-The gain holds everywhere, but seven of the sixteen figures miss their tolerance, and they stay in `tests/test_parasitics.py` as listed misses. With every bit off the model reads the centre shift high and the band too narrow, and the schematic tile at the same code shows the same error (30.36 against 25.85 MHz at 0.5 GHz, run `compare_tt_0.5g`), so it lies in how the off bank is held and not in the fitted wiring. With every bit on, the largest bit's switch and plates have a time constant of about 80 ps, near the LO's on-time of 125 ps at 1 GHz, where folding the switch into R_on is unlikely to hold. That cause has not been tested yet.
+The gain holds everywhere, but seven of the sixteen figures miss their tolerance, and they stay in `tests/test_parasitics.py` as listed misses. With every bit off the model reads the centre shift high and the band too narrow. Most of that error is there without a bank: the schematic tile of the same sizing with the bank left out gives 31.61 MHz against 28.25 MHz predicted at tt and 0.5 GHz, and with the bank at code 0 30.36 against 25.85 MHz (runs `exp_nobank_tt_0.5g` and `compare_tt_0.5g`). So the bank's own part of the error is about 1.2 MHz of the 4.5 MHz, and it lies in how the off bank is held, not in the fitted wiring. With every bit on, the largest bit's switch and plates have a time constant of about 80 ps, near the LO's on-time of 125 ps at 1 GHz, where folding the switch into R_on is unlikely to hold. That cause has not been tested yet.
 
 ### Codes
 
