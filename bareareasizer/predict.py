@@ -6,7 +6,6 @@ import tomllib
 from pathlib import Path
 
 from . import benches, devices, equations, extracted, measure, netlist, parasitics, spice, trim
-from . import sizing as sizing_file
 
 LO_SETTINGS = (0.5e9, 1e9, 2e9)
 NOISE_FREQUENCY = 1e9
