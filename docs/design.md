@@ -582,6 +582,10 @@ Runs of the trimmed path capacitor issue, on the 8-core machine:
 | the same extracted tile before the trim fingers were capped at four (68 MOS in each extracted path) | one rf run at 0.5 GHz, stopped | more than 6 min |
 | layouts of 45 bank sizings for the floorplan model | one `klayout -zz` run each | about 1 s each |
 | pytest, whole suite | 466 cases and 12 listed misses | 248 s beside a search |
+| `make size`, the committed optimum with the bank (runs `size_round1_*`) | one Miller search of 2,318 evaluations (2,210 and 108 of the polish), one extraction, 15 rf runs of the extracted tile eight at a time with the highest LO setting first, the direct search, the layouts | 25 min 15 s |
+| rf runs of that extracted tile (44 MOS in `gm1` and 24 in each path) | 15, eight at a time | 203 to 222 s at 0.5 GHz, 372 to 433 s at 1 GHz, 682 to 726 s at 2 GHz |
+| an earlier `make size` with three rounds, stopped | its round-1 runs at 2 GHz passed the 600 s limit of a run, which is now 5,400 s for the rf bench | |
+| schematic tile of the held-out bank without the bank and with it at code 0, tt, 0.5 GHz (runs `exp_nobank_tt_0.5g`, `exp_bank_tt_0.5g`) | 2 rf runs | about 30 s each |
 
 The steps of CI were timed again on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit fa7fab8 of the repairs issue, while other runs used the other cores for part of the time:
 
