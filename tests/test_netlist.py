@@ -296,7 +296,7 @@ def test_garbled_trim_or_code_table_is_refused(write_sizing, change, message):
 
 
 def test_code_table_needs_a_bank(write_sizing):
-    data = json.loads(SIZING.read_text())
+    data = json.loads((ROOT / "sizing" / "hand.json").read_text())
     data["codes"] = {flo: {corner: 0 for corner in sizing_file.CODE_CORNERS} for flo in sizing_file.CODE_SETTINGS}
     with pytest.raises(sizing_file.SizingError, match="needs a trim bank"):
         sizing_file.load(write_sizing(data))
