@@ -594,3 +594,11 @@ The steps of CI were timed again on a clean clone with an empty HOME, pinned to 
 | `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 8 min 22 s |
 | pytest | 386 cases and 5 listed misses | 225 s |
 | `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 22 s, extraction 10 s, LVS 1 s |
+
+The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit 022868a of the trimmed path capacitor issue, while no other run used the machine:
+
+| Step | Runs | Two cores |
+|---|---|---|
+| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 15 min 51 s |
+| pytest | 470 cases and 12 listed misses | 288 s |
+| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path` with its bank, and rebuilt of the netlists and the sizing file) | 1 | DRC 16 s, extraction 7 s, LVS 1 s |
