@@ -254,13 +254,17 @@ def judge_each_setting(rows_, prediction, margins):
     for one that cannot, which the worst over every setting would hide.
     """
     rf_rows = [row for row in rows_ if row.figure in SIMULATED]
-    slacks = [slack(row, prediction.worst[row.name][0], margins.get(row.name, 0.0)) for row in rows_ if row not in rf_rows]
+    slacks = judge([row for row in rows_ if row not in rf_rows], prediction.worst, margins)
     limits = {row.figure: (row.name, row.sense, row.limit) for row in rf_rows}
-    for flo in sorted({flo for _, flo in prediction.rf}):
-        setting = {point: figures for point, figures in prediction.rf.items() if point[1] == flo}
-        worst = predict.worst_rows(setting, None, None, limits)
-        slacks += [slack(row, worst[row.name][0], margins.get(row.name, 0.0)) for row in rf_rows]
+    for _, setting in each_setting(prediction.rf):
+        slacks += judge(rf_rows, predict.worst_rows(setting, None, None, limits), margins)
     return slacks
+
+
+def each_setting(figures):
+    """(fLO, figures of its points) of figures by (corner, fLO), the lowest LO setting first."""
+    return [(flo, {point: values for point, values in figures.items() if point[1] == flo})
+            for flo in sorted({flo for _, flo in figures})]
 
 
 # Search
@@ -532,8 +536,7 @@ def format_by_setting(simulated, limits, codes=None):
     rows_ = simulated_rows(limits)
     names = [name for _, (name, _, _) in rows_.items()]
     lines = ["| fLO (GHz) | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
-    for flo in sorted({flo for _, flo in simulated}):
-        setting = {point: figures for point, figures in simulated.items() if point[1] == flo}
+    for flo, setting in each_setting(simulated):
         cells = []
         for name, (value, where, _, _) in predict.worst_rows(setting, None, None, rows_).items():
             corner = where.split(",")[0]

@@ -151,14 +151,14 @@ def load(path):
 
 
 def has_trim(sizing):
-    return all(device in sizing["z1_path"] for device in TRIM)
+    path = sizing.get("z1_path")
+    return isinstance(path, dict) and all(device in path for device in TRIM)
 
 
 def devices_of(sizing):
     """Device groups of a sizing's gm1 and z1_path, the trim bank's included when it has one."""
     cells = {cell: dict(devices) for cell, devices in LAYOUT.items()}
-    path = sizing.get("z1_path")
-    if isinstance(path, dict) and all(device in path for device in TRIM):
+    if has_trim(sizing):
         cells["z1_path"].update(TRIM)
     return cells
 
