@@ -6,6 +6,8 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SIZING := sizing/gm1_z1_tile.json
 HAND := sizing/hand.json
+SAMPLES ?= 30
+LO ?= 1g
 CONFIG := signoff/gm1_z1_tile.toml
 LAYOUT_CELLS := gm1 z1_path
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
@@ -13,7 +15,7 @@ GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH
 
-.PHONY: setup size netlist layout pytest signoff test ledger predict bound parasitics clean
+.PHONY: setup size netlist layout pytest signoff test ledger mc predict bound parasitics clean
 
 setup: $(VENV)/.done
 
@@ -63,6 +65,10 @@ parasitics: setup
 
 ledger: setup netlist layout
 	$(PYTHON) benches/ledger.py
+
+# More mismatch samples of the rf bench at tt, for example make mc SAMPLES=100 LO=0.5g,2g
+mc: setup
+	$(PYTHON) benches/mc.py --samples $(SAMPLES) --lo $(LO)
 
 clean:
 	rm -rf build

@@ -1,16 +1,23 @@
 """Bench decks"""
 
+import argparse
+import os
 import re
+import sys
 from pathlib import Path
 
-from . import measure, spice
+from . import device_check, measure, spice, trim
+from . import sizing as sizing_file
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SIZING = ROOT / "sizing/gm1_z1_tile.json"
 VDD = 1.2
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
 
 # Parameters of the rf bench at the specification's conditions
-RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg"}
+RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg",
+                 "lower": 1, "upper": 1}
 RF_WINDOW = (100e-9, 300e-9)
 
 # Longest an rf run may take before it counts as hung (s); an extracted tile with its bank takes up to about 20 min at 2 GHz
@@ -74,3 +81,192 @@ def run_rf(tag, cells, points, max_step=None, codes=None):
         figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *RF_WINDOW)
         figures[point]["seconds"] = values["seconds"]
     return figures
+
+
+# Sign-off benches
+
+SIGNOFF_TIMEOUT = 3600
+
+# A switch counts as off below 1 uS, a 1 Mohm path beside the 50 ohm source
+SWITCH_OFF_US = 1.0
+SWITCH_GATES = re.compile(r"^(lo[1-8]|trim[0-4])$")
+ENDC = re.compile(r"^\s*\.endc\s*$", re.MULTILINE | re.IGNORECASE)
+SAVE = re.compile(r"^\s*save\s.*$", re.MULTILINE | re.IGNORECASE)
+
+
+def signoff_deck(bench, header, netlist, parameters):
+    """Deck of BENCH on the header and cell netlist that signoff hands a command bench."""
+    path = BENCHES / f"{bench}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read bench deck ({error.strerror})") from None
+    title, _, body = text.partition("\n")
+    lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n" + body
+
+
+def insert_control(deck, measure_lines, save_lines=()):
+    """Add save lines after the control block's save command and measure lines before its .endc."""
+    if len(ENDC.findall(deck)) != 1:
+        raise BenchError("the deck needs exactly one .endc line to take its checks")
+    if save_lines:
+        saves = SAVE.findall(deck)
+        if len(saves) != 1:
+            raise BenchError(f"the deck needs exactly one save command to add the device nodes, found {len(saves)}")
+        deck = deck.replace(saves[0], "\n".join([saves[0], *save_lines]), 1)
+    return ENDC.sub(lambda match: "\n".join([*measure_lines, match.group(0)]), deck, count=1)
+
+
+def switches(netlist_text, deck):
+    """Every MOS whose gate is driven from an LO or TRIM port of the deck."""
+    found = device_check.devices(netlist_text, device_check.top_cards(deck))
+    return [device for device in found if "g" in device.nodes and SWITCH_GATES.match(device.nodes["g"])]
+
+
+def conductance_lines(found):
+    """ngspice lines that print the output conductance of each switch at the operating point."""
+    lines = []
+    for index, device in enumerate(found):
+        model = "sg13_lv_pmos" if device.model == "sg13_lv_pmos" else "sg13_lv_nmos"
+        lines.append(f"let swg_{index} = @n.{device.name}.n{model}[gds]")
+        lines.append(f'echo "swg_{index} = $&swg_{index}"')
+    return lines
+
+
+def read_conductances(log, found):
+    """Conductance of each switch from a run's log, in S."""
+    printed = dict(re.findall(r"^\s*(swg_\d+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+    values = []
+    for index, device in enumerate(found):
+        text = printed.get(f"swg_{index}")
+        if text is None:
+            raise BenchError(f"the run printed no conductance for switch {device.name}")
+        try:
+            values.append((device, float(text)))
+        except ValueError:
+            raise BenchError(f"switch {device.name}: conductance {text!r} is not a number") from None
+    return values
+
+
+def largest_conductance(conductances):
+    """The switch with the largest magnitude of conductance, and that magnitude in S."""
+    if not conductances:
+        raise BenchError("no switch conductance to judge")
+    device, value = max(conductances, key=lambda item: abs(item[1]))
+    return device, abs(value)
+
+
+def code_for(corner, flo, sizing_path=SIZING):
+    """Trim code of the committed sizing at one corner and LO setting; 0 without a bank."""
+    sizing = sizing_file.load(sizing_path)
+    if not sizing_file.has_trim(sizing):
+        return 0
+    return trim.table(sizing, corner, flo)
+
+
+def environment(names, source=os.environ):
+    missing = [f"SIGNOFF_{name}" for name in names if not source.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"signoff sets {', '.join(missing)} for a command bench, and it is not set here")
+    return {name: source[f"SIGNOFF_{name}"] for name in names}
+
+
+def signoff_rf(folder, header, netlist, corner, conditions, sizing_path=SIZING, side=None):
+    """Figures of the rf bench at one corner and sample; conditions are the row's parameters as SPICE text.
+
+    With a side, only that side's tones are driven and the figures are the images on the other side.
+    """
+    flo = spice.number(conditions["flo"])
+    offsets = [spice.number(conditions[name]) for name in ("offset_inband", "offset_edge", "offset_blocker")]
+    code = code_for(corner, flo, sizing_path)
+    driven = {name: int(side in (None, name)) for name in measure.SIDES}
+    if side is not None and side not in measure.SIDES:
+        raise BenchError(f"side {side!r} is neither {' nor '.join(measure.SIDES)}")
+    deck = signoff_deck("rf", header, netlist, {"code": code, **driven})
+
+    # Read every device terminal pair over the whole transient
+    netlist_text = Path(netlist).read_text()
+    pairs = device_check.pairs(device_check.devices(netlist_text, device_check.top_cards(deck)))
+    deck = insert_control(deck, device_check.measure_lines(pairs), device_check.save_lines(pairs))
+
+    values = spice.run_in(folder, deck, [], SIGNOFF_TIMEOUT)
+    log = (Path(folder) / "run.log").read_text()
+    waves = measure.read_wrdata(Path(folder) / "rf.txt")
+    if side is None:
+        figures = measure.rf_figures(waves, flo, *offsets, *RF_WINDOW)
+    else:
+        figures = measure.image_figures(waves, flo, *offsets, *RF_WINDOW, side)
+        figures["idd_ma"] = -1e3 * measure.mean(waves["time"], waves["i(vdd)"], *RF_WINDOW, "i(vdd)")
+    pair, volts = device_check.largest(device_check.read(log, pairs))
+    figures["device_v_max"] = volts
+    figures["code"] = code
+    figures["seconds"] = values["seconds"]
+    return figures, f"{device_check.describe(pair)}"
+
+
+def signoff_noise(folder, header, netlist):
+    """Noise figure of the resistor-only tile and the largest switch conductance."""
+    deck = signoff_deck("noise", header, netlist, {})
+    found = switches(Path(netlist).read_text(), deck)
+    if not found:
+        raise BenchError("no MOS of the netlist has its gate on an LO or TRIM port")
+    deck = insert_control(deck, conductance_lines(found))
+    values = spice.run_in(folder, deck, ["nf_db"], SIGNOFF_TIMEOUT)
+    conductances = read_conductances((Path(folder) / "run.log").read_text(), found)
+    device, largest = largest_conductance(conductances)
+    figures = {"nf_db": values["nf_db"], "switch_g_max_us": 1e6 * largest, "switches": len(found),
+               "seconds": values["seconds"]}
+    return figures, device.name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bareareasizer.benches",
+                                     description="run a sign-off bench where signoff's command bench calls it")
+    parser.add_argument("bench", choices=("rf", "noise"))
+    parser.add_argument("--sizing", default=str(SIZING), help="sizing file that holds the trim codes")
+    parser.add_argument("--side", choices=tuple(measure.SIDES),
+                        help="rf only: drive this side's tones alone and print the images on the other side")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "rf":
+            given = environment(("HEADER", "NETLIST", "DIR", "CORNER", "FLO", "OFFSET_INBAND", "OFFSET_EDGE",
+                                 "OFFSET_BLOCKER"))
+            conditions = {name.lower(): value for name, value in given.items()}
+            figures, where = signoff_rf(given["DIR"], given["HEADER"], given["NETLIST"], given["CORNER"], conditions,
+                                        args.sizing, args.side)
+            if args.side:
+                shown = ("image_max", "idd_ma", "device_v_max", "code")
+            else:
+                shown = ("gain_db", "s11_db", "rejection_db", "bw_mhz", "idd_ma", "device_v_max", "code")
+        else:
+            given = environment(("HEADER", "NETLIST", "DIR"))
+            figures, where = signoff_noise(given["DIR"], given["HEADER"], given["NETLIST"])
+            shown = ("nf_db", "switch_g_max_us", "switches")
+    except (BenchError, measure.MeasureError, spice.SimulationError, device_check.DeviceCheckError,
+            trim.TrimError, sizing_file.SizingError, OSError) as error:
+        print(f"{args.bench}: error: {error}", file=sys.stderr)
+        return 1
+    seconds = figures.pop("seconds")
+    print(f"{args.bench}: ngspice ran {seconds:.1f} s; largest at {where}")
+    for name in shown:
+        print(f"{name} = {figures[name]:.9g}")
+    for name, value in figures.items():
+        if name not in shown and isinstance(value, float):
+            print(f"{name} = {value:.9g}")
+
+    # Void the run when a device leaves its rating or a switch conducts in the resistor-only mode
+    if args.bench == "rf" and figures["device_v_max"] > device_check.LIMIT_V:
+        print(f"rf: error: {where} reaches {figures['device_v_max']:.4f} V, over the {device_check.LIMIT_V:g} V rating",
+              file=sys.stderr)
+        return 1
+    if args.bench == "noise" and figures["switch_g_max_us"] > SWITCH_OFF_US:
+        print(f"noise: error: switch {where} conducts {figures['switch_g_max_us']:.4g} uS, so it is not off "
+              f"(limit {SWITCH_OFF_US:g} uS)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,6 +19,12 @@ SIDES = {"lower": -1.0, "upper": 1.0}
 ROWS = {"gain_db": "min", "s11_db": "max", "rejection_db": "min"}
 BAND_TONES = (("lower", "edge"), ("lower", "inband"), ("upper", "inband"), ("upper", "edge"))
 
+# An image under this fraction of the direct term moves a tone by at most 0.1 dB in any phase
+IMAGE_LIMIT = 0.0115
+
+# EMF allowed at the mirror of a one-sided run's tone; the simulator's own points read about 2e-5 there
+IMAGE_SOURCE_LIMIT = 1e-4
+
 
 class MeasureError(ValueError):
     """A wave file or a figure that cannot be measured."""
@@ -322,6 +328,48 @@ def rf_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start, st
     reported = {name: figures[name] for name in ("gain_db", "s11_db", "rejection_db", "bw_mhz")}
     reported["idd_ma"] = -1e3 * mean(time, waves[supply], start, stop, supply)
     return reported | figures
+
+
+def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start, stop, side,
+                  source="v(source)", out="v(out)"):
+    """Image at OUT of tones driven on one side only: |OUT at 2 fLO - f| over |OUT at f| for each tone f."""
+    if side not in SIDES:
+        raise MeasureError(f"side {side!r} is neither {' nor '.join(SIDES)}")
+    missing = [name for name in ("time", source, out) if name not in waves]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} among the waves ({', '.join(sorted(waves))})")
+    plan = tone_plan(flo, offset_inband, offset_edge, offset_blocker)
+    check_periods(flo, start, stop, "fLO")
+    other = next(name for name in SIDES if name != side)
+    time = waves["time"]
+
+    figures = {}
+    for name in ("inband", "edge", "blocker"):
+        driven, mirrored = plan[side, name], plan[other, name]
+        emf_driven = abs(phasor(time, waves[source], driven, start, stop, f"{source} at {driven:.9g} Hz"))
+        emf_mirrored = abs(phasor(time, waves[source], mirrored, start, stop, f"{source} at {mirrored:.9g} Hz"))
+
+        # Refuse a run whose source drives both sides
+        if not emf_driven > 0 or emf_mirrored > IMAGE_SOURCE_LIMIT * emf_driven:
+            raise MeasureError(f"the EMF must hold the {side} {name} tone alone: {emf_driven:.3g} V at "
+                               f"{driven / 1e6:.6g} MHz, {emf_mirrored:.3g} V at {mirrored / 1e6:.6g} MHz")
+        direct = abs(phasor(time, waves[out], driven, start, stop, f"{out} at {driven:.9g} Hz"))
+        image = abs(phasor(time, waves[out], mirrored, start, stop, f"{out} at {mirrored:.9g} Hz"))
+        if not direct > 0:
+            raise MeasureError(f"{out} holds no {side} {name} tone at {driven / 1e6:.6g} MHz")
+        figures[f"image_{name}"] = image / direct
+    figures["image_max"] = max(figures.values())
+    return figures
+
+
+def shared_run_holds(images, limit=IMAGE_LIMIT):
+    """True when every image ratio of the one-sided runs stays within the limit for sharing one run."""
+    values = [float(value) for value in images]
+    if not values:
+        raise MeasureError("no image ratio to judge")
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise MeasureError(f"image ratios {values} are not all finite and positive")
+    return max(values) <= limit
 
 
 def main(argv=None):

@@ -30,8 +30,20 @@ CORNERS = {
 }
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that failed, printed nothing, or printed something unreadable."""
+
+
+def number(text):
+    """Value of a SPICE number such as 0.5g, 5meg or 200f."""
+    match = SPICE_NUMBER.match(str(text).strip().lower())
+    if not match:
+        raise SimulationError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def pdk_root():
@@ -85,7 +97,12 @@ def run(name, deck, figures, timeout=600):
 
     Returns its printed figures by name, with the run's seconds and folder.
     """
-    folder = run_folder(name)
+    return run_in(run_folder(name), deck, figures, timeout)
+
+
+def run_in(folder, deck, figures, timeout=600):
+    """Run one deck in the given folder; returns its printed figures by name, with the run's seconds and folder."""
+    folder = Path(folder)
     shutil.copy(pdk_root() / KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")

@@ -12,14 +12,14 @@ vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
-* Tones below and above fLO, in series with the source resistor
+* Tones below and above fLO, in series with the source resistor; lower and upper switch each side on (1) or off (0)
 rsource source in 50
-vlower_blocker source t1 dc 0 sin(0 {tone_emf} {flo-offset_blocker})
-vlower_edge t1 t2 dc 0 sin(0 {tone_emf} {flo-offset_edge})
-vlower_inband t2 t3 dc 0 sin(0 {tone_emf} {flo-offset_inband})
-vupper_inband t3 t4 dc 0 sin(0 {tone_emf} {flo+offset_inband})
-vupper_edge t4 t5 dc 0 sin(0 {tone_emf} {flo+offset_edge})
-vupper_blocker t5 0 dc 0 sin(0 {tone_emf} {flo+offset_blocker})
+vlower_blocker source t1 dc 0 sin(0 {lower*tone_emf} {flo-offset_blocker})
+vlower_edge t1 t2 dc 0 sin(0 {lower*tone_emf} {flo-offset_edge})
+vlower_inband t2 t3 dc 0 sin(0 {lower*tone_emf} {flo-offset_inband})
+vupper_inband t3 t4 dc 0 sin(0 {upper*tone_emf} {flo+offset_inband})
+vupper_edge t4 t5 dc 0 sin(0 {upper*tone_emf} {flo+offset_edge})
+vupper_blocker t5 0 dc 0 sin(0 {upper*tone_emf} {flo+offset_blocker})
 
 * LO phases, 12.5 % duty at half swing, 20 ps edges
 vlo1 lo1 0 pulse(0 {vdd} {0/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})

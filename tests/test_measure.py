@@ -560,3 +560,74 @@ def test_imports_only_numpy():
     result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "['bareareasizer', 'bareareasizer.measure']"
+
+
+# Images of one-sided runs
+
+def one_sided_waves(flo, side, images, step=5e-12):
+    """Waves of a run that drives one side's tones; OUT holds each tone and images[name] of it at 2 fLO - f."""
+    plan = measure.tone_plan(flo, INBAND, EDGE, BLOCKER)
+    other = "upper" if side == "lower" else "lower"
+    time = np.arange(round(STOP / step) + 1) * step
+    waves = {"time": time, "v(source)": np.zeros_like(time), "v(out)": np.zeros_like(time)}
+    for name in ("inband", "edge", "blocker"):
+        driven, mirrored = plan[side, name], plan[other, name]
+        waves["v(source)"] += EMF * np.sin(2 * np.pi * driven * time)
+        waves["v(out)"] += 3 * EMF * np.sin(2 * np.pi * driven * time)
+        waves["v(out)"] += 3 * EMF * images[name] * np.cos(2 * np.pi * mirrored * time + 0.7)
+    return waves
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+def test_image_of_one_sided_run_matches_hand_ratio(side):
+    images = {"inband": 0.004, "edge": 0.0125, "blocker": 0.02}
+    figures = measure.image_figures(one_sided_waves(FLO, side, images), FLO, INBAND, EDGE, BLOCKER, START, STOP, side)
+    print(f"{side} side driven: " + ", ".join(f"{name} {value:.6f}" for name, value in figures.items()))
+    for name, ratio in images.items():
+        assert figures[f"image_{name}"] == pytest.approx(ratio, rel=1e-3)
+    assert figures["image_max"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_image_run_must_drive_one_side_alone():
+    waves = one_sided_waves(FLO, "upper", {"inband": 0.0, "edge": 0.0, "blocker": 0.0})
+    plan = measure.tone_plan(FLO, INBAND, EDGE, BLOCKER)
+    waves["v(source)"] = waves["v(source)"] + EMF * np.sin(2 * np.pi * plan["lower", "edge"] * waves["time"])
+    with pytest.raises(measure.MeasureError, match="must hold the upper edge tone alone"):
+        measure.image_figures(waves, FLO, INBAND, EDGE, BLOCKER, START, STOP, "upper")
+
+
+def test_image_run_without_output_fails():
+    waves = one_sided_waves(FLO, "lower", {"inband": 0.001, "edge": 0.001, "blocker": 0.001})
+    del waves["v(out)"]
+    with pytest.raises(measure.MeasureError, match="no v\\(out\\)"):
+        measure.image_figures(waves, FLO, INBAND, EDGE, BLOCKER, START, STOP, "lower")
+
+
+@pytest.mark.parametrize("images, holds", [
+    ([0.0115, 0.002], True),
+    ([0.002, 0.0115], True),
+    ([0.01151, 0.002], False),
+    ([0.002, 0.01151], False),
+])
+def test_shared_run_limit_in_both_orders(images, holds):
+    print(f"images {images}: shared run {'holds' if holds else 'refused'}")
+    assert measure.shared_run_holds(images) is holds
+
+
+@pytest.mark.parametrize("images", [[], [0.001, float("nan")], [-0.001]])
+def test_shared_run_refuses_bad_images(images):
+    with pytest.raises(measure.MeasureError):
+        measure.shared_run_holds(images)
+
+
+@pytest.mark.parametrize("leak, passes", [(0.8e-4, True), (1.2e-4, False)])
+def test_source_leak_just_past_its_limit(leak, passes):
+    waves = one_sided_waves(FLO, "upper", {"inband": 0.001, "edge": 0.001, "blocker": 0.001})
+    plan = measure.tone_plan(FLO, INBAND, EDGE, BLOCKER)
+    waves["v(source)"] = waves["v(source)"] + leak * EMF * np.sin(2 * np.pi * plan["lower", "inband"] * waves["time"])
+    print(f"EMF at the mirror of the in-band tone {leak:g} of the tone: {'accepted' if passes else 'refused'}")
+    if passes:
+        measure.image_figures(waves, FLO, INBAND, EDGE, BLOCKER, START, STOP, "upper")
+    else:
+        with pytest.raises(measure.MeasureError, match="must hold the upper inband tone alone"):
+            measure.image_figures(waves, FLO, INBAND, EDGE, BLOCKER, START, STOP, "upper")

@@ -208,7 +208,7 @@ def test_fit_holds_each_node_outside_the_set(held_out, member, node):
     assert agreement.agrees("node_capacitance", predicted, extracted)
 
 
-ODD_FINGERS = pytest.mark.xfail(strict=True, reason="listed miss: the fit is made at even finger counts, and with "
+ODD_FINGERS = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the fit is made at even finger counts, and with "
                                 "three fingers S takes an outer diffusion column, so its wiring differs")
 
 
@@ -371,7 +371,7 @@ def layout_prediction():
     return rf["tt", 2e9]
 
 
-UPPER_S11 = pytest.mark.xfail(strict=True, reason="listed miss: the model's upper-side S11 reads 1.7 dB low once the "
+UPPER_S11 = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the model's upper-side S11 reads 1.7 dB low once the "
                                "gate wiring is in; with IN, G, OUT and FB wiring shorted in the tile it already "
                                "misses by 1.4 dB, so the error lies outside gm1's wiring")
 
@@ -404,10 +404,10 @@ def bank_predictions():
     return predictions
 
 
-BANK_OFF = pytest.mark.xfail(strict=True, reason="listed miss: the model reads the centre shift of this sizing high "
+BANK_OFF = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the model reads the centre shift of this sizing high "
                              "even without a bank (its schematic tile gives 31.61 against 28.25 MHz at 0.5 GHz), and "
                              "the off bank widens the error, so the band is too narrow at code 0")
-BANK_ON = pytest.mark.xfail(strict=True, reason="listed miss: with every trim switch on, the model folds each switch "
+BANK_ON = pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: with every trim switch on, the model folds each switch "
                             "into R_on by its share of the capacitor, which misses once R C of the largest bit nears "
                             "the LO's on-time")
 BANK_CASES = [(code, flo, row, name) for code in sorted(BANK_CODES) for flo in (0.5e9, 1e9)

@@ -139,7 +139,7 @@ The hand sizing misses the channel bandwidth at every LO setting, because the fi
 
 ## Benches
 
-The rf bench (`benches/rf.sp`) drives the tile from a 50 ohm source with six tones of 1 mV EMF each, at fLO minus and plus 5, 10 and 100 MHz, while ideal pulses from 0 to 1.2 V run the eight LO phases at 12.5 % duty with 20 ps edges. OUT carries the 200 fF load. The transient settles for 100 ns and then keeps 200 ns, which holds whole periods of fLO and of every tone. The deck writes the simulator's own time points of the EMF, IN, OUT and the supply current with `wrdata`. You can run it through `bareareasizer compare`, and `signoff` will run the same deck once the tile is drawn.
+The rf bench (`benches/rf.sp`) drives the tile from a 50 ohm source with six tones of 1 mV EMF each, at fLO minus and plus 5, 10 and 100 MHz, while ideal pulses from 0 to 1.2 V run the eight LO phases at 12.5 % duty with 20 ps edges. OUT carries the 200 fF load. The transient settles for 100 ns and then keeps 200 ns, which holds whole periods of fLO and of every tone. The deck writes the simulator's own time points of the EMF, IN, OUT and the supply current with `wrdata`. You can run it through `bareareasizer compare`, and `signoff` runs the same deck through the command bench described under Sign-off benches.
 
 `bareareasizer/measure.py` reads those points. A tone's phasor is the exact integral of the waveform against the tone, with the waveform taken as piecewise linear between the simulator's points and repeated points dropped. No waveform is ever resampled onto a grid, because linear interpolation across the switching kinks read the rejection of this tile 0.9 dB low at 2 GHz. The figures follow from the phasors:
 
@@ -152,6 +152,21 @@ The rf bench (`benches/rf.sp`) drives the tile from a 50 ohm source with six ton
 | idd_ma | mean supply current over the window | one figure |
 
 The measurement fails when the fit misses a tone by more than 0.1 dB, when a tone or a wave is missing, or when the window holds no whole number of periods.
+
+### Sign-off benches
+
+`signoff` runs the tile's benches as command benches (`python -m bareareasizer.benches rf` and `noise`), because the trim code of the path capacitors follows the corner and a plain deck cannot read the corner's name. For each corner, LO setting and mismatch sample, the command reads `SIGNOFF_CORNER` and `SIGNOFF_FLO`, takes the code from the sizing file's table, and renders `benches/rf.sp` on the header and cell netlist that `signoff` hands it. It then runs ngspice in the run's folder and prints the figures of `bareareasizer/measure.py`, the same code that the tool's own runs use. The signed S11 is listed under `as_printed`, because the row meets its maximum by being negative.
+
+| Bench | Deck | Figures | The run fails when |
+|---|---|---|---|
+| rf | `benches/rf.sp` | gain_db, s11_db, rejection_db, bw_mhz (each on its worse side), idd_ma, device_v_max, code | a tone or wave is missing, the band-pass fit misses a tone by more than 0.1 dB, or any device terminal pair passes 1.32 V |
+| noise | `benches/noise.sp` | nf_db at fnoise, switch_g_max_us, switches | any of the 48 switches conducts more than 1 uS |
+| rf_lower, rf_upper | `benches/rf.sp` with one side's tones | image_inband, image_edge, image_blocker, image_max | the source drives the other side too |
+| mismatch | `benches/mismatch.sp` | ron_pathN, cap_pathN_pf, ron_spread_pct, cap_spread_pct | |
+
+The device check (`bareareasizer/device_check.py`) flattens the cell netlist below the deck's instance of the tile, finds every kit device (MOS, cap_cmim and rppd), and has ngspice print the largest magnitude across each pair of its terminals over the whole transient, 357 pairs of 104 devices for the committed tile. It covers every transient bench that has a `save` command and an `.endc` to add its lines to. `signoff` does not judge voltages across devices, so the rf run fails by itself past the 1.32 V rating, and the stretch row `device_voltage` prints the figure.
+
+The noise bench holds every LO and TRIM input at 0 V from its own source, so the resistor-only configuration has every switch off. The source resistor is noiseless, and the noise figure is referred to 4 k T0 Rs with T0 = 290 K. Every MOS whose gate sits on an LO or TRIM input is a switch, and the bench prints the largest output conductance of them at the operating point, read from the PSP instance of each. A switch counts as on above 1 uS (a 1 Mohm path beside the 50 ohm source), and the run then fails, so the noise row cannot be met with a switch conducting. The stretch row `switch_off` prints the figure.
 
 ### Time step
 
@@ -260,13 +275,25 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 | Scaled devices | a sizing of 6-finger switches, 12- and 18-finger inverter devices, a 3.305 um R_F and plates of 58.2 to 66.6 um, scaled from the unit devices against its own drawn characterisation at tt and slow_hot (`test_scaled_devices_against_their_own_characterisation`) | 1e-4 relative | 6.9e-7 (the 40 um bias resistors) |
 | Objective | the hand sizing's cap_cmim and switch area against a hand sum of its plates and diffusions (`test_objective_by_hand`) | 1e-6 relative | below 1e-6 |
 
+### Prediction check
+
+`tests/test_prediction.py` holds the layout-aware prediction to the extracted tiles of three sizings that the optimiser did not produce. Each lies inside the optimiser's variable ranges and differs from the committed optimum, the hand sizing, the fitting set and the held-out cases, and the wide-switch sizing carries a trim bank at code 21. Each tile was drawn, extracted and run on the rf bench at one point by `bareareasizer compare --sizing tests/cases/prediction_NAME.json --view extracted --corner CORNER --flo FLO --save tests/cases/prediction_NAME_extracted.json`, which took 157, 65 and 95 s on one core. The test computes the prediction at the same point and holds gain, S11 and rejection on both sides of fLO, and the signed bandwidth, to the tolerances of the table above. The cases were never used to fit or tune the model.
+
+| Case | Corner, fLO | Gain error lower / upper (dB) | S11 error lower / upper (dB) | Rejection error lower / upper (dB) | Bandwidth error |
+|---|---|---|---|---|---|
+| wide switch (96 um, 8 fingers) with a bank | tt, 0.5 GHz | 0.07 / 0.15 | 0.79 / 0.65 | 3.00 (listed miss) / 0.77 | 18.99 % (listed miss) |
+| narrow inverter (120 and 224 um) | slow_hot_bcs, 1 GHz | 0.05 / 0.08 | 0.31 / 1.65 (listed miss) | 1.43 (listed miss) / 0.19 | 25.18 % (listed miss) |
+| narrow switch (24 um, 2 fingers) | tt, 2 GHz | 0.08 / 0.02 | 0.86 / 0.13 | 0.09 / 0.22 | 8.92 % |
+
+Of the 21 figures, 16 agree. On the side that each row reports, gain, S11 and rejection agree in every case (within 0.15, 0.86 and 0.78 dB). Below fLO the rejection reads 3.00 dB low at 0.5 GHz and 1.43 dB low at 1 GHz, the asymmetry listed below and on the safe side. The narrow inverter's upper-side S11 reads 1.65 dB optimistic, like the hand sizing's at 2 GHz, and the band reads narrow at 0.5 and 1 GHz, the centre-shift pessimism listed below. The five misses stay in the test as listed misses. When you change the equations or the parasitic table, rerun the test, and when you change the layout scripts or the rf bench, rerun the three compare commands first.
+
 ### Listed misses and limits
 
 - The tile box has no drawn tile to compare with, so its 5 % check against `gm1_z1_tile.area_um2` is not built. The `release:equations` row stays in `signoff/pending` for it until the tile layout exists.
 - The tone measurement cannot resolve a band much wider than its four tones. A 400 MHz band with the edge tones 0.02 dB high fails as not a band-pass (`test_wide_band_with_small_tone_error`, a listed miss that does not fail CI).
 - Nothing in the measurement detects a window that starts before the bench has settled. A ringing of 10 % that decays in 30 ns moved the gain by 0.025 dB (`test_unsettled_start_is_flagged`, a listed miss). The bench's 100 ns of settling must cover it.
 - The equations treat each capacitor voltage as continuous in time, while it is updated once per LO period. Their rejection is symmetric about fLO, while ngspice gives more rejection below fLO. With ideal switches at 0.5 GHz the lower side read 0.9 dB low and the upper side 0.16 dB, and on the transistor tile the lower side reads up to 3.0 dB low. The reported figure is the lower side, where the equations agree within 0.5 dB in every case above, so the error is on the safe side.
-- The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 1.6 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The comparison on unseen sizings (`release:prediction_check`) will hold the bandwidth, and it is not one of the checks above.
+- The predicted signed bandwidth of the transistor tile reads 1.1 to 1.9 MHz low on the schematic and 1.6 MHz low on the extracted tile of the hand sizing, because the fitted centre is placed 0.3 to 1.0 MHz further below fLO than ngspice places it. The half-width agrees within 0.13 MHz. The prediction check on unseen sizings holds the bandwidth too, and misses it by 19 and 25 % at 0.5 and 1 GHz (section Prediction check).
 - The switch wiring is fitted at even finger counts. With three fingers S takes an outer diffusion column and the fit misses the extracted wiring by 23 % on the X side and 16 % on the S side (`test_fit_holds_the_series_resistance_outside_the_set`, two listed misses). The optimiser must keep an even finger count, and the `release:parasitic_model` row stays in `signoff/pending` for this case. The wiring is under 2 ohm against an R_on of 12 ohm.
 - The layout-aware S11 of the hand sizing on the upper side reads -18.44 dB against -16.71 dB on its extracted tile at tt and 2 GHz, 1.74 dB optimistic against the 1 dB tolerance (`test_layout_aware_prediction_holds_the_extracted_tile`, a listed miss). Before the wiring of `gm1` entered the model the same case read 0.86 dB, but only because the missing gate resistance cancelled part of an error that was already there. Against the extracted tile with the gate wiring shorted, the earlier model already read the upper S11 1.39 dB low. The lower side, which is the worse side and so the figure of the s11 row, reads 0.81 dB pessimistic. The committed optimum shows the same pattern at tt (upper side 1.21 dB optimistic at 2 GHz, run `compare_extracted_tt_2g` of the `gm1` wiring work), while its gain now agrees within -0.01 to +0.10 dB where the earlier model read 0.11 to 0.31 dB high.
 
@@ -474,11 +501,46 @@ The gain holds everywhere, but seven of the sixteen figures miss their tolerance
 
 ### Codes
 
-`trim.pick` finds the code that a bandwidth calibration would pick on each chip: the one that meets the channel row with the most rejection. The band narrows as the code rises, so it guesses the boundary from the middle code, walks to the largest code that meets the row, and judges it and the two codes below it. `tests/test_trim.py` holds it to all 32 codes at tt and fast_cold at every LO setting. `bareareasizer size` writes the picked codes into the sizing file as `codes`, and `predict`, `compare` and the verification on extracted cells run each corner and LO setting at its code. The rf bench takes the code as the parameter `code`. `signoff help spec` says that a command bench runs once for each corner with `SIGNOFF_CORNER` set, so the sign-off rf bench of the sized-core issue can set each corner's code itself, and no `tool:` row is needed. `signoff/pending` carries `next:bandwidth_calibration`, because the benches set the code that the tool computes and no calibration circuit picks it yet.
+`trim.pick` finds the code that a bandwidth calibration would pick on each chip: the one that meets the channel row with the most rejection. The band narrows as the code rises, so it guesses the boundary from the middle code, walks to the largest code that meets the row, and judges it and the two codes below it. `tests/test_trim.py` holds it to all 32 codes at tt and fast_cold at every LO setting. `bareareasizer size` writes the picked codes into the sizing file as `codes`, and `predict`, `compare` and the verification on extracted cells run each corner and LO setting at its code. The rf bench takes the code as the parameter `code`. The sign-off rf bench reads `SIGNOFF_CORNER` and sets each corner's code itself (section Sign-off benches), so no `tool:` row is needed. `signoff/pending` carries `next:bandwidth_calibration`, because the benches set the code that the tool computes and no calibration circuit picks it yet.
 
 ### The attempt at 0.5 GHz
 
 The bank was sized with the rest of the stage by `make size` (section Committed optimum). On its extracted cells at 0.5 GHz it misses rejection by 1.59 dB, the channel row by 2.36 MHz and S11 by 0.19 dB, where the study's plate trimmed per corner, without switches, met every rf row on the extracted cells of the sizing of commit 71a5c5f (rejection 15.09 dB, 21.59 MHz). What the bank costs, from the layout-aware equations of the committed sizing at tt: at code 0 its off switches and wiring add 44 fF to S of each path, paid eight times on OUT, and the plate nodes that follow Y put 0.69 pF more on OUT, and with every bit on its switches add 1.16 ohm to the 27.7 ohm of R_on. Two faults of the tool also hold it back, and both are open: the model's error at the low codes, which made the search keep a fixed plate too large for the slow corners, and a search that trades the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met. A search held to the 0.5 GHz rows alone, with the code picking checked against extracted runs at mid codes, is the next step.
+
+## Sign-off on the schematic
+
+Until the tile is drawn, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from `signoff run` on the working tree of this issue (commit RUN_COMMIT holds the same sources), 50 rf and noise runs. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
+
+| Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
+|---|---|---|---|---|
+| supply_current | at most 10 mA | 8.09 / 8.10 (fast_cold_wcs) | 8.09 / 8.10 (fast_cold) | 8.09 / 8.10 (fast_cold) |
+| s11 | at most -10 dB | -8.38 / -8.25 (fast_cold_wcs) | -8.90 / -8.89 (fast_cold_wcs) | -9.75 / -9.80 (fast_cold_wcs) |
+| gain | at least 12 dB | 14.82 / 14.73 (slow_hot_bcs) | 13.22 / 13.08 (slow_hot_bcs) | 9.89 / 9.75 (slow_hot_bcs) |
+| rejection | at least 15 dB | 14.01 / 14.15 (slow_hot_bcs) | 12.57 / 12.68 (slow_hot_bcs) | 10.63 / 10.46 (slow_hot_bcs) |
+| channel_bandwidth | at least 20 MHz | 18.85 / 18.37 (fast_cold) | 16.86 / 15.47 (slow_hot) | 8.20 / 7.03 (slow_hot) |
+| noise_figure | at most 4.5 dB | 3.12 / 3.13 at 1 GHz (slow_hot_bcs) | | |
+
+Each cell is the sign-off figure / the schematic equations, on the worse side. The equations agree within 0.17 dB on every dB row and read the channel row 0.5 to 1.4 MHz narrow, the centre-shift pessimism listed under Equations. On the schematic, S11 misses at the fast corners at every LO setting, while the optimum's extracted cells read -9.81, -11.16 and -12.37 dB (section Committed optimum), so the parasitics of the drawn cells improve the input match at the fast corners. Which parasitic does it has not been studied. The rows after extraction come with the tile layout.
+
+The 30 mismatch samples at tt and 1 GHz (code 0) give:
+
+| Row | Limit | Worst | Range | Sample of the worst |
+|---|---|---|---|---|
+| gain_mismatch | at least 12 dB | 15.14 dB | 15.14 to 15.36 dB | 16 |
+| s11_mismatch | at most -10 dB | -11.08 dB | -11.55 to -11.08 dB | 9 |
+| rejection_mismatch | at least 15 dB | 13.41 dB | 13.41 to 13.52 dB | 13 |
+
+The rejection misses at tt and 1 GHz without mismatch too (13.45 dB), so mismatch costs it only 0.04 dB. The kit's mismatch sections vary both the switches and the path capacitors, which `benches/mismatch.sp` shows over three samples at tt (`signoff sim signoff/gm1_z1_tile.toml mismatch --corner tt --samples 3`): each path's on-resistance ranges over 24.2 to 25.1 ohm and its capacitance over 6.0635 to 6.0668 pF, and within one sample the eight paths spread by 1.3 to 3.3 % in on-resistance and 0.03 to 0.05 % in capacitance. The kit draws each cap_cmim's area factor with a sigma of 1 % over the square root of its area in um2, so a 63 um plate varies by only 0.016 %, and no `tool:` row is needed.
+
+The largest voltage across any device terminal pair is 1.228 V (fast_cold, 0.5 GHz, a trim switch of path 3 from S to its gate) against the 1.32 V rating, and the largest switch conductance in the noise bench is 0.019 uS (slow_hot).
+
+### Two sides in one run
+
+IMAGE_SECTION
+
+### Sizing faults
+
+The narrower switch (`switch_width_third`) is caught by its one-point rejection row at slow_hot and 0.5 GHz (15.24 to 9.10 dB, predicted 15.38 to 9.28 dB). The doubled R_F (`feedback_resistor_doubled`) moves S11 at slow_hot_bcs and 2 GHz from -19.02 to -13.91 dB (predicted -19.97 to -14.76 dB) and is not caught, as the review predicted, so it stays listed in `signoff/pending`. The review findings give both in full (Planted faults).
 
 ## Device characterisation
 

@@ -6,14 +6,14 @@ Each finding of the design review of the plan is listed with the test or run of 
 |---|---|---|---|
 | R1 | Rejection taken at IN cannot see filtering that acts at IN | The rejection of the rf measurement and of the equations is taken from the source EMF to OUT. `test_rejection_of_direct_option_from_source` holds the equations to a direct tile of ideal switches on both sides (0.16 and 0.43 dB against 1 dB), and the null sweep does the same for the Miller option. `test_measure.py` checks the figure on a hand-calculated band-pass | Covered for the equations and the measurement; the rf bench in `signoff` comes with the sized core |
 | R2 | Rejection is not monotonic in switch on-resistance | `test_rejection_null_against_ron_sweep`: a Miller tile of ideal switches with the real `gm1`, R_on from 4 to 40 ohm at 1 GHz. ngspice peaks at 17.1 ohm and the equations at 16.7 ohm (2.7 % against 20 %), every point within 0.40 dB | Covered |
-| R3 | Three of the planted faults may not move the rows they name | The fault entries with their predicted and simulated effects in the table below (sized core and tile layout issues) | Open, not built |
-| R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench's largest switch conductance and the device-voltage check with a case just past 1.32 V (sized core issue) | Scheme chosen; checks not built |
+| R3 | Three of the planted faults may not move the rows they name | The `[[fault]]` entries with their predicted and simulated effects in the table of planted faults below. The two sizing faults are built. The layout faults come with the tile layout | Sizing faults built: `switch_width_third` is caught and `feedback_resistor_doubled` is not, as predicted; layout faults not built |
+| R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench holds every LO and TRIM input at 0 V, prints the largest conductance of the 48 switches and fails its run above 1 uS (`test_noise_bench_fails_when_a_switch_is_on`, with the planted fault `noise_lo1_high`). The rf bench fails its run when any device terminal pair passes 1.32 V (`tests/test_device_check.py`, a case just past 1.32 V, and the planted fault `rf_lo_over_rating`) | Covered on the schematic: at most 0.019 uS and 1.228 V over the five corners (design notes, Sign-off on the schematic) |
 | R5 | The area model and the area row measured different things | `equations.tile_box` models the bounding box with the MIM enclosure, the Metal5 and TopMetal1 density limits, `gm1` and routing channels, and `mim_area` the objective's capacitor area. `test_cell_boxes_against_layout` holds the cell boxes to the drawn cells (0.00 %) | Tile box not checked: no drawn tile yet (tile layout issue) |
 | R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.stage_figures`, which hands the model's phasors to the same measurement code. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench, so the row fails today | Measurement and equations built; the `signoff` row comes with the sized core |
 | R7 | The locked extreme corners compensated Gm against R_F | The five locked corners in `signoff/gm1_z1_tile.limits.toml`, which `signoff run` uses for every row, and the same five in `bareareasizer.spice.CORNERS` | Corners in place; runs not built |
-| R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes, measured with `make ledger` | Measured for the first cells |
+| R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes: the ngspice seconds of every bench of `signoff run` (`benches/seconds.py`), the clean-clone `.ci/run` on two cores, and the projection for the extracted tile | Measured for the schematic sign-off; the extracted tile is projected from its cells |
 | R9 | Extraction with R and C multiplies the run time by the device count | The same ledger: extracted against schematic transient time and device count for `gm1` and eight `z1_path` instances. The layouts use 10, 16 and 4 fingers and one MIM plate per capacitor | Measured for the first cells |
-| R10 | Stretch benches and `make mc` were not budgeted | Ledger rows for each stretch bench and for `make mc` (stretch and sized core issues) | Open, not built |
+| R10 | Stretch benches and `make mc` were not budgeted | `make mc SAMPLES=N LO=...` prints its expected time from `benches/seconds.toml` before it starts. The stretch benches are not built | `make mc` built; stretch benches open |
 
 ## Second round of the design review
 
@@ -23,8 +23,8 @@ Each finding of the design review of the plan is listed with the test or run of 
 | S2 | A resampled waveform read the rejection 0.9 dB low | `measure.phasor` integrates over the simulator's own time points. Its tests compare it with closed-form phasors of a ramp, a square wave and a sine with a kink on an uneven grid with repeated points. The time-step table in the design notes, section Time step, reads 15.41 to 15.43 dB at 5 to 40 ps, the figure of the exact DFT in the kit's notes | Covered |
 | S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered. The extracted tile of the committed sizing (runs `time_step_extracted_5p` to `_40p`) moves no figure past the rule from 40 to 5 ps (0.007 dB of S11 and 0.5 % of bandwidth at most), and takes 96 s at 40 ps against 137 s at 5 ps. The cost of an extracted run is cut with the sized core |
 | S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
-| S5 | The gate drive breaks the rating at the stretch blocker level | The device-voltage check on every transient bench (sized core and stretch issues) | Open, not built |
-| S6 | A phase-blind check approved the shared two-sided run | The image-amplitude check on one-sided runs (sized core issue) | Open, not built |
+| S5 | The gate drive breaks the rating at the stretch blocker level | The device check runs on the rf bench at every corner and LO setting, and its lines go into any transient bench with a `save` command. The blocker bench, which needs it most, is not built | Covered for the rf bench; the blocker bench is open |
+| S6 | A phase-blind check approved the shared two-sided run | `measure.image_figures` reads the image at 2 fLO - f from one-sided runs (benches `rf_lower` and `rf_upper`), and `measure.shared_run_holds` holds the largest to 0.0115 of the direct term, tested in both orders and just past the limit. The runs at tt and 2 GHz on the nominal tile and its 30 mismatch samples are in the design notes (section Two sides in one run) | IMAGE_STATE |
 | S7 | The run pool ignored the two-core pin | `spice.pool_size` takes the smaller of `os.sched_getaffinity` and the free memory over 4 GB. `test_devices.py` pins a child process to one core (pool of 1, while `os.cpu_count()` says 8) and fakes the memory | Covered |
 
 ## Third round: the centre shift
@@ -39,7 +39,23 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 ## Planted faults
 
-No fault entry exists yet. Each entry is added with the part it tests, after its effect has been predicted with the equations at the committed optimum and recorded here.
+Each fault is predicted with the schematic equations at the committed optimum (`bareareasizer predict` on the patched sizing), at the corner and LO setting where the change of its row is largest, and that point becomes a one-point row of the project with the locked row's limit. The simulated figures come from the `signoff run` of the sized core (section Sign-off on the schematic of the design notes), and the faulted figure of the uncaught fault from run `fault_feedback_resistor_doubled_slow_hot_bcs_2g`.
+
+| Fault | Patch | Row and point | Predicted, clean to faulted | Simulated, clean to faulted | Caught |
+|---|---|---|---|---|---|
+| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, slow_hot, 0.5 GHz, at least 15 dB | 15.38 to 9.28 dB | 15.24 to 9.10 dB | yes |
+| feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.03 to 4.06 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.76 dB | -19.02 to -13.91 dB | no, listed in `signoff/pending` |
+
+The narrower switch moves rejection by 5 to 6 dB at every corner, because the committed switch sits on the high-resistance side of the rejection null. Doubling R_F moves S11 by at most 5.2 dB on the equations, and nowhere past -10 dB from a passing point. The point nearest the limit is slow_hot at 0.5 GHz, predicted -11.52 to -10.28 dB and simulated -10.52 dB with the fault (run `fault_feedback_resistor_doubled_slow_hot_0.5g`). The design is not changed to catch it.
+
+Two more planted faults guard the checks that the benches make themselves, in `tests/test_signoff_benches.py`:
+
+| Patch | Check | Result |
+|---|---|---|
+| `noise_lo1_high.patch` | the noise bench with LO1 at VDD | the run fails, switch of path 1 at 40,600 uS |
+| `rf_lo_over_rating.patch` | the rf bench with LO1 swinging to 1.5 V | the run fails, switch of path 1 at 1.501 V from gate to source |
+
+The other patches in `tests/faults/` guard the netlist, bias and floorplan checks, and their first lines name them.
 
 ## Tones on both sides of fLO
 
