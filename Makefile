@@ -9,7 +9,7 @@ HAND := sizing/hand.json
 SAMPLES ?= 30
 LO ?= 1g
 CONFIG := signoff/gm1_z1_tile.toml
-LAYOUT_CELLS := gm1 z1_path
+LAYOUT_CELLS := gm1 z1_path gm1_z1_tile
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 export PDK := ihp-sg13g2
@@ -37,6 +37,9 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/geometry.py bareareasizer/sizing.py $(SIZING)
 	@mkdir -p build/gds
 	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+
+# The tile places the two drawn cells
+build/gds/gm1_z1_tile.gds: build/gds/gm1.gds build/gds/z1_path.gds
 
 pytest: setup
 	$(PYTHON) -m pytest tests

@@ -33,14 +33,20 @@ def _set_tran(match, max_step, stop):
     return f"{match[1]}{step}{match[3]}{stop or match[4]}{match[5]}{max_step or match[6]}{match[7]}"
 
 
-def render(bench, corner, cells, parameters, max_step=None, stop=None):
-    """Return the deck of BENCH with models, cells and parameters, as signoff would feed it."""
+def deck_parts(bench):
+    """Path, title line and body of the deck of BENCH."""
     path = BENCHES / f"{bench}.sp"
     try:
         text = path.read_text()
     except OSError as error:
         raise BenchError(f"{path}: cannot read bench deck ({error.strerror})") from None
     title, _, body = text.partition("\n")
+    return path, title, body
+
+
+def render(bench, corner, cells, parameters, max_step=None, stop=None):
+    """Return the deck of BENCH with models, cells and parameters, as signoff would feed it."""
+    path, title, body = deck_parts(bench)
 
     # Set the maximum step or the stop time of the transient, when asked
     if max_step is not None or stop is not None:
@@ -96,12 +102,7 @@ SAVE = re.compile(r"^\s*save\s.*$", re.MULTILINE | re.IGNORECASE)
 
 def signoff_deck(bench, header, netlist, parameters):
     """Deck of BENCH on the header and cell netlist that signoff hands a command bench."""
-    path = BENCHES / f"{bench}.sp"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read bench deck ({error.strerror})") from None
-    title, _, body = text.partition("\n")
+    _, title, body = deck_parts(bench)
     lines = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + body

@@ -645,6 +645,24 @@ def tile_box(sizing):
     return {"floorplan_um2": floorplan, "metal5_um2": metal5, "topmetal1_um2": topmetal1, "area_um2": area}
 
 
+def drawn_tile_box(sizing):
+    """Bounding box (um2) of the tile that layout/gm1_z1_tile.py draws, with its width and height (um).
+
+    The paths stand in two mirrored columns of four around a channel that carries IN, and gm1 sits
+    above them over a band, its IN gap over the channel's middle. tile_box, which the optimiser's
+    tile_area row uses, assumes a ring of paths and reads larger.
+    """
+    boxes = cell_boxes(sizing)
+    path_w, path_h = boxes["z1_path"]
+    gm1_w, gm1_h = boxes["gm1"]
+    amplifier = sizing["gm1"]
+    in_x = plate_box(amplifier["feedback_capacitor"]["w_um"], amplifier["feedback_capacitor"]["l_um"])[0] + ISLAND_GAP_UM / 2
+    half = sizing_file.TILE_CHANNEL_UM / 2
+    width = max(path_w + half, in_x) + max(path_w + half, gm1_w - in_x)
+    height = sizing_file.TILE_ROWS * (path_h + sizing_file.TILE_GAP_UM) + sizing_file.TILE_BAND_UM + gm1_h
+    return {"width_um": width, "height_um": height, "area_um2": width * height}
+
+
 def mim_area(sizing):
     """Total MIM area (um2), the objective's capacitor part and the MIM.gR budget."""
     total = 0.0

@@ -11,7 +11,9 @@ from . import sizing as sizing_file
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = "signoff/gm1_z1_tile.limits.toml"
-PORTS = {"gm1": "IN OUT VDD VSS", "z1_path": "X Y LO VSS"}
+PORTS = {"gm1": "IN OUT VDD VSS", "z1_path": "X Y LO VSS",
+         "gm1_z1_tile": "IN OUT " + " ".join(f"LO{index}" for index in range(1, 9)) + " "
+                        + " ".join(netlist.TRIM_PORTS) + " VDD VSS"}
 TRIM_PATH_PORTS = "X Y LO " + " ".join(netlist.TRIM_PORTS) + " VSS"
 TILE = ROOT / "cells/gm1_z1_tile.spice"
 LAYOUT_TIMEOUT = 600
@@ -48,8 +50,8 @@ def _config(folder, cells, sizing):
     return path
 
 
-def draw(sizing_path, folder, cells=("gm1", "z1_path")):
-    """Lay out the cells of a sizing file into folder/CELL.gds with the project's layout scripts."""
+def draw(sizing_path, folder, cells=("gm1", "z1_path"), scripts=ROOT / "layout"):
+    """Lay out the cells of a sizing file into folder/CELL.gds with the layout scripts in scripts."""
     if shutil.which("klayout") is None:
         raise ExtractionError("klayout is not on PATH")
     folder = Path(folder)
@@ -62,7 +64,7 @@ def draw(sizing_path, folder, cells=("gm1", "z1_path")):
     for cell in cells:
         out = folder / f"{cell}.gds"
         result = subprocess.run(
-            ["klayout", "-zz", "-r", str(ROOT / "layout" / f"{cell}.py"),
+            ["klayout", "-zz", "-r", str(Path(scripts) / f"{cell}.py"),
              "-rd", f"sizing={Path(sizing_path).resolve()}", "-rd", f"out={out.resolve()}"],
             capture_output=True, text=True, env=environment, timeout=LAYOUT_TIMEOUT)
         if result.returncode != 0 or not out.exists():
@@ -71,10 +73,10 @@ def draw(sizing_path, folder, cells=("gm1", "z1_path")):
     return {cell: folder / f"{cell}.gds" for cell in cells}
 
 
-def extract(sizing_path, folder, cells=("gm1", "z1_path")):
+def extract(sizing_path, folder, cells=("gm1", "z1_path"), scripts=ROOT / "layout"):
     """Draw and extract (R and C, signoff extract) the cells of a sizing file; returns CELL -> netlist."""
     folder = Path(folder)
-    draw(sizing_path, folder, cells)
+    draw(sizing_path, folder, cells, scripts)
 
     # Give the extraction's own LVS the schematic of the same sizing
     for written in netlist.write(sizing_path, folder, cells=cells):

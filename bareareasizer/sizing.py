@@ -27,6 +27,12 @@ LAYOUT = {
 }
 OPTIONS = ("miller", "direct")
 
+# Tile floorplan (um): two mirrored columns of four paths around a channel, gm1 above a band
+TILE_ROWS = 4
+TILE_CHANNEL_UM = 36.0
+TILE_GAP_UM = 8.0
+TILE_BAND_UM = 12.0
+
 # Trim bank of each path: bit k has 2^k plates of trim_capacitor and a switch 2^k times trim_switch
 TRIM = {"trim_capacitor": CAPACITOR_KEYS, "trim_switch": MOS_KEYS}
 TRIM_BITS = 5

@@ -33,12 +33,12 @@ def read_values(path, netlist):
 def main():
     parser = argparse.ArgumentParser(description="print each rf row's worst sign-off figure beside the prediction")
     parser.add_argument("--values", default=VALUES, help="spec/values.csv of a signoff run")
-    parser.add_argument("--netlist", default="schematic", choices=("schematic", "extracted"))
+    parser.add_argument("--netlist", default="schematic", choices=("schematic", "layout"), help="netlist column of values.csv: the schematic, or the extracted layout")
     parser.add_argument("--sizing", default="sizing/gm1_z1_tile.json")
     args = parser.parse_args()
 
     simulated = read_values(args.values, args.netlist)
-    rf, noise, _ = predict.prediction(sizing.load(args.sizing), layout=args.netlist == "extracted")
+    rf, noise, _ = predict.prediction(sizing.load(args.sizing), layout=args.netlist == "layout")
     print(f"| Row | fLO (GHz) | signoff, {args.netlist} | prediction | difference |")
     print("|---|---|---|---|---|")
     for row, (figure, sense) in ROWS.items():

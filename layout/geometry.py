@@ -12,7 +12,8 @@ from bareareasizer import sizing as sizing_file  # noqa: E402
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Via1": 19, "Metal2": 10,
     "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-    "TopVia1": 125, "TopMetal1": 126, "MIM": 36,
+    "TopVia1": 125, "TopMetal1": 126, "MIM": 36, "TopMetal2": 134, "pSD": 14, "nSD": 7, "SalBlock": 28,
+    "nBuLay": 32,
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]

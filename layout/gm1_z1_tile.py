@@ -1,0 +1,327 @@
+# Gm1 and Z1 tile
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import geometry
+from bareareasizer import sizing as sizing_file
+
+PATHS = 8
+ROWS = sizing_file.TILE_ROWS
+
+# Channel between the two columns of paths: IN in the middle, the TRIM and VSS buses and the LO risers beside it
+CHANNEL = sizing_file.TILE_CHANNEL_UM
+IN_TRUNK_HALF = 2.0
+LO_RISER_INSET = 0.6
+LO_RISER_WIDTH = 1.0
+VSS_BUS_INSET = 2.4
+VSS_BUS_WIDTH = 2.0
+TRIM_BUS_START = 5.2
+TRIM_BUS_WIDTH = 0.5
+TRIM_BUS_PITCH = 1.0
+
+# Gap below each row of paths: the LO track under the row's bottom edge, then the TRIM tracks
+GAP = sizing_file.TILE_GAP_UM
+LO_TRACK_DROP = 0.6
+LO_TRACK_WIDTH = 1.0
+TRIM_TRACK_DROP = 2.4
+TRIM_TRACK_WIDTH = 0.5
+TRIM_TRACK_PITCH = 1.0
+VSS_TRACK_WIDTH = 1.0
+
+# Band between gm1 and the first row, which holds the OUT bar on TopMetal1
+BAND = sizing_file.TILE_BAND_UM
+OUT_BAR_HEIGHT = 4.0
+OUT_BAR_CLEARANCE = 3.0
+OUT_RISER_HALF = 1.0
+
+# TopMetal1 bridges between the Y plates of one column, reaching this far onto each plate
+Y_BRIDGE_HALF = 8.0
+PLATE_REACH = 6.0
+
+# Filler (datatype 22): sizes, pitches and clearances from the kit's fill rules (AFil, GFil, MnFil, TM2Fil)
+FILLER = 22
+FILL_EDGE = 0.5
+FEOL_FILL_SIZE = 4.9
+FEOL_FILL_PITCH = 6.0
+FEOL_FILL_SPACE = 1.1
+METAL_FILL_SIZE = 4.0
+METAL_FILL_PITCH = 5.8
+METAL_FILL_SPACE = 0.42
+METAL_FILL_TO_DEVICE = 1.0
+TOP_FILL_SIZE = 8.0
+TOP_FILL_PITCH = 12.0
+TOP_FILL_SPACE = 3.0
+LO_FILL_CLEARANCE = 3.0
+
+# Stub widths from the path pins into the channel
+X_STUB_HALF = 0.5
+LO_STUB_HALF = 0.35
+
+
+def read_cell(layout, path, name):
+    """Copy the top cell of a GDS file into layout as a new cell; returns it."""
+    source = pya.Layout()
+    try:
+        source.read(path)
+    except RuntimeError as error:
+        geometry.fail(f"cannot read {path}: {error}")
+    top = source.top_cell()
+    if top is None or top.name != name:
+        geometry.fail(f"{path} must hold the single top cell {name}")
+    cell = layout.create_cell(name)
+    cell.copy_tree(top)
+    return cell
+
+
+def labels(cell):
+    """Port labels of a cell by name, each a list of (layer name, x, y)."""
+    layout = cell.layout()
+    found = {}
+    for name, number in geometry.LAYERS.items():
+        index = layout.find_layer(number, geometry.TEXT)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, []).append((name, shape.dtext.x, shape.dtext.y))
+    return found
+
+
+def pin(found, name, metal=None):
+    entries = [entry for entry in found.get(name, []) if metal is None or entry[0] == metal]
+    if not entries:
+        geometry.fail(f"the cell has no {name} label" + (f" on {metal}" if metal else ""))
+    return entries[0]
+
+
+# read the sizing and the drawn cells
+sizing, output_path = geometry.arguments(globals(), "gm1_z1_tile")
+if int(sizing["paths"]) != PATHS or sizing["option"] != "miller":
+    geometry.fail("the tile is drawn for the Miller option with eight paths")
+folder = os.path.dirname(output_path) or "."
+layout, top = geometry.new_layout("gm1_z1_tile")
+amplifier = read_cell(layout, os.path.join(folder, "gm1.gds"), "gm1")
+path = read_cell(layout, os.path.join(folder, "z1_path.gds"), "z1_path")
+path_box, amplifier_box = path.dbbox(), amplifier.dbbox()
+path_pins, amplifier_pins = labels(path), labels(amplifier)
+trims = sorted(name for name in path_pins if name.startswith("TRIM"))
+
+# place the paths in two mirrored columns around the channel, the switches inward
+row_pitch = path_box.height() + GAP
+left_inner = path_box.width()
+right_inner = left_inner + CHANNEL
+centre = left_inner + CHANNEL / 2
+rows_bottom = GAP
+placements = []
+for row in range(ROWS):
+    bottom = rows_bottom + (ROWS - 1 - row) * row_pitch - path_box.bottom
+    left = pya.DCplxTrans(1.0, 180, True, left_inner, bottom)
+    right = pya.DCplxTrans(1.0, 0, False, right_inner, bottom)
+    placements += [(2 * row + 1, left, -1), (2 * row + 2, right, 1)]
+for number, trans, _ in placements:
+    top.insert(pya.DCellInstArray(path.cell_index(), trans))
+rows_top = rows_bottom + ROWS * row_pitch - GAP
+
+# place gm1 above the band, its IN gap over the channel's middle
+_, in_x, _ = pin(amplifier_pins, "IN")
+amplifier_trans = pya.DCplxTrans(1.0, 0, False, geometry.snap(centre - in_x), geometry.snap(rows_top + BAND - amplifier_box.bottom))
+top.insert(pya.DCellInstArray(amplifier.cell_index(), amplifier_trans))
+amplifier_bottom = rows_top + BAND
+
+
+def region_of(cell, names, datatype=0):
+    """Merged shapes of the named layers in cell and below, in database units."""
+    layout = cell.layout()
+    region = pya.Region()
+    for name in names:
+        index = layout.find_layer(geometry.LAYERS[name], datatype)
+        if index is not None:
+            region += pya.Region(cell.begin_shapes_rec(index))
+    return region.merged()
+
+
+def squares(free, size, pitch):
+    """Squares of one size on a grid of one pitch over free's bounding box, kept where they lie wholly inside free."""
+    dbu = 0.001
+    box = free.bbox()
+    found = pya.Region()
+    step, side = round(pitch / dbu), round(size / dbu)
+    for column in range(box.width() // step + 1):
+        for row in range(box.height() // step + 1):
+            x, y = box.left + column * step, box.bottom + row * step
+            found.insert(pya.Box(x, y, x + side, y + side))
+    return found.inside(free)
+
+
+def add_fill(cell, keepout):
+    """Filler shapes on datatype 22 in the free space of every level, clear of drawn shapes by the fill rules.
+
+    No level is filled within LO_FILL_CLEARANCE of keepout (the LO lines), so every LO line sees the same
+    surroundings whatever the fill grid does.
+    """
+    layout = cell.layout()
+    dbu = layout.dbu
+    box = pya.Region(cell.bbox()).sized(-round(FILL_EDGE / dbu)) - keepout.sized(round(LO_FILL_CLEARANCE / dbu))
+
+    # Front end: Activ and GatPoly filler squares on one grid, two of every three Activ
+    blocked = region_of(cell, ["Activ", "GatPoly", "Cont", "NWell", "pSD", "nSD", "SalBlock", "nBuLay"])
+    free = box - blocked.sized(round(FEOL_FILL_SPACE / dbu))
+    grid = squares(free, FEOL_FILL_SIZE, FEOL_FILL_PITCH)
+    activ = pya.Region()
+    poly = pya.Region()
+    for shape in grid.each():
+        center = shape.bbox().center()
+        column, row = round(center.x * dbu / FEOL_FILL_PITCH), round(center.y * dbu / FEOL_FILL_PITCH)
+        (poly if (column + 2 * row) % 3 == 0 else activ).insert(shape)
+    cell.shapes(layout.layer(geometry.LAYERS["Activ"], FILLER)).insert(activ)
+    cell.shapes(layout.layer(geometry.LAYERS["GatPoly"], FILLER)).insert(poly)
+
+    # Back end: Metal1 to Metal4 squares clear of drawn metal and of the transistors
+    transistors = region_of(cell, ["Activ", "GatPoly"]).sized(round(METAL_FILL_TO_DEVICE / dbu))
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        free = box - region_of(cell, [name]).sized(round(METAL_FILL_SPACE / dbu)) - transistors
+        fill = squares(free, METAL_FILL_SIZE, METAL_FILL_PITCH)
+        cell.shapes(layout.layer(geometry.LAYERS[name], FILLER)).insert(fill)
+
+    # TopMetal2 squares over everything, the tile has no drawn TopMetal2
+    free = box - region_of(cell, ["TopMetal2"]).sized(round(TOP_FILL_SPACE / dbu))
+    fill = squares(free, TOP_FILL_SIZE, TOP_FILL_PITCH)
+    cell.shapes(layout.layer(geometry.LAYERS["TopMetal2"], FILLER)).insert(fill)
+
+
+def at(trans, x, y):
+    point = trans * pya.DPoint(x, y)
+    return point.x, point.y
+
+
+# run the IN trunk down the channel's middle on Metal5, from gm1's IN gap to the lowest X stub
+_, x_pin_x, x_pin_y = pin(path_pins, "X")
+lowest_x = min(at(trans, x_pin_x, x_pin_y)[1] for _, trans, _ in placements)
+trunk = geometry.rect(top, "Metal5", centre - IN_TRUNK_HALF, lowest_x - X_STUB_HALF - 1.0, centre + IN_TRUNK_HALF,
+                      amplifier_bottom + 1.0)
+
+# join each X to the trunk on Metal2 and climb to Metal5 at the trunk
+for number, trans, side in placements:
+    x, y = at(trans, x_pin_x, x_pin_y)
+    inner = x
+    stub = geometry.rect(top, "Metal2", min(inner, centre), y - X_STUB_HALF, max(inner, centre), y + X_STUB_HALF)
+    landing = pya.DBox(centre - IN_TRUNK_HALF, y - X_STUB_HALF, centre + IN_TRUNK_HALF, y + X_STUB_HALF)
+    geometry.stack(top, landing, "Metal2", "Metal5")
+
+# bring each LO from the tile's outer edge along the gap below its row, up a riser and into the pin
+_, lo_pin_x, lo_pin_y = pin(path_pins, "LO")
+lo_lines = pya.Region()
+tile_right = right_inner + path_box.width()
+for number, trans, side in placements:
+    inner, y = at(trans, lo_pin_x, lo_pin_y)
+    inward = -side
+    row_bottom = at(trans, 0, path_box.bottom)[1]
+    track_top = row_bottom - LO_TRACK_DROP
+    riser_near = inner + inward * LO_RISER_INSET
+    riser_far = riser_near + inward * LO_RISER_WIDTH
+    outer = 0.0 if side < 0 else tile_right
+    track = geometry.rect(top, "Metal2", outer, track_top - LO_TRACK_WIDTH, riser_far, track_top)
+    riser = geometry.rect(top, "Metal3", riser_near, track.bottom, riser_far, y + LO_STUB_HALF)
+    stub = geometry.rect(top, "Metal2", inner, y - LO_STUB_HALF, riser_far, y + LO_STUB_HALF)
+    for box in (track, riser, stub):
+        lo_lines.insert(box.to_itype(layout.dbu))
+    for box in (track & riser, stub & riser):
+        geometry.via_array(top, "Via2", box.enlarged(-geometry.VN_C1, -geometry.V1_C))
+    geometry.label(top, "Metal2", f"LO{number}", outer - side * LO_TRACK_WIDTH / 2, track.center().y,
+                   LO_TRACK_WIDTH / 2 - geometry.GRID)
+
+# drop each TRIM pin to its own track in the gap below the row, and run the tracks to buses in the channel
+bus_x = {name: left_inner + TRIM_BUS_START + index * TRIM_BUS_PITCH for index, name in enumerate(trims)}
+lowest_track = {}
+for number, trans, side in placements:
+    row_bottom = at(trans, 0, path_box.bottom)[1]
+    for index, name in enumerate(trims):
+        _, pin_x, pin_y = pin(path_pins, name)
+        x, y = at(trans, pin_x, pin_y)
+        track_top = row_bottom - TRIM_TRACK_DROP - index * TRIM_TRACK_PITCH
+        track_bottom = track_top - TRIM_TRACK_WIDTH
+        drop = geometry.rect(top, "Metal3", x - 0.18, track_bottom, x + 0.18, row_bottom + 0.36)
+        track = geometry.rect(top, "Metal2", min(x - 0.18, bus_x[name]), track_bottom,
+                              max(x + 0.18, bus_x[name] + TRIM_BUS_WIDTH), track_top)
+        landing = pya.DBox(bus_x[name], track_bottom, bus_x[name] + TRIM_BUS_WIDTH, track_top)
+        geometry.via_array(top, "Via2", (drop & track).enlarged(-geometry.V1_C, -geometry.V1_C))
+        geometry.via_array(top, "Via2", landing.enlarged(-geometry.V1_C, -geometry.V1_C))
+        lowest_track[name] = min(lowest_track.get(name, track_bottom), track_bottom)
+highest_track = rows_top - path_box.height() - TRIM_TRACK_DROP + 1.0
+for name, x in bus_x.items():
+    geometry.rect(top, "Metal3", x, 0, x + TRIM_BUS_WIDTH, highest_track)
+    geometry.label(top, "Metal3", name, x + TRIM_BUS_WIDTH / 2, TRIM_BUS_WIDTH / 2, TRIM_BUS_WIDTH / 2 - geometry.GRID)
+
+# join every path's VSS, at its inner edge and below its trim switches, to a VSS bus on each side of the channel
+vss_pins = [entry for entry in path_pins["VSS"] if entry[0] == "Metal1"]
+inner_vss = min(vss_pins, key=lambda entry: entry[1])
+bottom_vss = max(vss_pins, key=lambda entry: entry[1])
+bus_near = {-1: left_inner + VSS_BUS_INSET, 1: right_inner - VSS_BUS_INSET}
+buses = {}
+for side, near in bus_near.items():
+    far = near - side * VSS_BUS_WIDTH
+    buses[side] = geometry.rect(top, "Metal1", near, 0, far, amplifier_bottom - BAND / 2 + VSS_TRACK_WIDTH)
+for number, trans, side in placements:
+    bus = buses[side]
+    x, y = at(trans, inner_vss[1], inner_vss[2])
+    geometry.rect(top, "Metal1", x, y - 0.35, bus.right if side < 0 else bus.left, y + 0.35)
+    x, y = at(trans, bottom_vss[1], bottom_vss[2])
+    row_bottom = at(trans, 0, path_box.bottom)[1]
+    track_top = row_bottom - TRIM_TRACK_DROP
+    geometry.rect(top, "Metal1", x - 0.35, track_top - VSS_TRACK_WIDTH, x + 0.35, y + 0.35)
+    geometry.rect(top, "Metal1", x, track_top - VSS_TRACK_WIDTH, bus.right if side < 0 else bus.left, track_top)
+geometry.rect(top, "Metal1", buses[-1].left, 0, buses[1].right, VSS_TRACK_WIDTH)
+
+# bring gm1's VSS down on Metal4 and across the band to both buses
+_, vss_x, vss_y = pin(amplifier_pins, "VSS")
+vss_x, vss_y = at(amplifier_trans, vss_x, vss_y)
+band_vss = pya.DBox(vss_x - 0.5, amplifier_bottom - BAND / 2, vss_x + 0.5, amplifier_bottom - BAND / 2 + VSS_TRACK_WIDTH)
+geometry.stack(top, pya.DBox(vss_x - 0.5, vss_y - 0.5, vss_x + 0.5, vss_y + 0.5), "Metal2", "Metal4")
+geometry.rect(top, "Metal4", vss_x - 0.5, band_vss.bottom, vss_x + 0.5, vss_y + 0.5)
+geometry.stack(top, band_vss, "Metal1", "Metal4")
+geometry.rect(top, "Metal1", buses[-1].left, band_vss.bottom, max(buses[1].right, band_vss.right), band_vss.top)
+
+# bring gm1's OUT down on Metal4 to a TopMetal1 bar across the band
+_, out_x, out_y = pin(amplifier_pins, "OUT")
+out_x, out_y = at(amplifier_trans, out_x, out_y)
+bar_top = rows_top + OUT_BAR_CLEARANCE + OUT_BAR_HEIGHT
+bar = pya.DBox(0, bar_top - OUT_BAR_HEIGHT, 0, bar_top)
+geometry.stack(top, pya.DBox(out_x - OUT_RISER_HALF, out_y - 0.5, out_x + OUT_RISER_HALF, out_y + 0.5), "Metal2", "Metal4")
+geometry.rect(top, "Metal4", out_x - OUT_RISER_HALF, bar.bottom, out_x + OUT_RISER_HALF, out_y + 0.5)
+geometry.stack(top, pya.DBox(out_x - OUT_RISER_HALF, bar.bottom, out_x + OUT_RISER_HALF, bar.top), "Metal4", "TopMetal1")
+
+# join every path's Y on TopMetal1 across the gaps, each column to the bar
+_, y_x, y_y = pin(path_pins, "Y")
+plates = [at(trans, y_x, y_y)[0] for _, trans, _ in placements]
+top_plate = {}
+for number, trans, side in placements:
+    x, _ = at(trans, y_x, y_y)
+    row_top = at(trans, 0, path_box.top)[1]
+    row_bottom = at(trans, 0, path_box.bottom)[1]
+    top_plate[number] = (x, row_bottom, row_top)
+for number, (x, row_bottom, row_top) in top_plate.items():
+    upper = number - 2
+    reach = bar.top if upper < 1 else top_plate[upper][1] + PLATE_REACH
+    geometry.rect(top, "TopMetal1", x - Y_BRIDGE_HALF, row_top - PLATE_REACH, x + Y_BRIDGE_HALF, reach)
+
+    # Give the lowest row the same bridge over its gap, so that its LO line passes under OUT like the others
+    if number + 2 > PATHS:
+        geometry.rect(top, "TopMetal1", x - Y_BRIDGE_HALF, row_bottom - GAP, x + Y_BRIDGE_HALF, row_bottom + PLATE_REACH)
+geometry.rect(top, "TopMetal1", min(plates) - Y_BRIDGE_HALF, bar.bottom, max(plates) + Y_BRIDGE_HALF, bar.top)
+
+# label the remaining ports
+geometry.label(top, "TopMetal1", "OUT", centre, (bar.bottom + bar.top) / 2)
+geometry.label(top, "Metal5", "IN", centre, amplifier_bottom - BAND / 2 + 2.0)
+# Label both supplies on gm1's own straps, so that its current never flows through the buses of the paths
+_, vdd_x, vdd_y = pin(amplifier_pins, "VDD")
+geometry.label(top, "Metal2", "VDD", *at(amplifier_trans, vdd_x, vdd_y))
+geometry.label(top, "Metal2", "VSS", vss_x, vss_y)
+
+# fill every level to the kit's global density limits, on the filler datatype
+add_fill(top, lo_lines)
+
+geometry.write(layout, top, output_path)

@@ -30,6 +30,7 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
 | `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
 | `python -m bareareasizer.benches rf` (or `noise`, or `rf --side lower`) | the command behind each `signoff` bench: reads the `SIGNOFF_*` settings, sets the trim code of the corner, runs the deck and prints its figures |
+| `python -m bareareasizer.layout_check --gds G --extracted N` | holds the tile's eight LO lines (length from the layout, capacitance from the extracted netlist) and its eight path capacitors to their matching limits |
 | `python -m bareareasizer.device_check --netlist N --deck D --log L` | holds every device terminal pair that a run printed to the 1.32 V rating |
 | `make mc SAMPLES=N LO=0.5g,2g` | runs N more mismatch samples of the rf bench at tt with `signoff sim`, after printing the time that the ledger's table (`benches/seconds.toml`) expects; it exits non-zero when a row misses |
 | `benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run`, projects them on two and eight cores, and writes `benches/seconds.toml` |
@@ -65,7 +66,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 | `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, tone measurement, device characterisation, equations, command line |
 | `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, and the generated parasitic table |
 | `cells/` | generated schematic netlists (their first line names the generator) |
-| `layout/` | KLayout scripts, one per cell, and their geometry helpers (`layout/geometry.py`) |
+| `layout/` | KLayout scripts, one per cell and one for the tile, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `docs/` | design notes with the run ledger, and the review findings |
@@ -75,4 +76,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. `signoff run` now measures every row on the schematic tile at the five corners, three LO settings and 30 mismatch samples, through the rf and noise benches (design notes, Sign-off on the schematic). There the supply, noise figure and device-rating figures are met, and S11, gain, rejection and the channel row miss at some points, as the equations predict within 0.2 dB and 1.4 MHz. Two sizing faults are planted, and the narrower switch is caught while the doubled R_F, as predicted, is not. The tile layout is not built yet, so no figure is signed off after extraction, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. `signoff run` now measures every row on the schematic tile at the five corners, three LO settings and 30 mismatch samples, through the rf and noise benches (design notes, Sign-off on the schematic). There the supply, noise figure and device-rating figures are met, and S11, gain, rejection and the channel row miss at some points, as the equations predict within 0.2 dB and 1.4 MHz. Two sizing faults are planted, and the narrower switch is caught while the doubled R_F, as predicted, is not. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC and LVS. Its layout is not yet in the sign-off configuration, because an extracted rf run of the tile takes 4 to 12 minutes on one core and the sign-off's runs would not fit the CI limit (design notes, Tile layout). So no figure is signed off after extraction yet, and `signoff/pending` lists every row and part that is still open.

@@ -509,7 +509,7 @@ The bank was sized with the rest of the stage by `make size` (section Committed 
 
 ## Sign-off on the schematic
 
-Until the tile is drawn, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from `signoff run` on the working tree of this issue (commit RUN_COMMIT holds the same sources), 50 rf and noise runs. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
+Until the tile is drawn, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from `signoff run` on the working tree of this issue (commit ab5b88a holds the same sources), 50 rf and noise runs. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
@@ -536,11 +536,84 @@ The largest voltage across any device terminal pair is 1.228 V (fast_cold, 0.5 G
 
 ### Two sides in one run
 
-IMAGE_SECTION
+The rf bench drives both sides of fLO in one run. A balanced tile does not fold fLO + f onto fLO - f, but mismatch does, and an image in that run adds to the tone of the other side in an unknown phase. An image under 0.0115 of the direct term moves a tone by at most 0.1 dB in any phase, so the shared run is kept only while every image stays under that fraction (`measure.shared_run_holds`). The benches `rf_lower` and `rf_upper` drive one side's tones alone, and `measure.image_figures` reads the output at 2 fLO - f over the output at f for the in-band, edge and blocker tones. They ran at tt and 2 GHz on the nominal tile and on the 30 mismatch samples of the sign-off seeds (`signoff sim signoff/gm1_z1_tile.toml rf_lower rf_upper --corner tt --samples 30 --at flo=2g ...`, and again with `--samples 0`):
+
+| Tile | Driven side | In-band image | Edge image | Blocker image |
+|---|---|---|---|---|
+| nominal | lower | 0.00016 | 0.00022 | 0.00043 |
+| nominal | upper | 0.00033 | 0.00030 | 0.00116 |
+| 30 mismatch samples, largest | lower | 0.00056 | 0.00054 | 0.00363 |
+| 30 mismatch samples, largest | upper | 0.00066 (sample 3) | 0.00100 (sample 19) | 0.00382 (sample 5) |
+
+The largest image, 0.0038 of the direct term at the upper blocker of sample 5, is a third of the limit, so both sides share one run and the ledger counts one rf run for each point. The check is judged on the schematic and has to be repeated on the extracted tile.
 
 ### Sizing faults
 
 The narrower switch (`switch_width_third`) is caught by its one-point rejection row at slow_hot and 0.5 GHz (15.24 to 9.10 dB, predicted 15.38 to 9.28 dB). The doubled R_F (`feedback_resistor_doubled`) moves S11 at slow_hot_bcs and 2 GHz from -19.02 to -13.91 dB (predicted -19.97 to -14.76 dB) and is not caught, as the review predicted, so it stays listed in `signoff/pending`. The review findings give both in full (Planted faults).
+
+## Tile layout
+
+`layout/gm1_z1_tile.py` draws the tile from the sizing file around the drawn `gm1` and `z1_path` cells (`make layout` runs it after them). The eight paths stand in two mirrored columns of four around a 36 um channel, switches inward and path capacitors outward, and `gm1` sits above them over a 12 um band with its IN gap over the channel's middle. Rows are 8 um apart.
+
+| Net | Route |
+|---|---|
+| IN | a 4 um Metal5 trunk down the channel's middle from `gm1`'s IN gap, and a Metal2 stub from each X pin with a via stack onto it |
+| LO1 to LO8 | from the tile's outer edge along the gap below the path's row on Metal2 (1 um), up a Metal3 riser at the channel's edge and into the LO pin on Metal2 |
+| TRIM0 to TRIM4 | each TRIM pin drops on Metal3 to its own Metal2 track in the gap, and the tracks of all eight paths meet five Metal3 buses in the channel, which end at the bottom edge |
+| VSS | a Metal1 bus on each side of the channel, joined at the bottom and across the band, taking each path's two VSS pins and `gm1`'s VSS strap, which is reached on Metal4 |
+| OUT | `gm1`'s drain strap, reached on Metal4 and lifted to a TopMetal1 bar across the band, and TopMetal1 bridges that join the Y plates of each column to the bar |
+| VDD | labelled on `gm1`'s pmos source strap |
+
+Both supply ports are labelled on `gm1`'s own straps. The first drawing labelled VSS at the bottom of the channel, so `gm1`'s current ran through about 30 ohm of Metal1 buses and lifted its nmos sources by 62 mV. The extracted tile then drew 4.40 mA against 5.98 mA for its extracted cells, IN sat at 149 uV, and the gain at tt fell by 1.5 dB. `test_drawn_tile_keeps_the_bias_of_its_cells` now holds the supply current of the extracted tile to that of its extracted cells within 1 % and IN under 10 uV, and the planted fault `tile_vss_at_bottom` shows that the test catches this drawing.
+
+Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 um long (3.31 um of Metal1 and the gate wiring inside the cell, 141.09 um of Metal2 and 4.08 um of Metal3). The tile carries its own fill on the filler datatype, clear of drawn shapes by the kit's fill rules: a checkerboard of 4.9 um Activ and GatPoly squares (two Activ to one GatPoly), 4 um squares of Metal1 to Metal4 at a 5.8 um pitch and 8 um TopMetal2 squares at 12 um. No level is filled within 3 um of an LO line, because the fill under a line set its capacitance by where the fill grid fell and spread the eight LO nets by 5.9 %. The lowest row also gets a TopMetal1 stub from its Y plate over its gap, so its LO line runs under OUT like the others. Magic leaves the fill out of the extracted netlist.
+
+| Level | Drawn | Fill | Kit limits |
+|---|---|---|---|
+| Activ | 0.7 % | 36.1 % | 35 to 55 % |
+| GatPoly | 0.2 % | 18.1 % | at least 15 % |
+| Metal1 to Metal4 | 1.1 to 3.7 % | 38.9 to 39.6 % (Metal1, Metal4) | 35 to 60 % |
+| Metal5 | 59.5 % | none | 35 to 60 % |
+| TopMetal1 | 57.5 % | none | 25 to 70 % |
+| TopMetal2 | none | 37.2 % | 25 to 70 % |
+
+The tile is clean in the kit's DRC with the density rules and in LVS when `signoff run` is given its layout (`layout = "build/gds/gm1_z1_tile.gds"` in a copy of the configuration). Its box is 308.68 x 376.24 um, 116,138 um2. The floorplan model of the drawn tile (`equations.drawn_tile_box`) gives 116,064 um2 (0.06 %), while the optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, which reads 135,130 um2, 16.35 % large (a listed miss in `tests/test_tile_layout.py`). Moving the row to the drawn floorplan changes the search's path, so it waits for the next `make size`.
+
+### Layout checks
+
+`bareareasizer/layout_check.py` holds the drawn tile and its extracted netlist (`signoff extract`, R and C) to the matching of the eight paths, each as (largest - smallest) / largest. `tests/test_tile_layout.py` draws and extracts the committed tile and runs them.
+
+| Check | Source | Limit | Committed tile |
+|---|---|---|---|
+| LO wire length, in all and on each level | the layout: each LO label's net traced through Metal1 to Metal4 and their vias, each polygon taken as the rectangle of equal area and perimeter | 1 % | 148.48 um each, 0.000 % |
+| LO net capacitance | every capacitor of the extracted netlist with one end on the net's pieces | 2 % | 20.02 to 20.36 fF, 1.68 % |
+| Path capacitor | each path's cap_cmim plates of the extracted netlist, from their drawn sides and the kit's area and fringe capacitance | 1 % | fixed plate 5.9636 pF and whole bank 8.9793 pF on every path, 0.000 % |
+
+The plate formula gives 5.96358 pF for a 63 um plate, as an ngspice AC run of the same cap_cmim does (`test_plate_formula_against_ngspice`). The LO nets sit closest to their limit. The lowest row's two lines read 20.02 and 20.03 fF, up to 1.7 % below the others even with the TopMetal1 stub, because no row lies below their gap.
+
+### Extracted tile
+
+`signoff` extracts the whole tile with Magic (R and C): 202 MOS fingers, 1,873 resistors and 2,095 capacitors. Magic leaves the filler out of the netlist, but the fill still shields the wires from the substrate, and the capacitance to the fill is dropped. The filled tile's extraction holds 73 fF on IN, 28 fF on the S node of each path and 446 fF on OUT, against 226, 68 and 629 fF for the same tile extracted without its fill (`signoff extract` of a copy drawn without `add_fill`). Its rf bench at tt and 2 GHz reads 1.7 dB more gain than the extracted cells of the same sizing (10.98 against 9.25 dB, upper side). The real tile lies between the two, because each fill square couples in series between a wire and the substrate. Until the extraction holds the fill as floating conductors, the tile's figures are taken from the unfilled extraction, which is the pessimistic one, and the extraction of the filled tile is not used for sign-off.
+
+The unfilled tile, extracted by `signoff extract` and run on the rf bench by `signoff sim` at the five corners and the three LO settings, each corner at its code (runs in `build/signoff/nofill.CORNER`, fifteen at once on the 8-core machine), gives the worst figure of each row, beside the layout-aware prediction of the optimiser and the optimiser's own extracted cells (runs `size_round1_*`):
+
+| Row | fLO (GHz) | Drawn tile (corner, side) | Prediction | Extracted cells |
+|---|---|---|---|---|
+| supply_current | 0.5, 1, 2 | 8.00 mA (fast_cold) | 8.10 mA | 8.00 mA |
+| s11 | 0.5 | -9.85 dB (fast_cold_wcs, lower) | -9.46 dB | -9.81 dB |
+| s11 | 1 | -11.63 dB (fast_cold_wcs, lower) | -10.50 dB | -11.16 dB |
+| s11 | 2 | -10.72 dB (slow_hot, lower) | -11.42 dB | -12.37 dB |
+| gain | 0.5 | 13.50 dB (slow_hot_bcs, upper) | 13.64 dB | 13.58 dB |
+| gain | 1 | 10.64 dB (slow_hot_bcs, upper) | 10.89 dB | 10.95 dB |
+| gain | 2 | 6.11 dB (slow_hot_bcs, upper) | 6.46 dB | 6.93 dB |
+| rejection | 0.5 | 12.74 dB (slow_hot_bcs, upper) | 13.59 dB | 13.41 dB |
+| rejection | 1 | 11.01 dB (slow_hot_bcs, upper) | 11.81 dB | 11.66 dB |
+| rejection | 2 | 7.45 dB (slow_hot_bcs, lower) | 8.04 dB | 8.50 dB |
+| channel_bandwidth | 0.5 | 16.96 MHz (slow_hot) | 16.15 MHz | 17.64 MHz |
+| channel_bandwidth | 1 | 11.81 MHz (slow_hot) | 11.28 MHz | 14.12 MHz |
+| channel_bandwidth | 2 | 1.38 MHz (fast_cold_wcs) | -0.47 MHz | 4.23 MHz |
+
+The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
 
 ## Device characterisation
 
@@ -664,3 +737,22 @@ The steps of CI were timed on a clean clone with an empty HOME, pinned to two co
 | `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 15 min 51 s |
 | pytest | 470 cases and 12 listed misses | 288 s |
 | `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path` with its bank, and rebuilt of the netlists and the sizing file) | 1 | DRC 16 s, extraction 7 s, LVS 1 s |
+
+Runs of the sized-core issue. The sign-off benches run as `signoff run` and `signoff sim` spread them, one ngspice thread a run. The clean-clone CI below gives each run a core of its own, and the runs on the 8-core machine shared it with other work.
+
+| Step | Runs | Time |
+|---|---|---|
+| rf bench of the schematic tile in `signoff run`, clean-clone CI at ab5b88a, two cores | 5 at 0.5 GHz, 5 + 30 mismatch samples at 1 GHz, 5 at 2 GHz | medians 18.4, 34.9 and 55.7 s a run (`benches/seconds.py`) |
+| noise bench in the same run | 5 | under 0.5 s each |
+| spec check of that `signoff run` | 50 runs | 870 s |
+| faults check of that `signoff run` | two patched copies, each rebuilt with `make netlist layout` and one rf run | 68 s |
+| pytest in that CI run | 545 cases and 17 listed misses | 307 s |
+| `rf_lower` and `rf_upper` at tt and 2 GHz, 30 mismatch samples (`signoff sim ... --samples 30`) | 60, six at a time beside other work | about 100 to 150 s each |
+| the same benches on the nominal tile (`--samples 0`) | 2 | about 90 s each |
+| `benches/mismatch.sp` over three samples | 3 | under 1 s each |
+| `bareareasizer compare --view extracted --corner tt` of the committed sizing (extracted cells) | one extraction and 3 rf runs beside other work | 194, 309 and 517 s at 0.5, 1 and 2 GHz |
+| `signoff sim` of the rf bench on the drawn tile, extracted whole (R and C, 202 MOS, 1,873 R and 2,095 C), tt | 3, three at a time beside other work | 248, 437 and 741 s at 0.5, 1 and 2 GHz |
+
+The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
+
+One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, and the run cost must fall about fivefold before the tile's layout can enter the configuration. The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.

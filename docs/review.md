@@ -8,23 +8,23 @@ Each finding of the design review of the plan is listed with the test or run of 
 | R2 | Rejection is not monotonic in switch on-resistance | `test_rejection_null_against_ron_sweep`: a Miller tile of ideal switches with the real `gm1`, R_on from 4 to 40 ohm at 1 GHz. ngspice peaks at 17.1 ohm and the equations at 16.7 ohm (2.7 % against 20 %), every point within 0.40 dB | Covered |
 | R3 | Three of the planted faults may not move the rows they name | The `[[fault]]` entries with their predicted and simulated effects in the table of planted faults below. The two sizing faults are built. The layout faults come with the tile layout | Sizing faults built: `switch_width_third` is caught and `feedback_resistor_doubled` is not, as predicted; layout faults not built |
 | R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench holds every LO and TRIM input at 0 V, prints the largest conductance of the 48 switches and fails its run above 1 uS (`test_noise_bench_fails_when_a_switch_is_on`, with the planted fault `noise_lo1_high`). The rf bench fails its run when any device terminal pair passes 1.32 V (`tests/test_device_check.py`, a case just past 1.32 V, and the planted fault `rf_lo_over_rating`) | Covered on the schematic: at most 0.019 uS and 1.228 V over the five corners (design notes, Sign-off on the schematic) |
-| R5 | The area model and the area row measured different things | `equations.tile_box` models the bounding box with the MIM enclosure, the Metal5 and TopMetal1 density limits, `gm1` and routing channels, and `mim_area` the objective's capacitor area. `test_cell_boxes_against_layout` holds the cell boxes to the drawn cells (0.00 %) | Tile box not checked: no drawn tile yet (tile layout issue) |
+| R5 | The area model and the area row measured different things | `equations.drawn_tile_box` models the box of the drawn tile (`layout/gm1_z1_tile.py`) from the cell boxes and the tile's floorplan, and `test_drawn_box_against_the_floorplan_model` holds it to the drawn tile within 5 % (116,064 against 116,138 um2, 0.06 %). The optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, 16.35 % large, a listed miss until the next `make size`. The tile carries its own fill and is clean in the kit's density rules | Covered for the drawn tile; the optimiser's row is a listed miss |
 | R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.stage_figures`, which hands the model's phasors to the same measurement code. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench, so the row fails today | Measurement and equations built; the `signoff` row comes with the sized core |
 | R7 | The locked extreme corners compensated Gm against R_F | The five locked corners in `signoff/gm1_z1_tile.limits.toml`, which `signoff run` uses for every row, and the same five in `bareareasizer.spice.CORNERS` | Corners in place; runs not built |
 | R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes: the ngspice seconds of every bench of `signoff run` (`benches/seconds.py`), the clean-clone `.ci/run` on two cores, and the projection for the extracted tile | Measured for the schematic sign-off; the extracted tile is projected from its cells |
-| R9 | Extraction with R and C multiplies the run time by the device count | The same ledger: extracted against schematic transient time and device count for `gm1` and eight `z1_path` instances. The layouts use 10, 16 and 4 fingers and one MIM plate per capacitor | Measured for the first cells |
+| R9 | Extraction with R and C multiplies the run time by the device count | The run ledger: the whole tile extracted by `signoff` (202 MOS, 1,873 R, 2,095 C) takes 248, 437 and 741 s an rf run at 0.5, 1 and 2 GHz on one core, against 18, 35 and 56 s for the schematic, so its sign-off does not fit CI yet | Measured; the run cost is not cut yet |
 | R10 | Stretch benches and `make mc` were not budgeted | `make mc SAMPLES=N LO=...` prints its expected time from `benches/seconds.toml` before it starts. The stretch benches are not built | `make mc` built; stretch benches open |
 
 ## Second round of the design review
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction, with the wiring resistance of `gm1` in its network, to the extracted tile of the hand sizing (gain within 0.09 dB and rejection within 0.63 dB on both sides, S11 within 0.81 dB on the lower side and 1.74 dB on the upper side, where the 1 dB tolerance is a listed miss). `bareareasizer size` sizes on the layout-aware equations and verifies each round's optimum on its own extracted `gm1` and `z1_path` at every corner and LO setting (design notes, section Optimiser) | Covered; the drawn tile's routing is not yet in the model (tile layout issue) |
+| S1 | The schematic was 3.8 dB optimistic on gain at 2 GHz | The cells were redrawn and measured step by step on the extracted tile (design notes, Layout of the cells: gain 9.06 to 9.45 dB on the upper side at tt and 2 GHz). `sizing/parasitics.toml` is fitted from 16 extracted sizings, and `tests/test_parasitics.py` holds it to three held-out extracted sizings (each net within 8.11 % against 10 %; the wiring of a three-finger switch misses, a listed miss) and the layout-aware prediction, with the wiring resistance of `gm1` in its network, to the extracted tile of the hand sizing (gain within 0.09 dB and rejection within 0.63 dB on both sides, S11 within 0.81 dB on the lower side and 1.74 dB on the upper side, where the 1 dB tolerance is a listed miss). `bareareasizer size` sizes on the layout-aware equations and verifies each round's optimum on its own extracted `gm1` and `z1_path` at every corner and LO setting (design notes, section Optimiser) | Covered for the cells. The drawn tile adds 49 fF on IN and 40 fF on OUT, and its unfilled extraction agrees with the prediction within the tolerances of gain and rejection at every LO setting, S11 aside at 1 GHz (1.13 dB, on the safe side); these routing terms are not in the table yet (design notes, Extracted tile) |
 | S2 | A resampled waveform read the rejection 0.9 dB low | `measure.phasor` integrates over the simulator's own time points. Its tests compare it with closed-form phasors of a ramp, a square wave and a sine with a kink on an uneven grid with repeated points. The time-step table in the design notes, section Time step, reads 15.41 to 15.43 dB at 5 to 40 ps, the figure of the exact DFT in the kit's notes | Covered |
 | S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered. The extracted tile of the committed sizing (runs `time_step_extracted_5p` to `_40p`) moves no figure past the rule from 40 to 5 ps (0.007 dB of S11 and 0.5 % of bandwidth at most), and takes 96 s at 40 ps against 137 s at 5 ps. The cost of an extracted run is cut with the sized core |
 | S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
 | S5 | The gate drive breaks the rating at the stretch blocker level | The device check runs on the rf bench at every corner and LO setting, and its lines go into any transient bench with a `save` command. The blocker bench, which needs it most, is not built | Covered for the rf bench; the blocker bench is open |
-| S6 | A phase-blind check approved the shared two-sided run | `measure.image_figures` reads the image at 2 fLO - f from one-sided runs (benches `rf_lower` and `rf_upper`), and `measure.shared_run_holds` holds the largest to 0.0115 of the direct term, tested in both orders and just past the limit. The runs at tt and 2 GHz on the nominal tile and its 30 mismatch samples are in the design notes (section Two sides in one run) | IMAGE_STATE |
+| S6 | A phase-blind check approved the shared two-sided run | `measure.image_figures` reads the image at 2 fLO - f from one-sided runs (benches `rf_lower` and `rf_upper`), and `measure.shared_run_holds` holds the largest to 0.0115 of the direct term, tested in both orders and just past the limit. The runs at tt and 2 GHz on the nominal tile and its 30 mismatch samples are in the design notes (section Two sides in one run) | Covered on the schematic: the largest image is 0.0038 (tt, 2 GHz, sample 5, upper blocker), a third of the limit, so both sides share one run; the extracted tile must be checked again |
 | S7 | The run pool ignored the two-core pin | `spice.pool_size` takes the smaller of `os.sched_getaffinity` and the free memory over 4 GB. `test_devices.py` pins a child process to one core (pool of 1, while `os.cpu_count()` says 8) and fakes the memory | Covered |
 
 ## Third round: the centre shift
@@ -64,3 +64,10 @@ One more case was raised after the first cells landed. It was simulated on the h
 | Case | Finding | Simulation | State |
 |---|---|---|---|
 | 1 | Every test tone lies above fLO, so a filter centred below fLO can pass every row and fail on the lower side | The rf bench now drives six tones on both sides. At tt and 2 GHz the schematic tile has 1.7 dB more gain at fLO - 5 MHz than at fLO + 5 MHz, and the fitted centre sits 6.85 MHz below fLO (run `compare_tt_2g`, design notes, Tile figures of the hand sizing) | Built in the measurement and the equations: every row is held on its worse side, and the bandwidth is the signed figure of a fit with a free centre. The `signoff` rows follow with the sized core |
+
+## Found while drawing the tile
+
+| Case | Finding | Simulation | State |
+|---|---|---|---|
+| Supply port | The first drawing labelled VSS at the bottom of the channel, so `gm1`'s current ran through about 30 ohm of Metal1 buses | The extracted tile drew 4.40 mA against 5.98 mA for its extracted cells, with IN at 149 uV and OUT at 0.605 V | Fixed: both supplies are labelled on `gm1`'s straps. `test_drawn_tile_keeps_the_bias_of_its_cells` holds the bias, with the planted fault `tile_vss_at_bottom` |
+| Fill in the extraction | Magic leaves the filler out of the extracted netlist, but the fill still shields the wires from the substrate, and the capacitance to the fill is dropped | The filled tile's extraction holds 73 fF on IN, 28 fF on each S and 446 fF on OUT, against 226, 68 and 629 fF for the same tile without fill, and at tt and 2 GHz it reads 1.7 dB more gain than its extracted cells | Open: the tile's figures are taken from the extraction of the unfilled layout, which holds the capacitance to the substrate (design notes, Extracted tile) |
