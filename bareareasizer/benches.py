@@ -238,7 +238,7 @@ def main(argv=None):
             figures, where = signoff_rf(given["DIR"], given["HEADER"], given["NETLIST"], given["CORNER"], conditions,
                                         args.sizing, args.side)
             if args.side:
-                shown = ("image_max", "idd_ma", "device_v_max", "code")
+                shown = ("image_max", "gain_db", "idd_ma", "device_v_max", "code")
             else:
                 shown = ("gain_db", "s11_db", "rejection_db", "bw_mhz", "idd_ma", "device_v_max", "code")
         else:

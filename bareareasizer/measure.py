@@ -331,11 +331,14 @@ def rf_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start, st
 
 
 def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start, stop, side,
-                  source="v(source)", out="v(out)"):
-    """Image at OUT of tones driven on one side only: |OUT at 2 fLO - f| over |OUT at f| for each tone f."""
+                  source="v(source)", port="v(in)", out="v(out)"):
+    """Image at OUT of tones driven on one side only: |OUT at 2 fLO - f| over |OUT at f| for each tone f.
+
+    Also gives the in-band gain of the driven side, V(OUT)/V(IN), which no image of the other side disturbs.
+    """
     if side not in SIDES:
         raise MeasureError(f"side {side!r} is neither {' nor '.join(SIDES)}")
-    missing = [name for name in ("time", source, out) if name not in waves]
+    missing = [name for name in ("time", source, port, out) if name not in waves]
     if missing:
         raise MeasureError(f"no {', '.join(missing)} among the waves ({', '.join(sorted(waves))})")
     plan = tone_plan(flo, offset_inband, offset_edge, offset_blocker)
@@ -359,6 +362,12 @@ def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start,
             raise MeasureError(f"{out} holds no {side} {name} tone at {driven / 1e6:.6g} MHz")
         figures[f"image_{name}"] = image / direct
     figures["image_max"] = max(figures.values())
+
+    # Gain of the driven in-band tone
+    tone = plan[side, "inband"]
+    voltage = abs(phasor(time, waves[port], tone, start, stop, f"{port} at {tone:.9g} Hz"))
+    output = abs(phasor(time, waves[out], tone, start, stop, f"{out} at {tone:.9g} Hz"))
+    figures["gain_db"] = decibels(output, voltage, f"gain_db of the {side} side")
     return figures
 
 

@@ -569,10 +569,11 @@ def one_sided_waves(flo, side, images, step=5e-12):
     plan = measure.tone_plan(flo, INBAND, EDGE, BLOCKER)
     other = "upper" if side == "lower" else "lower"
     time = np.arange(round(STOP / step) + 1) * step
-    waves = {"time": time, "v(source)": np.zeros_like(time), "v(out)": np.zeros_like(time)}
+    waves = {"time": time, "v(source)": np.zeros_like(time), "v(in)": np.zeros_like(time), "v(out)": np.zeros_like(time)}
     for name in ("inband", "edge", "blocker"):
         driven, mirrored = plan[side, name], plan[other, name]
         waves["v(source)"] += EMF * np.sin(2 * np.pi * driven * time)
+        waves["v(in)"] += 0.5 * EMF * np.sin(2 * np.pi * driven * time)
         waves["v(out)"] += 3 * EMF * np.sin(2 * np.pi * driven * time)
         waves["v(out)"] += 3 * EMF * images[name] * np.cos(2 * np.pi * mirrored * time + 0.7)
     return waves
@@ -586,6 +587,9 @@ def test_image_of_one_sided_run_matches_hand_ratio(side):
     for name, ratio in images.items():
         assert figures[f"image_{name}"] == pytest.approx(ratio, rel=1e-3)
     assert figures["image_max"] == pytest.approx(0.02, rel=1e-3)
+
+    # OUT holds 3 and IN 0.5 times the EMF at the driven tone, by hand 20 log10(6) = 15.563 dB
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
 
 
 def test_image_run_must_drive_one_side_alone():

@@ -57,7 +57,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 
 ## Sign-off
 
-`signoff run signoff/gm1_z1_tile.toml` is the project's sign-off. It runs the kit's DRC, LVS with Magic and Netgen, R and C extraction, and the benches on the extracted netlists at the five locked corners, and holds every figure to the specification table. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints last. The corners and the specification table are the locked file `signoff/gm1_z1_tile.limits.toml`, which you must never edit.
+`signoff run signoff/gm1_z1_tile.toml` is the project's sign-off. It runs the kit's DRC, LVS with Magic and Netgen, R and C extraction, and the rf and noise benches at the five locked corners, three LO settings and 30 mismatch samples, and holds every figure to the specification table. The benches are command benches (`python -m bareareasizer.benches`), because each corner and LO setting runs at its own trim code. Until the tile's layout enters the configuration, they run on the schematic netlists. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints last. The corners and the specification table are the locked file `signoff/gm1_z1_tile.limits.toml`, which you must never edit.
 
 ## Repository
 

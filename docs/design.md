@@ -161,7 +161,7 @@ The measurement fails when the fit misses a tone by more than 0.1 dB, when a ton
 |---|---|---|---|
 | rf | `benches/rf.sp` | gain_db, s11_db, rejection_db, bw_mhz (each on its worse side), idd_ma, device_v_max, code | a tone or wave is missing, the band-pass fit misses a tone by more than 0.1 dB, or any device terminal pair passes 1.32 V |
 | noise | `benches/noise.sp` | nf_db at fnoise, switch_g_max_us, switches | any of the 48 switches conducts more than 1 uS |
-| rf_lower, rf_upper | `benches/rf.sp` with one side's tones | image_inband, image_edge, image_blocker, image_max | the source drives the other side too |
+| rf_lower, rf_upper | `benches/rf.sp` with one side's tones | image_inband, image_edge, image_blocker, image_max, and gain_db of the driven side, which the one-point gain row of the open-gate fault will read | the source drives the other side too |
 | mismatch | `benches/mismatch.sp` | ron_pathN, cap_pathN_pf, ron_spread_pct, cap_spread_pct | |
 
 The device check (`bareareasizer/device_check.py`) flattens the cell netlist below the deck's instance of the tile, finds every kit device (MOS, cap_cmim and rppd), and has ngspice print the largest magnitude across each pair of its terminals over the whole transient, 357 pairs of 104 devices for the committed tile. It covers every transient bench that has a `save` command and an `.endc` to add its lines to. `signoff` does not judge voltages across devices, so the rf run fails by itself past the 1.32 V rating, and the stretch row `device_voltage` prints the figure.
