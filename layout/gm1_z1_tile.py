@@ -98,41 +98,6 @@ def pin(found, name, metal=None):
     return entries[0]
 
 
-# read the sizing and the drawn cells
-sizing, output_path = geometry.arguments(globals(), "gm1_z1_tile")
-if int(sizing["paths"]) != PATHS or sizing["option"] != "miller":
-    geometry.fail("the tile is drawn for the Miller option with eight paths")
-folder = os.path.dirname(output_path) or "."
-layout, top = geometry.new_layout("gm1_z1_tile")
-amplifier = read_cell(layout, os.path.join(folder, "gm1.gds"), "gm1")
-path = read_cell(layout, os.path.join(folder, "z1_path.gds"), "z1_path")
-path_box, amplifier_box = path.dbbox(), amplifier.dbbox()
-path_pins, amplifier_pins = labels(path), labels(amplifier)
-trims = sorted(name for name in path_pins if name.startswith("TRIM"))
-
-# place the paths in two mirrored columns around the channel, the switches inward
-row_pitch = path_box.height() + GAP
-left_inner = path_box.width()
-right_inner = left_inner + CHANNEL
-centre = left_inner + CHANNEL / 2
-rows_bottom = GAP
-placements = []
-for row in range(ROWS):
-    bottom = rows_bottom + (ROWS - 1 - row) * row_pitch - path_box.bottom
-    left = pya.DCplxTrans(1.0, 180, True, left_inner, bottom)
-    right = pya.DCplxTrans(1.0, 0, False, right_inner, bottom)
-    placements += [(2 * row + 1, left, -1), (2 * row + 2, right, 1)]
-for number, trans, _ in placements:
-    top.insert(pya.DCellInstArray(path.cell_index(), trans))
-rows_top = rows_bottom + ROWS * row_pitch - GAP
-
-# place gm1 above the band, its IN gap over the channel's middle
-_, in_x, _ = pin(amplifier_pins, "IN")
-amplifier_trans = pya.DCplxTrans(1.0, 0, False, geometry.snap(centre - in_x), geometry.snap(rows_top + BAND - amplifier_box.bottom))
-top.insert(pya.DCellInstArray(amplifier.cell_index(), amplifier_trans))
-amplifier_bottom = rows_top + BAND
-
-
 def region_of(cell, names, datatype=0):
     """Merged shapes of the named layers in cell and below, in database units."""
     layout = cell.layout()
@@ -198,6 +163,41 @@ def at(trans, x, y):
     return point.x, point.y
 
 
+# read the sizing and the drawn cells
+sizing, output_path = geometry.arguments(globals(), "gm1_z1_tile")
+if int(sizing["paths"]) != PATHS or sizing["option"] != "miller":
+    geometry.fail("the tile is drawn for the Miller option with eight paths")
+folder = os.path.dirname(output_path) or "."
+layout, top = geometry.new_layout("gm1_z1_tile")
+amplifier = read_cell(layout, os.path.join(folder, "gm1.gds"), "gm1")
+path = read_cell(layout, os.path.join(folder, "z1_path.gds"), "z1_path")
+path_box, amplifier_box = path.dbbox(), amplifier.dbbox()
+path_pins, amplifier_pins = labels(path), labels(amplifier)
+trims = sorted(name for name in path_pins if name.startswith("TRIM"))
+
+# place the paths in two mirrored columns around the channel, the switches inward
+row_pitch = path_box.height() + GAP
+left_inner = path_box.width()
+right_inner = left_inner + CHANNEL
+centre = left_inner + CHANNEL / 2
+rows_bottom = GAP
+placements = []
+for row in range(ROWS):
+    bottom = rows_bottom + (ROWS - 1 - row) * row_pitch - path_box.bottom
+    left = pya.DCplxTrans(1.0, 180, True, left_inner, bottom)
+    right = pya.DCplxTrans(1.0, 0, False, right_inner, bottom)
+    placements += [(2 * row + 1, left, -1), (2 * row + 2, right, 1)]
+for number, trans, _ in placements:
+    top.insert(pya.DCellInstArray(path.cell_index(), trans))
+rows_top = rows_bottom + ROWS * row_pitch - GAP
+
+# place gm1 above the band, its IN gap over the channel's middle
+_, in_x, _ = pin(amplifier_pins, "IN")
+amplifier_trans = pya.DCplxTrans(1.0, 0, False, geometry.snap(centre - in_x), geometry.snap(rows_top + BAND - amplifier_box.bottom))
+top.insert(pya.DCellInstArray(amplifier.cell_index(), amplifier_trans))
+amplifier_bottom = rows_top + BAND
+
+
 # run the IN trunk down the channel's middle on Metal5, from gm1's IN gap to the lowest X stub
 _, x_pin_x, x_pin_y = pin(path_pins, "X")
 lowest_x = min(at(trans, x_pin_x, x_pin_y)[1] for _, trans, _ in placements)
@@ -207,8 +207,7 @@ trunk = geometry.rect(top, "Metal5", centre - IN_TRUNK_HALF, lowest_x - X_STUB_H
 # join each X to the trunk on Metal2 and climb to Metal5 at the trunk
 for number, trans, side in placements:
     x, y = at(trans, x_pin_x, x_pin_y)
-    inner = x
-    stub = geometry.rect(top, "Metal2", min(inner, centre), y - X_STUB_HALF, max(inner, centre), y + X_STUB_HALF)
+    geometry.rect(top, "Metal2", min(x, centre), y - X_STUB_HALF, max(x, centre), y + X_STUB_HALF)
     landing = pya.DBox(centre - IN_TRUNK_HALF, y - X_STUB_HALF, centre + IN_TRUNK_HALF, y + X_STUB_HALF)
     geometry.stack(top, landing, "Metal2", "Metal5")
 

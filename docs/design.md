@@ -545,7 +545,7 @@ The rf bench drives both sides of fLO in one run. A balanced tile does not fold 
 | 30 mismatch samples, largest | lower | 0.00056 | 0.00054 | 0.00363 |
 | 30 mismatch samples, largest | upper | 0.00066 (sample 3) | 0.00100 (sample 19) | 0.00382 (sample 5) |
 
-The largest image, 0.0038 of the direct term at the upper blocker of sample 5, is a third of the limit, so both sides share one run and the ledger counts one rf run for each point. The check is judged on the schematic and has to be repeated on the extracted tile.
+The largest image, 0.0038 of the direct term at the upper blocker of sample 5, is a third of the limit, so both sides share one run and the ledger counts one rf run for each point. The check is judged on the schematic and has to be repeated on the extracted tile. The one-sided runs also print the gain of the driven side, which reads 16.688 dB at tt and 0.5 GHz on the upper side against 16.685 dB in the shared run (`signoff sim ... rf_upper --samples 0 --schematic`).
 
 ### Sizing faults
 
