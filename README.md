@@ -34,7 +34,7 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `python -m bareareasizer.device_check --netlist N --deck D --log L` | holds every device terminal pair that a run printed to the 1.32 V rating |
 | `make mc SAMPLES=N LO=0.5g,2g` | runs N more mismatch samples of the rf bench at tt with `signoff sim`, after printing the time that the ledger's table (`benches/seconds.toml`) expects; it exits non-zero when a row misses |
 | `benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run`, projects them on two and eight cores, and writes `benches/seconds.toml` |
-| `benches/signoff_compare.py` | prints the worst figure of every rf row of the last `signoff run` beside the prediction, at each LO setting |
+| `benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
 | `benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
 | `benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel` or `inductor` with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
 | `benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |

@@ -509,7 +509,7 @@ The bank was sized with the rest of the stage by `make size` (section Committed 
 
 ## Sign-off on the schematic
 
-Until the tile is drawn, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from `signoff run` on the working tree of this issue (commit ab5b88a holds the same sources), 50 rf and noise runs. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
+While the tile's layout stays out of the configuration, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from the `signoff run` of the clean-clone CI at ab5b88a, 50 rf and noise runs, and the CI run at 7b535bb gives the same table. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
@@ -520,7 +520,7 @@ Until the tile is drawn, `signoff run` holds each row's item ROW/schematic to th
 | channel_bandwidth | at least 20 MHz | 18.85 / 18.37 (fast_cold) | 16.86 / 15.47 (slow_hot) | 8.20 / 7.03 (slow_hot) |
 | noise_figure | at most 4.5 dB | 3.12 / 3.13 at 1 GHz (slow_hot_bcs) | | |
 
-Each cell is the sign-off figure / the schematic equations, on the worse side. The equations agree within 0.17 dB on every dB row and read the channel row 0.5 to 1.4 MHz narrow, the centre-shift pessimism listed under Equations. On the schematic, S11 misses at the fast corners at every LO setting, while the optimum's extracted cells read -9.81, -11.16 and -12.37 dB (section Committed optimum), so the parasitics of the drawn cells improve the input match at the fast corners. Which parasitic does it has not been studied. The rows after extraction come with the tile layout.
+Each cell is the sign-off figure / the schematic equations, on the worse side. The equations agree within 0.17 dB on every dB row and read the channel row 0.5 to 1.4 MHz narrow, the centre-shift pessimism listed under Equations. On the schematic, S11 misses at the fast corners at every LO setting, while the optimum's extracted cells read -9.81, -11.16 and -12.37 dB (section Committed optimum), so the parasitics of the drawn cells improve the input match at the fast corners. Which parasitic does it has not been studied. The drawn tile's figures are in section Extracted tile.
 
 The 30 mismatch samples at tt and 1 GHz (code 0) give:
 
@@ -613,7 +613,7 @@ The unfilled tile, extracted by `signoff extract` and run on the rf bench by `si
 | channel_bandwidth | 1 | 11.81 MHz (slow_hot) | 11.28 MHz | 14.12 MHz |
 | channel_bandwidth | 2 | 1.38 MHz (fast_cold_wcs) | -0.47 MHz | 4.23 MHz |
 
-The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
+The 30 mismatch samples of the unfilled tile at tt and 1 GHz (`signoff sim ... --samples 30`, run `build/signoff/nofill.mismatch`) give gain 12.77 dB (sample 23), S11 -13.12 dB (sample 4) and rejection 11.74 dB (sample 9), against 12.82, -13.14 and 11.75 dB without mismatch, so the gain and S11 mismatch rows hold after extraction and the rejection row misses as it does without mismatch. The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
 
 ## Device characterisation
 
@@ -753,6 +753,6 @@ Runs of the sized-core issue. The sign-off benches run as `signoff run` and `sig
 | `bareareasizer compare --view extracted --corner tt` of the committed sizing (extracted cells) | one extraction and 3 rf runs beside other work | 194, 309 and 517 s at 0.5, 1 and 2 GHz |
 | `signoff sim` of the rf bench on the drawn tile, extracted whole (R and C, 202 MOS, 1,873 R and 2,095 C), tt | 3, three at a time beside other work | 248, 437 and 741 s at 0.5, 1 and 2 GHz |
 
-The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
+The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. That of 7b535bb, which adds the tile's layout and its checks to pytest, took 31 min 4 s, with pytest at 356 s, the spec check at 1,045 s and the faults check at 94 s, while extracted runs of the tile kept the other six cores busy. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
 
 One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, and the run cost must fall about fivefold before the tile's layout can enter the configuration. The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.
