@@ -753,6 +753,6 @@ Runs of the sized-core issue. The sign-off benches run as `signoff run` and `sig
 | `bareareasizer compare --view extracted --corner tt` of the committed sizing (extracted cells) | one extraction and 3 rf runs beside other work | 194, 309 and 517 s at 0.5, 1 and 2 GHz |
 | `signoff sim` of the rf bench on the drawn tile, extracted whole (R and C, 202 MOS, 1,873 R and 2,095 C), tt | 3, three at a time beside other work | 248, 437 and 741 s at 0.5, 1 and 2 GHz |
 
-The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. That of 7b535bb, which adds the tile's layout and its checks to pytest, took 31 min 4 s, with pytest at 356 s, the spec check at 1,045 s and the faults check at 94 s, while extracted runs of the tile kept the other six cores busy. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
+The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. That of 7b535bb, which adds the tile's layout and its checks to pytest, took 31 min 4 s, with pytest at 356 s, the spec check at 1,045 s and the faults check at 94 s, while extracted runs of the tile kept the other six cores busy. That of 6e85b81, the same code with the machine otherwise idle, took 25 min 13 s, with pytest at 256 s (568 cases and 18 listed misses), the spec check at 881 s and the faults check at 67 s. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
 
 One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, and the run cost must fall about fivefold before the tile's layout can enter the configuration. The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.
