@@ -178,6 +178,7 @@ def signoff_rf(folder, header, netlist, corner, conditions, sizing_path=SIZING, 
     """Figures of the rf bench at one corner and sample; conditions are the row's parameters as SPICE text.
 
     With a side, only that side's tones are driven and the figures are the images on the other side.
+    Returns the figures, the device pair with the largest voltage, and every pair's voltage.
     """
     flo = spice.number(conditions["flo"])
     offsets = [spice.number(conditions[name]) for name in ("offset_inband", "offset_edge", "offset_blocker")]
@@ -200,11 +201,12 @@ def signoff_rf(folder, header, netlist, corner, conditions, sizing_path=SIZING, 
     else:
         figures = measure.image_figures(waves, flo, *offsets, *RF_WINDOW, side)
         figures["idd_ma"] = -1e3 * measure.mean(waves["time"], waves["i(vdd)"], *RF_WINDOW, "i(vdd)")
-    pair, volts = device_check.largest(device_check.read(log, pairs))
+    voltages = device_check.read(log, pairs)
+    pair, volts = device_check.largest(voltages)
     figures["device_v_max"] = volts
     figures["code"] = code
     figures["seconds"] = values["seconds"]
-    return figures, f"{device_check.describe(pair)}"
+    return figures, device_check.describe(pair), voltages
 
 
 def signoff_noise(folder, header, netlist):
@@ -235,8 +237,8 @@ def main(argv=None):
             given = environment(("HEADER", "NETLIST", "DIR", "CORNER", "FLO", "OFFSET_INBAND", "OFFSET_EDGE",
                                  "OFFSET_BLOCKER"))
             conditions = {name.lower(): value for name, value in given.items()}
-            figures, where = signoff_rf(given["DIR"], given["HEADER"], given["NETLIST"], given["CORNER"], conditions,
-                                        args.sizing, args.side)
+            figures, where, voltages = signoff_rf(given["DIR"], given["HEADER"], given["NETLIST"], given["CORNER"],
+                                                  conditions, args.sizing, args.side)
             if args.side:
                 shown = ("image_max", "gain_db", "idd_ma", "device_v_max", "code")
             else:
@@ -258,10 +260,12 @@ def main(argv=None):
             print(f"{name} = {value:.9g}")
 
     # Void the run when a device leaves its rating or a switch conducts in the resistor-only mode
-    if args.bench == "rf" and figures["device_v_max"] > device_check.LIMIT_V:
-        print(f"rf: error: {where} reaches {figures['device_v_max']:.4f} V, over the {device_check.LIMIT_V:g} V rating",
-              file=sys.stderr)
-        return 1
+    if args.bench == "rf":
+        try:
+            device_check.judge(voltages)
+        except device_check.DeviceCheckError as error:
+            print(f"rf: error: {error}", file=sys.stderr)
+            return 1
     if args.bench == "noise" and figures["switch_g_max_us"] > SWITCH_OFF_US:
         print(f"noise: error: switch {where} conducts {figures['switch_g_max_us']:.4g} uS, so it is not off "
               f"(limit {SWITCH_OFF_US:g} uS)", file=sys.stderr)
