@@ -15,6 +15,18 @@ GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH
 
+# Refuse to start without the kit and the tools, as .ci/run does; clean needs neither
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error $(PDK_ROOT)/ihp-sg13g2 is missing; PDK_ROOT must hold the IHP SG13G2 kit)
+endif
+$(foreach tool,ngspice klayout magic netgen signoff $(PYTHON_BASE),\
+  $(if $(shell command -v $(tool) 2>/dev/null),,$(error $(tool) is not on PATH)))
+endif
+
 .PHONY: setup size netlist layout pytest signoff test ledger mc predict bound parasitics clean
 
 setup: $(VENV)/.done
@@ -34,9 +46,13 @@ netlist: setup
 
 layout: $(GDS)
 
+# The kit's PCell library writes and removes its modules in TMPDIR whenever KLayout starts, so two
+# runs that share one folder can lose a file to each other; every run gets a folder of its own.
 build/gds/%.gds: layout/%.py layout/geometry.py bareareasizer/sizing.py $(SIZING)
-	@mkdir -p build/gds
-	klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@
+	@mkdir -p build/gds build/tmp
+	scratch=$$(mktemp -d "$(CURDIR)/build/tmp/klayout-$*.XXXXXX") && \
+	status=0 && TMPDIR="$$scratch" klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@ || status=$$?; \
+	rm -rf "$$scratch"; exit $$status
 
 # The tile places the two drawn cells
 build/gds/gm1_z1_tile.gds: build/gds/gm1.gds build/gds/z1_path.gds
@@ -44,7 +60,7 @@ build/gds/gm1_z1_tile.gds: build/gds/gm1.gds build/gds/z1_path.gds
 pytest: setup
 	$(PYTHON) -m pytest tests
 
-signoff:
+signoff: setup
 	signoff run $(CONFIG)
 
 # Build every view from source, then test and sign off

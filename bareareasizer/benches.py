@@ -1,22 +1,26 @@
 """Bench decks"""
 
 import argparse
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
-from . import device_check, measure, spice, trim
+from . import device_check, devices, measure, spice
 from . import sizing as sizing_file
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SIZING = ROOT / "sizing/gm1_z1_tile.json"
-VDD = 1.2
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+)(\S+)(\s+\S+\s+)(\S+)(\s*)$", re.MULTILINE)
 
+# Tones of the rf bench, from fLO (Hz)
+OFFSETS_HZ = {"inband": 5e6, "edge": 10e6, "blocker": 100e6}
+
 # Parameters of the rf bench at the specification's conditions
-RF_CONDITIONS = {"cload": "200f", "offset_inband": "5meg", "offset_edge": "10meg", "offset_blocker": "100meg",
+RF_CONDITIONS = {"cload": "200f",
+                 **{f"offset_{name}": f"{offset / 1e6:g}meg" for name, offset in OFFSETS_HZ.items()},
                  "lower": 1, "upper": 1}
 RF_WINDOW = (100e-9, 300e-9)
 
@@ -57,7 +61,7 @@ def render(bench, corner, cells, parameters, max_step=None, stop=None):
 
     lines = [title] + spice.model_lines(corner)
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
-    lines.append(f".param vdd={VDD}")
+    lines.append(f".param vdd={devices.SUPPLY_V}")
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + body
 
@@ -84,7 +88,7 @@ def run_rf(tag, cells, points, max_step=None, codes=None):
     figures = {}
     for point, (name, _, _), values in zip(points, jobs, results):
         waves = measure.read_wrdata(values["folder"] / "rf.txt")
-        figures[point] = measure.rf_figures(waves, point[1], 5e6, 10e6, 100e6, *RF_WINDOW)
+        figures[point] = measure.rf_figures(waves, point[1], *OFFSETS_HZ.values(), *RF_WINDOW)
         figures[point]["seconds"] = values["seconds"]
     return figures
 
@@ -98,6 +102,7 @@ SWITCH_OFF_US = 1.0
 SWITCH_GATES = re.compile(r"^(lo[1-8]|trim[0-4])$")
 ENDC = re.compile(r"^\s*\.endc\s*$", re.MULTILINE | re.IGNORECASE)
 SAVE = re.compile(r"^\s*save\s.*$", re.MULTILINE | re.IGNORECASE)
+CONDUCTANCE = re.compile(r"^\s*(swg_\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def signoff_deck(bench, header, netlist, parameters):
@@ -137,17 +142,30 @@ def conductance_lines(found):
 
 
 def read_conductances(log, found):
-    """Conductance of each switch from a run's log, in S."""
-    printed = dict(re.findall(r"^\s*(swg_\d+)\s*=\s*(\S+)\s*$", log, re.MULTILINE))
+    """Conductance of each switch from a run's log, in S; every switch must be printed once as a finite number."""
+    printed = {}
+    for name, text in CONDUCTANCE.findall(log):
+        if name in printed:
+            raise BenchError(f"{name} is printed twice")
+        printed[name] = text
+    names = [f"swg_{index}" for index in range(len(found))]
+    extra = set(printed) - set(names)
+    if extra:
+        raise BenchError(f"the run printed {sorted(extra)[0]}, which names no switch of the {len(found)} found")
+
+    # Read each switch's figure, refusing a NaN, which no comparison with the limit would catch
     values = []
-    for index, device in enumerate(found):
-        text = printed.get(f"swg_{index}")
+    for name, device in zip(names, found):
+        text = printed.get(name)
         if text is None:
             raise BenchError(f"the run printed no conductance for switch {device.name}")
         try:
-            values.append((device, float(text)))
+            value = float(text)
         except ValueError:
             raise BenchError(f"switch {device.name}: conductance {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"switch {device.name}: conductance {text!r} is not a finite number")
+        values.append((device, value))
     return values
 
 
@@ -155,6 +173,9 @@ def largest_conductance(conductances):
     """The switch with the largest magnitude of conductance, and that magnitude in S."""
     if not conductances:
         raise BenchError("no switch conductance to judge")
+    for device, value in conductances:
+        if not math.isfinite(value):
+            raise BenchError(f"switch {device.name}: conductance {value} S is not a finite number")
     device, value = max(conductances, key=lambda item: abs(item[1]))
     return device, abs(value)
 
@@ -164,7 +185,7 @@ def code_for(corner, flo, sizing_path=SIZING):
     sizing = sizing_file.load(sizing_path)
     if not sizing_file.has_trim(sizing):
         return 0
-    return trim.table(sizing, corner, flo)
+    return sizing_file.table(sizing, corner, flo)
 
 
 def environment(names, source=os.environ):
@@ -248,7 +269,7 @@ def main(argv=None):
             figures, where = signoff_noise(given["DIR"], given["HEADER"], given["NETLIST"])
             shown = ("nf_db", "switch_g_max_us", "switches")
     except (BenchError, measure.MeasureError, spice.SimulationError, device_check.DeviceCheckError,
-            trim.TrimError, sizing_file.SizingError, OSError) as error:
+            sizing_file.SizingError, OSError) as error:
         print(f"{args.bench}: error: {error}", file=sys.stderr)
         return 1
     seconds = figures.pop("seconds")

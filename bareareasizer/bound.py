@@ -3,11 +3,11 @@
 import math
 from collections import namedtuple
 
-from . import devices, equations, parasitics, predict, spice
+from . import benches, devices, equations, parasitics, predict, spice
 
 # Tones of the rejection row, from fLO (Hz)
-INBAND_HZ = 5e6
-BLOCKER_HZ = 100e6
+INBAND_HZ = benches.OFFSETS_HZ["inband"]
+BLOCKER_HZ = benches.OFFSETS_HZ["blocker"]
 
 Point = namedtuple("Point", "corner flo z_port centre_hz half_width_hz rho")
 Setting = namedtuple("Setting", "flo spread narrowest widest rejection_db holds")
@@ -30,20 +30,32 @@ def first_order_rejection(half_width, rho, inband=INBAND_HZ, blocker=BLOCKER_HZ)
 
 
 def channel_rejection(points, channel_hz):
-    """Rejection (dB) left at the worst corner when every half-width is scaled until the narrowest band meets the channel row.
+    """Rejection (dB) left at the worst corner when every half-width is scaled until each band meets the channel row.
 
     points are (half-width, rho) of each corner. The path capacitor scales every half-width
     alike and leaves rho nearly as it is, so this is what one fixed capacitor can reach.
-    Returns None when the narrowest band cannot hold fLO at all (rho of 1 or more).
+    The band edge nearest fLO lies b (1 - |rho|) from it, on either side of the centre, so the
+    corner with the least b (1 - |rho|) sets the scale, which need not be the one with the narrowest b.
+    Returns None when a band cannot hold fLO at all (|rho| of 1 or more at any corner).
     """
     points = list(points)
     if not points:
         raise BoundError("no corner to bound")
-    half_width, rho = min(points, key=lambda point: point[0])
-    if rho >= 1:
+
+    # Refuse a garbled corner
+    for width, rho in points:
+        if not width > 0:
+            raise BoundError(f"half-width {width:g} Hz must be positive")
+        if not math.isfinite(rho):
+            raise BoundError(f"rho {rho:g} is not a number")
+
+    if any(abs(rho) >= 1 for _, rho in points):
         return None
-    scale = channel_hz / 2 / (half_width * (1 - rho))
-    return min(first_order_rejection(scale * width, shift) for width, shift in points)
+
+    # Scale to the corner whose edge sits nearest fLO
+    edge = min(width * (1 - abs(rho)) for width, rho in points)
+    scale = channel_hz / 2 / edge
+    return min(first_order_rejection(scale * width, rho) for width, rho in points)
 
 
 def point(stage, flo):

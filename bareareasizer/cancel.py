@@ -42,6 +42,7 @@ class Auxiliary:
 
 
 def _deck(cell_text, corner, bias):
+    # Leave out spice.KLU, because ngspice 45 refuses the noise analysis under KLU
     lines = ["* cancel: admittance, supply current and noise current of the auxiliary circuit at OUT's bias"]
     lines += spice.model_lines(corner)
     lines += [line for line in cell_text.splitlines() if not line.startswith("* Generated")]

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, bound, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice
+from . import benches, bound, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice, trim
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
@@ -170,7 +170,7 @@ def main(argv=None):
     except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
             equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError,
             parasitics.ParasiticError, extracted.ExtractionError,
-            optimise.OptimiseError, bound.BoundError) as error:
+            optimise.OptimiseError, bound.BoundError, trim.TrimError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

@@ -56,8 +56,8 @@ def _size(value):
     return format(float(value), ".6g")
 
 
-def _deck(title, corner, body, control):
-    lines = [f"* {title}"] + spice.model_lines(corner) + body
+def _deck(title, corner, body, control, klu=True):
+    lines = [f"* {title}"] + spice.model_lines(corner) + body + ([spice.KLU] if klu else [])
     lines += [".control", "set num_threads=1", "set numdgt=12"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -185,7 +185,9 @@ def _mos_job(kind, w_um, l_um, ng, corner, drawn=False):
         "end",
     ]
     title = f"{kind} w={_size(w_um)} um l={_size(l_um)} um ng={int(ng)}{' as drawn' if drawn else ''} diode bias sweep at {corner}"
-    return _sweep_job(key, _deck(title, corner, body, control), "v", BIAS_MV, MOS_KEYS)
+
+    # Keep Sparse 1.3 for this deck, because ngspice 45 refuses its noise analysis under KLU
+    return _sweep_job(key, _deck(title, corner, body, control, klu=False), "v", BIAS_MV, MOS_KEYS)
 
 
 # Path switch

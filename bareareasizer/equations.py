@@ -5,14 +5,14 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from . import cancel, measure, spice
+from . import benches, cancel, devices, measure, spice
 from . import sizing as sizing_file
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
 R_SOURCE = 50.0
 PATHS = 8
-VDD = 1.2
+VDD = devices.SUPPLY_V
 
 # Harmonics m = 1 + l N kept in the N-path sum, for l from -HARMONICS to HARMONICS
 HARMONICS = 64
@@ -172,7 +172,8 @@ def self_bias(nmos, pmos):
 
 # Small-signal network of the stage
 
-def _connect(matrix, a, b, admittance):
+def stamp(matrix, a, b, admittance):
+    """Add an admittance between rows a and b of a nodal matrix, b None for ground."""
     matrix[a, a] += admittance
     if b is not None:
         matrix[b, b] += admittance
@@ -204,7 +205,7 @@ def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
     capacitance = np.zeros((size, size))
 
     def connect(matrix, a, b, admittance):
-        _connect(matrix, index[a], index[b], admittance)
+        stamp(matrix, index[a], index[b], admittance)
 
     if r_source is not None:
         connect(conductance, IN, None, 1 / r_source)
@@ -272,14 +273,15 @@ def network(stage, frequency, r_source=R_SOURCE, lo_running=True):
     return matrix
 
 
-def _port(stage):
+def port_nodes(stage):
+    """Nodes of the N-path port, None for ground."""
     return (IN, OUT) if stage.option == "miller" else (IN, None)
 
 
 def port_impedance(stage, frequency, r_source=R_SOURCE):
     """Impedance of the rest of the stage across the N-path port, source EMF shorted (frequency may be an array)."""
     matrix = network(stage, frequency, r_source)
-    a, b = _port(stage)
+    a, b = port_nodes(stage)
     drive = np.zeros(matrix.shape[:-1] + (1,), dtype=complex)
     drive[..., a, 0] += 1
     if b is not None:
@@ -308,7 +310,7 @@ def response(stage, frequency, flo=None, r_source=R_SOURCE):
     """
     matrix = network(stage, frequency, r_source, lo_running=flo is not None)
     if flo is not None:
-        a, b = _port(stage)
+        a, b = port_nodes(stage)
         admittance = 1 / filter_impedance(stage, frequency, flo, r_source)
         matrix[..., a, a] += admittance
         if b is not None:
@@ -496,7 +498,7 @@ def drawn_stage(stage, wiring):
 
 # Figures at the specification's tones
 
-def stage_figures(stage, flo, offsets=(5e6, 10e6, 100e6)):
+def stage_figures(stage, flo, offsets=tuple(benches.OFFSETS_HZ.values())):
     """Every rf row at one corner and LO setting, each side and the worse side, as the rf bench measures them."""
     plan = measure.tone_plan(flo, *offsets)
     keys = list(plan)

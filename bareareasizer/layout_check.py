@@ -151,8 +151,10 @@ def lo_capacitances(text):
     totals = defaultdict(float)
     for card in cards(text):
         words = card.split()
-        if words[0][0] != "c" or len(words) < 4:
+        if words[0][0] != "c":
             continue
+        if len(words) < 4:
+            raise LayoutCheckError(f"capacitor card {card!r} must have two nodes and a value")
         first, second = net_of(words[1]).upper(), net_of(words[2]).upper()
         if first == second:
             continue

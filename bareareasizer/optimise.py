@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import NonlinearConstraint, differential_evolution
 
-from . import devices, equations, extracted, netlist, parasitics, predict, scaling, spice, trim
+from . import devices, equations, extracted, netlist, parasitics, predict, scaling, spice
 from . import sizing as sizing_file
 
 PATHS = 8
@@ -389,7 +389,7 @@ def with_settings(sizing, settings, margins, steps, rf=None):
     result = dict(sizing)
     codes = predict.codes_of(rf or {})
     if codes:
-        result["codes"] = trim.code_table(codes)
+        result["codes"] = sizing_file.code_table(codes)
     result["optimiser"] = {**{key: settings[key] for key in sizing_file.OPTIMISER_COUNTS},
                            "margins": dict(margins), "margin_step": dict(steps)}
     return result
@@ -560,7 +560,7 @@ def report(command, kept, history, direct, direct_simulated, limits):
     if codes:
         lines += ["Each corner and LO setting runs at the trim code that the equations pick, the code a bandwidth "
                   "calibration would pick on that chip. The code table of the sizing file:", "",
-                  trim.format_table(trim.code_table(codes)), ""]
+                  sizing_file.format_table(sizing_file.code_table(codes)), ""]
     lines += ["The worst simulated figure of each rf row at each LO setting, with its corner, side and code:", "",
               format_by_setting(kept.simulated, limits, codes), "",
              "| Round | Margins (row units) | Objective (um2) | Predicted shortfall | Missed on the extracted tile |",

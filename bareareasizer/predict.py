@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from . import benches, devices, equations, extracted, measure, netlist, parasitics, spice, trim
+from . import sizing as sizing_file
 
 LO_SETTINGS = (0.5e9, 1e9, 2e9)
 NOISE_FREQUENCY = 1e9
@@ -100,10 +101,11 @@ def corner_figures(sizing, characterised, wiring, corners, lo_settings, channel_
                 rf[corner, flo] = equations.stage_figures(stage, flo)
                 continue
             if "codes" in sizing:
-                codes[flo] = trim.table(sizing, corner, flo)
+                codes[flo] = sizing_file.table(sizing, corner, flo)
                 rf[corner, flo] = equations.stage_figures(equations.coded(stage, codes[flo]), flo)
             elif channel_mhz is None:
-                raise trim.TrimError("a sizing with a trim bank and no code table needs the channel row to pick its codes")
+                raise sizing_file.CodeTableError("a sizing with a trim bank and no code table needs the channel row "
+                                                 "to pick its codes")
             else:
                 codes[flo], rf[corner, flo] = trim.pick(stage, flo, channel_mhz)
             rf[corner, flo] = dict(rf[corner, flo], code=codes[flo])

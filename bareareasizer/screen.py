@@ -33,8 +33,8 @@ def worst(figures):
     result = {}
     for row, sense in measure.ROWS.items():
         result[row] = measure.worst([item[row] for item in figures], sense)
-    result["bw_mhz"] = min(item["bw_mhz"] for item in figures)
-    result["idd_ma"] = max(item["idd_ma"] for item in figures)
+    result["bw_mhz"] = measure.worst([item["bw_mhz"] for item in figures], "min")
+    result["idd_ma"] = measure.worst([item["idd_ma"] for item in figures], "max")
     return result
 
 
@@ -80,7 +80,8 @@ def rho_and_spread(stages, codes, flo):
     """Largest rho and the spread of the half-width over stages that each hold their own code."""
     points = [bound.point(scaled(stage, codes[stage.corner]), flo) for stage in stages]
     widths = [item.half_width_hz for item in points]
-    return max(item.rho for item in points), max(widths) / min(widths)
+    rho = measure.worst([item.rho for item in points], "max")
+    return rho, measure.worst(widths, "max") / measure.worst(widths, "min")
 
 
 def format_trim(outcomes):
@@ -114,8 +115,8 @@ def matrices(stage, lo_running):
     conductance = np.array(equations.network(stage, 0.0, lo_running=lo_running).real)
     capacitance = np.array((equations.network(stage, 1 / (2 * math.pi), lo_running=lo_running) - conductance).imag)
     if lo_running:
-        a, b = equations._port(stage)
-        equations._connect(conductance, a, b, 1 / stage.r_on)
+        a, b = equations.port_nodes(stage)
+        equations.stamp(conductance, a, b, 1 / stage.r_on)
     return conductance, capacitance
 
 

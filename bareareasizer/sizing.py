@@ -65,6 +65,10 @@ class SizingError(ValueError):
     """A sizing file that is missing, unreadable or out of range."""
 
 
+class CodeTableError(SizingError):
+    """A code table that holds no single code for a corner and LO setting."""
+
+
 def _number(path, where, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{path}: {where} must be a number, got {value!r}")
@@ -201,6 +205,41 @@ def _check_codes(path, sizing):
             if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 2 ** TRIM_BITS:
                 raise SizingError(f"{path}: codes.{setting}.{corner} must be a whole number from 0 to "
                                   f"{2 ** TRIM_BITS - 1}, got {code!r}")
+
+
+def label(flo):
+    """Key of an LO setting in the code table."""
+    return f"{flo / 1e9:g}"
+
+
+def table(sizing, corner, flo):
+    """The code of one corner and LO setting from a loaded sizing's code table."""
+    try:
+        return sizing["codes"][label(flo)][corner]
+    except (KeyError, TypeError):
+        raise CodeTableError(f"the sizing's code table has no code for {corner} at {label(flo)} GHz") from None
+
+
+def code_table(codes):
+    """A code table from codes by (corner, fLO), in the file's order."""
+    result = {}
+    for setting in CODE_SETTINGS:
+        row = {}
+        for corner in CODE_CORNERS:
+            found = [code for (where, flo), code in codes.items() if where == corner and label(flo) == setting]
+            if len(found) != 1:
+                raise CodeTableError(f"no single code for {corner} at {setting} GHz")
+            row[corner] = int(found[0])
+        result[setting] = row
+    return result
+
+
+def format_table(codes):
+    """The code table as a markdown table of LO settings by corner."""
+    lines = ["| fLO (GHz) | " + " | ".join(CODE_CORNERS) + " |", "|---" * (len(CODE_CORNERS) + 1) + "|"]
+    for setting, row in codes.items():
+        lines.append(f"| {setting} | " + " | ".join(str(row[corner]) for corner in CODE_CORNERS) + " |")
+    return "\n".join(lines)
 
 
 def _check_optimiser(path, section):

@@ -20,6 +20,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.()]*)\s*=\s*(\S+)")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FATAL = re.compile(r"(?i)^\s*(error|fatal)\b|could not find|not found|singular matrix|timestep too small")
 
+# Card that selects KLU, which ngspice 45 uses only when a deck asks for it
+KLU = ".options klu"
+
 # One corner line per model file, as the kit names its sections
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", 27),

@@ -4,7 +4,6 @@ import math
 from collections import namedtuple
 
 from . import equations
-from . import sizing as sizing_file
 
 Candidate = namedtuple("Candidate", "code bw_mhz rejection_db")
 
@@ -13,7 +12,7 @@ NEIGHBOURS = 2
 
 
 class TrimError(ValueError):
-    """A code table or a set of candidates that cannot give a code."""
+    """A set of candidates that cannot give a code."""
 
 
 def best(candidates, channel_mhz):
@@ -70,40 +69,3 @@ def pick(stage, flo, channel_mhz):
              for code in range(top, max(-1, top - NEIGHBOURS - 1), -1)]
     chosen = best(tried, channel_mhz)
     return chosen.code, figures[chosen.code]
-
-
-def label(flo):
-    """Key of an LO setting in the sizing file's code table."""
-    return f"{flo / 1e9:g}"
-
-
-def table(sizing, corner, flo):
-    """The code of one corner and LO setting from a loaded sizing's code table."""
-    try:
-        return sizing["codes"][label(flo)][corner]
-    except (KeyError, TypeError):
-        raise TrimError(f"the sizing's code table has no code for {corner} at {label(flo)} GHz") from None
-
-
-def code_table(codes):
-    """A sizing file's code table from codes by (corner, fLO), in the file's order."""
-    result = {}
-    for setting in sizing_file.CODE_SETTINGS:
-        row = {}
-        for corner in sizing_file.CODE_CORNERS:
-            found = [code for (where, flo), code in codes.items() if where == corner and label(flo) == setting]
-            if len(found) != 1:
-                raise TrimError(f"no single code for {corner} at {setting} GHz")
-            row[corner] = int(found[0])
-        result[setting] = row
-    return result
-
-
-def format_table(codes):
-    """The code table as a markdown table of LO settings by corner."""
-    lines = ["| fLO (GHz) | " + " | ".join(sizing_file.CODE_CORNERS) + " |",
-             "|---" * (len(sizing_file.CODE_CORNERS) + 1) + "|"]
-    for setting, row in codes.items():
-        lines.append(f"| {setting} | " + " | ".join(str(row[corner]) for corner in sizing_file.CODE_CORNERS) + " |")
-    return "\n".join(lines)
-

@@ -9,11 +9,12 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bareareasizer import spice  # noqa: E402
+from bareareasizer import benches, spice  # noqa: E402
 
 CONFIG = "signoff/gm1_z1_tile.toml"
 SECONDS = Path(__file__).resolve().parent / "seconds.toml"
-CONDITIONS = ("cload=200f", "offset_inband=5meg", "offset_edge=10meg", "offset_blocker=100meg")
+CONDITIONS = tuple(f"{name}={value}" for name, value in benches.RF_CONDITIONS.items()
+                   if name == "cload" or name.startswith("offset_"))
 
 
 class LedgerError(ValueError):

@@ -19,6 +19,8 @@ vx7 x7 0 dc 0 ac 1
 xpath8 x8 0 lo 0 0 0 0 0 0 z1_path
 vx8 x8 0 dc 0 ac 1
 
+.options klu
+
 .ac lin 1 10meg 10meg
 
 .control

@@ -22,6 +22,7 @@ vtrim4 trim4 0 0
 vsource source 0 dc 0 ac 1
 rsource source in 50 noisy=0
 
+* Keep the default Sparse 1.3 solver, because ngspice 45 refuses a noise analysis under KLU
 .noise v(out) vsource lin 1 {fnoise} {fnoise}
 
 .control

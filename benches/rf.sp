@@ -31,6 +31,10 @@ vlo6 lo6 0 pulse(0 {vdd} {5/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 vlo7 lo7 0 pulse(0 {vdd} {6/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 vlo8 lo8 0 pulse(0 {vdd} {7/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 
+* Solve with KLU. On the schematic tile it takes other time points than Sparse, so figures differ
+* by up to 0.03 dB, the size of the 40 ps step's own error
+.options klu
+
 * Settle 100 ns, then keep the simulator's own points for the 200 ns window
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ def main():
     rows = []
     for step, (name, _, _), values in zip(STEPS_PS, jobs, results):
         waves = measure.read_wrdata(values["folder"] / "rf.txt")
-        figures = measure.rf_figures(waves, args.flo, 5e6, 10e6, 100e6, *benches.RF_WINDOW)
+        figures = measure.rf_figures(waves, args.flo, *benches.OFFSETS_HZ.values(), *benches.RF_WINDOW)
         rows.append((step, figures, values["seconds"], len(waves["time"])))
 
     # Pick the largest step whose halving moves nothing past the limits

@@ -47,6 +47,94 @@ def test_largest_rho_of_each_spread(spread, rho_limit):
     assert largest == pytest.approx(rho_limit, abs=0.005)
 
 
+# Corners where the narrowest b is not the binding one. b (1 - rho) is 9.0 and 7.7 MHz, so the
+# scale is 10 / 7.7 = 1.2987 and the scaled b are 100 / 7.7 = 12.987 and 100 / 7 = 14.286 MHz.
+# At rho 0.1 the upper side is worse, (1 + 7.8^2) / (1 + 0.485^2) = 50.06, 17.00 dB.
+# At rho 0.3 the upper side is worse, (1 + 7.3^2) / (1 + 0.65^2) = 38.17, 15.82 dB.
+# Scaling to the narrowest b instead (10 / 9) leaves the second edge at 8.56 MHz and reads 16.86 dB.
+UNEQUAL = [(10e6, 0.1), (11e6, 0.3)]
+UNEQUAL_SCALE = 10 / 7.7
+UNEQUAL_CORNER_DB = [17.00, 15.82]
+
+
+def implied_scale(points, rejection_db, low=0.5, high=3.0):
+    """Scale of every half-width at which the worst corner leaves rejection_db, by bisection."""
+    for _ in range(100):
+        middle = (low + high) / 2
+        left = min(bound.first_order_rejection(middle * width, rho) for width, rho in points)
+        low, high = (middle, high) if left > rejection_db else (low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_least_edge_sets_the_scale(order):
+    points = UNEQUAL if order == "given" else UNEQUAL[::-1]
+    left = bound.channel_rejection(points, CHANNEL_HZ)
+    print(f"corners in {order} order: {left:.3f} dB, by hand {min(UNEQUAL_CORNER_DB):.2f} dB")
+
+    # Check each corner at the hand scale
+    for (width, rho), expected_db in zip(UNEQUAL, UNEQUAL_CORNER_DB):
+        by_hand = bound.first_order_rejection(UNEQUAL_SCALE * width, rho)
+        print(f"b {width / 1e6:g} MHz, rho {rho}: {by_hand:.3f} dB at scale {UNEQUAL_SCALE:.4f}")
+        assert by_hand == pytest.approx(expected_db, abs=0.01)
+    assert left == pytest.approx(min(UNEQUAL_CORNER_DB), abs=0.01)
+
+    # Check the edges at the scale the result implies
+    scale = implied_scale(points, left)
+    edges = [scale * width * (1 - rho) for width, rho in points]
+    print(f"implied scale {scale:.4f}, edges " + ", ".join(f"{edge / 1e6:.3f}" for edge in edges) + " MHz")
+    assert scale == pytest.approx(UNEQUAL_SCALE, rel=1e-6)
+    assert all(edge >= CHANNEL_HZ / 2 * (1 - 1e-9) for edge in edges)
+    assert min(edges) == pytest.approx(CHANNEL_HZ / 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("rho, has_band", [(1 - 1e-6, True), (1.0, False)])
+def test_rho_of_one_at_the_wider_corner_leaves_no_band(order, rho, has_band):
+    points = [(10e6, 0.1), (11e6, rho)]
+    points = points if order == "given" else points[::-1]
+    left = bound.channel_rejection(points, CHANNEL_HZ)
+    print(f"rho {rho:.6f} at the wider corner, {order} order: {left}")
+    assert (left is not None) is has_band
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_centre_above_flo_binds_on_its_own_edge(order):
+    print("a centre 0.3 half-widths above fLO leaves its edge b (1 - 0.3) from fLO, and so sets the scale")
+    points = [(10e6, -0.3), (11e6, 0.1)]
+    points = points if order == "given" else points[::-1]
+    left = bound.channel_rejection(points, CHANNEL_HZ)
+
+    # Scale by hand: the first corner's edge is 7 MHz, so every band grows by 10 / 7
+    scale = 10 / 7
+    by_hand = min(bound.first_order_rejection(scale * 10e6, -0.3), bound.first_order_rejection(scale * 11e6, 0.1))
+    print(f"{order} order: {left:.3f} dB, by hand {by_hand:.3f} dB")
+    assert left == pytest.approx(by_hand, abs=0.01)
+    assert implied_scale(points, left) == pytest.approx(scale, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("rho, has_band", [(-1 + 1e-6, True), (-1.0, False)])
+def test_centre_a_half_width_above_flo_leaves_no_band(order, rho, has_band):
+    points = [(10e6, 0.1), (11e6, rho)]
+    points = points if order == "given" else points[::-1]
+    left = bound.channel_rejection(points, CHANNEL_HZ)
+    print(f"rho {rho:.6f} at the wider corner, {order} order: {left}")
+    assert (left is not None) is has_band
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "no corner"),
+    ([(10e6, 0.1), (0.0, 0.3)], "must be positive"),
+    ([(10e6, 0.1), (-11e6, 0.3)], "must be positive"),
+    ([(10e6, 0.1), (11e6, float("nan"))], "not a number"),
+])
+def test_garbled_corner_fails(points, message):
+    print(f"corners {points} must be refused")
+    with pytest.raises(bound.BoundError, match=message):
+        bound.channel_rejection(points, CHANNEL_HZ)
+
+
 def _points(spread, rho):
     return [bound.Point("narrow", 1e9, 0j, -rho * 12e6, 12e6, rho),
             bound.Point("wide", 1e9, 0j, -rho * spread * 12e6, spread * 12e6, rho)]

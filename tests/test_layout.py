@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -16,7 +17,10 @@ CELLS = ("gm1", "z1_path")
 def draw(cell, sizing, out):
     if shutil.which("klayout") is None:
         pytest.fail("klayout is not on PATH, so the layout test cannot run")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+    scratch = Path(out).parent / f"tmp_{Path(out).stem}"
+    scratch.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout",
+                       TMPDIR=str(scratch))
     return subprocess.run(
         ["klayout", "-zz", "-r", str(ROOT / "layout" / f"{cell}.py"), "-rd", f"sizing={sizing}", "-rd", f"out={out}"],
         capture_output=True, text=True, env=environment, timeout=300,
@@ -71,7 +75,7 @@ def labels(tmp_path, gds):
     reader = tmp_path / "labels.py"
     reader.write_text(LABEL_READER)
     result = subprocess.run(["klayout", "-zz", "-r", str(reader), "-rd", f"gds={gds}"],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=120, env=dict(os.environ, TMPDIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
     found, box = {}, None
     for line in result.stdout.splitlines():

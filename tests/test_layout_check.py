@@ -12,22 +12,36 @@ from conftest import CASES, ROOT
 CASE = CASES / "layout_check_tile.spice"
 
 
-def lo_layout(path, lengths, labels=None):
-    """A top cell gm1_z1_tile with one Metal2 LO line of each given length (um), each with its label."""
+def lo_layout(path, lengths, labels=None, risers=None):
+    """A top cell gm1_z1_tile with one Metal2 LO line of each given length (um), each with its label.
+
+    With risers, each line continues on Metal3 for the given length (um), through a Via2 at the top of its stub.
+    """
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("gm1_z1_tile")
-    metal2, text = layout.layer(10, 0), layout.layer(10, 25)
+    metal2, via2, metal3 = layout.layer(10, 0), layout.layer(29, 0), layout.layer(30, 0)
+    text = layout.layer(10, 25)
     for index, length in enumerate(lengths):
         y = 10.0 * index
         top.shapes(metal2).insert(db.DBox(0, y, length, y + 1.0))
         top.shapes(metal2).insert(db.DBox(length - 1.0, y, length, y + 5.0))
+        if risers:
+            top.shapes(via2).insert(db.DBox(length - 0.8, y + 4.2, length - 0.2, y + 4.8))
+            top.shapes(metal3).insert(db.DBox(length - 1.0, y + 4.0, length - 1.0 + risers[index], y + 5.0))
         name = (labels or [f"LO{number}" for number in range(1, 9)])[index]
         top.shapes(text).insert(db.DText(name, 0.5, y + 0.5))
     layout.write(str(path))
     return path
+
+
+def edited(old, new):
+    """The case netlist with one line changed; the line must be in it exactly once."""
+    text = CASE.read_text()
+    assert text.count(old) == 1, f"{old!r} is not a single line of {CASE.name}"
+    return text.replace(old, new)
 
 
 def test_rectangle_length_by_hand(tmp_path):
@@ -50,6 +64,28 @@ def test_lo_length_just_past_its_limit(tmp_path, longer, passes):
         layout_check.check_lo_wires(found)
     else:
         with pytest.raises(layout_check.LayoutCheckError, match="LO wire length spreads"):
+            layout_check.check_lo_wires(found)
+
+
+@pytest.mark.parametrize("longer, passes", [(1.0, True), (1.010, True), (1.012, False)])
+def test_lo_length_of_one_level_just_past_its_limit(tmp_path, longer, passes):
+    # Move length from LO5's Metal2 to its Metal3, so the totals stay equal and only the levels differ
+    lengths, risers = [100.0] * 8, [50.0] * 8
+    risers[4] = 50.0 * longer
+    lengths[4] = 100.0 - (risers[4] - 50.0)
+    found = layout_check.lo_wires(lo_layout(tmp_path / "tile.gds", lengths, risers=risers))
+    totals = [sum(values.values()) for values in found.values()]
+    on_metal3 = [values["Metal3"] for values in found.values()]
+    print(f"LO5 Metal3 {longer:.3f} times as long: totals spread {100 * layout_check.spread(totals):.4f} %, "
+          f"Metal3 {100 * layout_check.spread(on_metal3):.3f} %")
+    assert found[5]["Metal3"] == pytest.approx(risers[4], rel=1e-9)
+    assert found[5]["Metal2"] == pytest.approx(lengths[4] + 4.0, rel=1e-9)
+    assert max(totals) - min(totals) < 1e-6
+    if passes:
+        spreads = layout_check.check_lo_wires(found)
+        assert set(spreads) == {"total", "Metal2", "Metal3"}
+    else:
+        with pytest.raises(layout_check.LayoutCheckError, match="LO wire length on Metal3 spreads"):
             layout_check.check_lo_wires(found)
 
 
@@ -79,7 +115,7 @@ def test_case_netlist_holds():
 @pytest.mark.parametrize("value, passes", [("12.74f", True), ("12.76f", False)])
 def test_lo_capacitance_just_past_its_limit(value, passes):
     # LO3 holds 10 fF plus the changed 2.5 fF capacitor; 2 % over 12.5 fF is 12.755 fF
-    text = CASE.read_text().replace("Cw13 LO3 IN__label1xn2 2.5f", f"Cw13 LO3 IN__label1xn2 {value}")
+    text = edited("Cw13 LO3 IN__label1xn2 2.5f", f"Cw13 LO3 IN__label1xn2 {value}")
     text = text.replace("Cw3 LO3__label3xt0 VSS 10f", "Cw3 LO3__label3xt0 VSS 0f")
     if passes:
         layout_check.check_netlist(text)
@@ -90,12 +126,28 @@ def test_lo_capacitance_just_past_its_limit(value, passes):
 
 @pytest.mark.parametrize("side, passes", [("63.6u", True), ("63.7u", False)])
 def test_path_capacitor_just_past_its_limit(side, passes):
-    text = CASE.read_text().replace("X6 OUT xpath6_s__a_1_2t6 cap_cmim l=63u w=63u",
-                                    f"X6 OUT xpath6_s__a_1_2t6 cap_cmim l={side} w=63u")
+    text = edited("X6 OUT xpath6_s__a_1_2t6 cap_cmim l=63u w=63u", f"X6 OUT xpath6_s__a_1_2t6 cap_cmim l={side} w=63u")
     if passes:
         layout_check.check_netlist(text)
     else:
         with pytest.raises(layout_check.LayoutCheckError, match="fixed path capacitor spreads"):
+            layout_check.check_netlist(text)
+
+
+@pytest.mark.parametrize("length, passes", [("8.3u", True), ("8.4u", False)])
+def test_bank_just_past_its_limit(length, passes):
+    # Lengthen the unit plate of path 6's 16-plate bit, so the fixed plates stay equal and only the whole path spreads
+    text = edited("X16 OUT xpath6_t4__a_3_4t6 cap_cmim l=8u w=8u m=16",
+                  f"X16 OUT xpath6_t4__a_3_4t6 cap_cmim l={length} w=8u m=16")
+    fixed, total = layout_check.path_capacitors(text)
+    print(f"unit plate of {length}: fixed plates spread {100 * layout_check.spread(fixed.values()):.3f} %, "
+          f"paths with their bank {100 * layout_check.spread(total.values()):.3f} %")
+    assert layout_check.spread(fixed.values()) == 0
+    if passes:
+        figures = layout_check.check_netlist(text)
+        assert figures["path_capacitor"][1] == pytest.approx(0.00765, abs=1e-5)
+    else:
+        with pytest.raises(layout_check.LayoutCheckError, match="path capacitor with its bank spreads 1.018 %"):
             layout_check.check_netlist(text)
 
 
@@ -110,8 +162,16 @@ def test_spread_in_both_orders(values):
     (("X8 OUT xpath8_s__a_1_2t8 cap_cmim l=63u w=63u", ""), "fixed plates on 7"),
 ])
 def test_garbled_netlist_fails(edit, message):
+    print(f"{edit[0]!r} changed to {edit[1]!r} must fail with {message!r}")
     with pytest.raises(layout_check.LayoutCheckError, match=message):
-        layout_check.check_netlist(CASE.read_text().replace(*edit))
+        layout_check.check_netlist(edited(*edit))
+
+
+def test_lo_capacitor_without_a_value_fails():
+    # Dropping the card would leave LO1 at 10 fF against 12.5 fF on the other lines
+    text = edited("Cw11 LO1 IN__label1xn2 2.5f", "Cw11 LO1 IN__label1xn2")
+    with pytest.raises(layout_check.LayoutCheckError, match="'cw11 lo1 in__label1xn2' must have two nodes and a value"):
+        layout_check.lo_capacitances(text)
 
 
 def test_netlist_without_an_lo_net_fails():

@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import re
 import subprocess
 import sys
 
@@ -415,12 +416,20 @@ def test_fit_refuses_other_shapes(shape, message):
 
 
 @pytest.mark.xfail(strict=True, raises=measure.MeasureError,
-                   reason="four tones within 10 MHz of fLO cannot resolve a band far wider than their span")
+                   reason="listed miss: four tones within 10 MHz of fLO cannot resolve a band far wider than their "
+                          "span, so the fit refuses it for a curvature that is not positive")
 def test_wide_band_with_small_tone_error():
     print("a 400 MHz wide band with the edge tones 0.02 dB high should still read above 20 MHz")
     frequencies = band_tones(FLO)
     magnitudes = np.abs(lorentz(frequencies, 3.0, FLO, 200e6)) * 10 ** (np.array([0.02, 0, 0, 0.02]) / 20)
-    fit = measure.fit_bandpass(frequencies, magnitudes, FLO)
+
+    # Let only the curvature refusal through as the listed miss, so that any other MeasureError fails the test
+    try:
+        fit = measure.fit_bandpass(frequencies, magnitudes, FLO)
+    except measure.MeasureError as error:
+        if not re.search(r"not a band-pass \(curvature \S+ is not positive\)", str(error)):
+            pytest.fail(f"refused for another reason: {error}")
+        raise
     print(f"bw {fit['bw_mhz']:.3f} MHz")
     assert fit["bw_mhz"] > 20
 

@@ -1,8 +1,10 @@
 """Screens of the centre-shift attempts"""
 
+from dataclasses import dataclass
+
 import pytest
 
-from bareareasizer import bound, screen, sizing
+from bareareasizer import bound, measure, screen, sizing
 from conftest import SIZING
 
 CHANNEL_MHZ = 20.0
@@ -41,6 +43,66 @@ def test_code_just_past_the_channel_row(bandwidth, picked):
 def test_missing_or_garbled_codes_fail(candidates, message):
     with pytest.raises(screen.ScreenError, match=message):
         screen.pick_code(candidates, CHANNEL_MHZ)
+
+
+# Worst figures over the corners
+
+FIGURES = [
+    {"gain_db": 20.0, "s11_db": -12.0, "rejection_db": 15.0, "bw_mhz": 20.5, "idd_ma": 3.6},
+    {"gain_db": 21.0, "s11_db": -10.0, "rejection_db": 14.0, "bw_mhz": 22.0, "idd_ma": 3.4},
+]
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_worst_in_both_orders(order):
+    figures = FIGURES if order == "given" else FIGURES[::-1]
+    found = screen.worst(figures)
+    print(f"{order} order: {found}")
+    assert found == {"gain_db": 20.0, "s11_db": -10.0, "rejection_db": 14.0, "bw_mhz": 20.5, "idd_ma": 3.6}
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+@pytest.mark.parametrize("row", ["bw_mhz", "idd_ma"])
+def test_worst_of_a_figure_that_is_not_finite_fails(row, order):
+    figures = [FIGURES[0], {**FIGURES[1], row: float("nan")}]
+    figures = figures if order == "given" else figures[::-1]
+    print(f"{order} order: a NaN {row} must fail")
+    with pytest.raises((screen.ScreenError, measure.MeasureError), match="finite"):
+        screen.worst(figures)
+
+
+@pytest.mark.parametrize("row", ["gain_db", "idd_ma"])
+def test_worst_without_a_row_fails(row):
+    figures = [FIGURES[0], {key: value for key, value in FIGURES[1].items() if key != row}]
+    print(f"figures without {row} must fail")
+    with pytest.raises((KeyError, screen.ScreenError, measure.MeasureError), match=row):
+        screen.worst(figures)
+
+
+@dataclass
+class StandInStage:
+    corner: str
+    c_path: float
+    half_width_hz: float
+    rho: float
+
+
+def stand_in_point(stage, flo):
+    """Point of a stand-in stage: its rho, and its half-width falling as the scaled path capacitor grows."""
+    return bound.Point(stage.corner, flo, 0j, flo, stage.half_width_hz / stage.c_path, stage.rho)
+
+
+@pytest.mark.parametrize("order", ["given", "reversed"])
+def test_rho_and_spread_in_both_orders(monkeypatch, order):
+    monkeypatch.setattr(screen.bound, "point", stand_in_point)
+    stages = [StandInStage("slow_hot", 1.0, 10e6, 0.3), StandInStage("fast_cold", 1.0, 13e6, 0.5)]
+    stages = stages if order == "given" else stages[::-1]
+
+    # Scale 1.25 at fast_cold narrows it to 10.4 MHz against 10 MHz at slow_hot
+    rho, spread = screen.rho_and_spread(stages, {"slow_hot": 1.0, "fast_cold": 1.25}, 1e9)
+    print(f"{order} order: largest rho {rho:g}, spread of the half-width {spread:.4f}")
+    assert rho == 0.5
+    assert spread == pytest.approx(10.4 / 10.0, rel=1e-12)
 
 
 def test_trim_per_corner_meets_the_channel_row_at_half_a_gigahertz(needs_ngspice):
@@ -101,3 +163,9 @@ def test_calibrated_code_equals_the_grid_pick(needs_ngspice):
         code, _ = screen.calibrated(stage, 0.5e9, CHANNEL_MHZ)
         print(f"{stage.corner}: walked {code}, grid {grid.codes[stage.corner]}")
         assert code == grid.codes[stage.corner]
+
+
+def test_rho_and_spread_without_a_stage_fails():
+    print("no stage leaves no rho to pick")
+    with pytest.raises(measure.MeasureError, match="no figures"):
+        screen.rho_and_spread([], {}, 1e9)

@@ -4,13 +4,16 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from bareareasizer import benches, device_check, equations, devices, predict, sizing, spice, trim
+from bareareasizer import benches, device_check, equations, devices, predict, sizing, spice
 from conftest import HAND, ROOT, SIZING
 
 CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("gm1", "z1_path", "gm1_z1_tile")]
+SWITCHES = [device_check.Device("xdut.xpath1.xswitch", "sg13_lv_nmos", {}),
+            device_check.Device("xdut.xpath2.xswitch", "sg13_lv_nmos", {})]
 
 
 def header(path, corner, parameters):
@@ -39,9 +42,9 @@ def test_sizing_without_a_bank_runs_at_code_zero():
 
 
 def test_unknown_corner_or_setting_fails():
-    with pytest.raises(trim.TrimError, match="no code for nokit_corner"):
+    with pytest.raises(sizing.CodeTableError, match="no code for nokit_corner"):
         benches.code_for("nokit_corner", 1e9)
-    with pytest.raises(trim.TrimError, match="at 3 GHz"):
+    with pytest.raises(sizing.CodeTableError, match="at 3 GHz"):
         benches.code_for("tt", 3e9)
 
 
@@ -78,6 +81,23 @@ def test_missing_conductance_fails():
         benches.read_conductances("swg_0 = 1e-8\nswg_1 = nan?\n", found)
 
 
+@pytest.mark.parametrize("log, message", [
+    ("swg_0 = nan\nswg_1 = 5e-06\n", "xpath1.xswitch: conductance 'nan' is not a finite number"),
+    ("swg_0 = 5e-06\nswg_1 = inf\n", "xpath2.xswitch: conductance 'inf' is not a finite number"),
+    ("swg_0 = 5e-06\nswg_1 = 1e-08\nswg_0 = 1e-08\n", "swg_0 is printed twice"),
+    ("swg_0 = 1e-08\nswg_1 = 1e-08\nswg_7 = 1e-08\n", "swg_7, which names no switch"),
+])
+def test_garbled_conductance_fails(log, message):
+    print(f"log {log!r} must be refused with {message!r}")
+    with pytest.raises(benches.BenchError, match=message):
+        benches.read_conductances(log, SWITCHES)
+
+
+def test_every_printed_conductance_is_read():
+    values = benches.read_conductances("swg_1 = -2.5e-09\nswg_0 = 1.000000e-06\n", SWITCHES)
+    assert values == [(SWITCHES[0], 1e-6), (SWITCHES[1], -2.5e-9)]
+
+
 def test_noise_bench_against_the_equations_and_an_off_switch(tmp_path, needs_ngspice):
     run = tmp_path / "run"
     run.mkdir()
@@ -89,7 +109,7 @@ def test_noise_bench_against_the_equations_and_an_off_switch(tmp_path, needs_ngs
     # Noise figure against the equations of the same schematic
     loaded = sizing.load(SIZING)
     stage = equations.build_stage(loaded, "tt", devices.characterise(loaded, ("tt",)))
-    code = trim.table(loaded, "tt", predict.NOISE_FREQUENCY)
+    code = sizing.table(loaded, "tt", predict.NOISE_FREQUENCY)
     model = equations.noise_figure(equations.coded(stage, code), 1e9)
     print(f"equations: NF {model:.3f} dB at code {code}")
     assert abs(figures["nf_db"] - model) <= 0.5
@@ -149,11 +169,51 @@ def test_rf_bench_fails_past_the_device_rating(tmp_path, needs_ngspice):
 
 
 def test_largest_conductance_in_both_orders():
-    found = [device_check.Device("xdut.xpath1.xswitch", "sg13_lv_nmos", {}),
-             device_check.Device("xdut.xpath2.xswitch", "sg13_lv_nmos", {})]
-    for values in ([1e-8, -3e-8], [-3e-8, 1e-8]):
-        device, value = benches.largest_conductance(list(zip(found, values)))
-        print(f"{values}: largest {device.name} at {value:g} S")
-        assert device == found[values.index(-3e-8)] and value == 3e-8
+    for values, largest in (([1e-8, -3e-8], 3e-8), ([5e-6, 1e-8], 5e-6)):
+        for order in (values, values[::-1]):
+            device, value = benches.largest_conductance(list(zip(SWITCHES, order)))
+            print(f"{order}: largest {device.name} at {value:g} S")
+            assert device == SWITCHES[[abs(item) for item in order].index(largest)] and value == largest
     with pytest.raises(benches.BenchError, match="no switch conductance"):
         benches.largest_conductance([])
+
+
+@pytest.mark.parametrize("values", [[float("nan"), 5e-6], [5e-6, float("nan")]])
+def test_largest_conductance_refuses_nan_in_either_place(values):
+    print(f"{values}: a NaN must not hide the 5 uS switch")
+    with pytest.raises(benches.BenchError, match="not a finite number"):
+        benches.largest_conductance(list(zip(SWITCHES, values)))
+
+
+@pytest.mark.parametrize("printed, status, message", [
+    ("1.000000e-06", 0, "switch_g_max_us = 1\n"),
+    ("1.001000e-06", 1, "conducts 1.001 uS, so it is not off"),
+    ("nan", 1, "is not a finite number"),
+])
+def test_noise_bench_at_the_off_limit(tmp_path, monkeypatch, capsys, printed, status, message):
+    netlist_path = tmp_path / "cells.spice"
+    netlist_path.write_text("* cells\n")
+    for name, value in (("HEADER", tmp_path / "header.spice"), ("NETLIST", netlist_path), ("DIR", tmp_path)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    # Stand in for the netlist's switches and for ngspice, which prints the forced figure first
+    def run_in(folder, deck, figures, timeout):
+        assert "let swg_1 = @n.xdut.xpath2.xswitch.nsg13_lv_nmos[gds]" in deck
+        (Path(folder) / "run.log").write_text(f"swg_0 = {printed}\nswg_1 = 5.000000e-12\nnf_db = 2.5\n")
+        return {"nf_db": 2.5, "seconds": 0.1}
+
+    monkeypatch.setattr(benches, "switches", lambda text, deck: SWITCHES)
+    monkeypatch.setattr(benches.spice, "run_in", run_in)
+    result = benches.main(["noise"])
+    output = capsys.readouterr()
+    print(f"swg_0 = {printed}: exit {result}\n{output.out}{output.err}")
+    assert result == status and message in output.out + output.err
+
+
+def test_bench_module_loads_no_equations_or_hdl21():
+    heavy = ("bareareasizer.equations", "bareareasizer.trim", "hdl21")
+    code = f"import sys, bareareasizer.benches; print(sorted(name for name in {heavy!r} if name in sys.modules))"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True, timeout=120)
+    print(f"loaded by bareareasizer.benches: {result.stdout.strip()}{result.stderr}")
+    assert result.returncode == 0 and result.stdout.strip() == "[]"

@@ -78,25 +78,35 @@ def test_pick_agrees_with_every_code(stages):
 def test_code_table_round_trip():
     codes = {(corner, flo): index for index, (corner, flo) in enumerate(
         (corner, flo) for corner in sizing_file.CODE_CORNERS for flo in predict.LO_SETTINGS)}
-    table = trim.code_table(codes)
+    table = sizing_file.code_table(codes)
     assert list(table) == list(sizing_file.CODE_SETTINGS)
-    assert all(trim.table({"codes": table}, corner, flo) == code for (corner, flo), code in codes.items())
+    assert all(sizing_file.table({"codes": table}, corner, flo) == code for (corner, flo), code in codes.items())
 
 
 def test_code_table_with_a_missing_point_is_refused():
     codes = {(corner, flo): 1 for corner in sizing_file.CODE_CORNERS for flo in predict.LO_SETTINGS}
     del codes["slow_hot", 1e9]
-    with pytest.raises(trim.TrimError, match="slow_hot at 1 GHz"):
-        trim.code_table(codes)
+    with pytest.raises(sizing_file.CodeTableError, match="slow_hot at 1 GHz"):
+        sizing_file.code_table(codes)
+
+
+def test_code_table_as_markdown():
+    codes = {(corner, flo): 7 for corner in sizing_file.CODE_CORNERS for flo in predict.LO_SETTINGS}
+    codes["fast_cold", 2e9] = 12
+    lines = sizing_file.format_table(sizing_file.code_table(codes)).splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "| fLO (GHz) | tt | slow_hot | fast_cold | slow_hot_bcs | fast_cold_wcs |"
+    assert lines[1] == "|---|---|---|---|---|---|"
+    assert lines[2:] == ["| 0.5 | 7 | 7 | 7 | 7 | 7 |", "| 1 | 7 | 7 | 7 | 7 | 7 |", "| 2 | 7 | 7 | 12 | 7 | 7 |"]
 
 
 def test_missing_code_is_refused():
-    with pytest.raises(trim.TrimError, match="no code for tt at 0.5 GHz"):
-        trim.table({"codes": {"1": {"tt": 3}}}, "tt", 0.5e9)
+    with pytest.raises(sizing_file.CodeTableError, match="no code for tt at 0.5 GHz"):
+        sizing_file.table({"codes": {"1": {"tt": 3}}}, "tt", 0.5e9)
 
 
 def test_prediction_without_codes_needs_the_channel_row(loaded):
-    with pytest.raises(trim.TrimError, match="needs the channel row"):
+    with pytest.raises(sizing_file.CodeTableError, match="needs the channel row"):
         predict.prediction(loaded, corners=("tt",), lo_settings=(0.5e9,))
 
 

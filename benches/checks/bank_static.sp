@@ -10,6 +10,8 @@ vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vtrim4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
+.options klu
+
 .ac lin 1 {frequency} {frequency}
 
 .control

@@ -5,6 +5,8 @@ cload out 0 {cload}
 vsource source 0 dc 0 pulse(0 0 1n 20p 20p 1 2)
 rsource source in 50
 
+.options klu
+
 .control
 set num_threads=1
 set numdgt=12

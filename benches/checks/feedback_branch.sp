@@ -3,6 +3,8 @@ xfeedback_resistor out fb 0 rppd w={resistor_w} l={resistor_l}
 xfeedback_capacitor fb 0 cap_cmim w={capacitor_w} l={capacitor_l} m={capacitor_plates}
 vprobe out 0 dc 0 ac 1
 
+.options klu
+
 .ac lin 1 {frequency} {frequency}
 
 .control

@@ -27,6 +27,8 @@ xsecond_load_p drive drive vdda vdda sg13_lv_pmos w={second_load_p_w} l=0.13u ng
 * C_N has its Metal5 plate (MINUS) on drive, so its substrate capacitance loads the stage and not OUT
 xcn sense drive cap_cmim w={cn_side} l={cn_side}
 
+.options klu
+
 .control
 set num_threads=1
 

@@ -3,6 +3,8 @@ xpath x 0 lo 0 z1_path
 vlo lo 0 {vdd}
 vprobe x 0 dc 0 ac 1
 
+.options klu
+
 .ac lin 1 {frequency} {frequency}
 
 .control

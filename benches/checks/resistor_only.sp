@@ -7,6 +7,7 @@ cload out 0 {cload}
 vsource source 0 dc 0 ac 1
 rsource source in 50 noisy=0
 
+* Keep the default Sparse 1.3 solver, because ngspice 45 refuses a noise analysis under KLU
 .ac lin 1 {frequency} {frequency}
 .noise v(out) vsource lin 1 {frequency} {frequency}
 

@@ -2,6 +2,8 @@
 xswitch x 0 0 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng}
 vdrain x 0 1m
 
+.options klu
+
 .control
 set num_threads=1
 op

@@ -3,6 +3,8 @@ xswitch x lo 0 0 sg13_lv_nmos w={switch_w} l={switch_l} ng={switch_ng}
 vlo lo 0 {vdd}
 vdrain x 0 1m
 
+.options klu
+
 .control
 set num_threads=1
 op

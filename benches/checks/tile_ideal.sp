@@ -39,6 +39,8 @@ vlo6 lo6 0 pulse(0 1.2 {5/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 vlo7 lo7 0 pulse(0 1.2 {6/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 vlo8 lo8 0 pulse(0 1.2 {7/(8*flo)} 20p 20p {1/(8*flo)-20p} {1/flo})
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

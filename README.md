@@ -11,7 +11,7 @@ make size    # main job: sizing, netlists and layouts
 make test    # netlists and layouts from source, pytest, then signoff run
 ```
 
-Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. It took 25 minutes on eight cores with the trim bank (design notes, section Run ledger), and a second run writes the same sizing file byte for byte.
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. The run that wrote the committed sizing took 25 minutes on eight cores, with one round of the search and its verification on extracted cells (design notes, sections Committed optimum and Run ledger). The equation stage is repeatable: `make test` reruns it with `bareareasizer size --equations-only`, and the `[[rebuilt]]` check of `signoff run` compares the result with the committed file byte for byte on every CI run. The full `make size` with its extracted verification is not rerun in CI. With the trim bank it was run to its end once on the 8-core machine, after an earlier run with three rounds that was stopped at its second search.
 
 `make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 
@@ -19,26 +19,26 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 
 | Command | What it does |
 |---|---|
-| `bareareasizer size` | sizes the Miller and direct options for least cap_cmim and switch area, verifies the Miller optimum on its extracted cells at every corner and LO setting, and writes the sizing file, `docs/size.md` and the netlists |
-| `bareareasizer size --equations-only --out FILE` | reruns the equation stage with the seed, counts and margins of the sizing file and writes the result to FILE; `make test` compares it with the committed sizing |
-| `bareareasizer netlist --sizing FILE` | writes `cells/*.spice` with Hdl21 |
-| `bareareasizer characterise --sizing FILE` | simulates every device at the five corners and writes `docs/devices.md` |
-| `bareareasizer predict --sizing FILE` | prints the predicted figures of every row, schematic and layout-aware (equations of `bareareasizer/equations.py`) |
-| `bareareasizer bound --sizing FILE` | prints the filter's centre shift (rho) and half-width at every corner and LO setting, and the rejection that the channel row leaves with one fixed path capacitor (`make bound`); `size` prints it before its search |
-| `bareareasizer compare --sizing FILE --corner tt` | runs the rf bench on the schematic tile at 0.5, 1 and 2 GHz and prints it beside the prediction |
-| `bareareasizer compare --view extracted --corner tt --flo 2` | draws and extracts both cells with `signoff extract`, runs the rf bench on the extracted tile and prints it beside the layout-aware prediction (`--save FILE` keeps the figures) |
-| `python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
-| `python3 -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
-| `python -m bareareasizer.benches rf` (or `noise`, or `rf --side lower`) | the command behind each `signoff` bench: reads the `SIGNOFF_*` settings, sets the trim code of the corner, runs the deck and prints its figures |
-| `python -m bareareasizer.layout_check --gds G --extracted N` | holds the tile's eight LO lines (length from the layout, capacitance from the extracted netlist) and its eight path capacitors to their matching limits |
-| `python -m bareareasizer.device_check --netlist N --deck D --log L` | holds every device terminal pair that a run printed to the 1.32 V rating |
+| `.venv/bin/bareareasizer size` | sizes the Miller and direct options for least cap_cmim and switch area, verifies the Miller optimum on its extracted cells at every corner and LO setting, and writes the sizing file, `docs/size.md` and the netlists |
+| `.venv/bin/bareareasizer size --equations-only --out FILE` | reruns the equation stage with the seed, counts and margins of the sizing file and writes the result to FILE; `make test` compares it with the committed sizing |
+| `.venv/bin/bareareasizer netlist --sizing FILE` | writes `cells/*.spice` with Hdl21 |
+| `.venv/bin/bareareasizer characterise --sizing FILE` | simulates every device at the five corners and writes `docs/devices.md` |
+| `.venv/bin/bareareasizer predict --sizing FILE` | prints the predicted figures of every row, schematic and layout-aware (equations of `bareareasizer/equations.py`) |
+| `.venv/bin/bareareasizer bound --sizing FILE` | prints the filter's centre shift (rho) and half-width at every corner and LO setting, and the rejection that the channel row leaves with one fixed path capacitor (`make bound`); `size` prints it before its search |
+| `.venv/bin/bareareasizer compare --sizing FILE --corner tt` | runs the rf bench on the schematic tile at 0.5, 1 and 2 GHz and prints it beside the prediction |
+| `.venv/bin/bareareasizer compare --view extracted --corner tt --flo 2` | draws and extracts both cells with `signoff extract`, runs the rf bench on the extracted tile and prints it beside the layout-aware prediction (`--save FILE` keeps the figures) |
+| `.venv/bin/python -m bareareasizer.parasitics fit` | draws and extracts the fitting set and writes `sizing/parasitics.toml` |
+| `.venv/bin/python -m bareareasizer.measure rf --data FILE ...` | measures a wrdata file of the rf bench and prints its figures as `name = value` |
+| `.venv/bin/python -m bareareasizer.benches rf` (or `noise`, or `rf --side lower`) | the command behind each `signoff` bench: reads the `SIGNOFF_*` settings, sets the trim code of the corner, runs the deck and prints its figures |
+| `.venv/bin/python -m bareareasizer.layout_check --gds G --extracted N` | holds the tile's eight LO lines (length from the layout, capacitance from the extracted netlist) and its eight path capacitors to their matching limits |
+| `.venv/bin/python -m bareareasizer.device_check --netlist N --deck D --log L` | holds every device terminal pair that a run printed to the 1.32 V rating |
 | `make mc SAMPLES=N LO=0.5g,2g` | runs N more mismatch samples of the rf bench at tt with `signoff sim`, after printing the time that the ledger's table (`benches/seconds.toml`) expects; it exits non-zero when a row misses |
-| `benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run`, projects them on two and eight cores, and writes `benches/seconds.toml` |
-| `benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
-| `benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
-| `benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel` or `inductor` with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
-| `benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |
-| `benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
+| `.venv/bin/python benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run` (or of `compare --save` files, `--schematic` and `--extracted`), projects them on two and eight cores, and writes `benches/seconds.toml` |
+| `.venv/bin/python benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
+| `.venv/bin/python benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
+| `.venv/bin/python benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel` or `inductor` with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
+| `.venv/bin/python benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |
+| `.venv/bin/python benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
 
 A sizing file holds one entry per device. The Miller option's `z1_path` also holds a trim bank, `trim_capacitor` (the unit plate) and `trim_switch` (the switch of the least bit), and the file then carries a code table, `codes`, with the trim code of every LO setting and corner. Bit k of a code switches 2^k unit plates onto the path capacitor, through the input TRIMk of `z1_path` and of the tile. The table holds the codes that a bandwidth calibration would pick on each chip, and every bench that runs the tile sets them.
 
@@ -64,7 +64,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 | Folder | Contents |
 |---|---|
 | `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, tone measurement, device characterisation, equations, command line |
-| `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, and the generated parasitic table |
+| `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, the generated parasitic table, the realised cancellation (`cancel.json`) and two earlier optima that the centre-shift notes compare with (`before_bank.json`, `before_gm1_wiring.json`) |
 | `cells/` | generated schematic netlists (their first line names the generator) |
 | `layout/` | KLayout scripts, one per cell and one for the tile, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |
@@ -76,4 +76,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. `signoff run` now measures every row on the schematic tile at the five corners, three LO settings and 30 mismatch samples, through the rf and noise benches (design notes, Sign-off on the schematic). There the supply, noise figure and device-rating figures are met, and S11, gain, rejection and the channel row miss at some points, as the equations predict within 0.2 dB and 1.4 MHz. Two sizing faults are planted, and the narrower switch is caught while the doubled R_F, as predicted, is not. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC and LVS. Its layout is not yet in the sign-off configuration, because an extracted rf run of the tile takes 4 to 12 minutes on one core and the sign-off's runs would not fit the CI limit (design notes, Tile layout). So no figure is signed off after extraction yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. `signoff run` now measures every row on the schematic tile at the five corners, three LO settings and 30 mismatch samples, through the rf and noise benches (design notes, Sign-off on the schematic). There the supply, noise figure and device-rating figures are met, and S11, gain, rejection and the channel row miss at some points, as the equations predict within 0.2 dB and 1.4 MHz. Two sizing faults are planted, and the narrower switch is caught while the doubled R_F, as predicted, is not. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC and LVS. Its layout is not yet in the sign-off configuration, for two reasons. An extracted rf run of the tile takes 4 to 12 minutes on one core, so the sign-off's runs would not fit the CI limit (design notes, Run ledger). Magic also drops the capacitance to the fill, while an extraction without the fill misses what the floating fill adds, so neither the filled nor the unfilled extraction bounds the tile's figures (design notes, Extracted tile). The layout enters the configuration with the project's own extraction of the fill as floating conductors. So no figure is signed off after extraction yet, and `signoff/pending` lists every row and part that is still open.

@@ -181,7 +181,7 @@ The maximum transient step is the largest at which halving it moves no figure by
 
 Every step from 5 to 40 ps agrees within 0.03 dB and 0.6 % of bandwidth, so 40 ps is used in every transient of the project. The LO edges set the time points at 2 GHz, so a longer step saves little time there.
 
-The same table for the extracted tile of the sizing committed in the repairs issue (`gm1` and `z1_path` drawn and extracted with `signoff extract`, 44 MOS, 551 R and 272 C), at tt with the LO at 2 GHz, both sides, came from `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_5p` to `time_step_extracted_40p`, four in parallel on the 8-core machine):
+The same table for the extracted tile of the optimum before the trim bank, `sizing/before_bank.json` (`gm1` and `z1_path` drawn and extracted with `signoff extract`, 44 MOS, 551 R and 272 C), at tt with the LO at 2 GHz, both sides, came from `benches/time_step.py --extract` on that sizing (runs `time_step_extracted_5p` to `time_step_extracted_40p`, four in parallel on the 8-core machine):
 
 | Maximum step (ps) | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | Time points | One core (s) |
 |---|---|---|---|---|---|---|---|
@@ -249,7 +249,7 @@ Its transistors are characterised as drawn (`devices.characterise(..., drawn=Tru
 
 ### Checks against ngspice
 
-Each derivation is held to ngspice by a pytest case in `tests/test_equations.py` or `tests/test_parasitics.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from the pytest runs of the equations, parasitics and optimiser issues.
+Each derivation is held to ngspice by a pytest case in `tests/test_equations.py` or `tests/test_parasitics.py`, and `bareareasizer/agreement.py` holds the tolerances. A case just past each tolerance fails there too. The measured errors below come from pytest runs of these cases.
 
 | Derivation | Case | Tolerance | Measured error |
 |---|---|---|---|
@@ -289,7 +289,7 @@ Of the 21 figures, 16 agree. On the side that each row reports, gain, S11 and re
 
 ### Listed misses and limits
 
-- The tile box has no drawn tile to compare with, so its 5 % check against `gm1_z1_tile.area_um2` is not built. The `release:equations` row stays in `signoff/pending` for it until the tile layout exists.
+- The optimiser's tile_area row uses the ring floorplan of `equations.tile_box`, which reads the drawn tile 16.35 % large against the 5 % tolerance (a listed miss in `tests/test_tile_layout.py`, section Tile layout). The `release:equations` row stays in `signoff/pending` until `make size` moves the row to the drawn floorplan of `equations.drawn_tile_box`.
 - The tone measurement cannot resolve a band much wider than its four tones. A 400 MHz band with the edge tones 0.02 dB high fails as not a band-pass (`test_wide_band_with_small_tone_error`, a listed miss that does not fail CI).
 - Nothing in the measurement detects a window that starts before the bench has settled. A ringing of 10 % that decays in 30 ns moved the gain by 0.025 dB (`test_unsettled_start_is_flagged`, a listed miss). The bench's 100 ns of settling must cover it.
 - The equations treat each capacitor voltage as continuous in time, while it is updated once per LO period. Their rejection is symmetric about fLO, while ngspice gives more rejection below fLO. With ideal switches at 0.5 GHz the lower side read 0.9 dB low and the upper side 0.16 dB, and on the transistor tile the lower side reads up to 3.0 dB low. The reported figure is the lower side, where the equations agree within 0.5 dB in every case above, so the error is on the safe side.
@@ -341,7 +341,7 @@ The Miller optimum is written to `build/size/roundN/`, drawn with the layout scr
 | noise_figure | 0.2 dB | not simulated |
 | tile_area | 0 | not simulated |
 
-The noise figure and the tile area are predicted only. The noise bench and the drawn tile come with the sized core and tile layout issues.
+The search predicts the noise figure and the tile area only. The noise bench runs in `signoff run` (section Sign-off on the schematic), and the drawn tile's box is given in section Tile layout.
 
 The direct option gets its own search, held to the figure rows only. When its predicted box passes the tile_area row, it is printed as out of reach with that area and gets no runs. Otherwise its extracted tile runs at tt for each LO setting.
 
@@ -382,17 +382,17 @@ The worst figure of every row at each LO setting, over the five corners and both
 | rejection | at least 15 dB | 13.41 / 13.59 | 11.66 / 11.81 | 8.50 / 8.04 |
 | channel_bandwidth | at least 20 MHz | 17.64 / 16.15 | 14.12 / 11.28 | 4.23 / -0.47 |
 | noise_figure | at most 4.5 dB | 3.38 dB predicted (slow_hot_bcs), not simulated | | |
-| tile_area | at most 200,000 um2 | 135,130 um2 from the floorplan model, not drawn | | |
+| tile_area | at most 200,000 um2 | 135,130 um2 from the ring floorplan model (the drawn tile is 116,138 um2, section Tile layout) | | |
 
 At 0.5 GHz the optimum misses the S11 row by 0.19 dB (fast_cold_wcs, lower side, code 0), the rejection row by 1.59 dB (slow_hot_bcs, upper side, code 7) and the channel row by 2.36 MHz (fast_cold, code 13), so the bank does not meet the table at 0.5 GHz after extraction. The search put the codes of three corners at 0, the smallest capacitor, so the fixed plate alone already sets their band there, and the bank trims only the fast corners. The search also widened the inverter to 240 and 364 um, which costs S11 and brings the supply to 8 mA. The bank adds its plate nodes and its off switches to S and OUT of every path, and at the held-out bank sizing the model reads the band at code 0 about a quarter too narrow (section Trimmed path capacitor), so the search saw less room at the low codes than the extracted cells have. At fast_cold and 0.5 GHz the model's 20 MHz at code 13 came out at 17.64 MHz. The direct option is out of reach. Its least-shortfall sizing needs 147.3 um path plates and 8-finger switches, its predicted box of 317,994 um2 fails the tile_area row, and it got no runs.
 
 ### Reach of the specification
 
-The rows miss at every LO setting, not only at 2 GHz, and the trim bank of the committed optimum does not yet meet them at 0.5 GHz after extraction (section Committed optimum). The channel and rejection rows cannot hold together at any LO setting with one fixed path capacitor, because the centre of the filter sits below fLO by 0.27 to 0.32 of its half-width at 0.5 GHz, 0.42 to 0.53 at 1 GHz and 0.71 to 0.90 at 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners (section Centre shift). Before the bank, three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. That optimum also sat on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searched a grid wider than the fit, on the model of commit 71a5c5f (before the wiring resistance of `gm1` entered it) (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
+The rows miss at every LO setting, not only at 2 GHz, and the trim bank of the committed optimum does not yet meet them at 0.5 GHz after extraction (section Committed optimum). The channel and rejection rows cannot hold together at any LO setting with one fixed path capacitor, because the centre of the filter sits below fLO by 0.27 to 0.32 of its half-width at 0.5 GHz, 0.42 to 0.53 at 1 GHz and 0.71 to 0.90 at 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners (section Centre shift). Before the bank, three rounds raised the margins of gain, rejection and bandwidth by 0.5 dB, 0.5 dB and 1 MHz each time, and every round found the same sizing, because no candidate of the fitted ranges meets the three rows together and raising a margin adds the same shortfall to every candidate that already misses. That optimum also sat on three bounds of the fit: the smallest switch, the smallest C_IN plate and the largest C_FB plate. `benches/reach.py` therefore searched a grid wider than the fit, on the model that wrote `sizing/before_gm1_wiring.json`, before the wiring resistance of `gm1` entered it (switches of 2 to 16 fingers, plates of 30 to 75 um, nmos of 6 to 32 and pmos of 8 to 48 fingers, R_F of 0.5 to 10 um), with no margins and with the parasitic table extrapolated:
 
 | Study (`benches/reach.py STUDY`) | Summed shortfall | Gain (dB) | Rejection (dB) | Bandwidth (MHz) | Path plate |
 |---|---|---|---|---|---|
-| the committed optimum, fitted grid, margins taken off | 9.80 | 9.34 | 11.89 | 3.92 | 61 um |
+| the optimum before `gm1`'s wiring resistance entered the model, fitted grid, margins taken off | 9.80 | 9.34 | 11.89 | 3.92 | 61 um |
 | `every_row` | 9.37 | 9.39 | 11.80 | 5.77 | 63.1 um |
 | `without_bandwidth` | 4.28 | 10.65 | 12.09 | -4.15 | 59.2 um |
 | `without_rejection` | 0 | 12.00 | -0.55 | 20.09 | 30 um |
@@ -401,9 +401,11 @@ Each figure is the worst over the five corners and three LO settings, and each s
 
 ## Centre shift
 
-The filter's fitted centre lies below fLO by a fraction rho of its half-width b, and the channel row holds b (1 - rho) against 10 MHz at the narrowest corner while the rejection row must hold where the band is widest. Each path's baseband voltage is driven through R_on from the rest of the stage, which is an impedance Z across IN and OUT. With S the harmonic sum of the equations (section Equations), the centre moves by -Im(S) / (2 pi N C) and the half-width is Re(S) / (2 pi N C), so rho is Im(S) / Re(S) and does not depend on the path capacitor C. Z is capacitive because the inverter's gain lags and because IN and OUT carry the gate, switch and wiring capacitances. The half-width also spreads over the corners, mostly with the rppd and cap_cmim corners.
+The filter's fitted centre lies below fLO by a fraction rho of its half-width b, so the band edge nearest fLO lies b (1 - |rho|) from it. The channel row holds that distance against 10 MHz at the corner where it is least, while the rejection row must hold where the band is widest. Each path's baseband voltage is driven through R_on from the rest of the stage, which is an impedance Z across IN and OUT. With S the harmonic sum of the equations (section Equations), the centre moves by -Im(S) / (2 pi N C) and the half-width is Re(S) / (2 pi N C), so rho is Im(S) / Re(S) and does not depend on the path capacitor C. Z is capacitive because the inverter's gain lags and because IN and OUT carry the gate, switch and wiring capacitances. The half-width also spreads over the corners, mostly with the rppd and cap_cmim corners.
 
-`bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until the narrowest band meets the channel row, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. For the sizing committed before the trim bank (commit b44ab65), on the layout-aware equations:
+`bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until b (1 - |rho|) reaches half the channel at the corner where it is least, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. You can run it on another sizing with `make bound SIZING=FILE`.
+
+Two earlier optima are kept beside the committed sizing because the studies of this section ran on them. `sizing/before_bank.json` is the optimum before the trim bank, and `sizing/before_gm1_wiring.json` is the optimum before the wiring resistance of `gm1` entered the model. They were written with `git show b44ab65:sizing/gm1_z1_tile.json` and `git show 71a5c5f:sizing/gm1_z1_tile.json`. For the optimum before the trim bank, on the layout-aware equations:
 
 | fLO (GHz) | rho over the corners | Spread of the half-width | Rejection left with 20 MHz of channel (dB) |
 |---|---|---|---|
@@ -411,17 +413,17 @@ The filter's fitted centre lies below fLO by a fraction rho of its half-width b,
 | 1 | 0.41 to 0.51 | 1.374 | 10.25 |
 | 2 | 0.68 to 0.86 | 1.341 | -1.46 |
 
-For the optimum with the trim bank, whose fixed plate alone `bound` reads, the bound leaves 13.45, 10.59 and -0.77 dB, with rho up to 0.31, 0.48 and 0.84 and a spread of 1.404, 1.383 and 1.365. On the extracted cells of the sizing before the bank (runs `size_round1_*` of that sizing) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
+For the committed sizing, whose fixed plate alone `bound` reads, the bound leaves 13.45, 10.59 and -0.77 dB, with rho up to 0.31, 0.48 and 0.84 and a spread of 1.404, 1.383 and 1.365. In both sizings slow_hot has the narrowest b and also the least b (1 - rho) at every LO setting, so slow_hot sets the scale. On the extracted cells of the optimum before the trim bank (runs `size_round1_*` of the `make size` that wrote it) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
 
 ### Attempts
 
-Each attempt was first screened on the layout-aware equations with ideal elements, which gives its upper limit (`benches/centre_shift.py STUDY` on the sizing committed before the trim bank, commit b44ab65, except where a row names the sizing of commit 71a5c5f, the optimum before the wiring resistance of `gm1` entered the model). Where a screen picks a capacitor code, it is the code a bandwidth calibration would pick on that chip: the largest capacitor on a grid of 2.5 % steps whose band still meets the channel row, which is the one with the most rejection (`screen.pick_code`). The figures are the worst over the five corners at each LO setting, and the noise figure is that of the resistor-only configuration at 1 GHz.
+Each attempt was first screened on the layout-aware equations with ideal elements, which gives its upper limit (`benches/centre_shift.py STUDY --sizing FILE`). The screens ran on `sizing/before_bank.json`, except where a row names `sizing/before_gm1_wiring.json`. Where a screen picks a capacitor code, it is the code a bandwidth calibration would pick on that chip: the largest capacitor on a grid of 2.5 % steps whose band still meets the channel row, which is the one with the most rejection (`screen.pick_code`). The figures are the worst over the five corners at each LO setting, and the noise figure is that of the resistor-only configuration at 1 GHz.
 
 | Attempt | fLO (GHz) | Largest rho | Spread of b | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | IDD (mA) | NF (dB) | Objective (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| design of commit b44ab65 | 0.5 | 0.31 | 1.403 | 14.50 | -10.50 | 14.52 | 15.82 | 5.45 | 3.78 | 41,562 |
-| design of commit b44ab65 | 1 | 0.51 | 1.374 | 12.59 | -11.58 | 13.55 | 12.75 | 5.45 | 3.78 | 41,562 |
-| design of commit b44ab65 | 2 | 0.86 | 1.341 | 9.18 | -13.24 | 11.63 | 4.43 | 5.45 | 3.78 | 41,562 |
+| optimum before the trim bank | 0.5 | 0.31 | 1.403 | 14.50 | -10.50 | 14.52 | 15.82 | 5.45 | 3.78 | 41,562 |
+| optimum before the trim bank | 1 | 0.51 | 1.374 | 12.59 | -11.58 | 13.55 | 12.75 | 5.45 | 3.78 | 41,562 |
+| optimum before the trim bank | 2 | 0.86 | 1.341 | 9.18 | -13.24 | 11.63 | 4.43 | 5.45 | 3.78 | 41,562 |
 | trimmed capacitor, one code per LO setting | 0.5 | 0.31 | 1.403 | 14.66 | -11.35 | 12.96 | 20.36 | 5.45 | 3.78 | |
 | trimmed capacitor, one code per LO setting | 1 | 0.51 | 1.374 | 12.85 | -12.66 | 10.05 | 20.24 | 5.45 | 3.78 | |
 | trimmed capacitor, one code per LO setting and corner | 0.5 | 0.31 | 1.080 | 14.44 | -10.28 | 15.12 | 20.08 | 5.45 | 3.78 | 46,789 with the largest code |
@@ -432,19 +434,19 @@ Each attempt was first screened on the layout-aware equations with ideal element
 | Gm at 2.25 times the current, trimmed per corner | 1 | 0.41 | 1.116 | 13.83 | -9.42 | 13.31 | 20.20 | 12.25 | 3.01 | |
 | R_F and inverter resized, trimmed per corner | 1 | 0.45 | 1.128 | 12.08 | -10.09 | 13.32 | 20.02 | 5.65 | 4.10 | |
 | negative capacitance, R_F and inverter resized, trimmed per corner | 1 | 0.34 | 1.069 | 13.17 | -10.30 | 15.00 | 20.05 | 4.22 | 4.46 | |
-| the same, sizing of commit 71a5c5f | 0.5 | 0.30 | 1.069 | 13.16 | -10.52 | 15.44 | 20.00 | 4.66 | 4.36 | |
-| the same, sizing of commit 71a5c5f | 1 | 0.34 | 1.066 | 13.41 | -10.80 | 15.11 | 20.04 | 3.88 | 4.50 | |
-| the same, sizing of commit 71a5c5f | 2 | 0.48 | 1.099 | 12.41 | -9.82 | 13.06 | 20.01 | 3.88 | 4.56 | |
+| the same, on `sizing/before_gm1_wiring.json` | 0.5 | 0.30 | 1.069 | 13.16 | -10.52 | 15.44 | 20.00 | 4.66 | 4.36 | |
+| the same, on `sizing/before_gm1_wiring.json` | 1 | 0.34 | 1.066 | 13.41 | -10.80 | 15.11 | 20.04 | 3.88 | 4.50 | |
+| the same, on `sizing/before_gm1_wiring.json` | 2 | 0.48 | 1.099 | 12.41 | -9.82 | 13.06 | 20.01 | 3.88 | 4.56 | |
 | realised cancellation, searched at 1 GHz, trimmed per corner | 0.5 | 0.26 | 1.029 | 13.25 | -11.61 | 15.83 | 20.10 | 9.27 | 4.58 | 51,359 with the largest code |
 | realised cancellation, searched at 1 GHz, trimmed per corner | 1 | 0.35 | 1.127 | 12.11 | -10.56 | 14.87 | 20.01 | 9.27 | 4.58 | |
 | realised cancellation, searched at 1 GHz, trimmed per corner | 2 | no code meets the channel row | | | | | | 9.27 | 4.58 | |
 
-The rows of the design of commit b44ab65 come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`, with the three LO settings of the sizing of commit 71a5c5f from `benches/centre_shift.py cancel` on that sizing. The realised cancellation's rows come from `benches/centre_shift.py judged --sizing sizing/cancel.json`. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz), and that of the realised cancellation its largest code at 1 GHz (1.325) and C_N. The ideal elements of the other screens carry no area.
+The rows of the optimum before the trim bank come from `bareareasizer predict` and `bareareasizer bound`, the trims from `benches/centre_shift.py trim`, the scaled inverter from `benches/centre_shift.py current`, and the searches from `benches/centre_shift.py resized --flo 1` and `benches/centre_shift.py cancel --flo 1`. The three LO settings on `sizing/before_gm1_wiring.json` come from `benches/centre_shift.py cancel` on that sizing. The realised cancellation's rows come from `benches/centre_shift.py judged --sizing sizing/cancel.json`. The objective of the trim counts the path capacitor at its largest code (1.175 times the plate at fast_cold and 0.5 GHz), and that of the realised cancellation its largest code at 1 GHz (1.325) and C_N. The ideal elements of the other screens carry no area.
 
-- **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the sizing of commit 71a5c5f (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times that sizing's capacitor at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The trimmed path capacitor issue realises it as a switched bank.
+- **Trimmed path capacitor.** Kept. With one code per LO setting and corner every rf row holds at 0.5 GHz in the screen (rejection 15.12 dB with 0.08 MHz of bandwidth to spare), as the trim of the plate alone did on the extracted cells of the optimum before `gm1`'s wiring resistance entered the model (worst rejection 15.09 dB). One code per LO setting leaves the spread of b at 1.40 and gains nothing. The picked codes span 0.775 to 1.175 times the capacitor of `sizing/before_bank.json` at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %. At 0.5 GHz they are 0.95 at tt, 0.775 at slow_hot, 1.175 at fast_cold, 1.075 at slow_hot_bcs and 0.85 at fast_cold_wcs. At 1 GHz the trim gains 2.5 dB of rejection but leaves it at 12.53 dB, and at 2 GHz it cannot help, because rho of 0.86 asks for a band of about 70 MHz. The committed sizing realises it as a 5-bit bank of unit plates (section Trimmed path capacitor).
 - **Gm at a set current.** Dropped. The same widths at 1.5 times the current (gm rising with its square root) move rho at 1 GHz from 0.51 to 0.45 and at 2 GHz from 0.86 to 0.78, but the rejection at 1 GHz reaches only 12.95 dB with the trim, and S11 at 0.5 GHz falls to -9.52 dB. At 2.25 times the current the supply row fails (12.25 mA) and the rejection at 1 GHz is still 13.31 dB.
-- **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On the sizing of commit 71a5c5f the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. Its realisation follows.
-- **First realisation of the cancellation.** A schematic prototype drives a cap_cmim C_N (11.9 x 11.9 um, about 214 fF) from OUT through two identical inverter-ratio stages (`benches/checks/negative_capacitance.sp`, sizes in `benches/negative_capacitance.py`). Each stage is an inverter of 12 fingers of 4 um loaded by a diode-connected inverter of 4 fingers, every pmos 1.4 times its nmos. The stages are DC-coupled from OUT, so their bias tracks the self-bias of `gm1` over the corners, and together they give about 5.5 in phase with OUT. It runs on `gm1` of the 1 GHz screen of the sizing of commit 71a5c5f (`tests/cases/negative_capacitance_sizing.json`) with the 200 fF load and without the paths. The added capacitance is not a constant:
+- **Reactance cancelled with devices.** Kept for realisation. With ideal negative capacitors at OUT and IN as two more variables of a search that also resizes R_F and the inverter, and with every corner trimmed, the screen meets every row at 1 GHz: 525 fF cancelled at OUT and 25 fF at IN, R_F of 2.41 um and an inverter of 8 and 14 fingers. The same search without the negative capacitors leaves 1.68 units of shortfall at 1 GHz (rejection 13.32 dB). No pole of the stage lies in the right half plane at any corner, with the LO running or held low, and the search ranks any candidate with such a pole behind every stable one. On `sizing/before_gm1_wiring.json` the same search also met every row at 0.5 GHz, and at 2 GHz it still missed rejection (13.06 dB) and S11 (-9.82 dB). The rejection and the noise figure at 1 GHz sit on their limits (15.00 and 4.46 dB), so the realised circuit must add little noise and lose little of the cancellation. The next two items realise it.
+- **First realisation of the cancellation.** A schematic prototype drives a cap_cmim C_N (11.9 x 11.9 um, about 214 fF) from OUT through two identical inverter-ratio stages (`benches/checks/negative_capacitance.sp`, sizes in `benches/negative_capacitance.py`). Each stage is an inverter of 12 fingers of 4 um loaded by a diode-connected inverter of 4 fingers, every pmos 1.4 times its nmos. The stages are DC-coupled from OUT, so their bias tracks the self-bias of `gm1` over the corners, and together they give about 5.5 in phase with OUT. It runs on `gm1` of the 1 GHz screen on `sizing/before_gm1_wiring.json` (`tests/cases/negative_capacitance_sizing.json`) with the 200 fF load and without the paths. The added capacitance is not a constant:
 
 | Corner | Added C at 0.5 / 1 / 2 GHz (fF) | Added G at 1 GHz (mS) | Auxiliary / total supply (mA) |
 |---|---|---|---|
@@ -454,8 +456,8 @@ The rows of the design of commit b44ab65 come from `bareareasizer predict` and `
 | slow_hot_bcs | -626 / -382 / +78 | -3.59 | 2.05 / 4.10 |
 | fast_cold_wcs | -907 / -748 / -320 | -3.50 | 3.87 / 7.74 |
 
-  Each stage lags by about 15 degrees at 1 GHz, so the element adds a negative conductance about as large as its susceptance and falls off toward 2 GHz. With these stages in the equations, on `gm1` of the 1 GHz screen of the committed model (R_F 2.41 um, 8 and 14 fingers), no C_N side from 8 to 16 um moved rho at 1 GHz below 0.49, and S11 fell as the gain rose (`benches/centre_shift.py realised` before the load resistors were added). A start-up transient of 200 ns at every corner settles, while a C_N of 18 um sides oscillates at fast_cold (86 mV), and `tests/test_negative_capacitance.py` holds both.
-- **Realised cancellation.** Kept for layout and fitting, not yet meeting the rows. The gates of each diode-connected load now reach its drains through an rppd resistor (0.5 um wide), which makes the load inductive and gives each stage a zero that offsets its pole. With OUT held at 0.55 V, stages of 12 fingers loaded by 4 and C_N of 9 um sides, a 3 um resistor brings the conductance at 1 GHz down from about 1 to 0.06 times the susceptance at tt (0.33 at slow_hot, -0.17 at fast_cold). The circuit is the `cancel` cell of `bareareasizer.netlist` (ports OUT, VDD, VSS), built from an optional `cancel` section of the sizing file and placed in the tile on OUT. `bareareasizer.cancel` characterises it at OUT's self-bias at each corner (admittance and short-circuit noise current from 10 MHz to 100 GHz, 10 points a decade, and its supply current), and the equations add it to OUT as an admittance that depends on frequency, to the noise figure and to the supply row. A search over R_F, the inverter, C_N, the load resistors and the auxiliary stage and load fingers, every corner trimmed (`benches/centre_shift.py cancel --sizing` with a cancel section, 300 evaluations), found `sizing/cancel.json`: R_F 2.465 um, an inverter of 10 and 12 fingers, stages of 14 fingers loaded by 6, load resistors of 3.5 um and C_N of 9.5 um sides. A longer search of 700 evaluations ended at a summed shortfall of 0.296 against 0.284. On the layout-aware equations (`benches/centre_shift.py judged --sizing sizing/cancel.json`) it brings rho at 1 GHz from 0.51 to 0.35, as the ideal screen did, and every rf row holds at 0.5 GHz. At 1 GHz the rejection misses by 0.13 dB and the noise figure by 0.08 dB. At 2 GHz no code meets the channel row. The auxiliary circuit draws 4.99 mA at fast_cold, more than `gm1` itself (4.28 mA), so the supply reaches 9.27 mA against the 10 mA limit.
+  Each stage lags by about 15 degrees at 1 GHz, so the element adds a negative conductance about as large as its susceptance and falls off toward 2 GHz. With these stages in the equations, on `gm1` of the 1 GHz screen on `sizing/before_bank.json` (R_F 2.41 um, 8 and 14 fingers), no C_N side from 8 to 16 um moved rho at 1 GHz below 0.49, and S11 fell as the gain rose (`benches/centre_shift.py realised` before the load resistors were added). A start-up transient of 200 ns at every corner settles, while a C_N of 18 um sides oscillates at fast_cold (86 mV), and `tests/test_negative_capacitance.py` holds both.
+- **Realised cancellation.** Kept as `sizing/cancel.json`. It does not meet the rows yet, and it is not drawn. The gates of each diode-connected load now reach its drains through an rppd resistor (0.5 um wide), which makes the load inductive and gives each stage a zero that offsets its pole. With OUT held at 0.55 V, stages of 12 fingers loaded by 4 and C_N of 9 um sides, a 3 um resistor brings the conductance at 1 GHz down from about 1 to 0.06 times the susceptance at tt (0.33 at slow_hot, -0.17 at fast_cold). The circuit is the `cancel` cell of `bareareasizer.netlist` (ports OUT, VDD, VSS), built from an optional `cancel` section of the sizing file and placed in the tile on OUT. `bareareasizer.cancel` characterises it at OUT's self-bias at each corner (admittance and short-circuit noise current from 10 MHz to 100 GHz, 10 points a decade, and its supply current), and the equations add it to OUT as an admittance that depends on frequency, to the noise figure and to the supply row. A search over R_F, the inverter, C_N, the load resistors and the auxiliary stage and load fingers, every corner trimmed (`benches/centre_shift.py cancel --sizing` with a cancel section, 300 evaluations), found `sizing/cancel.json`: R_F 2.465 um, an inverter of 10 and 12 fingers, stages of 14 fingers loaded by 6, load resistors of 3.5 um and C_N of 9.5 um sides. A longer search of 700 evaluations ended at a summed shortfall of 0.296 against 0.284. On the layout-aware equations (`benches/centre_shift.py judged --sizing sizing/cancel.json`) it brings rho at 1 GHz from 0.51 to 0.35, as the ideal screen did, and every rf row holds at 0.5 GHz. At 1 GHz the rejection misses by 0.13 dB and the noise figure by 0.08 dB. At 2 GHz no code meets the channel row. The auxiliary circuit draws 4.99 mA at fast_cold, more than `gm1` itself (4.28 mA), so the supply reaches 9.27 mA against the 10 mA limit.
 
   The rf bench on the schematic tile of `sizing/cancel.json` at 1 GHz, each corner with the code that the schematic equations pick (`benches/cancel.py`, runs `cancel_rf_slow_hot_1g` and `cancel_rf_fast_cold_1g`), agrees with the equations to 0.3 dB:
 
@@ -465,13 +467,13 @@ The rows of the design of commit b44ab65 come from `bareareasizer predict` and `
 | fast_cold | 1.475 | 15.75 / 15.65 | -9.37 / -9.48 | 16.42 / 16.63 | 21.18 / 20.22 | 9.27 / 9.27 |
 
   Each cell is the rf bench / the schematic equations, on the worse side. On the schematic the rejection holds with 1.4 dB to spare, but S11 misses at fast_cold, because the auxiliary circuit's gain raises the loop gain of `gm1` most where the devices are fastest. The cell's own wiring and the path wiring, which cost the first cells 3.8 dB of gain at 2 GHz, are not in these figures, so the layout-aware screen above is the one to judge by. `tests/test_cancel.py` checks the element against ngspice at tt and 1 GHz with every switch off (gain 17.90 dB in both, S11 -12.21 dB in both, noise figure 3.16 against 3.15 dB, against 16.39 dB, -23.49 dB and no added noise for the model without the element) and runs the start-up transient of the tile at fast_cold with every LO input low: from the operating point and after a 1 mV step it settles to under 0.001 mV over its last 50 ns, and no two nodes are more than 1.207 V apart, inside the 1.32 V rating. The pole check of the screens cannot see the element's inner nodes, because the equations hold it as a table of admittance, so this transient stands in for it.
-- **Active inductor at OUT.** Not tried. On the sizing of commit 71a5c5f, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
+- **Active inductor at OUT.** Not tried. On `sizing/before_gm1_wiring.json`, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
 
 The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
 
 ## Trimmed path capacitor
 
-Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit bank of unit plates. Bit k puts 2^k unit plates (`trim_capacitor`) on the path through its own sg13_lv_nmos trim switch, whose width is 2^k times that of the least bit (`trim_switch`), its fingers doubled up to four and widened after that, which keeps the extracted bank at 18 trim fingers a path. The static inputs TRIM0 to TRIM4 are ports of `z1_path` and of the tile and are shared by all eight paths. Each trim switch sits between S and its bit's plates, whose Metal5 bottom plates form the node Tk, and the TopMetal1 top plates join Y. S sits at the DC level of IN (0 V), so a switch there gets the whole 1.2 V of gate drive, where one at OUT's level (about 0.55 V) would get 0.65 V. The screen of the centre-shift study (section Centre shift) asked for codes from 0.775 to 1.175 times the capacitor of the sizing it screened at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %, so the bank spans 31 steps of the least bit, and the optimiser sizes the unit plate and with it the step.
+Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit bank of unit plates. Bit k puts 2^k unit plates (`trim_capacitor`) on the path through its own sg13_lv_nmos trim switch, whose width is 2^k times that of the least bit (`trim_switch`), its fingers doubled up to four and widened after that, which keeps the extracted bank at 18 trim fingers a path. The static inputs TRIM0 to TRIM4 are ports of `z1_path` and of the tile and are shared by all eight paths. Each trim switch sits between S and its bit's plates, whose Metal5 bottom plates form the node Tk, and the TopMetal1 top plates join Y. S sits at the DC level of IN (0 V), so a switch there gets the whole 1.2 V of gate drive, where one at OUT's level (about 0.55 V) would get 0.65 V. The trim screen of section Centre shift asked for codes from 0.775 to 1.175 times the capacitor of `sizing/before_bank.json` at 0.5 GHz and 0.625 to 1.025 at 1 GHz, in steps of 2.5 %, so the bank spans 31 steps of the least bit, and the optimiser sizes the unit plate and with it the step.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -486,7 +488,7 @@ Each path capacitor of the Miller option is a fixed cap_cmim plate and a 5-bit b
 
 ### Bank in the equations
 
-`equations.coded` sets a stage's bank to a code. An on bit adds its plates to the path capacitor, both sides of its switch and its plate node's wiring to S, and its switch resistance to R_on weighted by the square of its share of the capacitor. An off bit leaves its switch's S side on S, and its plate node, which follows Y through the plates, puts its own capacitance on OUT. The bank's wiring comes from the parasitic table, which now fits the lumped T and TRIM nets of six bank sizings beside the sixteen sizings without a bank, and shares the T terms between the bits by their weight. Two held-out bank sizings hold every node to 10 %.
+`equations.coded` sets a stage's bank to a code. An on bit adds its plates to the path capacitor, both sides of its switch and its plate node's wiring to S, and its switch resistance to R_on weighted by the square of its share of the capacitor. An off bit leaves its switch's S side on S, and its plate node, which follows Y through the plates, puts its own capacitance on OUT. The bank's wiring comes from the parasitic table, which fits the lumped T and TRIM nets of six bank sizings beside the sixteen sizings without a bank, and shares the T terms between the bits by their weight. Two held-out bank sizings hold every node to 10 %.
 
 Checked against ngspice, one path with its switch held on and the bank at codes 0, 21 and 31 agrees with the exact bank network within 0.35 % at 0.6 GHz, and with the folded form of `coded` within 1 % (`test_bank_held_on_against_ac`). The held-out bank sizing of `tests/cases/bank_held_out_code0.json`, drawn and extracted, at tt with all bits off and with all bits on (runs `compare_extracted_tt_*`, `tests/cases/extracted_bank_code*_tt.json`), against the layout-aware prediction, worse side of each row:
 
@@ -497,7 +499,7 @@ Checked against ngspice, one path with its switch held on and the bank at codes 
 | 31 | 0.5 | 12.57 / 12.30 | -5.89 / -5.44 | 16.86 / 18.64 | 7.34 / 7.21 |
 | 31 | 1 | 8.54 / 8.46 | -6.25 / -5.27 | 14.91 / 16.49 | 6.13 / 3.41 |
 
-The gain holds everywhere, but seven of the sixteen figures miss their tolerance, and they stay in `tests/test_parasitics.py` as listed misses. With every bit off the model reads the centre shift high and the band too narrow. Most of that error is there without a bank: the schematic tile of the same sizing with the bank left out gives 31.61 MHz against 28.25 MHz predicted at tt and 0.5 GHz, and with the bank at code 0 30.36 against 25.85 MHz (runs `exp_nobank_tt_0.5g` and `compare_tt_0.5g`). So the bank's own part of the error is about 1.2 MHz of the 4.5 MHz, and it lies in how the off bank is held, not in the fitted wiring. With every bit on, the largest bit's switch and plates have a time constant of about 80 ps, near the LO's on-time of 125 ps at 1 GHz, where folding the switch into R_on is unlikely to hold. That cause has not been tested yet.
+The gain holds everywhere, but seven of the sixteen figures miss their tolerance, and they stay in `tests/test_parasitics.py` as listed misses. With every bit off the model reads the centre shift high and the band too narrow. Most of that error is there without a bank: the schematic tile of the same sizing with the bank left out gives 31.61 MHz against 28.25 MHz predicted at tt and 0.5 GHz, and with the bank at code 0 30.36 against 25.85 MHz (runs `exp_nobank_tt_0.5g` and `compare_tt_0.5g`). So the bank's own part of the error is about 1.2 MHz of the 4.5 MHz, and it lies in how the off bank is held, not in the fitted wiring. With every bit on, the largest bit's switch and plates have a time constant of about 80 ps, near the LO's on-time of 125 ps at 1 GHz, where folding the switch into R_on is unlikely to hold. That cause is not tested yet.
 
 ### Codes
 
@@ -505,11 +507,15 @@ The gain holds everywhere, but seven of the sixteen figures miss their tolerance
 
 ### The attempt at 0.5 GHz
 
-The bank was sized with the rest of the stage by `make size` (section Committed optimum). On its extracted cells at 0.5 GHz it misses rejection by 1.59 dB, the channel row by 2.36 MHz and S11 by 0.19 dB, where the study's plate trimmed per corner, without switches, met every rf row on the extracted cells of the sizing of commit 71a5c5f (rejection 15.09 dB, 21.59 MHz). What the bank costs, from the layout-aware equations of the committed sizing at tt: at code 0 its off switches and wiring add 44 fF to S of each path, paid eight times on OUT, and the plate nodes that follow Y put 0.69 pF more on OUT, and with every bit on its switches add 1.16 ohm to the 27.7 ohm of R_on. Two faults of the tool also hold it back, and both are open: the model's error at the low codes, which made the search keep a fixed plate too large for the slow corners, and a search that trades the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met. A search held to the 0.5 GHz rows alone, with the code picking checked against extracted runs at mid codes, is the next step.
+The bank was sized with the rest of the stage by `make size` (section Committed optimum). On its extracted cells at 0.5 GHz it misses rejection by 1.59 dB, the channel row by 2.36 MHz and S11 by 0.19 dB. The plate of the trim screen, trimmed per corner without switches, met every rf row on the extracted cells of `sizing/before_gm1_wiring.json` (rejection 15.09 dB, 21.59 MHz).
+
+The bank costs the following on the layout-aware equations of the committed sizing at tt. At code 0 its off switches and wiring add 44 fF to S of each path, paid eight times on OUT, and the plate nodes that follow Y put 0.69 pF more on OUT. With every bit on, its switches add 1.16 ohm to the 27.7 ohm of R_on.
+
+Two faults of the tool also hold the bank back, and both are open. The model errs at the low codes, which made the search keep a fixed plate too large for the slow corners. The search also trades the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met. To meet the rows at 0.5 GHz, the search must be held to the 0.5 GHz rows alone, and the code picking must be checked against extracted runs at mid codes. Neither is built.
 
 ## Sign-off on the schematic
 
-While the tile's layout stays out of the configuration, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile has no layout, and stays in `signoff/pending`. The figures below come from the `signoff run` of the clean-clone CI at ab5b88a, 50 rf and noise runs, and the CI run at 7b535bb gives the same table. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
+While the tile's layout stays out of the configuration, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile's layout is not in the configuration (section Tile layout), and stays in `signoff/pending`. The figures below come from the `signoff run` of the clean-clone CI at ab5b88a, 50 rf and noise runs, and the CI run at 7b535bb gives the same table. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
@@ -566,7 +572,7 @@ The narrower switch (`switch_width_third`) is caught by its one-point rejection 
 
 Both supply ports are labelled on `gm1`'s own straps. The first drawing labelled VSS at the bottom of the channel, so `gm1`'s current ran through about 30 ohm of Metal1 buses and lifted its nmos sources by 62 mV. The extracted tile then drew 4.40 mA against 5.98 mA for its extracted cells, IN sat at 149 uV, and the gain at tt fell by 1.5 dB. `test_drawn_tile_keeps_the_bias_of_its_cells` now holds the supply current of the extracted tile to that of its extracted cells within 1 % and IN under 10 uV, and the planted fault `tile_vss_at_bottom` shows that the test catches this drawing.
 
-Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 um long (3.31 um of Metal1 and the gate wiring inside the cell, 141.09 um of Metal2 and 4.08 um of Metal3). The tile carries its own fill on the filler datatype, clear of drawn shapes by the kit's fill rules: a checkerboard of 4.9 um Activ and GatPoly squares (two Activ to one GatPoly), 4 um squares of Metal1 to Metal4 at a 5.8 um pitch and 8 um TopMetal2 squares at 12 um. No level is filled within 3 um of an LO line, because the fill under a line set its capacitance by where the fill grid fell and spread the eight LO nets by 5.9 %. The lowest row also gets a TopMetal1 stub from its Y plate over its gap, so its LO line runs under OUT like the others. Magic leaves the fill out of the extracted netlist.
+Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 um long (3.31 um of Metal1 and the gate wiring inside the cell, 141.09 um of Metal2 and 4.08 um of Metal3). The tile carries its own fill on the filler datatype, clear of drawn shapes by the kit's fill rules: a checkerboard of 4.9 um Activ and GatPoly squares (two Activ to one GatPoly), 4 um squares of Metal1 to Metal4 at a 5.8 um pitch and 8 um TopMetal2 squares at 12 um. No level is filled within 3 um of an LO line, because the fill under a line set its capacitance by where the fill grid fell and spread the eight LO nets by 5.9 %. The lowest row also gets a TopMetal1 stub from its Y plate over its gap, so its LO line runs under OUT like the others. Magic drops the capacitance to this fill (section Extracted tile).
 
 | Level | Drawn | Fill | Kit limits |
 |---|---|---|---|
@@ -578,6 +584,8 @@ Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 u
 | TopMetal2 | none | 37.2 % | 25 to 70 % |
 
 The tile is clean in the kit's DRC with the density rules and in LVS when `signoff run` is given its layout (`layout = "build/gds/gm1_z1_tile.gds"` in a copy of the configuration). Its box is 308.68 x 376.24 um, 116,138 um2. The floorplan model of the drawn tile (`equations.drawn_tile_box`) gives 116,064 um2 (0.06 %), while the optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, which reads 135,130 um2, 16.35 % large (a listed miss in `tests/test_tile_layout.py`). Moving the row to the drawn floorplan changes the search's path, so it waits for the next `make size`.
+
+The tile's layout is not in `signoff/gm1_z1_tile.toml` (`layout = ""`), so `signoff run` holds every row on the schematic (section Sign-off on the schematic). It stays out for two reasons. Its extracted sign-off does not fit the CI limit (section Run ledger), and no extraction of the project bounds its figures until the fill is extracted as floating conductors (section Extracted tile).
 
 ### Layout checks
 
@@ -593,7 +601,14 @@ The plate formula gives 5.96358 pF for a 63 um plate, as an ngspice AC run of th
 
 ### Extracted tile
 
-`signoff` extracts the whole tile with Magic (R and C): 202 MOS fingers, 1,873 resistors and 2,095 capacitors. Magic leaves the filler out of the netlist, but the fill still shields the wires from the substrate, and the capacitance to the fill is dropped. The filled tile's extraction holds 73 fF on IN, 28 fF on the S node of each path and 446 fF on OUT, against 226, 68 and 629 fF for the same tile extracted without its fill (`signoff extract` of a copy drawn without `add_fill`). Its rf bench at tt and 2 GHz reads 1.7 dB more gain than the extracted cells of the same sizing (10.98 against 9.25 dB, upper side). The real tile lies between the two, because each fill square couples in series between a wire and the substrate. Until the extraction holds the fill as floating conductors, the tile's figures are taken from the unfilled extraction, which is the pessimistic one, and the extraction of the filled tile is not used for sign-off.
+`signoff` extracts the whole tile with Magic (R and C): 202 MOS fingers, 1,873 resistors and 2,095 capacitors. Magic's SG13G2 technology keeps the filler datatypes (Metal1 to Metal4 on datatype 22) out of the layer groups that its capacitance rules use. Fill on the filler datatype therefore shields a wire from the substrate, and the wire's capacitance to the fill is dropped. Floating fill can only add capacitance to a net, so the real tile carries more capacitance than either extraction. Test structures extracted with the kit's Magic set-up (kit notes, Fill in Magic's extraction: C mode, 4 um squares at 5.8 um pitch on every level below the wire) give:
+
+| Wire | Fill on the filler datatype (fF) | No fill (fF) | Fill as floating metal (fF) |
+|---|---|---|---|
+| Metal5, 4 x 200 um | 1.09 | 16.94 | 30.68 |
+| Metal2 over Metal1 fill | 18.65 | 28.74 | 37.17 |
+
+The Metal5 wire reads 63.92 fF with the fill grounded. A tile extracted without its fill is therefore optimistic as well, by roughly 1.3 to 2.2 times on a wire's capacitance to ground, and the filled extraction is far more optimistic. On the tile, the filled extraction holds 73 fF on IN, 28 fF on the S node of each path and 446 fF on OUT, against 226, 68 and 629 fF for the same tile extracted without its fill (`signoff extract` of a copy drawn without `add_fill`). Its rf bench at tt and 2 GHz reads 1.7 dB more gain than the extracted cells of the same sizing (10.98 against 9.25 dB, upper side). Neither extraction bounds the tile's figures. The figures below come from the unfilled extraction, which lies nearer the floating case, and they are optimistic. The tile's layout stays out of the sign-off configuration until the project's own extraction with the fill as floating conductors is built.
 
 The unfilled tile, extracted by `signoff extract` and run on the rf bench by `signoff sim` at the five corners and the three LO settings, each corner at its code (runs in `build/signoff/nofill.CORNER`, fifteen at once on the 8-core machine), gives the worst figure of each row, beside the layout-aware prediction of the optimiser and the optimiser's own extracted cells (runs `size_round1_*`):
 
@@ -613,7 +628,7 @@ The unfilled tile, extracted by `signoff extract` and run on the rf bench by `si
 | channel_bandwidth | 1 | 11.81 MHz (slow_hot) | 11.28 MHz | 14.12 MHz |
 | channel_bandwidth | 2 | 1.38 MHz (fast_cold_wcs) | -0.47 MHz | 4.23 MHz |
 
-The 30 mismatch samples of the unfilled tile at tt and 1 GHz (`signoff sim ... --samples 30`, run `build/signoff/nofill.mismatch`) give gain 12.77 dB (sample 23), S11 -13.12 dB (sample 4) and rejection 11.74 dB (sample 9), against 12.82, -13.14 and 11.75 dB without mismatch, so the gain and S11 mismatch rows hold after extraction and the rejection row misses as it does without mismatch. The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
+The 30 mismatch samples of the unfilled tile at tt and 1 GHz (`signoff sim ... --samples 30`, run `build/signoff/nofill.mismatch`) give gain 12.77 dB (sample 23), S11 -13.12 dB (sample 4) and rejection 11.74 dB (sample 9), against 12.82, -13.14 and 11.75 dB without mismatch. On this extraction the gain and S11 mismatch rows hold, and the rejection row misses as it does without mismatch. The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
 
 ## Device characterisation
 
@@ -623,7 +638,11 @@ Runs go through a process pool of the smaller of the usable cores (`os.sched_get
 
 ## Run ledger
 
-One ngspice run uses one thread. `make ledger` (`benches/ledger.py`) extracts `gm1` and `z1_path` with `signoff extract`, wraps them in the tile's own subcircuit and runs the rf bench (`benches/rf.sp`, six tones, 300 ns, 40 ps step) at tt with the LO at 2 GHz, once on the schematic netlists and once on the extracted ones. The extracted netlists are flat and keep every finger as its own device. The runs below were made with `benches/ledger.py --stop-ns 300` on the 8-core machine while a CI run of the project held two other cores for most of the extracted run.
+One ngspice run uses one thread. The tables below give the runs behind the figures of these notes, with what each run measured, the command and its time. The runs were made on the 8-core machine unless a row names the clean-clone CI, and a time on one core is that of a single run, whatever else ran beside it.
+
+### Extracted cells against the schematic
+
+`make ledger` (`benches/ledger.py`) extracts `gm1` and `z1_path` of the committed sizing with `signoff extract`, wraps them in the tile's own subcircuit and runs the rf bench (`benches/rf.sp`, six tones, 300 ns, 40 ps step) at tt with the LO at 2 GHz, once on the schematic netlists and once on the extracted ones. The extracted netlists are flat and keep every finger as its own device. The table below was made on the hand sizing with `benches/ledger.py --stop-ns 300`, while a CI run held two other cores for most of the extracted run.
 
 | Netlist | MOS | Resistors | Capacitors | Time points | 300 ns rf run, one core (s) |
 |---|---|---|---|---|---|
@@ -631,9 +650,9 @@ One ngspice run uses one thread. `make ledger` (`benches/ledger.py`) extracts `g
 | extracted (R and C) | 58 | 830 | 256 | 56618 | 184.0 |
 | extracted, cells redrawn (run `compare_extracted_tt_2g`) | 58 | 803 | 272 | | 183.6 |
 
-The first cells' ledger timed a single-tone 280 ns deck at a 5 ps step and got 100.7 s for the extracted tile. The six-tone rf bench at the converged 40 ps step takes 184 s, so an extracted rf run costs well over the design target of 70 s, and the 60 run-equivalents of a full `signoff run` would take about 92 minutes on two cores. The sized-core issue must cut the cost of an extracted run (the 830 wiring resistors, 544 of them in `gm1`) or the number of runs before the benches go into CI.
+A single-tone 280 ns deck at a 5 ps step took 100.7 s on the extracted tile of the first cells. The six-tone rf bench at the converged 40 ps step takes 184 s, well over the design target of 70 s for an extracted rf run, and the 60 run-equivalents of a full `signoff run` would take about 92 minutes on two cores. Either the cost of an extracted run (830 wiring resistors, 544 of them in `gm1`) or the number of runs must fall before the extracted benches can go into CI, and neither has fallen enough yet (section Cost of the extracted sign-off).
 
-The same extracted run, measured with the exact tone measurement, gives the baseline of the parasitics issue (tt, 2 GHz):
+The same extracted run, measured with the exact tone measurement at tt and 2 GHz, is the baseline that the redrawn cells were measured against (section Layout of the cells):
 
 | Netlists | Side | Gain (dB) | S11 (dB) | Rejection (dB) |
 |---|---|---|---|---|
@@ -644,7 +663,11 @@ The same extracted run, measured with the exact tone measurement, gives the base
 
 The extracted tile's fitted centre sits 12.7 MHz below fLO, so its signed channel bandwidth is only 3.7 MHz (11.3 MHz on the schematic).
 
-The redrawn cells cut 27 wiring resistors and added 16 capacitors, and the extracted run costs the same. Runs `redraw_step0` to `redraw_step3` (section Layout of the cells) took 174 to 181 s each, four at a time on the 8-core machine.
+The redrawn cells have 27 fewer wiring resistors and 16 more capacitors, and the extracted run costs the same. Runs `redraw_step0` to `redraw_step3` took 174 to 181 s each, four at a time.
+
+### Parasitic fit and equation checks
+
+The fit of the parasitic table and the layout-aware check of the hand sizing:
 
 | Step | Runs | Time |
 |---|---|---|
@@ -653,7 +676,7 @@ The redrawn cells cut 27 wiring resistors and added 16 capacitors, and the extra
 | fresh fit of `tests/test_parasitics.py` | the 16 sizings of the fitting set | 41 s, six cores |
 | `bareareasizer compare --view extracted --corner tt --flo 2` | one extraction of both cells and one rf run | 184 s for the run |
 
-Other runs of the equations issue:
+The equation checks and the schematic runs of the hand sizing:
 
 | Step | Runs | Time |
 |---|---|---|
@@ -662,37 +685,30 @@ Other runs of the equations issue:
 | `bareareasizer predict`, cold device cache | 40 device runs of under 1 s in a pool of 8, then the equations | 6 s |
 | equation checks (`tests/test_equations.py`) | 6 Miller and 1 direct tile transients of ideal switches (about 5 s each), 2 ideal-switch filters, AC, .noise and operating points | 41 s on 8 cores |
 
-Runs of the optimiser issue, on the 8-core machine:
+### Sizing runs
+
+The runs of the first optimum, `sizing/before_gm1_wiring.json`, and of the studies of section Reach of the specification:
 
 | Step | Runs | Time |
 |---|---|---|
-| `make size` at 5bc7811, the committed optimum | three Miller searches of 1,845 equation evaluations each, one extraction of the optimum and 15 rf runs of its extracted tile (rounds 2 and 3 landed on the same sizing and reused them), and the direct option's search | 12 min 25 s |
+| `make size` that wrote `sizing/before_gm1_wiring.json` | three Miller searches of 1,845 equation evaluations each, one extraction of the optimum and 15 rf runs of its extracted tile (rounds 2 and 3 landed on the same sizing and reused them), and the direct option's search | 12 min 25 s |
 | the same run, step by step | round 1 search, extraction of both cells, the 15 rf runs eight at a time, round 2 and 3 searches, the direct search | 113 s, 18 s, 327 s, 114 s, 88 s, 73 s |
-| rf runs of the optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 38 to 44 s at 0.5 GHz, 71 to 82 s at 1 GHz, 125 to 140 s at 2 GHz |
+| rf runs of that optimum's extracted tile (44 MOS, 551 R, 272 C), runs `size_round1_*` | 15, eight at a time | 38 to 44 s at 0.5 GHz, 71 to 82 s at 1 GHz, 125 to 140 s at 2 GHz |
 | two earlier `make size` runs of the same search | the same | 10 min 25 s (three `benches/reach.py` studies shared three cores for its first minutes) and 12 min 5 s |
 | `bareareasizer size --equations-only` | one search of 1,845 evaluations | 75 s on one core with the other cores idle |
 | `benches/reach.py`, each study | 3,433 to 3,513 evaluations | one core each |
 
 The design target for `make size` was 15 minutes on eight cores. It was met only because the three rounds found one sizing. Three different sizings would each cost a search, an extraction and 15 runs, an estimated 24 minutes in all.
 
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit 0cd5298 of the optimiser issue.
-
-| Step | Runs | Two cores |
-|---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 6 min 3 s |
-| `bareareasizer size --equations-only` in the same clone, one core, unit devices cached | one search of 1,845 evaluations | 75 s |
-| pytest | 305 cases and 4 listed misses, the fitting set and the three held-out sizings extracted again | 167 s |
-| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 15 s, extraction 6 s, LVS 2 s |
-
-Runs of the repairs and of the centre-shift study, on the 8-core machine:
+The runs of the optimum before the trim bank, `sizing/before_bank.json`, of the refit with the wiring of `gm1`, and of the screens and the cancellation of section Centre shift:
 
 | Step | Runs | Time |
 |---|---|---|
-| `benches/time_step.py --extract sizing/gm1_z1_tile.json` (runs `time_step_extracted_*`) | one extraction and 4 rf runs of the extracted tile at tt and 2 GHz, in parallel | 96 to 137 s each on one core |
+| `benches/time_step.py --extract` on `sizing/before_bank.json` (runs `time_step_extracted_*`) | one extraction and 4 rf runs of the extracted tile at tt and 2 GHz, in parallel | 96 to 137 s each on one core |
 | `python -m bareareasizer.parasitics fit` with the wiring of `gm1` | 16 sizings drawn and extracted | 36 s |
 | rf runs `gm1wiring_tile_as_drawn_tt_2g`, `gm1wiring_tile_gate_shorted_tt_2g` and `gm1wiring_tile_signal_shorted_tt_2g` | 3, in parallel | 141 to 153 s each |
-| `make size`, the committed optimum | three Miller searches (rounds 2 and 3 reused the runs of round 1), one extraction and 15 rf runs of the extracted tile, the direct search, the layouts | 16 min 21 s |
-| rf runs of the optimum's extracted tile, runs `size_round1_*` | 15, eight at a time beside other work | 38 to 48 s at 0.5 GHz, 68 to 86 s at 1 GHz, 120 to 138 s at 2 GHz |
+| `make size` that wrote `sizing/before_bank.json` | three Miller searches (rounds 2 and 3 reused the runs of round 1), one extraction and 15 rf runs of the extracted tile, the direct search, the layouts | 16 min 21 s |
+| rf runs of that optimum's extracted tile, runs `size_round1_*` | 15, eight at a time beside other work | 38 to 48 s at 0.5 GHz, 68 to 86 s at 1 GHz, 120 to 138 s at 2 GHz |
 | `bareareasizer size --equations-only` | one search of 1,845 evaluations on the 7-node network | 2 min 51 s on one core beside other work |
 | `bareareasizer bound` with the device cache warm | 15 corner and LO points | about 6 s |
 | `benches/centre_shift.py trim` and `current` | equations only | under 1 min each |
@@ -707,52 +723,66 @@ Runs of the repairs and of the centre-shift study, on the 8-core machine:
 | `tests/test_cancel.py`, runs `cancel_startup_fast_cold` and `cancel_resistor_only_tt_1g` | a 2 x 200 ns transient and an AC and .noise run | 6 s and under 3 s |
 | pytest, whole suite | 406 cases and 5 listed misses | 197 s beside a search |
 
-Runs of the trimmed path capacitor issue, on the 8-core machine:
+The runs of the trim bank and of the committed sizing:
 
 | Step | Runs | Time |
 |---|---|---|
 | `python -m bareareasizer.parasitics fit` with the bank | 22 sizings drawn and extracted, 5 at a time | 40 s |
 | `bareareasizer compare --corner tt --flo 0.5 1` of `tests/cases/bank_held_out_code0.json` (runs `compare_tt_*`) | 2 rf runs of the schematic tile with the bank | 31 and 58 s |
 | `bareareasizer compare --view extracted --corner tt --flo 0.5 1` of the held-out bank at codes 0 and 31 (runs `compare_extracted_tt_*`) | one extraction and 2 rf runs for each code, one code after the other | 228 and 344 s at code 0, 211 and 391 s at code 31 |
-| the same extracted tile before the trim fingers were capped at four (68 MOS in each extracted path) | one rf run at 0.5 GHz, stopped | more than 6 min |
+| the same extracted tile with the trim fingers not capped at four (68 MOS in each extracted path) | one rf run at 0.5 GHz, stopped | more than 6 min |
 | layouts of 45 bank sizings for the floorplan model | one `klayout -zz` run each | about 1 s each |
 | pytest, whole suite | 466 cases and 12 listed misses | 248 s beside a search |
-| `make size`, the committed optimum with the bank (runs `size_round1_*`) | one Miller search of 2,318 evaluations (2,210 and 108 of the polish), one extraction, 15 rf runs of the extracted tile eight at a time with the highest LO setting first, the direct search, the layouts | 25 min 15 s |
+| `make size` that wrote the committed sizing, with the bank (runs `size_round1_*`) | one Miller search of 2,318 evaluations (2,210 and 108 of the polish), one extraction, 15 rf runs of the extracted tile eight at a time with the highest LO setting first, the direct search, the layouts | 25 min 15 s |
 | rf runs of that extracted tile (44 MOS in `gm1` and 24 in each path) | 15, eight at a time | 203 to 222 s at 0.5 GHz, 372 to 433 s at 1 GHz, 682 to 726 s at 2 GHz |
-| an earlier `make size` with three rounds, stopped | its round-1 runs at 2 GHz passed the 600 s limit of a run, which is now 5,400 s for the rf bench | |
+| an earlier `make size` with three rounds, stopped | its round-1 runs at 2 GHz passed the run limit of 600 s, since raised to 5,400 s for the rf bench | |
 | schematic tile of the held-out bank without the bank and with it at code 0, tt, 0.5 GHz (runs `exp_nobank_tt_0.5g`, `exp_bank_tt_0.5g`) | 2 rf runs | about 30 s each |
 
-The steps of CI were timed again on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit fa7fab8 of the repairs issue, while other runs used the other cores for part of the time:
+### Sign-off benches
 
-| Step | Runs | Two cores |
-|---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 8 min 22 s |
-| pytest | 386 cases and 5 listed misses | 225 s |
-| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path`, and rebuilt of the netlists and the sizing file) | 1 | DRC 22 s, extraction 10 s, LVS 1 s |
-
-The steps of CI were timed on a clean clone with an empty HOME, pinned to two cores (`taskset -c 0,1`), at commit 022868a of the trimmed path capacitor issue, while no other run used the machine:
-
-| Step | Runs | Two cores |
-|---|---|---|
-| `.ci/run`, whole (venv set-up, netlists, the equation stage again, layouts, pytest, `signoff run`) | 1 | 15 min 51 s |
-| pytest | 470 cases and 12 listed misses | 288 s |
-| `signoff run` (DRC, LVS, extraction of `gm1` and `z1_path` with its bank, and rebuilt of the netlists and the sizing file) | 1 | DRC 16 s, extraction 7 s, LVS 1 s |
-
-Runs of the sized-core issue. The sign-off benches run as `signoff run` and `signoff sim` spread them, one ngspice thread a run. The clean-clone CI below gives each run a core of its own, and the runs on the 8-core machine shared it with other work.
+`signoff run` and `signoff sim` spread the sign-off benches over the cores, one ngspice thread a run. In the clean-clone CI each run has a core of its own, while the runs on the 8-core machine shared it with other work.
 
 | Step | Runs | Time |
 |---|---|---|
 | rf bench of the schematic tile in `signoff run`, clean-clone CI at ab5b88a, two cores | 5 at 0.5 GHz, 5 + 30 mismatch samples at 1 GHz, 5 at 2 GHz | medians 18.4, 34.9 and 55.7 s a run (`benches/seconds.py`) |
 | noise bench in the same run | 5 | under 0.5 s each |
-| spec check of that `signoff run` | 50 runs | 870 s |
-| faults check of that `signoff run` | two patched copies, each rebuilt with `make netlist layout` and one rf run | 68 s |
-| pytest in that CI run | 545 cases and 17 listed misses | 307 s |
 | `rf_lower` and `rf_upper` at tt and 2 GHz, 30 mismatch samples (`signoff sim ... --samples 30`) | 60, six at a time beside other work | about 100 to 150 s each |
 | the same benches on the nominal tile (`--samples 0`) | 2 | about 90 s each |
 | `benches/mismatch.sp` over three samples | 3 | under 1 s each |
 | `bareareasizer compare --view extracted --corner tt` of the committed sizing (extracted cells) | one extraction and 3 rf runs beside other work | 194, 309 and 517 s at 0.5, 1 and 2 GHz |
 | `signoff sim` of the rf bench on the drawn tile, extracted whole (R and C, 202 MOS, 1,873 R and 2,095 C), tt | 3, three at a time beside other work | 248, 437 and 741 s at 0.5, 1 and 2 GHz |
 
-The clean-clone `.ci/run` of ab5b88a took 26 min 38 s on two cores (`taskset -c 0,1`, empty HOME), with `signoff run` measuring every row on the schematic. That of 7b535bb, which adds the tile's layout and its checks to pytest, took 31 min 4 s, with pytest at 356 s, the spec check at 1,045 s and the faults check at 94 s, while extracted runs of the tile kept the other six cores busy. That of 6e85b81, the same code with the machine otherwise idle, took 25 min 13 s, with pytest at 256 s (568 cases and 18 listed misses), the spec check at 881 s and the faults check at 67 s. The run ledger's table `benches/seconds.toml`, which `make mc` reads, holds the medians of that run and of the extracted tile.
+### Solver
 
-One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, and the run cost must fall about fivefold before the tile's layout can enter the configuration. The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.
+Every transient, AC and operating-point deck runs with KLU (`.options klu`), which ngspice 45 here uses only when a deck asks for it. The noise decks (`benches/noise.sp`, `benches/checks/resistor_only.sp`, the MOS noise sweep of the device characterisation and the deck of `bareareasizer/cancel.py`) keep Sparse 1.3, because ngspice refuses a noise analysis under KLU. `tests/test_klu.py` renders every deck and reads from a short run which solver ngspice used. On the extracted tile KLU changes no figure by more than 1.2e-8 relative, and 38 equation-check runs and 248 device decks move by at most 1.6e-7. On the schematic tile the two solvers take different time points (61,944 against 62,277 at 2 GHz), so the figures differ by up to 0.03 dB (S11 below fLO at 2 GHz). That is the size of the 40 ps step's own error, and at a 5 ps step both solvers take the same points and print the same digits, so the rf deck keeps KLU.
+
+One rf run at tt on one core, each on a quiet machine (`bareareasizer compare --corner tt --save` on the schematic tile, and `--view extracted`, which runs the extracted cells of the committed sizing inside the tile's schematic wiring, 202 MOS, 1,899 R and 2,056 C):
+
+| fLO (GHz) | Schematic, KLU (s) | Schematic, Sparse (s) | Extracted, KLU (s) | Extracted, Sparse (s) |
+|---|---|---|---|---|
+| 0.5 | 22.8 | 23.7 | 123.9 | 194.0 |
+| 1 | 40.1 | 36.3 | 204.9 | 311.2 |
+| 2 | 86.9 | 76.6 | 383.1 | 545.3 |
+
+KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schematic one. The table `benches/seconds.toml`, which `make mc` reads, holds the KLU columns (`benches/seconds.py --schematic FILE --extracted FILES --write`).
+
+### Clean-clone CI
+
+Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout.
+
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 |
+|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s |
+
+In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
+
+### Cost of the extracted sign-off
+
+One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute CI limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, so the run cost must fall about fivefold before the tile's layout can enter the configuration. The layout also waits for the project's own extraction with the fill as floating conductors (section Extracted tile).
+
+The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.
