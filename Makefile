@@ -27,7 +27,7 @@ $(foreach tool,ngspice klayout magic netgen signoff $(PYTHON_BASE),\
   $(if $(shell command -v $(tool) 2>/dev/null),,$(error $(tool) is not on PATH)))
 endif
 
-.PHONY: setup size netlist layout pytest signoff test ledger mc predict bound parasitics clean
+.PHONY: setup size netlist layout extraction reduction reduction-check pytest signoff test ledger mc predict bound parasitics clean
 
 setup: $(VENV)/.done
 
@@ -54,8 +54,35 @@ build/gds/%.gds: layout/%.py layout/geometry.py bareareasizer/sizing.py $(SIZING
 	status=0 && TMPDIR="$$scratch" klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@ || status=$$?; \
 	rm -rf "$$scratch"; exit $$status
 
-# The tile places the two drawn cells
-build/gds/gm1_z1_tile.gds: build/gds/gm1.gds build/gds/z1_path.gds
+# The tile places the two drawn cells, and its script also writes the copy with its fill as drawn metal
+TILE_METAL_FILL := build/gds/gm1_z1_tile.metal_fill.gds
+build/gds/gm1_z1_tile.gds $(TILE_METAL_FILL) &: layout/gm1_z1_tile.py layout/geometry.py bareareasizer/sizing.py \
+		$(SIZING) build/gds/gm1.gds build/gds/z1_path.gds
+	@mkdir -p build/gds build/tmp
+	scratch=$$(mktemp -d "$(CURDIR)/build/tmp/klayout-gm1_z1_tile.XXXXXX") && \
+	status=0 && TMPDIR="$$scratch" klayout -zz -r layout/gm1_z1_tile.py -rd sizing=$(SIZING) \
+		-rd out=build/gds/gm1_z1_tile.gds -rd metal_fill=$(TILE_METAL_FILL) || status=$$?; \
+	rm -rf "$$scratch"; exit $$status
+
+# The tile's own extraction, its fill as floating metal eliminated
+OWN_EXTRACTION := build/extracted_own/gm1_z1_tile.spice
+extraction: $(OWN_EXTRACTION)
+
+$(OWN_EXTRACTION): $(TILE_METAL_FILL) cells/gm1_z1_tile.spice bareareasizer/fill_extraction.py | setup
+	$(PYTHON) -m bareareasizer.fill_extraction --layout $(TILE_METAL_FILL) \
+		--schematic cells/gm1_z1_tile.spice --out $@ --ngspice IN OUT xpath1_s
+
+# The reduced netlist that signoff simulates, held to the full one on its AC driving points
+REDUCED := build/extracted_own/gm1_z1_tile.reduced.spice
+reduction: $(REDUCED)
+
+$(REDUCED): $(OWN_EXTRACTION) bareareasizer/reduction.py | setup
+	$(PYTHON) -m bareareasizer.reduction --netlist $(OWN_EXTRACTION) --out $@ --ac IN OUT xpath1_s
+
+# The reduced netlist against the full one on the rf bench at four points; run it whenever the layout or the
+# reduction changes, and enter it in the run ledger
+reduction-check: $(REDUCED)
+	$(PYTHON) benches/reduction_check.py --full $(OWN_EXTRACTION) --reduced $(REDUCED)
 
 pytest: setup
 	$(PYTHON) -m pytest tests
@@ -65,10 +92,11 @@ signoff: setup
 
 # Build every view from source, then test and sign off
 test: setup
-	rm -rf build/gds build/cells build/sizing
+	rm -rf build/gds build/cells build/sizing build/extracted_own
 	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING) --out build/cells
 	$(PYTHON) -m bareareasizer.cli size --equations-only --sizing $(SIZING) --out build/sizing/gm1_z1_tile.json
 	$(MAKE) layout
+	$(MAKE) reduction
 	$(MAKE) pytest
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -99,7 +99,8 @@ SIGNOFF_TIMEOUT = 3600
 
 # A switch counts as off below 1 uS, a 1 Mohm path beside the 50 ohm source
 SWITCH_OFF_US = 1.0
-SWITCH_GATES = re.compile(r"^(lo[1-8]|trim[0-4])$")
+# A gate on an LO or TRIM port, or on a piece of one inside an extracted tile (xdut.lo1__label0xt0)
+SWITCH_GATES = re.compile(r"^(?:xdut\.)?(?:lo[1-8]|trim[0-4])(?:__\S+)?$", re.IGNORECASE)
 ENDC = re.compile(r"^\s*\.endc\s*$", re.MULTILINE | re.IGNORECASE)
 SAVE = re.compile(r"^\s*save\s.*$", re.MULTILINE | re.IGNORECASE)
 CONDUCTANCE = re.compile(r"^\s*(swg_\d+)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -261,7 +262,7 @@ def main(argv=None):
             figures, where, voltages = signoff_rf(given["DIR"], given["HEADER"], given["NETLIST"], given["CORNER"],
                                                   conditions, args.sizing, args.side)
             if args.side:
-                shown = ("image_max", "gain_db", "idd_ma", "device_v_max", "code")
+                shown = ("image_max", "gain_db", "rejection_db", "idd_ma", "device_v_max", "code")
             else:
                 shown = ("gain_db", "s11_db", "rejection_db", "bw_mhz", "idd_ma", "device_v_max", "code")
         else:

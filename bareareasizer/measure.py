@@ -334,7 +334,8 @@ def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start,
                   source="v(source)", port="v(in)", out="v(out)"):
     """Image at OUT of tones driven on one side only: |OUT at 2 fLO - f| over |OUT at f| for each tone f.
 
-    Also gives the in-band gain of the driven side, V(OUT)/V(IN), which no image of the other side disturbs.
+    Also gives the in-band gain of the driven side, V(OUT)/V(IN), and its rejection from the source EMF to
+    OUT, which no image of the other side disturbs.
     """
     if side not in SIDES:
         raise MeasureError(f"side {side!r} is neither {' nor '.join(SIDES)}")
@@ -368,6 +369,14 @@ def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start,
     voltage = abs(phasor(time, waves[port], tone, start, stop, f"{port} at {tone:.9g} Hz"))
     output = abs(phasor(time, waves[out], tone, start, stop, f"{out} at {tone:.9g} Hz"))
     figures["gain_db"] = decibels(output, voltage, f"gain_db of the {side} side")
+
+    # Rejection of the driven side, source EMF to OUT at the in-band tone over the same at the blocker
+    blocker = plan[side, "blocker"]
+    emf_tone = abs(phasor(time, waves[source], tone, start, stop, f"{source} at {tone:.9g} Hz"))
+    emf_blocker = abs(phasor(time, waves[source], blocker, start, stop, f"{source} at {blocker:.9g} Hz"))
+    output_blocker = abs(phasor(time, waves[out], blocker, start, stop, f"{out} at {blocker:.9g} Hz"))
+    figures["rejection_db"] = decibels(output * emf_blocker, emf_tone * output_blocker,
+                                       f"rejection_db of the {side} side")
     return figures
 
 

@@ -57,6 +57,23 @@ TOP_FILL_PITCH = 12.0
 TOP_FILL_SPACE = 3.0
 LO_FILL_CLEARANCE = 3.0
 
+# Step of the grid offsets tried for the fill beside the paths, which is drawn once and repeated at every path
+GRID_OFFSET_STEP = 0.5
+
+# Keep every metal fill level clear of IN's Metal5 and the S plates. Floating fill under a Metal5 plate brings
+# it closer to the substrate, and it added about 170 fF to IN and 40 fF to each S. Those levels take 5 um
+# squares at the 0.42 um fill space (MnFil.a2, MnFil.b) and 2 um squares in what is left, to stay over the 35 %
+# density floor, which a 1.5 um clearance would break on Metal3. OUT keeps its fill, because clearing
+# TopMetal2 over it, or the levels under its bridges and bar, took at most 30 fF off it and broke a floor.
+PLATE_FILL_LEVELS = ("Metal1", "Metal2", "Metal3", "Metal4")
+PLATE_FILL_CLEARANCE = 1.0
+PLATE_LEVEL_FILL = ((5.0, 5.42), (2.0, 2.42))
+
+# Fill that the copy for the project's own extraction moves to the drawing datatype. Activ fill stays on the
+# filler datatype, because on the drawing datatype it is an n+ island whose junction to the substrate far
+# outweighs its coupling to the wires, which is how Magic already treats it.
+FLOATING_FILL = ("GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "TopMetal2")
+
 # Stub widths from the path pins into the channel
 X_STUB_HALF = 0.5
 LO_STUB_HALF = 0.35
@@ -109,53 +126,159 @@ def region_of(cell, names, datatype=0):
     return region.merged()
 
 
-def squares(free, size, pitch):
-    """Squares of one size on a grid of one pitch over free's bounding box, kept where they lie wholly inside free."""
+def squares(free, size, pitch, origin=None):
+    """Squares of one size on a grid of one pitch over free's bounding box, kept where they lie wholly inside free.
+
+    The grid starts at the box's lower left corner, or at origin (database units) when one is given.
+    """
     dbu = 0.001
     box = free.bbox()
     found = pya.Region()
+    if box.empty():
+        return found
     step, side = round(pitch / dbu), round(size / dbu)
-    for column in range(box.width() // step + 1):
-        for row in range(box.height() // step + 1):
-            x, y = box.left + column * step, box.bottom + row * step
+    start_x, start_y = (box.left, box.bottom) if origin is None else (origin.x, origin.y)
+    for column in range((box.left - start_x) // step, (box.right - start_x) // step + 1):
+        for row in range((box.bottom - start_y) // step, (box.top - start_y) // step + 1):
+            x, y = start_x + column * step, start_y + row * step
             found.insert(pya.Box(x, y, x + side, y + side))
     return found.inside(free)
+
+
+def paths_of(cell):
+    """The path instances of the tile and the part of the tile that each owns, in the path's own frame.
+
+    A path owns its row, the gap below it and its half of the channel.
+    """
+    layout = cell.layout()
+    instances = [instance for instance in cell.each_inst() if instance.cell.name == "z1_path"]
+    if len(instances) != PATHS:
+        geometry.fail(f"the tile holds {len(instances)} paths, {PATHS} expected")
+    own = layout.cell("z1_path").bbox()
+    gap, channel = round(GAP / layout.dbu), round(CHANNEL / layout.dbu)
+    return instances, pya.Box(-channel // 2, own.bottom - gap, own.right, own.top)
+
+
+def repeated(cell, free, grids):
+    """Squares in free, as one set in the paths' own frame drawn at every path, and a grid over the rest.
+
+    The row pitch is no multiple of any fill pitch, so one grid over the whole tile put the fill elsewhere
+    beside each LO line, which spread the LO nets by 2.8 % with the fill extracted as floating metal. The set
+    beside the paths holds only squares that are free at all eight placements, on the grid offset that fits
+    the most. Each (size, pitch) of grids fills what the ones before it left, its own space away from them
+    and from the neighbouring parts. Returns the set in the paths' frame and the other squares.
+    """
+    dbu = cell.layout().dbu
+    instances, part = paths_of(cell)
+    common = pya.Region(part)
+    owned = pya.Region()
+    for instance in instances:
+        common &= free.transformed(instance.cplx_trans.inverted())
+        owned += pya.Region(part).transformed(instance.cplx_trans)
+    elsewhere = free - owned
+    beside_paths, rest = pya.Region(), pya.Region()
+    for size, pitch in grids:
+        space = round((pitch - size) / dbu)
+        inside = part.enlarged(-space // 2, -space // 2)
+        room = common & pya.Region(inside) - beside_paths.sized(space)
+        offsets = range(0, round(pitch / dbu), round(GRID_OFFSET_STEP / dbu))
+        beside_paths += max((squares(room, size, pitch, pya.Point(inside.left + x, inside.bottom + y))
+                             for x in offsets for y in offsets), key=lambda found: found.count())
+        rest += squares(elsewhere - owned.sized(space // 2) - rest.sized(space), size, pitch)
+    return beside_paths, rest
+
+
+def insert(cell, name, beside_paths, elsewhere):
+    """Draw fill on the filler datatype of one level: the paths' set at every path, and the rest."""
+    instances, _ = paths_of(cell)
+    shapes = cell.shapes(cell.layout().layer(geometry.LAYERS[name], FILLER))
+    for instance in instances:
+        shapes.insert(beside_paths.transformed(instance.cplx_trans))
+    shapes.insert(elsewhere)
+
+
+def traced(cell, metal, label, label_metal):
+    """Shapes of one metal on the net under a label of cell, through the metals and vias of cell and below."""
+    layout = cell.layout()
+    netlist = pya.LayoutToNetlist(pya.RecursiveShapeIterator(layout, cell, []))
+    levels = {name: netlist.make_layer(layout.layer(geometry.LAYERS[name], 0), name)
+              for name in geometry.METALS + geometry.VIAS}
+    for name in levels:
+        netlist.connect(levels[name])
+    for lower, via, upper in zip(geometry.METALS, geometry.VIAS, geometry.METALS[1:]):
+        netlist.connect(levels[lower], levels[via])
+        netlist.connect(levels[via], levels[upper])
+    netlist.extract_netlist()
+    _, x, y = pin(labels(cell), label, label_metal)
+    net = netlist.probe_net(levels[metal], pya.DPoint(x, y))
+    if net is None:
+        geometry.fail(f"no {metal} under the {label} label of {cell.name}")
+    return netlist.shapes_of_net(net, levels[metal], True).merged()
+
+
+def signal_plates(cell):
+    """Metal5 of IN and of every path's S plate."""
+    found = traced(cell, "Metal5", "IN", "Metal5")
+
+    # The Y label sits on the middle of the fixed plate, whose Metal5 bottom plate is S
+    plate = traced(cell.layout().cell("z1_path"), "Metal5", "Y", "TopMetal1")
+    instances, _ = paths_of(cell)
+    for instance in instances:
+        found += plate.transformed(instance.cplx_trans)
+    return found.merged()
+
+
+def checkerboard(grid):
+    """Split filler squares into Activ and GatPoly, two of every three Activ."""
+    dbu = 0.001
+    activ, poly = pya.Region(), pya.Region()
+    for shape in grid.each():
+        center = shape.bbox().center()
+        column, row = round(center.x * dbu / FEOL_FILL_PITCH), round(center.y * dbu / FEOL_FILL_PITCH)
+        (poly if (column + 2 * row) % 3 == 0 else activ).insert(shape)
+    return activ, poly
 
 
 def add_fill(cell, keepout):
     """Filler shapes on datatype 22 in the free space of every level, clear of drawn shapes by the fill rules.
 
-    No level is filled within LO_FILL_CLEARANCE of keepout (the LO lines), so every LO line sees the same
-    surroundings whatever the fill grid does.
+    No level is filled within LO_FILL_CLEARANCE of keepout (the LO lines), and the fill beside the paths is
+    the same at every path, so every LO line sees the same surroundings. The levels of PLATE_FILL_LEVELS
+    are also kept clear of IN's Metal5 and the S plates.
     """
     layout = cell.layout()
     dbu = layout.dbu
     box = pya.Region(cell.bbox()).sized(-round(FILL_EDGE / dbu)) - keepout.sized(round(LO_FILL_CLEARANCE / dbu))
+    plates = signal_plates(cell).sized(round(PLATE_FILL_CLEARANCE / dbu))
 
     # Front end: Activ and GatPoly filler squares on one grid, two of every three Activ
     blocked = region_of(cell, ["Activ", "GatPoly", "Cont", "NWell", "pSD", "nSD", "SalBlock", "nBuLay"])
     free = box - blocked.sized(round(FEOL_FILL_SPACE / dbu))
-    grid = squares(free, FEOL_FILL_SIZE, FEOL_FILL_PITCH)
-    activ = pya.Region()
-    poly = pya.Region()
-    for shape in grid.each():
-        center = shape.bbox().center()
-        column, row = round(center.x * dbu / FEOL_FILL_PITCH), round(center.y * dbu / FEOL_FILL_PITCH)
-        (poly if (column + 2 * row) % 3 == 0 else activ).insert(shape)
-    cell.shapes(layout.layer(geometry.LAYERS["Activ"], FILLER)).insert(activ)
-    cell.shapes(layout.layer(geometry.LAYERS["GatPoly"], FILLER)).insert(poly)
+    beside_paths, elsewhere = repeated(cell, free, ((FEOL_FILL_SIZE, FEOL_FILL_PITCH),))
+    for name, own, other in zip(("Activ", "GatPoly"), checkerboard(beside_paths), checkerboard(elsewhere)):
+        insert(cell, name, own, other)
 
     # Back end: Metal1 to Metal4 squares clear of drawn metal and of the transistors
     transistors = region_of(cell, ["Activ", "GatPoly"]).sized(round(METAL_FILL_TO_DEVICE / dbu))
     for name in ("Metal1", "Metal2", "Metal3", "Metal4"):
         free = box - region_of(cell, [name]).sized(round(METAL_FILL_SPACE / dbu)) - transistors
-        fill = squares(free, METAL_FILL_SIZE, METAL_FILL_PITCH)
-        cell.shapes(layout.layer(geometry.LAYERS[name], FILLER)).insert(fill)
+        grids = ((METAL_FILL_SIZE, METAL_FILL_PITCH),)
+        if name in PLATE_FILL_LEVELS:
+            free -= plates
+            grids = PLATE_LEVEL_FILL
+        insert(cell, name, *repeated(cell, free, grids))
 
     # TopMetal2 squares over everything, the tile has no drawn TopMetal2
     free = box - region_of(cell, ["TopMetal2"]).sized(round(TOP_FILL_SPACE / dbu))
-    fill = squares(free, TOP_FILL_SIZE, TOP_FILL_PITCH)
-    cell.shapes(layout.layer(geometry.LAYERS["TopMetal2"], FILLER)).insert(fill)
+    insert(cell, "TopMetal2", *repeated(cell, free, ((TOP_FILL_SIZE, TOP_FILL_PITCH),)))
+
+
+def fill_as_drawn(layout):
+    """Move the fill of FLOATING_FILL onto each level's drawing datatype, where Magic extracts it as floating metal."""
+    for name in FLOATING_FILL:
+        filler = layout.find_layer(geometry.LAYERS[name], FILLER)
+        if filler is not None:
+            layout.move_layer(filler, layout.layer(geometry.LAYERS[name], 0))
 
 
 def at(trans, x, y):
@@ -324,3 +447,9 @@ geometry.label(top, "Metal2", "VSS", vss_x, vss_y)
 add_fill(top, lo_lines)
 
 geometry.write(layout, top, output_path)
+
+# write a copy with the fill as drawn metal when asked for
+floating_fill_path = globals().get("metal_fill", "")
+if floating_fill_path:
+    fill_as_drawn(layout)
+    geometry.write(layout, top, floating_fill_path)

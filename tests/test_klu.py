@@ -222,6 +222,22 @@ def test_cancel_deck():
         expect("cancel", cancel.job(section, corner, 0.55).deck)
 
 
+def test_fill_extraction_deck(monkeypatch):
+    # Import here, so the decks above are still checked where this module fails to import
+    from bareareasizer import fill_extraction
+
+    wires = fill_extraction.read(ROOT / "tests" / "cases" / "fill_extraction_two_wires.spice")
+    deck = captured(monkeypatch, lambda: fill_extraction.driving_point(wires, "A", "klu_fill_extraction"), "run")
+    expect("fill_extraction", deck)
+
+
+def test_reduction_deck():
+    # Import here, so the decks above are still checked where this module fails to import
+    from bareareasizer import reduction
+
+    expect("reduction", reduction.flat_deck(ROOT / "tests" / "cases" / "reduction_held.spice", "P", "held"))
+
+
 # The helper itself
 
 RF = benches.render("rf", "tt", [CELLS[2]], rf_parameters(1e9))

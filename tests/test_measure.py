@@ -601,6 +601,19 @@ def test_image_of_one_sided_run_matches_hand_ratio(side):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
 
 
+@pytest.mark.parametrize("side", ["lower", "upper"])
+def test_rejection_of_one_sided_run_matches_hand_ratio(side):
+    waves = one_sided_waves(FLO, side, {"inband": 0.0, "edge": 0.0, "blocker": 0.0})
+    plan = measure.tone_plan(FLO, INBAND, EDGE, BLOCKER)
+
+    # Take the blocker at OUT down from 3 to 0.5 times the EMF, by hand 20 log10(3 / 0.5) = 15.563 dB
+    waves["v(out)"] = waves["v(out)"] - 2.5 * EMF * np.sin(2 * np.pi * plan[side, "blocker"] * waves["time"])
+    figures = measure.image_figures(waves, FLO, INBAND, EDGE, BLOCKER, START, STOP, side)
+    print(f"{side} side driven: rejection {figures['rejection_db']:.4f} dB, gain {figures['gain_db']:.4f} dB")
+    assert figures["rejection_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(6), abs=1e-3)
+
+
 def test_image_run_must_drive_one_side_alone():
     waves = one_sided_waves(FLO, "upper", {"inband": 0.0, "edge": 0.0, "blocker": 0.0})
     plan = measure.tone_plan(FLO, INBAND, EDGE, BLOCKER)

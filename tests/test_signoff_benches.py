@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from bareareasizer import benches, device_check, equations, devices, predict, sizing, spice
-from conftest import HAND, ROOT, SIZING
+from conftest import CASES, HAND, ROOT, SIZING
 
 CELLS = [ROOT / "cells" / f"{cell}.spice" for cell in ("gm1", "z1_path", "gm1_z1_tile")]
 SWITCHES = [device_check.Device("xdut.xpath1.xswitch", "sg13_lv_nmos", {}),
@@ -69,6 +69,15 @@ def test_every_switch_of_the_tile_is_found(tmp_path):
     print(f"{len(found)} switches on {', '.join(gates)}")
     assert len(found) == 8 * 6
     assert gates == [f"lo{index}" for index in range(1, 9)] + [f"trim{bit}" for bit in range(5)]
+
+
+def test_switches_of_an_extracted_tile_are_found(tmp_path):
+    cells = CASES / "switches_extracted.spice"
+    deck = benches.signoff_deck("noise", header(tmp_path / "header.spice", "tt", {}), cells, {})
+    found = benches.switches(cells.read_text(), deck)
+    gates = sorted(device.nodes["g"] for device in found)
+    print(f"{len(found)} switches on {', '.join(gates)}")
+    assert gates == ["lo8", "xdut.lo1__label0xt0", "xdut.trim2__label13xt1"]
 
 
 def test_missing_conductance_fails():

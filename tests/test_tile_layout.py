@@ -36,6 +36,17 @@ def test_extracted_lo_nets_and_path_capacitors_match(tile):
               + f"; spread {100 * found:.3f} %")
 
 
+def test_own_extraction_lo_nets_and_path_capacitors_match():
+    own = ROOT / "build/extracted_own/gm1_z1_tile.spice"
+    print(f"the LO nets and path capacitors of the own extraction {own}, its fill floating, must match too")
+    if not own.exists():
+        pytest.fail(f"{own} is missing; make extraction builds it")
+    figures = layout_check.check_netlist(own.read_text())
+    for name, (values, found) in figures.items():
+        print(f"{name}: " + ", ".join(f"{path} {value * 1e15:.2f} fF" for path, value in sorted(values.items()))
+              + f"; spread {100 * found:.3f} %")
+
+
 def box_of(gds):
     import klayout.db as db
 

@@ -32,6 +32,10 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `.venv/bin/python -m bareareasizer.benches rf` (or `noise`, or `rf --side lower`) | the command behind each `signoff` bench: reads the `SIGNOFF_*` settings, sets the trim code of the corner, runs the deck and prints its figures |
 | `.venv/bin/python -m bareareasizer.layout_check --gds G --extracted N` | holds the tile's eight LO lines (length from the layout, capacitance from the extracted netlist) and its eight path capacitors to their matching limits |
 | `.venv/bin/python -m bareareasizer.device_check --netlist N --deck D --log L` | holds every device terminal pair that a run printed to the 1.32 V rating |
+| `make extraction` | writes the tile's own extraction, `build/extracted_own/gm1_z1_tile.spice`: the tile with its fill as drawn metal, extracted with `signoff extract` (R and C), every floating node eliminated and couplings under 1 % of both nets' totals moved to ground |
+| `make reduction` | writes the reduced netlist that `signoff run` simulates, `build/extracted_own/gm1_z1_tile.reduced.spice`, and compares its driving points with the full one in ngspice |
+| `make reduction-check` | runs the rf bench on the full and the reduced netlist at four points and holds every figure to its tolerance; run it whenever the layout or the reduction changes |
+| `.venv/bin/python benches/fault_prediction.py` | predicts the gain and rejection of the tile with one path's LO gate cut, at every corner, LO setting and side, on the layout-aware equations |
 | `make mc SAMPLES=N LO=0.5g,2g` | runs N more mismatch samples of the rf bench at tt with `signoff sim`, after printing the time that the ledger's table (`benches/seconds.toml`) expects; it exits non-zero when a row misses |
 | `.venv/bin/python benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run` (or of `compare --save` files, `--schematic` and `--extracted`), projects them on two and eight cores, and writes `benches/seconds.toml` |
 | `.venv/bin/python benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
@@ -57,7 +61,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 
 ## Sign-off
 
-`signoff run signoff/gm1_z1_tile.toml` is the project's sign-off. It runs the kit's DRC, LVS with Magic and Netgen, R and C extraction, and the rf and noise benches at the five locked corners, three LO settings and 30 mismatch samples, and holds every figure to the specification table. The benches are command benches (`python -m bareareasizer.benches`), because each corner and LO setting runs at its own trim code. Until the tile's layout enters the configuration, they run on the schematic netlists. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints last. The corners and the specification table are the locked file `signoff/gm1_z1_tile.limits.toml`, which you must never edit.
+`signoff run signoff/gm1_z1_tile.toml` is the project's sign-off. It runs the kit's DRC, LVS with Magic and Netgen, R and C extraction, and the rf and noise benches at the five locked corners, three LO settings and 30 mismatch samples, and holds every figure to the specification table. The benches are command benches (`python -m bareareasizer.benches`), because each corner and LO setting runs at its own trim code. They run on the project's own extraction of the tile, reduced (`make extraction` and `make reduction`), because Magic's extraction of the signed GDS drops the capacitance to the fill. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test` prints last. The corners and the specification table are the locked file `signoff/gm1_z1_tile.limits.toml`, which you must never edit.
 
 ## Repository
 
@@ -76,4 +80,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. `signoff run` now measures every row on the schematic tile at the five corners, three LO settings and 30 mismatch samples, through the rf and noise benches (design notes, Sign-off on the schematic). There the supply, noise figure and device-rating figures are met, and S11, gain, rejection and the channel row miss at some points, as the equations predict within 0.2 dB and 1.4 MHz. Two sizing faults are planted, and the narrower switch is caught while the doubled R_F, as predicted, is not. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC and LVS. Its layout is not yet in the sign-off configuration, for two reasons. An extracted rf run of the tile takes 4 to 12 minutes on one core, so the sign-off's runs would not fit the CI limit (design notes, Run ledger). Magic also drops the capacitance to the fill, while an extraction without the fill misses what the floating fill adds, so neither the filled nor the unfilled extraction bounds the tile's figures (design notes, Extracted tile). The layout enters the configuration with the project's own extraction of the fill as floating conductors. So no figure is signed off after extraction yet, and `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC with the density rules and in LVS. `signoff run` holds every row on the project's own extraction of the tile, whose fill is drawn as metal and eliminated as floating conductors, reduced for run time and checked against the full netlist (design notes, Extracted tile). After extraction the supply, noise figure, area and the gain and S11 mismatch rows are met, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (design notes, Figures after extraction). Five faults are planted: the narrower switch, the doubled R_F, the halved path capacitor and the open LO gate in LVS are caught, while the open gate moves the gain by less than the equations' 0.05 dB and stays listed. The extracted sign-off takes about 80 minutes of rf runs on two cores, so the whole CI run does not fit 60 minutes there (design notes, Cost of the extracted sign-off). `signoff/pending` lists every row and part that is still open.

@@ -515,7 +515,7 @@ Two faults of the tool also hold the bank back, and both are open. The model err
 
 ## Sign-off on the schematic
 
-While the tile's layout stays out of the configuration, `signoff run` holds each row's item ROW/schematic to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. The item ROW itself fails, because the tile's layout is not in the configuration (section Tile layout), and stays in `signoff/pending`. The figures below come from the `signoff run` of the clean-clone CI at ab5b88a, 50 rf and noise runs, and the CI run at 7b535bb gives the same table. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
+Before the tile's layout entered the configuration, `signoff run` held each row to the schematic netlists of the committed optimum, at the five corners, the three LO settings and 30 mismatch samples at tt and 1 GHz, each corner and LO setting at its code. It now holds every row on the extracted tile (section Figures after extraction), and the schematic figures stay here as the reference that the equations are compared with. The figures below come from the `signoff run` of the clean-clone CI at ab5b88a, 50 rf and noise runs, and the CI run at 7b535bb gives the same table. Each worst figure over the five corners is given beside the schematic equations (`benches/signoff_compare.py`):
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
@@ -572,20 +572,31 @@ The narrower switch (`switch_width_third`) is caught by its one-point rejection 
 
 Both supply ports are labelled on `gm1`'s own straps. The first drawing labelled VSS at the bottom of the channel, so `gm1`'s current ran through about 30 ohm of Metal1 buses and lifted its nmos sources by 62 mV. The extracted tile then drew 4.40 mA against 5.98 mA for its extracted cells, IN sat at 149 uV, and the gain at tt fell by 1.5 dB. `test_drawn_tile_keeps_the_bias_of_its_cells` now holds the supply current of the extracted tile to that of its extracted cells within 1 % and IN under 10 uV, and the planted fault `tile_vss_at_bottom` shows that the test catches this drawing.
 
-Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 um long (3.31 um of Metal1 and the gate wiring inside the cell, 141.09 um of Metal2 and 4.08 um of Metal3). The tile carries its own fill on the filler datatype, clear of drawn shapes by the kit's fill rules: a checkerboard of 4.9 um Activ and GatPoly squares (two Activ to one GatPoly), 4 um squares of Metal1 to Metal4 at a 5.8 um pitch and 8 um TopMetal2 squares at 12 um. No level is filled within 3 um of an LO line, because the fill under a line set its capacitance by where the fill grid fell and spread the eight LO nets by 5.9 %. The lowest row also gets a TopMetal1 stub from its Y plate over its gap, so its LO line runs under OUT like the others. Magic drops the capacitance to this fill (section Extracted tile).
+Every LO line has the same shape, shifted or mirrored, so the eight are 148.48 um long (3.31 um of Metal1 and the gate wiring inside the cell, 141.09 um of Metal2 and 4.08 um of Metal3). The lowest row also gets a TopMetal1 stub from its Y plate over its gap, so its LO line runs under OUT like the others.
 
-| Level | Drawn | Fill | Kit limits |
-|---|---|---|---|
-| Activ | 0.7 % | 36.1 % | 35 to 55 % |
-| GatPoly | 0.2 % | 18.1 % | at least 15 % |
-| Metal1 to Metal4 | 1.1 to 3.7 % | 38.9 to 39.6 % (Metal1, Metal4) | 35 to 60 % |
-| Metal5 | 59.5 % | none | 35 to 60 % |
-| TopMetal1 | 57.5 % | none | 25 to 70 % |
-| TopMetal2 | none | 37.2 % | 25 to 70 % |
+The tile carries its own fill on the filler datatype, clear of drawn shapes by the kit's fill rules: Activ and GatPoly squares of 4.9 um, squares of Metal1 to Metal4 and 8 um TopMetal2 squares at 12 um. Three rules shape it:
+
+- Each path owns its row, the gap below it and its half of the channel, and the fill there is drawn once in the path's own frame and repeated at all eight placements, keeping only the squares that are free at every placement. The rows are 72.26 um apart, which is no multiple of any fill pitch, so one grid over the whole tile put different fill beside each LO line and spread the LO nets' capacitance by 2.77 % on the own extraction (limit 2 %). Band and `gm1` keep the tile-wide grid.
+- No level is filled within 3 um of an LO line.
+- Metal1 to Metal4 stay 1 um clear of IN's Metal5 and of each S plate (`PLATE_FILL_CLEARANCE`), filled there with 5 um squares at 5.42 um pitch and then 2 um squares in what is left, so the floating fill adds little to the nets whose capacitance costs most (section Fill as a design lever).
+
+| Level | Density with fill | Kit limits |
+|---|---|---|
+| Activ | 35.90 % | 35 to 55 % |
+| GatPoly | 18.35 % | at least 15 % |
+| Metal1 | 39.20 % | 35 to 60 % |
+| Metal2 | 40.56 % | 35 to 60 % |
+| Metal3 | 36.51 % | 35 to 60 % |
+| Metal4 | 37.81 % | 35 to 60 % |
+| Metal5 | 59.52 % | 35 to 60 % |
+| TopMetal1 | 57.53 % | 25 to 70 % |
+| TopMetal2 | 36.54 % | 25 to 70 % |
+
+Activ sits 0.90 points over its floor, because the fill beside the paths keeps only squares that are free at all eight placements, and Metal3 1.51 points over its floor, which rules out a plate clearance of 1.5 um.
 
 The tile is clean in the kit's DRC with the density rules and in LVS when `signoff run` is given its layout (`layout = "build/gds/gm1_z1_tile.gds"` in a copy of the configuration). Its box is 308.68 x 376.24 um, 116,138 um2. The floorplan model of the drawn tile (`equations.drawn_tile_box`) gives 116,064 um2 (0.06 %), while the optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, which reads 135,130 um2, 16.35 % large (a listed miss in `tests/test_tile_layout.py`). Moving the row to the drawn floorplan changes the search's path, so it waits for the next `make size`.
 
-The tile's layout is not in `signoff/gm1_z1_tile.toml` (`layout = ""`), so `signoff run` holds every row on the schematic (section Sign-off on the schematic). It stays out for two reasons. Its extracted sign-off does not fit the CI limit (section Run ledger), and no extraction of the project bounds its figures until the fill is extracted as floating conductors (section Extracted tile).
+The tile's layout is in `signoff/gm1_z1_tile.toml` with the density rules, and `signoff run` simulates every row on the project's own extraction of it, reduced (sections Own extraction and Reduced netlist), through `extracted = "build/extracted_own/gm1_z1_tile.reduced.spice"`. `signoff` requires that netlist to match the schematic and to hold at least half of Magic's capacitance. `make test` builds it from source before pytest.
 
 ### Layout checks
 
@@ -594,41 +605,109 @@ The tile's layout is not in `signoff/gm1_z1_tile.toml` (`layout = ""`), so `sign
 | Check | Source | Limit | Committed tile |
 |---|---|---|---|
 | LO wire length, in all and on each level | the layout: each LO label's net traced through Metal1 to Metal4 and their vias, each polygon taken as the rectangle of equal area and perimeter | 1 % | 148.48 um each, 0.000 % |
-| LO net capacitance | every capacitor of the extracted netlist with one end on the net's pieces | 2 % | 20.02 to 20.36 fF, 1.68 % |
+| LO net capacitance | every capacitor of the extracted netlist with one end on the net's pieces | 2 % | 20.08 to 20.26 fF, 0.89 % with `signoff extract`; 20.51 to 20.67 fF, 0.78 % on the own extraction |
 | Path capacitor | each path's cap_cmim plates of the extracted netlist, from their drawn sides and the kit's area and fringe capacitance | 1 % | fixed plate 5.9636 pF and whole bank 8.9793 pF on every path, 0.000 % |
 
-The plate formula gives 5.96358 pF for a 63 um plate, as an ngspice AC run of the same cap_cmim does (`test_plate_formula_against_ngspice`). The LO nets sit closest to their limit. The lowest row's two lines read 20.02 and 20.03 fF, up to 1.7 % below the others even with the TopMetal1 stub, because no row lies below their gap.
+The plate formula gives 5.96358 pF for a 63 um plate, as an ngspice AC run of the same cap_cmim does (`test_plate_formula_against_ngspice`). LO1 to LO6 see identical fill. The lowest row's two lines read lowest, 20.51 and 20.54 fF on the own extraction, because no row lies below their gap and they run along the tile's edge.
 
 ### Extracted tile
 
-`signoff` extracts the whole tile with Magic (R and C): 202 MOS fingers, 1,873 resistors and 2,095 capacitors. Magic's SG13G2 technology keeps the filler datatypes (Metal1 to Metal4 on datatype 22) out of the layer groups that its capacitance rules use. Fill on the filler datatype therefore shields a wire from the substrate, and the wire's capacitance to the fill is dropped. Floating fill can only add capacitance to a net, so the real tile carries more capacitance than either extraction. Test structures extracted with the kit's Magic set-up (kit notes, Fill in Magic's extraction: C mode, 4 um squares at 5.8 um pitch on every level below the wire) give:
+Magic's SG13G2 technology keeps the filler datatypes (Metal1 to Metal4 on datatype 22) out of the layer groups that its capacitance rules use. Fill on the filler datatype therefore shields a wire from the substrate, and the wire's capacitance to the fill is dropped. Floating fill can only add capacitance to a net, so a tile extracted without its fill is optimistic as well. Test structures extracted with the kit's Magic set-up (SG13G2 notes, Fill in Magic's extraction: C mode, 4 um squares at 5.8 um pitch on every level below the wire) give:
 
 | Wire | Fill on the filler datatype (fF) | No fill (fF) | Fill as floating metal (fF) |
 |---|---|---|---|
 | Metal5, 4 x 200 um | 1.09 | 16.94 | 30.68 |
 | Metal2 over Metal1 fill | 18.65 | 28.74 | 37.17 |
 
-The Metal5 wire reads 63.92 fF with the fill grounded. A tile extracted without its fill is therefore optimistic as well, by roughly 1.3 to 2.2 times on a wire's capacitance to ground, and the filled extraction is far more optimistic. On the tile, the filled extraction holds 73 fF on IN, 28 fF on the S node of each path and 446 fF on OUT, against 226, 68 and 629 fF for the same tile extracted without its fill (`signoff extract` of a copy drawn without `add_fill`). Its rf bench at tt and 2 GHz reads 1.7 dB more gain than the extracted cells of the same sizing (10.98 against 9.25 dB, upper side). Neither extraction bounds the tile's figures. The figures below come from the unfilled extraction, which lies nearer the floating case, and they are optimistic. The tile's layout stays out of the sign-off configuration until the project's own extraction with the fill as floating conductors is built.
+Neither `signoff`'s extraction of the signed GDS nor an extraction without fill bounds the tile's figures, so the tile is signed off on the project's own extraction.
 
-The unfilled tile, extracted by `signoff extract` and run on the rf bench by `signoff sim` at the five corners and the three LO settings, each corner at its code (runs in `build/signoff/nofill.CORNER`, fifteen at once on the 8-core machine), gives the worst figure of each row, beside the layout-aware prediction of the optimiser and the optimiser's own extracted cells (runs `size_round1_*`):
+#### Own extraction
 
-| Row | fLO (GHz) | Drawn tile (corner, side) | Prediction | Extracted cells |
-|---|---|---|---|---|
-| supply_current | 0.5, 1, 2 | 8.00 mA (fast_cold) | 8.10 mA | 8.00 mA |
-| s11 | 0.5 | -9.85 dB (fast_cold_wcs, lower) | -9.46 dB | -9.81 dB |
-| s11 | 1 | -11.63 dB (fast_cold_wcs, lower) | -10.50 dB | -11.16 dB |
-| s11 | 2 | -10.72 dB (slow_hot, lower) | -11.42 dB | -12.37 dB |
-| gain | 0.5 | 13.50 dB (slow_hot_bcs, upper) | 13.64 dB | 13.58 dB |
-| gain | 1 | 10.64 dB (slow_hot_bcs, upper) | 10.89 dB | 10.95 dB |
-| gain | 2 | 6.11 dB (slow_hot_bcs, upper) | 6.46 dB | 6.93 dB |
-| rejection | 0.5 | 12.74 dB (slow_hot_bcs, upper) | 13.59 dB | 13.41 dB |
-| rejection | 1 | 11.01 dB (slow_hot_bcs, upper) | 11.81 dB | 11.66 dB |
-| rejection | 2 | 7.45 dB (slow_hot_bcs, lower) | 8.04 dB | 8.50 dB |
-| channel_bandwidth | 0.5 | 16.96 MHz (slow_hot) | 16.15 MHz | 17.64 MHz |
-| channel_bandwidth | 1 | 11.81 MHz (slow_hot) | 11.28 MHz | 14.12 MHz |
-| channel_bandwidth | 2 | 1.38 MHz (fast_cold_wcs) | -0.47 MHz | 4.23 MHz |
+`make extraction` builds it in about a minute:
 
-The 30 mismatch samples of the unfilled tile at tt and 1 GHz (`signoff sim ... --samples 30`, run `build/signoff/nofill.mismatch`) give gain 12.77 dB (sample 23), S11 -13.12 dB (sample 4) and rejection 11.74 dB (sample 9), against 12.82, -13.14 and 11.75 dB without mismatch. On this extraction the gain and S11 mismatch rows hold, and the rejection row misses as it does without mismatch. The largest device voltage is 1.22 V (fast_cold, 0.5 GHz). The tile's own routing, the IN trunk and stubs and the OUT bar and bridges, adds about 49 fF to IN and 40 fF to OUT over the extracted cells, and costs 0.1 to 0.8 dB of gain, 0.7 to 1.1 dB of rejection and up to 2.9 MHz of band against them. Against the prediction, gain and rejection read 0.14 to 0.35 dB and 0.59 to 0.85 dB low, inside the tolerances of 0.5 and 1 dB, and S11 reads 1.13 dB better at 1 GHz, outside its 1 dB on the safe side. The routing terms are not yet in the parasitic table, because moving the fit moves the optimiser's path, which waits for the next `make size` with the drawn floorplan.
+1. The tile script also writes `build/gds/gm1_z1_tile.metal_fill.gds` (`-rd metal_fill=PATH`), with the GatPoly, Metal1 to Metal4 and TopMetal2 fill on each level's drawing datatype. The Activ fill stays on the filler datatype, because on the drawing datatype it would be an n+ island whose junction to the substrate (about 20 fF a square) outweighs its coupling to the wires, so it behaves as substrate, as Magic already treats it. The signed GDS is unchanged (its XOR against a build without the option is empty).
+2. `signoff extract` extracts that copy with R and C (33 s). Its LVS match passes, because the fill nets carry no device, and the fill comes out as nets of their own, each tied to ground by 1e15 ohm.
+3. `bareareasizer.fill_extraction` removes every floating node (no device terminal, no port, no resistor below 1e12 ohm) exactly, by the Schur complement of the capacitance matrix, which leaves the coupling that the fill adds between the real nets and to the substrate (1.6 s for 11,836 nodes).
+4. Couplings under 1 % of both their nets' totals are moved to ground on both nets, so every net keeps its total. At 1 % a net keeps at most a hundred partners, and a partner that swings as far as the net itself moves its charge by under 1 %, half the 2 % to which the layout checks match the LO nets.
+5. The driving-point capacitances of IN, OUT and S of path 1 are checked against an ngspice AC run of the uneliminated capacitor network at 1 GHz, with 1e12 ohm from every floating node to ground (limit 1 %).
+
+On the committed tile the extraction holds 464 devices, 1,874 resistors, 160,922 capacitors and 12,636 nodes. The exact elimination leaves 17,571 couplings on 800 nodes, and the dropping keeps 3,752 of them. 1,799 net pairs are moved to ground, the largest IN to TRIM3 at 1.91 fF (0.70 % of IN, 0.63 % of TRIM3), and the ngspice check reads IN, OUT and S of path 1 within 0.0000 %. The three extractions of the committed tile, each with its floating nodes eliminated, give each net's total capacitance:
+
+| Net | Fill on the filler datatype (fF) | No fill (fF) | Fill as floating metal, own extraction (fF) |
+|---|---|---|---|
+| IN | 205.02 | 225.71 | 272.33 |
+| OUT | 443.42 | 629.15 | 725.90 |
+| S of paths 1 and 2 | 62.19 | 68.28 | 73.86 to 73.87 |
+| S of paths 3 to 8 | 62.76 to 62.80 | 68.96 to 68.99 | 74.95 to 74.96 |
+| LO1 to LO6 | 20.24 to 20.26 | 20.33 to 20.36 | 20.64 to 20.67 |
+| LO7 and LO8 | 20.08 to 20.10 | 20.17 to 20.20 | 20.51 to 20.54 |
+
+#### Reduced netlist
+
+An rf run of the own extraction costs 154 to 472 s on one core (below), and most of it is device evaluation. `make reduction` writes `build/extracted_own/gm1_z1_tile.reduced.spice` with `bareareasizer.reduction`:
+
+- A strap resistor, one that joins only the same terminal of fingers of one device (same model, w, l and gate net), is shorted where it is below 70 % of that device's on-resistance (530 ohm um, the fast_cold switch of the device characterisation), and the fingers that then share all four nodes merge into one card with `m`. Every trim bit merges (144 fingers into 40 cards), while no finger of `gm1` does (its straps are 2.2 to 50 times its on-resistance) and the 16 switch fingers keep their own cards, because their bulk pieces are shared between paths. The trim switches are static, so their strap resistance only adds to an on bit's resistance.
+- MIM plates keep their wiring. Shorting the straps of the trim bank's plates (under 1 % of their reactance at 2 GHz, which merged the 255 MIM cards into 50) moved the band at fast_cold, 0.5 GHz and code 13 by -0.75 MHz of half-width and +0.80 dB of rejection against the full netlist, while the MOS straps alone moved it by 0.04 MHz and 0.04 dB and the quick nodes alone by 0.02 MHz and 0.02 dB (one rf run each, `build/diag`). The rule is kept in `bareareasizer.reduction` behind `MIM_STRAPS` and is off.
+- A wiring node without device terminal or port whose time constant is under 1 % of the 2 GHz LO period (5 ps) is removed the TICER way, with its capacitance shared among its resistive neighbours, but only where that adds no element. Eliminating every such node filled the matrix in and doubled the factor time of a run.
+- The reduction refuses to write a netlist that changes any net's total capacitance, and compares the driving-point impedance of IN, OUT and S of path 1 with the full netlist in ngspice at tt with LO1 on and code 13 (0.022, 0.006 and 0.017 %, limit 1 %).
+
+| Netlist | Devices | MOS cards | Resistors | Capacitors | Nodes |
+|---|---|---|---|---|---|
+| own extraction | 464 | 202 | 1,874 | 3,752 | 800 |
+| reduced | 360 | 98 | 1,584 | 3,752 | 680 |
+
+Merged cards keep their mismatch draws in common: the kit scales the MOS threshold and mobility spread with the whole area of the card, but its width and length offsets are drawn once a card, so the merged trim fingers vary more in the mismatch samples than the drawn ones would. The mismatch rows are pessimistic in that respect.
+
+`make reduction-check` (`benches/reduction_check.py`) runs the rf bench on both netlists at tt at 1 and 2 GHz, slow_hot at 0.5 GHz and fast_cold at 0.5 GHz with code 13, and holds gain, S11 and rejection within 0.1 dB on each side, the fitted centre and half-width within 0.1 MHz and the supply within 0.5 %. Run it whenever the layout or the reduction changes. Differences are reduced minus full. Its first run, on the tile with its fill on one grid and with the MIM straps shorted too (run `build/reduction/check1.log`, four at once on the 8-core machine beside other work), held every figure:
+
+| Point (code) | Gain lower / upper (dB) | S11 lower / upper (dB) | Rejection lower / upper (dB) | Centre (MHz) | Half-width (MHz) | Supply |
+|---|---|---|---|---|---|---|
+| tt, 2 GHz (0) | +0.0018 / +0.0016 | +0.0001 / +0.0033 | +0.0012 / +0.0014 | +0.0053 | -0.0031 | 0.0000 % |
+| tt, 1 GHz (0) | +0.0014 / +0.0013 | -0.0038 / +0.0084 | +0.0004 / +0.0008 | +0.0020 | -0.0007 | 0.0000 % |
+| slow_hot, 0.5 GHz (0) | +0.0007 / +0.0007 | -0.0016 / +0.0038 | +0.0002 / +0.0005 | +0.0005 | -0.0004 | 0.0000 % |
+| fast_cold, 0.5 GHz (13) | +0.0006 / +0.0007 | -0.0012 / +0.0019 | +0.0005 / +0.0008 | +0.0002 | -0.0001 | 0.0000 % |
+
+The run on the committed tile, with its fill drawn around the paths and the MIM straps kept (`make reduction-check`, log `reduction_check`, four at once on the 8-core machine beside other work), held all 36 figures. At tt and slow_hot with code 0 every difference is under 0.00005, and at fast_cold with code 13:
+
+| Figure | Lower side | Upper side |
+|---|---|---|
+| Gain (dB) | -0.0038 | -0.0050 |
+| S11 (dB) | -0.0189 | -0.0226 |
+| Rejection (dB) | +0.0422 | +0.0155 |
+
+The centre moved by +0.0164 MHz, the half-width by -0.0424 MHz and the supply by -0.0006 %. The same run took 197, 356 and 592 s for the full netlist at slow_hot and 0.5 GHz, tt and 1 GHz and tt and 2 GHz, against 131, 215 and 370 s for the reduced one. With the MIM straps shorted as well, the earlier reduction (151 devices) held every figure on the tile with its fill on one grid, and missed six at fast_cold with code 13 once the fill was redrawn: S11 by -0.35 and -0.43 dB, rejection by +0.80 and +0.28 dB, the centre by +0.28 MHz and the half-width by -0.75 MHz.
+
+#### Fill as a design lever
+
+IN and the S plates sit on Metal5 over stacked Metal1 to Metal4 fill. With the fill drawn as one tile-wide grid the own extraction put 389.69 fF on IN and 110.56 to 115.22 fF on each S, against 225.71 and 68.3 to 69.0 fF without fill. The fill is now kept 1 um clear of IN's Metal5 and of each S plate on Metal1 to Metal4, within the density limits above. OUT keeps its fill: clearing TopMetal2 over it took 30 fF off but left TopMetal2 at 15.6 %, under its 25 % floor, and clearing Metal1 to Metal4 under it took 12 fF off and left Metal3 at 31.2 %. The rf bench at tt and 2 GHz, code 0, on the own extraction of each (unreduced, one run on one core each, `build/fill_study`):
+
+| Figure | Fill as one grid | Fill repeated per path | Fill repeated per path and clear of IN and S (drawn) |
+|---|---|---|---|
+| IN / S / OUT (fF) | 389.69 / 110.56 to 115.22 / 724.56 | 394.06 / 108.31 to 109.33 / 719.96 | 272.33 / 73.86 to 74.96 / 725.90 |
+| LO spread, own extraction | 2.77 % | 0.65 % | 0.78 % |
+| Gain, upper / lower (dB) | 6.93 / 7.51 | 7.06 / 7.64 | 7.76 / 8.39 |
+| S11, upper / lower (dB) | -11.64 / -12.01 | -11.70 / -12.23 | -13.39 / -14.73 |
+| Rejection, lower / upper (dB) | 7.47 / 8.64 | 7.54 / 8.68 | 8.17 / 8.99 |
+| Signed bandwidth (MHz) | -1.04 | -1.02 | +1.41 |
+| Centre from fLO / half-width (MHz) | -22.03 / 21.51 | -21.90 / 21.39 | -20.14 / 20.84 |
+
+The clearance gains 0.7 dB of gain, 0.6 dB of rejection and 2.4 MHz of band at this point, so it is drawn. The trim bank's plate nodes still sit over Metal4 fill (the plate node of bit 4 couples about 97 fF to it), and clearing them would cost Metal4 density.
+
+#### Figures after extraction
+
+`signoff run` simulates every row on the reduced own extraction at the five corners, each corner at its code, and the 30 mismatch samples at tt and 1 GHz on the same netlist. Its first run with the tile's layout in the configuration (run folder `build/signoff/gm1_z1_tile` on the 8-core machine, 45 rf runs eight at once) gives the worst figure of each row at each LO setting, with corner, side and code:
+
+| Row | 0.5 GHz | 1 GHz | 2 GHz |
+|---|---|---|---|
+| supply_current (mA) | 8.00 (fast_cold_wcs, code 0) | 8.00 (fast_cold, code 2) | 8.00 (fast_cold, code 0) |
+| s11 (dB) | -9.79 (fast_cold_wcs, lower, code 0) | -11.38 (slow_hot, lower, code 0) | -9.56 (slow_hot, lower, code 0) |
+| gain (dB) | 13.14 (slow_hot_bcs, upper, code 7) | 10.03 (slow_hot_bcs, upper, code 0) | 5.32 (slow_hot_bcs, upper, code 0) |
+| rejection (dB) | 12.61 (slow_hot_bcs, upper, code 7) | 10.80 (slow_hot_bcs, upper, code 0) | 6.85 (slow_hot_bcs, lower, code 0) |
+| channel_bandwidth (MHz) | 16.46 (fast_cold, code 13) | 10.95 (slow_hot, code 0) | -0.50 (fast_cold_wcs, code 0) |
+
+The noise figure of the resistor-only tile is 1.73 to 3.46 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.019 uS (`signoff sim ... noise`). The 30 mismatch samples give gain 12.22 dB (sample 14), S11 -13.33 dB (sample 14) and rejection 11.54 dB (sample 20). The largest device voltage is 1.226 V (fast_cold, 0.5 GHz). The tile's box is 116,138 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (section Centre shift).
+
+At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. The one-sided runs of the other corners and of the mismatch samples have not been repeated on the extracted tile.
 
 ## Device characterisation
 
@@ -768,21 +847,34 @@ KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schema
 
 ### Clean-clone CI
 
-Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout.
+Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks.
 
-| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 |
-|---|---|---|---|---|---|---|
-| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none |
-| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s |
-| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses |
-| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded |
-| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s |
-| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s |
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b |
+|---|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s |
 
 In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
 
 ### Cost of the extracted sign-off
 
-One `signoff run` holds 45 rf runs and 5 noise runs, and the faults check two more rf runs. On the schematic they take 13.6 minutes on two cores and 3.5 minutes on eight (longest first onto the least loaded core), so the whole CI run stays at about 27 minutes against the 60-minute CI limit. Once the tile's layout enters the configuration, every run is of the extracted tile. At the seconds of the extracted tile above, the same 50 runs would take 173 minutes on two cores and 44 minutes on eight (`benches/seconds.py --extracted-run`), before the two fault runs. That does not fit the limit, so the run cost must fall about fivefold before the tile's layout can enter the configuration. The layout also waits for the project's own extraction with the fill as floating conductors (section Extracted tile).
+One `signoff run` holds 45 rf runs and 5 noise runs on the reduced own extraction, and the faults check adds the builds of five copies and four one-point rf runs. One rf run at tt on one core:
 
-The extracted tile has 202 MOS fingers, 144 of them in the trim switches (18 a path). A trim switch is driven by a static input, so its gate resistance does not matter, and one finger for each bit (5 a path) would take 104 fingers out of every run. That needs a new `make size`, because the finger count enters the model and the layout. The other levers are the 42 fingers of `gm1` and its 923 wiring resistors. The table of the specification is never cut.
+| Netlist | 0.5 GHz (s) | 1 GHz (s) | 2 GHz (s) | Runs at once, load |
+|---|---|---|---|---|
+| own extraction, full | 196.6 (slow_hot) | 355.8 | 591.9 | `make reduction-check`, four at once beside other work |
+| reduced, MIM straps kept (committed) | 130.9 (slow_hot) | 215.4 | 369.7 | the same run |
+| reduced with the MIM straps shorted, 151 devices | 78.8 | 139.3 | 242.5 | three at once, load about 5 |
+| the same, medians of a `signoff run` with the layout | 102.0 (5 runs) | 150.2 (35 runs) | 245.7 (5 runs) | eight at once on eight cores |
+
+Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the `signoff run` above the 45 rf runs held about 7,000 ngspice seconds, 58 minutes on two cores and 15 minutes on eight, and the committed netlist takes about 1.4 times as long, before the fault runs, pytest, DRC with density (111 s), the builds and the extraction. So the extracted sign-off does not fit the 60-minute CI limit on two cores, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 3. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
+
+- the 42 fingers of `gm1`, drawn as fewer and wider fingers, which needs a new `make size` because finger width moves the bias (SG13G2 notes, Finger width and current density);
+- the settling time of the rf bench, 100 ns before the 200 ns window, after a convergence run on the extracted tile;
+- the coupling capacitors of the fill, which double the factor time of a run, by a coarser dropping rule held by `make reduction-check`.
+
+The table of the specification and the sample count are never cut.
