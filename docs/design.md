@@ -656,6 +656,8 @@ An rf run of the own extraction costs 154 to 472 s on one core (below), and most
 | own extraction | 464 | 202 | 1,874 | 3,752 | 800 |
 | reduced | 360 | 98 | 1,584 | 3,752 | 680 |
 
+`signoff extract` splits a net into pieces differently from run to run while every net's total stays the same, so the reduced netlist differs slightly between builds. The clean-clone CI of cb94fdf extracted 1,886 resistors where the build above had 1,874, and its reduction kept 368 devices, bit 3 of the bank merging into 16 cards instead of 8. Its driving points still agreed with the full netlist within 0.002 %.
+
 Merged cards keep their mismatch draws in common: the kit scales the MOS threshold and mobility spread with the whole area of the card, but its width and length offsets are drawn once a card, so the merged trim fingers vary more in the mismatch samples than the drawn ones would. The mismatch rows are pessimistic in that respect.
 
 `make reduction-check` (`benches/reduction_check.py`) runs the rf bench on both netlists at tt at 1 and 2 GHz, slow_hot at 0.5 GHz and fast_cold at 0.5 GHz with code 13, and holds gain, S11 and rejection within 0.1 dB on each side, the fitted centre and half-width within 0.1 MHz and the supply within 0.5 %. Run it whenever the layout or the reduction changes. Differences are reduced minus full. Its first run, on the tile with its fill on one grid and with the MIM straps shorted too (run `build/reduction/check1.log`, four at once on the 8-core machine beside other work), held every figure:
@@ -695,7 +697,7 @@ The clearance gains 0.7 dB of gain, 0.6 dB of rejection and 2.4 MHz of band at t
 
 #### Figures after extraction
 
-`signoff run` simulates every row on the reduced own extraction at the five corners, each corner at its code, and the 30 mismatch samples at tt and 1 GHz on the same netlist. Its first run with the tile's layout in the configuration (run folder `build/signoff/gm1_z1_tile` on the 8-core machine, 45 rf runs eight at once) gives the worst figure of each row at each LO setting, with corner, side and code:
+`signoff run` simulates every row on the reduced own extraction at the five corners, each corner at its code, and the 30 mismatch samples at tt and 1 GHz on the same netlist. The `signoff run` of the clean-clone CI of cb94fdf (eight cores, 45 rf runs eight at once) gives the worst figure of each row at each LO setting, with corner, side and code:
 
 | Row | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|
@@ -703,9 +705,9 @@ The clearance gains 0.7 dB of gain, 0.6 dB of rejection and 2.4 MHz of band at t
 | s11 (dB) | -9.79 (fast_cold_wcs, lower, code 0) | -11.38 (slow_hot, lower, code 0) | -9.56 (slow_hot, lower, code 0) |
 | gain (dB) | 13.14 (slow_hot_bcs, upper, code 7) | 10.03 (slow_hot_bcs, upper, code 0) | 5.32 (slow_hot_bcs, upper, code 0) |
 | rejection (dB) | 12.61 (slow_hot_bcs, upper, code 7) | 10.80 (slow_hot_bcs, upper, code 0) | 6.85 (slow_hot_bcs, lower, code 0) |
-| channel_bandwidth (MHz) | 16.46 (fast_cold, code 13) | 10.95 (slow_hot, code 0) | -0.50 (fast_cold_wcs, code 0) |
+| channel_bandwidth (MHz) | 16.59 (slow_hot, code 0) | 10.95 (slow_hot, code 0) | -0.51 (fast_cold_wcs, code 0) |
 
-The noise figure of the resistor-only tile is 1.73 to 3.46 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.019 uS (`signoff sim ... noise`). The 30 mismatch samples give gain 12.22 dB (sample 14), S11 -13.33 dB (sample 14) and rejection 11.54 dB (sample 20). The largest device voltage is 1.226 V (fast_cold, 0.5 GHz). The tile's box is 116,138 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (section Centre shift).
+The noise figure of the resistor-only tile is 1.73 to 3.46 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.019 uS. The 30 mismatch samples give gain 12.24 dB (sample 6), S11 -13.34 dB (sample 23) and rejection 11.54 dB (sample 21). The largest device voltage is 1.223 V (fast_cold, 0.5 GHz). The tile's box is 116,138 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (section Centre shift).
 
 At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. The one-sided runs of the other corners and of the mismatch samples have not been repeated on the extracted tile.
 
@@ -847,16 +849,16 @@ KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schema
 
 ### Clean-clone CI
 
-Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks.
+Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks. From cb94fdf on, `signoff run` holds every row on the reduced own extraction of the drawn tile, and the CI run of cb94fdf was not pinned, so it is no measure of the two-core budget (section Cost of the extracted sign-off).
 
-| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b |
-|---|---|---|---|---|---|---|---|
-| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores |
-| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s |
-| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses |
-| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s |
-| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s |
-| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s |
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf |
+|---|---|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults |
 
 In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
 
@@ -870,8 +872,9 @@ One `signoff run` holds 45 rf runs and 5 noise runs on the reduced own extractio
 | reduced, MIM straps kept (committed) | 130.9 (slow_hot) | 215.4 | 369.7 | the same run |
 | reduced with the MIM straps shorted, 151 devices | 78.8 | 139.3 | 242.5 | three at once, load about 5 |
 | the same, medians of a `signoff run` with the layout | 102.0 (5 runs) | 150.2 (35 runs) | 245.7 (5 runs) | eight at once on eight cores |
+| reduced, MIM straps kept, medians of the clean-clone CI of cb94fdf | 186.1 (5 runs) | 314.6 (35 runs) | 514.6 (5 runs) | eight at once on eight cores |
 
-Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the `signoff run` above the 45 rf runs held about 7,000 ngspice seconds, 58 minutes on two cores and 15 minutes on eight, and the committed netlist takes about 1.4 times as long, before the fault runs, pytest, DRC with density (111 s), the builds and the extraction. So the extracted sign-off does not fit the 60-minute CI limit on two cores, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 3. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
+Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the clean-clone CI of cb94fdf the 45 rf runs hold about 14,400 ngspice seconds, 30 minutes on eight cores. Runs eight at once on this machine take about 1.4 times as long as four at once, so on two cores the same runs would take about 10,000 s, 84 minutes, before the fault runs, pytest, DRC with density (111 to 199 s), the builds and the extraction. So the extracted sign-off does not fit the 60-minute CI limit on two cores, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 3. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
 
 - the 42 fingers of `gm1`, drawn as fewer and wider fingers, which needs a new `make size` because finger width moves the bias (SG13G2 notes, Finger width and current density);
 - the settling time of the rf bench, 100 ns before the 200 ns window, after a convergence run on the extracted tile;

@@ -49,13 +49,13 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 ## Planted faults
 
-Each fault is predicted with the equations at the committed optimum before its entry is added, and its row is a one-point row of the project at the point where the equations put the largest change, with the locked row's limit. A row that misses without its fault can catch nothing, so where the row's worse side misses everywhere after extraction, the point is read on one side of a one-sided run (`rf_lower`), at the point that meets the row where the change is largest. The simulated figures come from `signoff run` on the reduced own extraction (design notes, Figures after extraction), and a faulted figure from the fault's own run in `build/signoff/gm1_z1_tile/faults`.
+Each fault is predicted with the equations at the committed optimum before its entry is added, and its row is a one-point row of the project at the point where the equations put the largest change, with the locked row's limit. A row that misses without its fault can catch nothing, so where the row's worse side misses everywhere after extraction, the point is read on one side of a one-sided run (`rf_lower`), at the point that meets the row where the change is largest. The simulated figures come from the `signoff run` of the clean-clone CI of cb94fdf on the reduced own extraction (design notes, Figures after extraction), each faulted figure from that run's fault folder, the clean figure of rejection_switch_fault from `signoff sim ... rf_lower` at slow_hot and 0.5 GHz, and the faulted figure of gain_gate_fault from `signoff sim ... rf_lower` on a copy with its patch.
 
 | Fault | Patch | Row and point | Predicted, clean to faulted | Simulated, clean to faulted | Caught |
 |---|---|---|---|---|---|
-| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 15.83 to 9.69 dB (layout-aware) | 15.54 dB clean (`signoff sim ... rf_lower`) | by the next `signoff run`; on the schematic the worse side went from 15.24 to 9.10 dB |
+| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 15.83 to 9.69 dB (layout-aware) | 15.54 to 8.88 dB | yes |
 | feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.03 to 4.06 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.76 dB (schematic) | -11.04 to -7.40 dB | yes |
-| path_capacitor_halved | `tests/faults/path_capacitor_halved.patch` (path 1's fixed MIM cut to its lower half, layout only) | lvs | lvs reports path 1's cap_cmim at half the schematic's area | a copy with the patch: `xpath1/xcapacitor_0 is cap_cmim area=3969 in the schematic and area=1984.5 in the layout` | by the next `signoff run` |
+| path_capacitor_halved | `tests/faults/path_capacitor_halved.patch` (path 1's fixed MIM cut to its lower half, layout only) | lvs | lvs reports path 1's cap_cmim at half the schematic's area | `xpath1/xcapacitor_0 is cap_cmim area=3969 in the schematic and area=1984.5 in the layout` | yes |
 | path_gate_open_lvs | `tests/faults/path_gate_open_lvs.patch` (no Via2 between path 1's LO stub and riser) | lvs | lvs reports LO1 without one gate | `port LO1 lacks 1 sg13_lv_nmos gate` | yes |
 | path_gate_open_gain | `tests/faults/path_gate_open_gain.patch` (the same cut, in the schematic generator too, so both views match) | gain_gate_fault, lower side of `rf_lower`, slow_hot, 1 GHz, at least 12 dB | 12.46 to 12.41 dB (layout-aware, `benches/fault_prediction.py`) | 11.47 to 11.43 dB | no, listed in `signoff/pending` |
 
