@@ -347,7 +347,7 @@ def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start,
     other = next(name for name in SIDES if name != side)
     time = waves["time"]
 
-    figures = {}
+    figures, emf, direct = {}, {}, {}
     for name in ("inband", "edge", "blocker"):
         driven, mirrored = plan[side, name], plan[other, name]
         emf_driven = abs(phasor(time, waves[source], driven, start, stop, f"{source} at {driven:.9g} Hz"))
@@ -357,25 +357,21 @@ def image_figures(waves, flo, offset_inband, offset_edge, offset_blocker, start,
         if not emf_driven > 0 or emf_mirrored > IMAGE_SOURCE_LIMIT * emf_driven:
             raise MeasureError(f"the EMF must hold the {side} {name} tone alone: {emf_driven:.3g} V at "
                                f"{driven / 1e6:.6g} MHz, {emf_mirrored:.3g} V at {mirrored / 1e6:.6g} MHz")
-        direct = abs(phasor(time, waves[out], driven, start, stop, f"{out} at {driven:.9g} Hz"))
+        direct[name] = abs(phasor(time, waves[out], driven, start, stop, f"{out} at {driven:.9g} Hz"))
         image = abs(phasor(time, waves[out], mirrored, start, stop, f"{out} at {mirrored:.9g} Hz"))
-        if not direct > 0:
+        if not direct[name] > 0:
             raise MeasureError(f"{out} holds no {side} {name} tone at {driven / 1e6:.6g} MHz")
-        figures[f"image_{name}"] = image / direct
+        emf[name] = emf_driven
+        figures[f"image_{name}"] = image / direct[name]
     figures["image_max"] = max(figures.values())
 
     # Gain of the driven in-band tone
     tone = plan[side, "inband"]
     voltage = abs(phasor(time, waves[port], tone, start, stop, f"{port} at {tone:.9g} Hz"))
-    output = abs(phasor(time, waves[out], tone, start, stop, f"{out} at {tone:.9g} Hz"))
-    figures["gain_db"] = decibels(output, voltage, f"gain_db of the {side} side")
+    figures["gain_db"] = decibels(direct["inband"], voltage, f"gain_db of the {side} side")
 
     # Rejection of the driven side, source EMF to OUT at the in-band tone over the same at the blocker
-    blocker = plan[side, "blocker"]
-    emf_tone = abs(phasor(time, waves[source], tone, start, stop, f"{source} at {tone:.9g} Hz"))
-    emf_blocker = abs(phasor(time, waves[source], blocker, start, stop, f"{source} at {blocker:.9g} Hz"))
-    output_blocker = abs(phasor(time, waves[out], blocker, start, stop, f"{out} at {blocker:.9g} Hz"))
-    figures["rejection_db"] = decibels(output * emf_blocker, emf_tone * output_blocker,
+    figures["rejection_db"] = decibels(direct["inband"] * emf["blocker"], emf["inband"] * direct["blocker"],
                                        f"rejection_db of the {side} side")
     return figures
 
