@@ -46,23 +46,24 @@ netlist: setup
 
 layout: $(GDS)
 
-# The kit's PCell library writes and removes its modules in TMPDIR whenever KLayout starts, so two
-# runs that share one folder can lose a file to each other; every run gets a folder of its own.
+# Run layout/CELL.py with the given outputs. The kit's PCell library writes and removes its modules in
+# TMPDIR whenever KLayout starts, so two runs that share one folder can lose a file to each other; every
+# run gets a folder of its own.
+define klayout_run
+@mkdir -p build/gds build/tmp
+scratch=$$(mktemp -d "$(CURDIR)/build/tmp/klayout-$(1).XXXXXX") && \
+status=0 && TMPDIR="$$scratch" klayout -zz -r layout/$(1).py -rd sizing=$(SIZING) $(2) || status=$$?; \
+rm -rf "$$scratch"; exit $$status
+endef
+
 build/gds/%.gds: layout/%.py layout/geometry.py bareareasizer/sizing.py $(SIZING)
-	@mkdir -p build/gds build/tmp
-	scratch=$$(mktemp -d "$(CURDIR)/build/tmp/klayout-$*.XXXXXX") && \
-	status=0 && TMPDIR="$$scratch" klayout -zz -r layout/$*.py -rd sizing=$(SIZING) -rd out=$@ || status=$$?; \
-	rm -rf "$$scratch"; exit $$status
+	$(call klayout_run,$*,-rd out=$@)
 
 # The tile places the two drawn cells, and its script also writes the copy with its fill as drawn metal
 TILE_METAL_FILL := build/gds/gm1_z1_tile.metal_fill.gds
 build/gds/gm1_z1_tile.gds $(TILE_METAL_FILL) &: layout/gm1_z1_tile.py layout/geometry.py bareareasizer/sizing.py \
 		$(SIZING) build/gds/gm1.gds build/gds/z1_path.gds
-	@mkdir -p build/gds build/tmp
-	scratch=$$(mktemp -d "$(CURDIR)/build/tmp/klayout-gm1_z1_tile.XXXXXX") && \
-	status=0 && TMPDIR="$$scratch" klayout -zz -r layout/gm1_z1_tile.py -rd sizing=$(SIZING) \
-		-rd out=build/gds/gm1_z1_tile.gds -rd metal_fill=$(TILE_METAL_FILL) || status=$$?; \
-	rm -rf "$$scratch"; exit $$status
+	$(call klayout_run,gm1_z1_tile,-rd out=build/gds/gm1_z1_tile.gds -rd metal_fill=$(TILE_METAL_FILL))
 
 # The tile's own extraction, its fill as floating metal eliminated
 OWN_EXTRACTION := build/extracted_own/gm1_z1_tile.spice
