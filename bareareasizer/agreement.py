@@ -7,6 +7,7 @@ import math
 TOLERANCES = {
     "bandwidth": ("relative", 0.10),
     "centre": ("scaled", 0.10),
+    "coupling_shift": ("relative", 0.10),
     "z1": ("relative", 0.05),
     "switch_on_resistance": ("relative", 0.05),
     "rejection": ("decibels", 1.0),

@@ -60,26 +60,45 @@ def harmonic_sum(z_port, flo, offset, r_on, paths=PATHS, harmonics=HARMONICS):
     return np.sum(weights / (z + r_on), axis=-1)
 
 
-def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
+def coupling_admittance(coupling, offset, paths=PATHS):
+    """Baseband admittance that cross-coupled transconductors add to each path at offset from fLO.
+
+    Path k's node S takes the current gx (V(S[k + N/4]) - V(S[k - N/4])), the paths numbered by LO
+    phase. A tone near fLO leaves path k at V e^(j 2 pi k / N), so the paths a quarter period apart
+    hold V turned by +90 and -90 degrees and the current into S[k] is 2j gx V(S[k]), an admittance
+    of -2j gx. coupling is gx (S), or an object whose admittance(offset) gives that of a realised cell.
+    """
+    offset = np.asarray(offset, dtype=float)
+    if coupling is None:
+        return np.zeros_like(offset, dtype=complex)
+    if paths % 4:
+        raise EquationError(f"{paths} paths have no pair a quarter period apart to couple")
+    if hasattr(coupling, "admittance"):
+        return np.asarray(coupling.admittance(offset), dtype=complex)
+    return np.full_like(offset, -2j * float(coupling), dtype=complex)
+
+
+def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HARMONICS, coupling=None):
     """Impedance that a balanced N-path filter presents at fLO + offset across a port of impedance z_port.
 
     Each path is a switch of r_on and a capacitor c_path that holds its baseband voltage. The
     harmonics that the staircase of capacitor voltages drives into the port load the filter, so
     the result depends on z_port at every harmonic, not only at the tone. offset may be an array.
+    coupling adds the baseband admittance of coupling_admittance to every path.
     """
     offset = np.asarray(offset, dtype=float)
     omega = 2 * math.pi * offset
     z_tone = z_port(flo + offset)
     y_tone = 1.0 / (z_tone + r_on)
     folded = harmonic_sum(z_port, flo, offset, r_on, paths, harmonics)
-    denominator = 1j * omega * paths * c_path + folded
+    denominator = 1j * omega * paths * c_path + paths * coupling_admittance(coupling, offset, paths) + folded
     current = y_tone * (1 - conversion_weight(1, paths) * y_tone / denominator)
     return 1.0 / current - z_tone
 
 
-def centre_offset(z_port, flo, r_on, c_path, paths=PATHS, harmonics=HARMONICS):
-    """Approximate shift (Hz) of the filter centre from fLO, set by the reactance across the port."""
-    folded = harmonic_sum(z_port, flo, 0.0, r_on, paths, harmonics)
+def centre_offset(z_port, flo, r_on, c_path, paths=PATHS, harmonics=HARMONICS, coupling=None):
+    """Approximate shift (Hz) of the filter centre from fLO, set by the reactance across the port and the coupling."""
+    folded = harmonic_sum(z_port, flo, 0.0, r_on, paths, harmonics) + paths * coupling_admittance(coupling, 0.0, paths)
     return -float(folded.imag) / (2 * math.pi * paths * c_path)
 
 
@@ -140,6 +159,7 @@ class Stage:
     auxiliary: object = None
     trim: tuple = ()
     code: int = None
+    coupling: object = None
 
 
 def _at(table, key, volts, axis="vgs"):
@@ -300,7 +320,7 @@ def path_capacitance(stage):
 def filter_impedance(stage, frequency, flo, r_source=R_SOURCE):
     """Impedance of the stage's N-path filter across its port at frequency (may be an array)."""
     return npath_impedance(lambda f: port_impedance(stage, f, r_source), flo, np.asarray(frequency) - flo,
-                           stage.r_on, path_capacitance(stage), stage.paths)
+                           stage.r_on, path_capacitance(stage), stage.paths, coupling=stage.coupling)
 
 
 def response(stage, frequency, flo=None, r_source=R_SOURCE):
@@ -561,8 +581,6 @@ ISLAND_GAP_UM = 3.6             # Metal5 gap between the gm1 plates
 METAL5_MAX_DENSITY = 0.60       # Mn.k
 TOPMETAL1_MAX_DENSITY = 0.70    # TM1.d
 MIM_MAX_AREA_UM2 = 174800.0     # MIM.gR
-ROUTING_UM = 10.0               # channel between path cells for IN and the LO lines
-RING_UM = 5.0                   # margin around the tile for VDD, VSS and fill
 
 # Switch column of z1_path beside its plate: left margin, diffusion pitch without the gate, gap to the plate
 SWITCH_MARGIN_UM = 2.0
@@ -612,19 +630,13 @@ def bank_box(sizing):
 
 
 def tile_box(sizing):
-    """Tile bounding box (um2) from the floorplan: eight paths on a 3 x 3 ring, gm1 along one side.
+    """Tile bounding box (um2) for the optimiser's tile_area and density rows.
 
-    The box is then grown until Metal5 and TopMetal1 stay under their global maximum densities,
-    because every MIM plate carries both metals.
+    The floorplan is the drawn tile of drawn_tile_box. The box is then grown until Metal5 and
+    TopMetal1 stay under their global maximum densities, because every MIM plate carries both metals.
     """
-    boxes = cell_boxes(sizing)
-    path_w, path_h = boxes["z1_path"]
-    gm1_w, gm1_h = boxes["gm1"]
-    ring_w = 3 * path_w + 2 * ROUTING_UM
-    ring_h = 3 * path_h + 2 * ROUTING_UM
-    width = max(ring_w, gm1_w) + 2 * RING_UM
-    height = ring_h + ROUTING_UM + gm1_h + 2 * RING_UM
-    floorplan = width * height
+    floorplan = drawn_tile_box(sizing)["area_um2"]
+    gm1_w, gm1_h = cell_boxes(sizing)["gm1"]
 
     # Grow the box for the density limits
     paths = int(sizing["paths"])
@@ -650,9 +662,9 @@ def tile_box(sizing):
 def drawn_tile_box(sizing):
     """Bounding box (um2) of the tile that layout/gm1_z1_tile.py draws, with its width and height (um).
 
-    The paths stand in two mirrored columns of four around a channel that carries IN, and gm1 sits
-    above them over a band, its IN gap over the channel's middle. tile_box, which the optimiser's
-    tile_area row uses, assumes a ring of paths and reads larger.
+    The paths stand in two mirrored columns of four around a channel that carries IN, each row with
+    its track gap below it, and gm1 sits above them over a band, its IN gap over the channel's middle.
+    This is the floorplan term of tile_box, before the box is grown for the density limits.
     """
     boxes = cell_boxes(sizing)
     path_w, path_h = boxes["z1_path"]

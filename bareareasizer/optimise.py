@@ -199,14 +199,78 @@ def shortfall(slacks):
     return float(sum(max(0.0, -value) for value in slacks))
 
 
+# Ranking
+
+# Area and summed shortfall of a candidate, and whether every row holds at each LO setting, the lowest first
+Score = namedtuple("Score", "area shortfall met")
+
+
+def _real(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def score_of(value):
+    """A Score from an evaluation, (area, shortfall, met) or (area, shortfall).
+
+    The two-figure form is one LO setting, met only at no shortfall.
+    """
+    if not isinstance(value, tuple) or len(value) not in (2, 3):
+        raise OptimiseError(f"an evaluation gave {value!r}, not (area, shortfall) or (area, shortfall, met)")
+    candidate_area, short = value[:2]
+    met = tuple(value[2]) if len(value) == 3 else (short == 0,)
+    if not _real(candidate_area) or not math.isfinite(candidate_area):
+        raise OptimiseError(f"an evaluation gave the area {candidate_area!r}, not a finite number")
+    if not _real(short) or math.isnan(short) or short < 0:
+        raise OptimiseError(f"an evaluation gave the shortfall {short!r}, not a number of zero or more")
+    if not all(isinstance(flag, bool) for flag in met):
+        raise OptimiseError(f"an evaluation gave the met settings {met!r}, not flags")
+
+    # Check that the flags and the shortfall tell the same story
+    if (short == 0 and not all(met)) or (met and all(met) and short != 0) or (math.isinf(short) and any(met)):
+        raise OptimiseError(f"an evaluation gave the shortfall {short!r} with the met settings {met!r}")
+    return Score(float(candidate_area), float(short), met)
+
+
+def rank(score):
+    """Sort key of a Score, the best first.
+
+    A candidate the equations cannot describe comes last. Otherwise more LO settings met rank
+    first, then the one whose met settings are the lower ones, then the smaller summed shortfall
+    and the smaller area.
+    """
+    return (math.isinf(score.shortfall), -sum(score.met), tuple(not flag for flag in score.met),
+            score.shortfall, score.area)
+
+
 def better(first, second):
-    """Whether (area, shortfall) first ranks before second: feasible first, then the smaller area or shortfall."""
-    (first_area, first_short), (second_area, second_short) = first, second
-    if (first_short == 0) != (second_short == 0):
-        return first_short == 0
-    if first_short == 0:
-        return first_area < second_area
-    return first_short < second_short
+    """Whether Score first ranks before second."""
+    if len(first.met) != len(second.met):
+        raise OptimiseError(f"scores of {len(first.met)} and {len(second.met)} LO settings cannot be ranked")
+    return rank(first) < rank(second)
+
+
+def violation(score):
+    """Constraint violation of a Score for SciPy, zero only when every LO setting is met at no shortfall.
+
+    SciPy compares infeasible candidates by this number alone, so it must carry the order of rank
+    bar the area. Each pattern of missed settings takes a step of 2, ordered by the count of misses
+    and then by the lowest setting that differs, and the shortfall is squeezed into [0, 1] by
+    s / (1 + s), so no finite shortfall can reach the next pattern.
+    """
+    if math.isinf(score.shortfall):
+        return math.inf
+    count = len(score.met)
+    pattern = (count - sum(score.met)) * 2 ** count
+    pattern += sum(2 ** (count - 1 - position) for position, flag in enumerate(score.met) if not flag)
+    return 2.0 * pattern + score.shortfall / (1.0 + score.shortfall)
+
+
+def met_text(met, lo_settings=None):
+    """The LO settings met, named by fLO where they are known."""
+    if lo_settings is None:
+        return f"{sum(met)} of {len(met)} settings met"
+    met_at = [f"{flo / 1e9:g}" for flo, flag in zip(lo_settings, met) if flag]
+    return f"met at {', '.join(met_at)} GHz" if met_at else "no LO setting met"
 
 
 # Model of a candidate
@@ -247,18 +311,38 @@ def judge(rows_, worst, margins):
     return [slack(row, worst[row.name][0], margins.get(row.name, 0.0)) for row in rows_]
 
 
+def judge_settings(rows_, prediction, margins):
+    """Slacks of the rows without an LO setting, and (fLO, slacks of the rf rows) of each LO setting, the lowest first."""
+    rf_rows = [row for row in rows_ if row.figure in SIMULATED]
+    once = judge([row for row in rows_ if row not in rf_rows], prediction.worst, margins)
+    limits = {row.figure: (row.name, row.sense, row.limit) for row in rf_rows}
+    return once, [(flo, judge(rf_rows, predict.worst_rows(setting, None, None, limits), margins))
+                  for flo, setting in each_setting(prediction.rf)]
+
+
 def judge_each_setting(rows_, prediction, margins):
     """Slack of every rf row at each LO setting on its own, and of every other row once.
 
     Summing the misses of each LO setting keeps a setting that can meet its rows from being traded
     for one that cannot, which the worst over every setting would hide.
     """
-    rf_rows = [row for row in rows_ if row.figure in SIMULATED]
-    slacks = judge([row for row in rows_ if row not in rf_rows], prediction.worst, margins)
-    limits = {row.figure: (row.name, row.sense, row.limit) for row in rf_rows}
-    for _, setting in each_setting(prediction.rf):
-        slacks += judge(rf_rows, predict.worst_rows(setting, None, None, limits), margins)
-    return slacks
+    return _every_slack(*judge_settings(rows_, prediction, margins))
+
+
+def _every_slack(once, by_setting):
+    return once + [value for _, slacks in by_setting for value in slacks]
+
+
+def settings_met(once, by_setting):
+    """Whether every row holds at each LO setting, the lowest first. A miss of a row without a setting fails them all."""
+    held = all(value >= 0 for value in once)
+    return tuple(held and all(value >= 0 for value in slacks) for _, slacks in by_setting)
+
+
+def score_settings(rows_, prediction, margins, candidate_area):
+    """Score of a described candidate: its area, the summed shortfall of judge_each_setting and the settings met."""
+    once, by_setting = judge_settings(rows_, prediction, margins)
+    return Score(candidate_area, shortfall(_every_slack(once, by_setting)), settings_met(once, by_setting))
 
 
 def each_setting(figures):
@@ -269,18 +353,24 @@ def each_setting(figures):
 
 # Search
 
-Result = namedtuple("Result", "values sizing area shortfall evaluations")
+Result = namedtuple("Result", "values sizing area shortfall met evaluations")
 
 
 class Search:
-    """Differential evolution over the variables' grid indices, then a neighbour search on the grid."""
+    """Differential evolution over the variables' grid indices, then a neighbour search on the grid.
 
-    def __init__(self, option, evaluate, settings, variables_=None, build=None):
+    evaluate gives (area, shortfall, met) of a sizing, or (area, shortfall) for a single setting
+    (score_of). lo_settings names the settings of met in the progress lines.
+    """
+
+    def __init__(self, option, evaluate, settings, variables_=None, build=None, lo_settings=None):
         self.option = option
         self.evaluate = evaluate
         self.settings = settings
         self.variables = variables_ or variables(option)
         self.build = build or (lambda values: sizing_of(option, values))
+        self.lo_settings = list(lo_settings) if lo_settings is not None else None
+        self.setting_count = len(self.lo_settings) if lo_settings is not None else None
         self.memo = {}
         self.evaluations = 0
 
@@ -294,13 +384,21 @@ class Search:
         return {variable.name: variable.value(index) for variable, index in zip(self.variables, indices)}
 
     def score(self, indices):
-        """(area, shortfall) of grid indices, each evaluated once."""
+        """Score of grid indices, each evaluated once."""
         indices = tuple(int(round(index)) for index in indices)
         if indices not in self.memo:
             if self.evaluations >= self.limit():
                 raise OptimiseError(f"the search passed its count of {self.limit()} evaluations")
             self.evaluations += 1
-            self.memo[indices] = self.evaluate(self.build(self.values(indices)))
+            found = score_of(self.evaluate(self.build(self.values(indices))))
+
+            # Hold every candidate to one count of LO settings, so the ranks compare
+            if self.setting_count is None:
+                self.setting_count = len(found.met)
+            if len(found.met) != self.setting_count:
+                raise OptimiseError(f"a candidate was judged at {len(found.met)} LO settings, "
+                                    f"the search at {self.setting_count}")
+            self.memo[indices] = found
         return self.memo[indices]
 
     def neighbours(self, indices):
@@ -333,23 +431,24 @@ class Search:
             generation[0] += 1
             best = self.score(x)
             print(f"size: {self.option} generation {generation[0]}: {self.evaluations} evaluations, "
-                  f"area {best[0]:.0f} um2, shortfall {best[1]:.3f}", flush=True)
+                  f"area {best.area:.0f} um2, shortfall {best.shortfall:.3f}, "
+                  f"{met_text(best.met, self.lo_settings)}", flush=True)
 
-        # Rank infeasible candidates by their summed shortfall, which SciPy takes as the violation
+        # Rank infeasible candidates by the violation, feasible ones by their area
         evolution = differential_evolution(
-            lambda x: self.score(x)[0], bounds, rng=self.settings["seed"], popsize=self.settings["population"],
+            lambda x: self.score(x).area, bounds, rng=self.settings["seed"], popsize=self.settings["population"],
             maxiter=self.settings["generations"], polish=False, workers=1, updating="immediate",
             integrality=[True] * len(bounds), init="latinhypercube", callback=report,
-            constraints=NonlinearConstraint(lambda x: -self.score(x)[1], 0.0, np.inf))
+            constraints=NonlinearConstraint(lambda x: violation(self.score(x)), -np.inf, 0.0))
 
         # Polish on the grid, because SciPy's polish leaves integral variables where they are
         used = self.evaluations
         best = self.polish(tuple(int(round(index)) for index in evolution.x))
         print(f"size: {self.option} polish: {self.evaluations - used} evaluations", flush=True)
 
-        candidate_area, short = self.score(best)
+        found = self.score(best)
         values = self.values(best)
-        return Result(values, self.build(values), candidate_area, short, self.evaluations)
+        return Result(values, self.build(values), found.area, found.shortfall, found.met, self.evaluations)
 
 
 # Optimum of one option
@@ -363,6 +462,7 @@ def optimum(option, model, margins, settings, chosen_rows=None, chosen_variables
     chosen_rows and chosen_variables narrow the rows or widen the grid, for studies of reach.
     """
     rows_ = chosen_rows if chosen_rows is not None else rows(model.limits, option)
+    lo_settings = sorted(set(model.lo_settings))
     unjudged = []
 
     def evaluate(sizing):
@@ -371,10 +471,10 @@ def optimum(option, model, margins, settings, chosen_rows=None, chosen_variables
             prediction = model.predict(sizing)
         except equations.EquationError as error:
             unjudged.append(str(error))
-            return area(sizing), math.inf
-        return area(sizing), shortfall(judge_each_setting(rows_, prediction, margins))
+            return Score(area(sizing), math.inf, (False,) * len(lo_settings))
+        return score_settings(rows_, prediction, margins, area(sizing))
 
-    search = Search(option, evaluate, settings, chosen_variables)
+    search = Search(option, evaluate, settings, chosen_variables, lo_settings=lo_settings)
     print(f"size: {option} option, {len(search.variables)} variables, seed {settings['seed']}, "
           f"margins " + ", ".join(f"{name} {value:g}" for name, value in margins.items()), flush=True)
     result = search.run()

@@ -114,10 +114,47 @@ def matrices(stage, lo_running):
         raise ScreenError("the pole check takes no inductor, whose branch current is a state of its own")
     conductance = np.array(equations.network(stage, 0.0, lo_running=lo_running).real)
     capacitance = np.array((equations.network(stage, 1 / (2 * math.pi), lo_running=lo_running) - conductance).imag)
+    if stage.coupling is not None:
+        return with_paths(stage, conductance, capacitance, lo_running)
     if lo_running:
         a, b = equations.port_nodes(stage)
         equations.stamp(conductance, a, b, 1 / stage.r_on)
     return conductance, capacitance
+
+
+def with_paths(stage, conductance, capacitance, lo_running):
+    """G and C with every path's S node as a row of its own, coupled by gx to the paths a quarter period away.
+
+    A running LO joins S to the port's first node through N R_on on average, which is the one R_on
+    across the port that a pole far from the channel sees, and lets the coupled baseband modes be
+    checked too. With the LO held low, S keeps only its capacitors.
+    """
+    if hasattr(stage.coupling, "admittance"):
+        raise ScreenError("the pole check takes an ideal gx only")
+    paths, gx = stage.paths, float(stage.coupling)
+    if paths % 4:
+        raise ScreenError(f"{paths} paths have no pair a quarter period apart to couple")
+    size = conductance.shape[0]
+    grown_g, grown_c = np.zeros((size + paths,) * 2), np.zeros((size + paths,) * 2)
+    grown_g[:size, :size], grown_c[:size, :size] = conductance, capacitance
+    index, _ = equations.node_index(stage)
+    a, b = equations.port_nodes(stage)
+    miller = stage.option == "miller"
+
+    # Move each switched node's capacitance from OUT onto its own row
+    if miller:
+        grown_c[index[b], index[b]] -= paths * stage.c_switch_source
+    for path in range(paths):
+        node = size + path
+        equations.stamp(grown_c, node, index[b] if miller else None, stage.c_path)
+        equations.stamp(grown_c, node, None, stage.c_switch_source)
+        if lo_running:
+            equations.stamp(grown_g, index[a], node, 1 / (paths * stage.r_on))
+
+        # Current gx (V(S[k+N/4]) - V(S[k-N/4])) into S[k]
+        grown_g[node, size + (path + paths // 4) % paths] -= gx
+        grown_g[node, size + (path - paths // 4) % paths] += gx
+    return grown_g, grown_c
 
 
 def poles(conductance, capacitance):
@@ -131,12 +168,25 @@ def poles(conductance, capacitance):
     return values[np.isfinite(values)]
 
 
+# A pole within this fraction of the largest pole's magnitude from the imaginary axis counts as marginal.
+# With the LO held low the S nodes float and give a pole at zero, and an ideal coupling a lossless pair.
+MARGINAL = 1e-9
+
+
+def right_half(values):
+    """Poles in the right half plane, those within MARGINAL of the imaginary axis left out."""
+    values = np.asarray(values, dtype=complex)
+    if not values.size:
+        return values
+    return values[values.real > MARGINAL * np.abs(values).max()]
+
+
 def unstable(stages):
     """(corner, LO state) of every stage with a pole in the right half plane, the LO running and held low."""
     found = []
     for stage in stages:
         for lo_running in (True, False):
-            if (poles(*matrices(stage, lo_running)).real > 0).any():
+            if right_half(poles(*matrices(stage, lo_running))).size:
                 found.append((stage.corner, "running" if lo_running else "held low"))
     return found
 
@@ -215,11 +265,15 @@ Found = namedtuple("Found", "values sizing codes worst rho spread unstable short
 def values_of(sizing):
     """Variable values of the optimiser that give a Miller sizing."""
     amplifier, path = sizing["gm1"], sizing["z1_path"]
-    return {"switch_fingers": path["switch"]["ng"], "path_side_um": path["capacitor"]["w_um"],
-            "nmos_fingers": amplifier["nmos"]["ng"], "pmos_fingers": amplifier["pmos"]["ng"],
-            "feedback_length_um": amplifier["feedback_resistor"]["l_um"],
-            "input_side_um": amplifier["input_capacitor"]["w_um"],
-            "feedback_side_um": amplifier["feedback_capacitor"]["w_um"]}
+    values = {"switch_fingers": path["switch"]["ng"], "path_side_um": path["capacitor"]["w_um"],
+              "nmos_fingers": amplifier["nmos"]["ng"], "pmos_fingers": amplifier["pmos"]["ng"],
+              "feedback_length_um": amplifier["feedback_resistor"]["l_um"],
+              "input_side_um": amplifier["input_capacitor"]["w_um"],
+              "feedback_side_um": amplifier["feedback_capacitor"]["w_um"]}
+    if "trim_capacitor" in path:
+        values["trim_side_um"] = path["trim_capacitor"]["w_um"]
+        values["trim_finger_um"] = path["trim_switch"]["w_um"] / path["trim_switch"]["ng"]
+    return values
 
 
 def realised(base_devices, values):

@@ -33,19 +33,21 @@ def best(candidates, channel_mhz):
     return max(candidates, key=lambda candidate: candidate.bw_mhz)
 
 
-def pick(stage, flo, channel_mhz):
+def pick(stage, flo, channel_mhz, tune=None):
     """Code and figures of the stage's bank at one LO setting, as a calibration on that chip would pick it.
 
     The half-width falls about as the inverse of the path capacitor, so the middle code gives a
     first guess of the largest code that still meets the channel row. The codes are then walked
     one at a time to that boundary, and it and the NEIGHBOURS codes below it are judged by best().
+    tune, when given, sets each coded stage's other calibrated parts (its coupling) before it is judged.
     """
     count = 2 ** len(stage.trim)
     figures = {}
 
     def at(code):
         if code not in figures:
-            figures[code] = equations.stage_figures(equations.coded(stage, code), flo)
+            coded = equations.coded(stage, code)
+            figures[code] = equations.stage_figures(tune(coded) if tune else coded, flo)
         return figures[code]
 
     def meets(code):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bareareasizer import bound, equations, optimise, parasitics, predict, screen, sizing  # noqa: E402
+from bareareasizer import bound, coupling, equations, optimise, parasitics, predict, screen, sizing  # noqa: E402
 
 CURRENT_FACTORS = (1.0, 1.5, 2.25, 3.0)
 CN_SIDES_UM = (6.0, 8.0, 10.0, 12.0, 14.0)
@@ -144,7 +144,64 @@ def study_realised(base, limits, lo_settings):
                                  lambda codes, short: f" {side:g} | {length:g} | {short:.3f} |"), flush=True)
 
 
+COUPLING_HEADER = ("| Attempt | fLO (GHz) | Centring | Largest rho | Spread of the half-width | Gain (dB) | S11 (dB) "
+                   "| Rejection (dB) | Bandwidth (MHz) | NF (dB) | Codes | gx (mS) | R_F (um) | nmos / pmos fingers "
+                   "| Path plate (um) | Rows met | Shortfall |")
+
+
+def coupling_row(label, flo, values, judged):
+    figures, gx = judged.worst, [1e3 * value for value in judged.gx.values()]
+    codes = ", ".join(f"{judged.codes[corner]}" for corner in predict.spice.CORNERS)
+    met = ", ".join(judged.met) or "none"
+    unstable = f" (unstable: {judged.unstable})" if judged.unstable else ""
+    return (f"| {label} | {flo / 1e9:g} | {values['centring']:g} | {judged.rho:.2f} | {judged.spread:.3f} "
+            f"| {figures['gain_db']:.2f} | {figures['s11_db']:.2f} | {figures['rejection_db']:.2f} | {figures['bw_mhz']:.2f} "
+            f"| {figures['nf_db']:.2f} | {codes} | {min(gx):.3f} to {max(gx):.3f} | {values['feedback_length_um']:g} "
+            f"| {values['nmos_fingers']} / {values['pmos_fingers']} | {values['path_side_um']:g} | {met}{unstable} "
+            f"| {judged.shortfall:.3f} |")
+
+
+def study_coupling(base, limits, lo_settings):
+    library = optimise.scaling.Library(list(predict.spice.CORNERS))
+    stages = screen.attempt_stages(library, parasitics.read_table(parasitics.TABLE), base, {})
+    start = screen.values_of(base)
+    rows = [COUPLING_HEADER, "|" + "---|" * 17]
+    for flo in lo_settings:
+        for fraction in (0.0, 0.5, 1.0):
+            values = {**start, "centring": fraction}
+            rows.append(coupling_row("as sized", flo, values, coupling.judge(stages, flo, limits, fraction)))
+            print(rows[-1], flush=True)
+        for coupled, label in ((False, "resized, no coupling"), (True, "resized")):
+            begin = time.monotonic()
+            values, judged, evaluations = coupling.search(base, limits, flo, coupled=coupled)
+            print(f"centre_shift: {label} search at {flo / 1e9:g} GHz, {evaluations} evaluations in "
+                  f"{time.monotonic() - begin:.0f} s", flush=True)
+            rows.append(coupling_row(label, flo, values, judged))
+            print(rows[-1], flush=True)
+            print("centre_shift: gx by corner (mS) " + ", ".join(f"{corner} {1e3 * value:.3f}" for corner, value in judged.gx.items()),
+                  flush=True)
+    print()
+    print("\n".join(rows))
+
+
+def study_passive(base, limits, lo_settings):
+    library = optimise.scaling.Library(list(predict.spice.CORNERS))
+    stages = [equations.coded(stage, 0) for stage in
+              screen.attempt_stages(library, parasitics.read_table(parasitics.TABLE), base, {})]
+    print(HEADER + " Switched capacitor (fF) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for flo in lo_settings:
+        for fraction in (0.0, 0.25, 0.5, 1.0):
+            coupled = [equations.replace(stage, coupling=coupling.SwitchedCapacitor(2 * fraction * coupling.centring(stage, flo)))
+                       for stage in stages]
+            sizes = [1e15 * stage.coupling.conductance / flo for stage in coupled]
+            print(judged_row(f"switched capacitor, {fraction:g} of the centring", coupled, flo, limits,
+                             lambda codes, short: f" {min(sizes):.0f} to {max(sizes):.0f} |"), flush=True)
+
+
 STUDIES = {
+    "passive": study_passive,
+    "coupling": study_coupling,
     "judged": study_judged,
     "realised": study_realised,
     "trim": study_trim,

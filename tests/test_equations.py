@@ -77,6 +77,9 @@ def spice_value(value):
     ("noise_figure", 3.99, 3.5, True),
     ("cell_box", 76.8, 73.2, True),
     ("cell_box", 77.0, 73.2, False),
+    ("coupling_shift", 5.77, 5.25, True),
+    ("coupling_shift", 5.79, 5.25, False),
+    ("coupling_shift", 4.70, 5.25, False),
 ])
 def test_tolerance_edges(name, predicted, simulated, inside):
     print(f"{name}: {predicted} against {simulated} must be {'inside' if inside else 'outside'} its tolerance")
@@ -389,17 +392,19 @@ def test_cell_boxes_against_layout(sizing, tmp_path):
 
 
 # Tile box by hand. A path cell is its switch column, 2 + 0.3 + ng (0.38 + l) + 1 um, beside its plate
-# with 0.6 um of Metal5 around the MIM. The ring holds 3 x 3 cells with 10 um channels, gm1 sits below it
-# after another channel, and 5 um goes round the whole. Metal5 counts the eight path plates and the
-# whole gm1 box, the gap between its plates included.
+# with 0.6 um of Metal5 around the MIM. The tile stands the paths in two mirrored columns of four around a
+# 36 um channel, each row above an 8 um gap, and gm1 sits on top after a 12 um band. Each half of the width is
+# the wider of a path plus half the channel and the part of gm1 on that side of its IN gap's middle, which
+# lies 1.8 um past the feedback plate. Metal5 counts the eight path plates and the whole gm1 box, the gap
+# between its plates included.
 TILE_BOXES = {
-    # path 5.34 + 73.2 = 78.54 by 73.2 um, gm1 71.2 + 3.6 + 2 x 66.2 = 207.2 by 71.2 um
-    "hand": {"floorplan_um2": (3 * 78.54 + 20 + 10) * (3 * 73.2 + 20 + 10 + 71.2 + 10),
+    # path 5.34 + 73.2 = 78.54 by 73.2 um, gm1 71.2 + 3.6 + 2 x 66.2 = 207.2 by 71.2 um with IN at 73 um
+    "hand": {"floorplan_um2": ((78.54 + 18) + (207.2 - 73)) * (4 * (73.2 + 8) + 12 + 71.2),
              "metal5_um2": 8 * 73.2**2 + 207.2 * 71.2,
              "topmetal1_um2": 8 * 72**2 + 70**2 + 2 * 65**2,
              "sets": "metal5"},
-    # path 4.32 + 41.2 = 45.52 by 41.2 um, gm1 56.2 + 3.6 + 2 x 56.2 = 172.2 by 56.2 um, wider than the ring
-    "miller low end": {"floorplan_um2": (172.2 + 10) * (3 * 41.2 + 20 + 10 + 56.2 + 10),
+    # path 4.32 + 41.2 = 45.52 by 41.2 um, gm1 56.2 + 3.6 + 2 x 56.2 = 172.2 by 56.2 um with IN at 58 um
+    "miller low end": {"floorplan_um2": ((45.52 + 18) + (172.2 - 58)) * (4 * (41.2 + 8) + 12 + 56.2),
                        "metal5_um2": 8 * 41.2**2 + 172.2 * 56.2,
                        "topmetal1_um2": 8 * 40**2 + 3 * 55**2,
                        "sets": "floorplan"},

@@ -94,7 +94,7 @@ def _density_slack(limits, kit_figures):
 
 
 def test_density_of_the_grown_box_holds(limits):
-    print("the hand sizing's plates fill 66 % of its floorplan, so the box grows until Metal5 is at 60 %")
+    print("the hand sizing's plates fill 61 % of its floorplan, so the box grows until Metal5 is at 60 %")
     loaded = sizing_file.load(HAND)
     box = equations.tile_box(loaded)
     figures = optimise.kit_figures(loaded, box)
@@ -138,17 +138,86 @@ def test_garbled_figure_fails(limits, value):
         optimise.slack(row, value)
 
 
-@pytest.mark.parametrize("first, second, first_wins", [
-    ((30000.0, 0.0), (20000.0, 0.5), True),
-    ((20000.0, 0.5), (30000.0, 0.0), False),
-    ((20000.0, 0.0), (30000.0, 0.0), True),
-    ((30000.0, 0.0), (20000.0, 0.0), False),
-    ((30000.0, 0.2), (20000.0, 0.5), True),
-    ((20000.0, 0.5), (30000.0, 0.2), False),
+# Ranking
+
+def _score(area, short, *met_ghz):
+    """A Score at the three LO settings, met at the settings of met_ghz (GHz)."""
+    return optimise.Score(area, short, tuple(flo in met_ghz for flo in (0.5, 1, 2)))
+
+
+# Pairs (winner, loser), each tried in both orders
+RANKED_PAIRS = {
+    "feasible against infeasible of less area": (_score(30000.0, 0.0, 0.5, 1, 2), _score(20000.0, 0.5, 0.5, 1)),
+    "feasible pair by area": (_score(20000.0, 0.0, 0.5, 1, 2), _score(30000.0, 0.0, 0.5, 1, 2)),
+    "no setting met, by shortfall": (_score(30000.0, 0.2), _score(20000.0, 0.5)),
+    "0.5 GHz met wholly against less shortfall": (_score(30000.0, 3.0, 0.5), _score(20000.0, 0.4)),
+    "two settings met against one": (_score(30000.0, 4.0, 1, 2), _score(20000.0, 0.3, 0.5)),
+    "0.5 GHz met against 2 GHz met": (_score(30000.0, 2.0, 0.5), _score(20000.0, 0.3, 2)),
+    "0.5 and 1 GHz met against 0.5 and 2 GHz": (_score(30000.0, 2.0, 0.5, 1), _score(20000.0, 0.3, 0.5, 2)),
+    "same settings met, by shortfall": (_score(30000.0, 0.3, 0.5, 1), _score(20000.0, 0.6, 0.5, 1)),
+    "same settings and shortfall, by area": (_score(20000.0, 0.5, 0.5), _score(30000.0, 0.5, 0.5)),
+    "largest finite shortfall against none described": (_score(30000.0, sys.float_info.max), _score(20000.0, math.inf)),
+    "largest finite shortfall at 0.5 GHz against 2 GHz": (_score(30000.0, sys.float_info.max, 0.5), _score(20000.0, 1e-9, 2)),
+}
+PAIRS = [pytest.param(*pair, id=name) for name, pair in RANKED_PAIRS.items()]
+
+
+@pytest.mark.parametrize("winner, loser", PAIRS)
+def test_ranking_in_both_orders(winner, loser):
+    print(f"{winner} must rank before {loser} in both orders")
+    assert optimise.better(winner, loser) is True
+    assert optimise.better(loser, winner) is False
+
+
+@pytest.mark.parametrize("winner, loser", PAIRS)
+def test_violation_orders_as_the_ranking(winner, loser):
+    print(f"SciPy's violation of {winner} against {loser}: lower, or equal and both feasible or tied but for the area")
+    first, second = optimise.violation(winner), optimise.violation(loser)
+    print(f"violations {first!r} and {second!r}")
+    if optimise.rank(winner)[:-1] == optimise.rank(loser)[:-1]:
+        assert first == second
+    else:
+        assert first < second
+    assert (first == 0) is (winner.shortfall == 0)
+    assert (second == 0) is (loser.shortfall == 0)
+
+
+def test_described_candidate_ranks_before_one_the_equations_cannot_describe():
+    print("a shortfall of inf must rank behind a finite one whatever the areas, in both orders")
+    described, undescribed = _score(90000.0, 50.0), _score(100.0, math.inf)
+    assert optimise.better(described, undescribed) and not optimise.better(undescribed, described)
+    assert optimise.violation(undescribed) == math.inf
+
+
+@pytest.mark.parametrize("value, message", [
+    ((1.0, 0.0, (True, False)), "met settings"),
+    ((1.0, 0.5, (True, True)), "met settings"),
+    ((1.0, math.inf, (True, False)), "met settings"),
+    ((1.0, float("nan"), (False,)), "not a number"),
+    ((1.0, -0.1, (False,)), "not a number"),
+    ((float("nan"), 0.0, (True,)), "not a finite number"),
+    (("big", 0.0), "not a finite number"),
+    ((1.0, 0.5, (1, 0)), "not flags"),
+    ((1.0,), "not \\(area, shortfall\\)"),
+    ([1.0, 0.0], "not \\(area, shortfall\\)"),
+    (None, "not \\(area, shortfall\\)"),
 ])
-def test_ranking_in_both_orders(first, second, first_wins):
-    print(f"{first} against {second}: the first must {'win' if first_wins else 'lose'}")
-    assert optimise.better(first, second) is first_wins
+def test_garbled_evaluation_fails(value, message):
+    print(f"the evaluation {value!r} must raise")
+    with pytest.raises(optimise.OptimiseError, match=message):
+        optimise.score_of(value)
+
+
+def test_single_setting_form_is_met_only_without_shortfall():
+    print("(area, shortfall) must read as one LO setting, met at zero shortfall only")
+    assert optimise.score_of((5.0, 0.0)) == optimise.Score(5.0, 0.0, (True,))
+    assert optimise.score_of((5.0, 1e-12)) == optimise.Score(5.0, 1e-12, (False,))
+
+
+def test_scores_of_different_setting_counts_fail():
+    print("ranking a score of three LO settings against one of a single setting must raise")
+    with pytest.raises(optimise.OptimiseError, match="cannot be ranked"):
+        optimise.better(_score(1.0, 0.0, 0.5, 1, 2), optimise.score_of((1.0, 0.0)))
 
 
 # Search
@@ -200,6 +269,34 @@ def test_polish_finds_the_feasible_least_area_on_a_line():
     assert result.shortfall == 0
     assert result.values["path_side_um"] == 60.0
     assert result.values["switch_fingers"] == 2
+
+
+def test_search_keeps_a_met_setting_over_less_shortfall(capsys):
+    print("path plates of 66 um or more meet 0.5 GHz wholly with a shortfall near 10, smaller ones meet nothing "
+          "with a shortfall near 1, so the search must end on a plate of 66 um or more")
+
+    def evaluate(sizing):
+        side = sizing["z1_path"]["capacitor"]["w_um"]
+        if side >= 66.0:
+            return optimise.area(sizing), 10.0 - 0.1 * (side - 66.0), (True, False, False)
+        return optimise.area(sizing), 1.0 + 0.01 * (66.0 - side), (False, False, False)
+
+    search = optimise.Search("miller", evaluate, _settings(population=2, generations=3, polish_evaluations=20),
+                             lo_settings=[0.5e9, 1e9, 2e9])
+    result = search.run()
+    output = capsys.readouterr().out
+    print(output)
+    print(result.values, result.shortfall, result.met)
+    assert result.met == (True, False, False)
+    assert result.values["path_side_um"] >= 66.0
+    assert "generation 1:" in output and "met at 0.5 GHz" in output
+
+
+def test_search_refuses_a_candidate_of_another_setting_count():
+    print("a search over three LO settings must raise on a candidate judged at one")
+    search = optimise.Search("miller", lambda sizing: (1.0, 0.0), _settings(), lo_settings=[0.5e9, 1e9, 2e9])
+    with pytest.raises(optimise.OptimiseError, match="judged at 1 LO settings"):
+        search.score([0] * len(search.variables))
 
 
 @pytest.mark.parametrize("option", ["miller", "direct"])
@@ -360,7 +457,7 @@ def _fake_rounds(monkeypatch, limits, gains):
         number = len(calls["margins"])
         values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
         values["path_side_um"] = 40 + number
-        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
+        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, (True,), 1)
         return optimise.Optimum(option, result, optimise.Prediction({}, None, None, None), dict(margins), 0)
 
     def verify(sizing, folder, tag, points, max_step=None, codes=None):
@@ -400,7 +497,7 @@ def test_direct_option_past_the_area_row_gets_no_runs(monkeypatch, limits, box, 
 
     def optimum(option, model, margins, settings):
         values = {variable.name: variable.value(0) for variable in optimise.variables(option)}
-        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, 1)
+        result = optimise.Result(values, optimise.sizing_of(option, values), 1.0, 0.0, (True,), 1)
         return optimise.Optimum(option, result, optimise.Prediction(None, None, {"area_um2": box}, None), {}, 0)
 
     def verify(sizing, folder, tag, points, max_step=None, codes=None):
@@ -433,7 +530,7 @@ def test_report_judges_each_row_on_its_named_source(monkeypatch, limits, name, p
     where = optimise.FLOORPLAN if name == "tile_area" else "slow_hot_bcs, 2 GHz, upper"
     values = {variable.name: variable.value(0) for variable in optimise.variables("miller")}
     sizing = optimise.sizing_of("miller", values)
-    result = optimise.Result(values, sizing, optimise.area(sizing), 0.0, 1)
+    result = optimise.Result(values, sizing, optimise.area(sizing), 0.0, (True,), 1)
     prediction = optimise.Prediction(None, None, {"area_um2": 1.0}, {name: (predicted, where, sense, limit)})
     found = optimise.Optimum("miller", result, prediction, {}, 0)
     simulated_worst = {} if simulated is None else {name: (simulated, "tt, 2 GHz, lower")}
@@ -470,3 +567,71 @@ def test_each_setting_just_inside_its_limit_counts_nothing(limits):
     rows_ = [row for row in optimise.rows(limits, "miller") if row.figure in optimise.SIMULATED]
     prediction = _prediction({0.5e9: 12.0, 1e9: 12.001}, limits)
     assert optimise.shortfall(optimise.judge_each_setting(rows_, prediction, {})) == 0.0
+
+
+# LO settings met
+
+def _rf_rows(limits):
+    return [row for row in optimise.rows(limits, "miller") if row.figure in optimise.SIMULATED]
+
+
+@pytest.mark.parametrize("gain, met", [(12.0, (True, True, True)), (11.999, (True, False, True))])
+def test_setting_just_past_its_limit_is_not_met(limits, gain, met):
+    print(f"a gain of {gain} dB at 1 GHz, 13 dB elsewhere, must meet {met}")
+    prediction = _prediction({0.5e9: 13.0, 1e9: gain, 2e9: 13.0}, limits)
+    score = optimise.score_settings(_rf_rows(limits), prediction, {}, 1000.0)
+    print(score)
+    assert score.met == met
+    assert (score.shortfall == 0) is all(met)
+
+
+@pytest.mark.parametrize("order", [(0.5e9, 1e9, 2e9), (2e9, 1e9, 0.5e9)])
+def test_settings_met_lowest_first_in_both_orders(limits, order):
+    print(f"a gain miss at 0.5 GHz only, settings given in the order {order}, must read (no, yes, yes)")
+    prediction = _prediction({flo: 11.0 if flo == 0.5e9 else 13.0 for flo in order}, limits)
+    score = optimise.score_settings(_rf_rows(limits), prediction, {}, 1000.0)
+    assert score.met == (False, True, True)
+    assert score.shortfall == pytest.approx(1.0)
+
+
+def test_setting_met_counts_the_margin(limits):
+    print("a gain of 12.3 dB at every setting meets them all, and none with a gain margin of 0.5 dB")
+    prediction = _prediction({0.5e9: 12.3, 1e9: 12.3, 2e9: 12.3}, limits)
+    assert optimise.score_settings(_rf_rows(limits), prediction, {}, 1000.0).met == (True, True, True)
+    assert optimise.score_settings(_rf_rows(limits), prediction, {"gain": 0.5}, 1000.0).met == (False, False, False)
+
+
+@pytest.mark.parametrize("box, met", [(199999.0, (True, True, True)), (200001.0, (False, False, False))])
+def test_missed_row_without_a_setting_fails_every_setting(limits, box, met):
+    print(f"every rf row met at every setting and a tile box of {box:.0f} um2 must meet {met}")
+    rows_ = _rf_rows(limits) + [row for row in optimise.rows(limits, "miller") if row.name == "tile_area"]
+    prediction = _prediction({0.5e9: 13.0, 1e9: 13.0, 2e9: 13.0}, limits)
+    prediction.worst["tile_area"] = (box, optimise.FLOORPLAN, "max", 200000.0)
+    score = optimise.score_settings(rows_, prediction, {}, 1000.0)
+    print(score)
+    assert score.met == met
+    assert (score.shortfall == 0) is all(met)
+
+
+class SideModel(FakeModel):
+    """Gains by path plate: under 56 um the equations fail, under 66 um every setting misses by 0.5 dB,
+    and from 66 um 0.5 GHz is met while 1 and 2 GHz miss by 2 and 3 dB."""
+
+    lo_settings = [2e9, 0.5e9, 1e9]
+
+    def predict(self, sizing):
+        side = sizing["z1_path"]["capacitor"]["w_um"]
+        if side < 56.0:
+            raise equations.EquationError("no band-pass fit")
+        gains = {0.5e9: 13.0, 1e9: 10.0, 2e9: 9.0} if side >= 66.0 else dict.fromkeys(self.lo_settings, 11.5)
+        return _prediction(gains, self.limits)
+
+
+def test_optimum_keeps_the_setting_it_meets(limits):
+    print("an optimum over a model whose least summed shortfall meets no setting must end meeting 0.5 GHz")
+    settings = _settings(population=2, generations=3, polish_evaluations=20)
+    found = optimise.optimum("miller", SideModel(limits), {}, settings, _rf_rows(limits))
+    print(found.result.values, found.result.shortfall, found.result.met, f"{found.unjudged} undescribed")
+    assert found.result.met == (True, False, False)
+    assert found.result.shortfall == pytest.approx(5.0)
+    assert found.unjudged > 0

@@ -1,10 +1,11 @@
 """Screens of the centre-shift attempts"""
 
+import dataclasses
 from dataclasses import dataclass
 
 import pytest
 
-from bareareasizer import bound, measure, screen, sizing
+from bareareasizer import bound, equations, measure, screen, sizing
 from conftest import SIZING
 
 CHANNEL_MHZ = 20.0
@@ -143,6 +144,34 @@ def test_poles_of_two_nodes_with_one_held_by_no_capacitor():
 def test_garbled_matrices_fail(conductance, capacitance):
     with pytest.raises(screen.ScreenError):
         screen.poles(conductance, capacitance)
+
+
+@pytest.mark.parametrize("values, kept", [
+    ([-1e9, 2e-1j, 0.9 + 1e7j], []),
+    ([-1e9, 1.1 + 1e7j], [1.1 + 1e7j]),
+    ([1.1 + 1e7j, -1e9], [1.1 + 1e7j]),
+    ([], []),
+])
+def test_right_half_leaves_marginal_poles_out(values, kept):
+    print(f"poles {values}: a real part over 1e-9 of the largest magnitude (1 rad/s here) counts, {kept} must be kept")
+    assert screen.right_half(values).tolist() == kept
+
+
+def test_coupled_stage_adds_one_row_a_path(needs_ngspice):
+    print("an ideal coupling puts eight S rows into the pole check, the floating S nodes held low stay marginal")
+    stage = dataclasses.replace(equations.coded(bound.stages(sizing.load(SIZING), corners=("fast_cold",))[0], 0),
+                                coupling=2e-4)
+    for lo_running in (True, False):
+        conductance, capacitance = screen.matrices(stage, lo_running)
+        plain = screen.matrices(dataclasses.replace(stage, coupling=None), lo_running)[0]
+        assert conductance.shape[0] == plain.shape[0] + stage.paths
+    assert screen.unstable([stage]) == []
+
+    # Make each S node's own conductance negative, which no coupling can hide
+    conductance, capacitance = screen.matrices(stage, False)
+    for row in range(conductance.shape[0] - stage.paths, conductance.shape[0]):
+        conductance[row, row] -= 1e-6
+    assert screen.right_half(screen.poles(conductance, capacitance)).size
 
 
 def test_cancelling_more_than_out_holds_is_unstable(needs_ngspice):

@@ -65,14 +65,13 @@ def test_drawn_box_against_the_floorplan_model(tile):
     assert agreement.agrees("cell_box", model["area_um2"], width * height)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the optimiser's tile_area row still uses "
-                   "the ring floorplan of equations.tile_box, which reads the committed tile 16.35 % large "
-                   "(135,130 against 116,138 um2); the next make size must move the row to the drawn floorplan")
 def test_optimiser_box_against_the_drawn_tile(tile):
     gds, _, _ = tile
     width, height = box_of(gds)
-    model = equations.tile_box(sizing.load(SIZING))["area_um2"]
-    print(agreement.describe("cell_box", model, width * height))
+    box = equations.tile_box(sizing.load(SIZING))
+    model = box["area_um2"]
+    print(f"optimiser's box {model:.0f} um2 (floorplan {box['floorplan_um2']:.0f} um2) against the drawn "
+          f"{width:.2f} x {height:.2f} um: " + agreement.describe("cell_box", model, width * height))
     assert agreement.agrees("cell_box", model, width * height)
 
 

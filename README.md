@@ -40,7 +40,7 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `.venv/bin/python benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run` (or of `compare --save` files, `--schematic` and `--extracted`), projects them on two and eight cores, and writes `benches/seconds.toml` |
 | `.venv/bin/python benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
 | `.venv/bin/python benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
-| `.venv/bin/python benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel` or `inductor` with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
+| `.venv/bin/python benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel`, `inductor`, `coupling` (offset tuning by transconductors) or `passive` (by switched capacitors) with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
 | `.venv/bin/python benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |
 | `.venv/bin/python benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
 
@@ -68,7 +68,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 | Folder | Contents |
 |---|---|
 | `bareareasizer/` | sizing file reader, Hdl21 netlist generators, ngspice runner, tone measurement, device characterisation, equations, command line |
-| `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, the generated parasitic table, the realised cancellation (`cancel.json`) and two earlier optima that the centre-shift notes compare with (`before_bank.json`, `before_gm1_wiring.json`) |
+| `sizing/` | the committed optimum, the hand sizing that the parasitic fit and the equation checks use, the generated parasitic table, the realised cancellation (`cancel.json`) and three earlier optima that the centre-shift notes compare with (`before_bank.json`, `before_gm1_wiring.json`, `before_offset_tuning.json`) |
 | `cells/` | generated schematic netlists (their first line names the generator) |
 | `layout/` | KLayout scripts, one per cell and one for the tile, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |

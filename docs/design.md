@@ -202,11 +202,13 @@ Z_N = 1 / (Y_1 (1 - a_1 Y_1 / (j 2 pi df N C + S))) - Z(fLO + df), with S = sum 
 
 at fLO + df, where Y_m = 1 / (Z(m fLO + df) + R_on), a_m = sinc^2(m pi / N) and m = 1 + l N for every whole l. The sum S carries the harmonics that the staircase of capacitor voltages drives back into the port, so capacitance at IN and OUT both loads the filter and moves its centre, by about -Im(S) / (2 pi N C). On a resistive port R the baseband pole gives the two-sided bandwidth 1 / (pi N (R + R_on) C), and far out of band the filter is R_on in series with the held capacitor voltages. V(OUT)/V(IN) out of band is then (1 - Gm Z1) / (1 + Z1 / Z_L), which has its null near Gm R_on = 1, so rejection is not monotonic in R_on.
 
+Offset tuning couples each path's node S to the paths a quarter period either side: path k takes the current gx (V(S[k+2]) - V(S[k-2])), the paths numbered by LO phase. A tone near fLO leaves path k at V e^(j 2 pi k / N), so the two neighbours hold V turned by +90 and -90 degrees, and the coupling is a baseband admittance of -2j gx on every path. It adds N times that admittance to the denominator j 2 pi df N C + S, so the centre moves up by gx / (pi C) at every LO setting while the half-width stays (`equations.coupling_admittance`). A realised cell adds its own admittance there instead, its real part widening the band.
+
 The switched node S of each Miller path carries a capacitance C_S to ground: the switch's source side and, in the layout-aware model, the wiring and the plate's capacitance to the substrate. S follows OUT through its path capacitor while the switch is open. While it is closed, the voltage across R_on is the difference between the port voltage and the held capacitor voltage, so S still sits at OUT plus that held voltage. The equations therefore put N C_S on OUT in every phase. A capacitance C_XS across the switch ties IN to OUT in each of the N - 1 open paths. In the direct option C_S adds to the path capacitor and C_XS loads IN.
 
 Two other forms were tried on the same runs before this one was kept: a conductance N fLO C_S between IN and OUT with (N - 1) C_S on OUT, which the plan proposed, and a switched-capacitor form that recharges C_S from IN once a period. Against the schematic tile at tt and slow_hot_bcs (runs `compare_*`) and the extracted tile of step 3 (run `redraw_step3`), the conductance put the half-width 0.4 to 2.6 MHz too wide and the in-band tones up to 1.9 dB low, and the recharged form read the extracted gain 0.6 to 0.7 dB high and its S11 up to 4.7 dB off. N C_S on OUT holds the half-width within 0.13 MHz on the schematic and 0.07 MHz on the extracted tile. The root-mean-square error over every tone level at IN and OUT of the seven runs was 0.71, 0.52 and 0.53 dB for the three forms, most of it in the lower blocker tone at 0.5 GHz, which every form reads about 2.7 dB high. Taking 48 fF off C_S in the layout-aware model of the hand sizing raises the gain at tt by 0.67, 1.30 and 2.06 dB at 0.5, 1 and 2 GHz, where the same change in the extracted netlists of the first cells gave 0.65, 1.26 and 1.94 dB (kit notes, Parasitics of the first cells).
 
-The noise figure of the resistor-only configuration sums the thermal noise of R_F, the bias resistors and the drain noise of both devices at OUT, and refers it to the 50 ohm source at 290 K. The tile box is a floorplan of eight path cells on a 3 x 3 ring with `gm1` along one side, grown until Metal5 stays at or below 60 % and TopMetal1 at or below 70 % of the box.
+The noise figure of the resistor-only configuration sums the thermal noise of R_F, the bias resistors and the drain noise of both devices at OUT, and refers it to the 50 ohm source at 290 K. The tile box is the floorplan that the tile's layout script draws (`equations.drawn_tile_box`, section Tile layout), grown until Metal5 stays at or below 60 % and TopMetal1 at or below 70 % of the box.
 
 ### Layout-aware model
 
@@ -274,6 +276,7 @@ Each derivation is held to ngspice by a pytest case in `tests/test_equations.py`
 | Layout-aware prediction | the extracted tile of the hand sizing at tt and 2 GHz (`tests/cases/extracted_tile_hand_tt_2g.json`, run `compare_extracted_tt_2g`), lower / upper side | 0.5 dB gain, 1 dB S11, 1 dB rejection | gain 0.09 / 0.00 dB, S11 0.81 / 1.74 dB, rejection 0.63 / 0.08 dB; the upper-side S11 is a listed miss |
 | Scaled devices | a sizing of 6-finger switches, 12- and 18-finger inverter devices, a 3.305 um R_F and plates of 58.2 to 66.6 um, scaled from the unit devices against its own drawn characterisation at tt and slow_hot (`test_scaled_devices_against_their_own_characterisation`) | 1e-4 relative | 6.9e-7 (the 40 um bias resistors) |
 | Objective | the hand sizing's cap_cmim and switch area against a hand sum of its plates and diffusions (`test_objective_by_hand`) | 1e-6 relative | below 1e-6 |
+| Offset tuning | the schematic tile of `sizing/before_offset_tuning.json` at code 0 and tt, with an ideal G element on every S node, gx of 0, 0.1, 0.2 and -0.1 mS at 0.5, 1 and 2 GHz (`tests/test_coupling.py`): centre, half-width, the centre's move from gx = 0, and gain, S11 and rejection on each side | a tenth of the bandwidth, 10 %, 10 %, 0.5 dB, 1 dB, 1 dB | centre at most 3.54 %, half-width 4.60 %, move 2.92 %, gain 0.23 dB, S11 0.80 dB and rejection 0.57 dB, but for six listed misses of the stage's own model: the lower-side rejection at 0.5 GHz (1.11 to 1.59 dB, at gx = 0 as well) and two S11 figures below -16 dB (1.70 and 1.71 dB) |
 
 ### Prediction check
 
@@ -289,7 +292,6 @@ Of the 21 figures, 16 agree. On the side that each row reports, gain, S11 and re
 
 ### Listed misses and limits
 
-- The optimiser's tile_area row uses the ring floorplan of `equations.tile_box`, which reads the drawn tile 16.35 % large against the 5 % tolerance (a listed miss in `tests/test_tile_layout.py`, section Tile layout). The `release:equations` row stays in `signoff/pending` until `make size` moves the row to the drawn floorplan of `equations.drawn_tile_box`.
 - The tone measurement cannot resolve a band much wider than its four tones. A 400 MHz band with the edge tones 0.02 dB high fails as not a band-pass (`test_wide_band_with_small_tone_error`, a listed miss that does not fail CI).
 - Nothing in the measurement detects a window that starts before the bench has settled. A ringing of 10 % that decays in 30 ns moved the gain by 0.025 dB (`test_unsettled_start_is_flagged`, a listed miss). The bench's 100 ns of settling must cover it.
 - The equations treat each capacitor voltage as continuous in time, while it is updated once per LO period. Their rejection is symmetric about fLO, while ngspice gives more rejection below fLO. With ideal switches at 0.5 GHz the lower side read 0.9 dB low and the upper side 0.16 dB, and on the transistor tile the lower side reads up to 3.0 dB low. The reported figure is the lower side, where the equations agree within 0.5 dB in every case above, so the error is on the safe side.
@@ -325,7 +327,7 @@ The ranges are those of the parasitic fit, so the Miller option never leaves it.
 
 The box model grows the floorplan until both densities hold (section Equations), so the two density rows guard that model. `test_density_row_catches_a_box_that_does_not_grow` applies the deliberate test bug `tests/faults/tile_box_without_growth.patch` to a copy of the package and finds the hand sizing infeasible. The architecture also named the device count of the extracted tile as a constraint. It is left out, because the ranges above already bound the extracted tile at 42 fingers in `gm1` and 8 in each path, 106 transistors against the hand sizing's 58.
 
-The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate whose every row holds ranks by its area. Otherwise it ranks by its summed shortfall. Each rf row's miss is taken at each LO setting on its own and summed over the settings, so that a setting that can meet its rows is not traded for one that cannot (with the worst over every setting, the first search with the bank put the fixed plate at its largest and every code at 0, which left the channel row short at every setting). Each miss is counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. A search of 1,845 evaluations takes 75 s on one core of an idle machine, and 88 to 114 s beside other runs (section Run ledger).
+The search is SciPy's `differential_evolution` over the grid indices, with integrality on every variable, a fixed seed, one worker, a population of 6 per variable and 40 generations. SciPy's polish leaves integral variables where they are, so a neighbour search on the grid polishes instead, stepping to a neighbour that ranks better until none does or 200 evaluations are spent. A candidate ranks first by the LO settings that it meets wholly. A setting is met when every rf row holds at that setting and every row without a setting (the noise figure, the tile area and the kit rows) holds too, margins included, so a tile box past its row leaves every setting unmet. More settings met rank first, and with the same count the candidate that meets the lower settings ranks first, so meeting 0.5 GHz alone beats meeting 2 GHz alone. Candidates that meet the same settings rank by their summed shortfall and then by their area, so a candidate whose every row holds ranks by its area. Each rf row's miss is taken at each LO setting on its own and summed over the settings. Ranked by the summed shortfall alone, the search traded the 0.5 GHz rows against 2 GHz rows that cannot be reached and kept a sizing that met no setting wholly. SciPy compares infeasible candidates by their constraint violation only, so the violation gives each pattern of missed settings a step of 2 and adds the shortfall s mapped into [0, 1] by s / (1 + s), which no finite shortfall can carry into the next pattern. SciPy does not see the area of an infeasible candidate, so two of them with the same settings and shortfall are told apart by the neighbour search only. Each miss is counted in units of 1 dB (0.5 dB for the noise figure), 1 mA, 10,000 um2 or one percent of density. A bandwidth 4 MHz short loses about 1 dB at the band edge tones, so 4 MHz counts as 1 dB. A candidate the equations cannot describe (no band-pass fit, for example) ranks behind every other, and the command prints how many there were. Each generation's progress line gives the LO settings that its best candidate meets. A search of 1,845 evaluations takes 75 s on one core of an idle machine, and 88 to 114 s beside other runs (section Run ledger).
 
 ### Verification on extracted cells
 
@@ -349,42 +351,42 @@ The sizing file carries the seed, the counts and the kept margins. `make test` r
 
 ### Committed optimum
 
-The committed sizing was made by `make size` with the trim bank, one round of the search and its verification on extracted cells (runs `size_round1_*`, in `build/size/`, 25 min 15 s on the 8-core machine). The report `docs/size.md` is written by the same command, and `make test` reruns the equation stage and compares the result, code table included, with the committed file byte for byte.
+The committed sizing was made by `make size` with the trim bank, the search ranked by the LO settings met wholly (section Search) and the tile box on the drawn floorplan, one round and its verification on extracted cells (runs `size_round1_*`, in `build/size/`, 40 min 30 s on six cores of the 8-core machine beside a two-core CI run and helpers' runs). The report `docs/size.md` is written by the same command, and `make test` reruns the equation stage and compares the result, code table included, with the committed file byte for byte. The sizing before this one, `sizing/before_offset_tuning.json` (`git show 33967bf:sizing/gm1_z1_tile.json`), was found by the summed shortfall alone with the ring floorplan, and the search moved only three sizes from it.
 
-| Device | Hand sizing | Miller optimum |
-|---|---|---|
-| path switch | 48 um, 4 fingers | 24 um, 2 fingers |
-| path capacitor | 72 x 72 um | 63 x 63 um fixed, and 31 unit plates of 8 x 8 um in a 5-bit bank |
-| trim switch of the least bit | none | 2 um, 2 fingers |
-| nmos | 150 um, 10 fingers | 240 um, 16 fingers |
-| pmos | 225 um, 16 fingers | 364 um, 26 fingers |
-| R_F | 2 x 2.5 um | 2 x 2.03 um |
-| C_IN | 2 x 65 x 65 um | 2 x 55 x 55 um |
-| C_FB | 70 x 70 um | 74 x 74 um |
-| cap_cmim area | 54,822 um2 | 59,150 um2 |
-| tile box, floorplan model | 96,031 um2 | 135,130 um2 |
+| Device | Hand sizing | Before the offset tuning | Miller optimum |
+|---|---|---|---|
+| path switch | 48 um, 4 fingers | 24 um, 2 fingers | 24 um, 2 fingers |
+| path capacitor | 72 x 72 um | 63 x 63 um fixed, and 31 unit plates of 8 x 8 um in a 5-bit bank | 63.8 x 63.8 um fixed, and the same bank |
+| trim switch of the least bit | none | 2 um, 2 fingers | 2 um, 2 fingers |
+| nmos | 150 um, 10 fingers | 240 um, 16 fingers | 240 um, 16 fingers |
+| pmos | 225 um, 16 fingers | 364 um, 26 fingers | 364 um, 26 fingers |
+| R_F | 2 x 2.5 um | 2 x 2.03 um | 2 x 2.08 um |
+| C_IN | 2 x 65 x 65 um | 2 x 55 x 55 um | 2 x 55 x 55 um |
+| C_FB | 70 x 70 um | 74 x 74 um | 73.7 x 73.7 um |
+| cap_cmim area | 54,822 um2 | 59,150 um2 | 59,917 um2 |
+| tile box, floorplan model | 94,142 um2 | 116,064 um2 | 117,565 um2 |
 
 Each corner and LO setting runs at the code that `trim.pick` finds on the layout-aware equations (the sizing file's `codes`):
 
 | fLO (GHz) | tt | slow_hot | fast_cold | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| 0.5 | 0 | 0 | 13 | 7 | 0 |
-| 1 | 0 | 0 | 2 | 0 | 0 |
+| 0.5 | 0 | 0 | 10 | 4 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 0 |
 | 2 | 0 | 0 | 0 | 0 | 0 |
 
-The worst figure of every row at each LO setting, over the five corners and both sides, on the optimum's own extracted cells at those codes (runs `size_round1_*`), with the prediction of the layout-aware equations after the slash:
+No candidate of the search met every row at any LO setting on the equations, so the ranking by settings met left the summed shortfall to decide, and the search landed near the sizing before it (predicted shortfall 30.79 against 30.85). The worst figure of every row at each LO setting, over the five corners and both sides, on the optimum's own extracted cells at those codes (runs `size_round1_*`), with the prediction of the layout-aware equations after the slash:
 
 | Row | Limit | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|---|
 | supply_current | at most 10 mA | 8.00 / 8.10 | 8.00 / 8.10 | 8.00 / 8.10 |
-| s11 | at most -10 dB | -9.81 / -9.46 | -11.16 / -10.50 | -12.37 / -11.42 |
-| gain | at least 12 dB | 13.58 / 13.64 | 10.95 / 10.89 | 6.93 / 6.46 |
-| rejection | at least 15 dB | 13.41 / 13.59 | 11.66 / 11.81 | 8.50 / 8.04 |
-| channel_bandwidth | at least 20 MHz | 17.64 / 16.15 | 14.12 / 11.28 | 4.23 / -0.47 |
-| noise_figure | at most 4.5 dB | 3.38 dB predicted (slow_hot_bcs), not simulated | | |
-| tile_area | at most 200,000 um2 | 135,130 um2 from the ring floorplan model (the drawn tile is 116,138 um2, section Tile layout) | | |
+| s11 | at most -10 dB | -9.77 / -9.57 | -11.12 / -10.41 | -12.07 / -11.15 |
+| gain | at least 12 dB | 13.67 / 13.71 | 10.96 / 10.89 | 6.92 / 6.45 |
+| rejection | at least 15 dB | 13.40 / 13.58 | 11.81 / 11.96 | 8.70 / 8.27 |
+| channel_bandwidth | at least 20 MHz | 17.32 / 15.48 | 13.42 / 10.69 | 3.76 / -0.81 |
+| noise_figure | at most 4.5 dB | 3.35 dB predicted (slow_hot_bcs), not simulated | | |
+| tile_area | at most 200,000 um2 | 117,565 um2 from the drawn floorplan model | | |
 
-At 0.5 GHz the optimum misses the S11 row by 0.19 dB (fast_cold_wcs, lower side, code 0), the rejection row by 1.59 dB (slow_hot_bcs, upper side, code 7) and the channel row by 2.36 MHz (fast_cold, code 13), so the bank does not meet the table at 0.5 GHz after extraction. The search put the codes of three corners at 0, the smallest capacitor, so the fixed plate alone already sets their band there, and the bank trims only the fast corners. The search also widened the inverter to 240 and 364 um, which costs S11 and brings the supply to 8 mA. The bank adds its plate nodes and its off switches to S and OUT of every path, and at the held-out bank sizing the model reads the band at code 0 about a quarter too narrow (section Trimmed path capacitor), so the search saw less room at the low codes than the extracted cells have. At fast_cold and 0.5 GHz the model's 20 MHz at code 13 came out at 17.64 MHz. The direct option is out of reach. Its least-shortfall sizing needs 147.3 um path plates and 8-finger switches, its predicted box of 317,994 um2 fails the tile_area row, and it got no runs.
+At 0.5 GHz the optimum misses the S11 row by 0.23 dB (fast_cold_wcs, lower side, code 0), the rejection row by 1.60 dB (slow_hot_bcs, upper side, code 4) and the channel row by 2.68 MHz (slow_hot, code 0), so the bank does not meet the table at 0.5 GHz after extraction, and no LO setting is met wholly. The search put the codes of three corners at 0, the smallest capacitor, so the fixed plate alone already sets their band there, and the bank trims only the fast corners. The inverter of 240 and 364 um costs S11 and brings the supply to 8 mA. The bank adds its plate nodes and its off switches to S and OUT of every path, and at the held-out bank sizing the model reads the band at code 0 about a quarter too narrow (section Trimmed path capacitor), so the search saw less room at the low codes than the extracted cells have. The direct option is out of reach. Its least-shortfall sizing needs 147.3 um path plates and 8-finger switches, its predicted box of 317,994 um2 fails the tile_area row, and it got no runs.
 
 ### Reach of the specification
 
@@ -405,7 +407,7 @@ The filter's fitted centre lies below fLO by a fraction rho of its half-width b,
 
 `bareareasizer bound` (`make bound`) prints, for a sizing and at every corner and LO setting, Z at fLO, the centre, the half-width and rho from the harmonic sum. For each LO setting it then scales every half-width until b (1 - |rho|) reaches half the channel at the corner where it is least, as one fixed capacitor would, and prints the rejection that a first-order band leaves at the worst corner. `bareareasizer size` prints the same table for the sizing file it replaces before its search. You can run it on another sizing with `make bound SIZING=FILE`.
 
-Two earlier optima are kept beside the committed sizing because the studies of this section ran on them. `sizing/before_bank.json` is the optimum before the trim bank, and `sizing/before_gm1_wiring.json` is the optimum before the wiring resistance of `gm1` entered the model. They were written with `git show b44ab65:sizing/gm1_z1_tile.json` and `git show 71a5c5f:sizing/gm1_z1_tile.json`. For the optimum before the trim bank, on the layout-aware equations:
+Three earlier optima are kept beside the committed sizing because the studies of this section ran on them. `sizing/before_bank.json` is the optimum before the trim bank, `sizing/before_gm1_wiring.json` the optimum before the wiring resistance of `gm1` entered the model, and `sizing/before_offset_tuning.json` the optimum of the trim bank that the offset-tuning screens ran on. They were written with `git show b44ab65:sizing/gm1_z1_tile.json`, `git show 71a5c5f:sizing/gm1_z1_tile.json` and `git show 33967bf:sizing/gm1_z1_tile.json`. For the optimum before the trim bank, on the layout-aware equations:
 
 | fLO (GHz) | rho over the corners | Spread of the half-width | Rejection left with 20 MHz of channel (dB) |
 |---|---|---|---|
@@ -469,7 +471,41 @@ The rows of the optimum before the trim bank come from `bareareasizer predict` a
   Each cell is the rf bench / the schematic equations, on the worse side. On the schematic the rejection holds with 1.4 dB to spare, but S11 misses at fast_cold, because the auxiliary circuit's gain raises the loop gain of `gm1` most where the devices are fastest. The cell's own wiring and the path wiring, which cost the first cells 3.8 dB of gain at 2 GHz, are not in these figures, so the layout-aware screen above is the one to judge by. `tests/test_cancel.py` checks the element against ngspice at tt and 1 GHz with every switch off (gain 17.90 dB in both, S11 -12.21 dB in both, noise figure 3.16 against 3.15 dB, against 16.39 dB, -23.49 dB and no added noise for the model without the element) and runs the start-up transient of the tile at fast_cold with every LO input low: from the operating point and after a 1 mV step it settles to under 0.001 mV over its last 50 ns, and no two nodes are more than 1.207 V apart, inside the 1.32 V rating. The pole check of the screens cannot see the element's inner nodes, because the equations hold it as a table of admittance, so this transient stands in for it.
 - **Active inductor at OUT.** Not tried. On `sizing/before_gm1_wiring.json`, an ideal 9.12 nH inductor with 10 ohm in series at OUT, sized to cancel the 694 fF on OUT at tt at 2 GHz, gives rho of 0.46 to 0.53 at 2 GHz, but at 0.5 GHz it over-cancels: S11 is -1.7 to -2.6 dB, the gain falls to 2.9 to 7.7 dB and the centre moves above fLO (rho -0.30 to -0.36), from `benches/centre_shift.py inductor`.
 
-The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
+- **Offset tuning with cross-coupled baseband transconductors.** Dropped at its screen, because it meets no more rows at 1 or 2 GHz. Each path's node S takes gx (V(S[k+2]) - V(S[k-2])) from ideal transconductors, which moves the centre up by gx / (pi C) at every LO setting (section Equations). The screen (`benches/centre_shift.py coupling --sizing sizing/before_offset_tuning.json`, the sizing of the trim bank before this attempt) lets each corner calibrate its own gx and code: gx puts back a fraction of the centre's offset that the harmonic sum predicts at each code (`coupling.centring`), and the code is then the one that `trim.pick` finds. The fraction is one variable per LO setting, searched with R_F, the inverter and the fixed plate for the least summed shortfall (`coupling.search`, about 640 evaluations a setting). The same search with the fraction held at 0 shows what resizing alone gives. A row counts as met on its worst figure over the five corners, margins left out.
+
+| Attempt | fLO (GHz) | Fraction of the offset put back | Largest rho | Spread of b | Gain (dB) | S11 (dB) | Rejection (dB) | Bandwidth (MHz) | NF (dB) | Codes tt, slow_hot, fast_cold, slow_hot_bcs, fast_cold_wcs | gx (mS) | R_F (um), nmos / pmos fingers, plate (um) | Rows met | Shortfall |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| before the offset tuning | 0.5 | 0 | 0.39 | 1.207 | 13.64 | -9.46 | 13.59 | 16.15 | 3.38 | 0, 0, 13, 7, 0 | 0 | 2.03, 16 / 26, 63 | gain, NF, supply | 2.911 |
+| before the offset tuning | 0.5 | 0.5 | 0.19 | 1.044 | 13.67 | -7.37 | 15.10 | 20.02 | 3.38 | 16, 3, 31, 27, 7 | 0.047 to 0.057 | 2.03, 16 / 26, 63 | all but S11 | 2.631 |
+| before the offset tuning | 0.5 | 1 | 0.00 | 1.205 | 13.97 | -5.37 | 15.57 | 20.09 | 3.38 | 31, 19, 31, 31, 21 | 0.096 to 0.115 | 2.03, 16 / 26, 63 | all but S11 | 4.626 |
+| resized, no coupling | 0.5 | 0 | 0.41 | 1.126 | 13.03 | -10.00 | 13.67 | 20.01 | 3.59 | 11, 0, 24, 17, 5 | 0 | 2.235, 14 / 20, 53.7 | all but rejection | 1.335 |
+| resized with coupling | 0.5 | 0.2 | 0.35 | 1.113 | 14.31 | -10.00 | 14.27 | 20.05 | 3.07 | 11, 0, 23, 18, 5 | 0.018 to 0.021 | 2.87, 16 / 24, 53.4 | all but S11 and rejection | 0.728 |
+| before the offset tuning | 1 | 0 | 0.62 | 1.331 | 10.89 | -10.50 | 11.81 | 11.28 | 3.38 | 0, 0, 2, 0, 0 | 0 | 2.03, 16 / 26, 63 | S11, NF, supply | 6.483 |
+| before the offset tuning | 1 | 0.5 | 0.31 | 1.102 | 10.89 | -6.46 | 13.95 | 20.08 | 3.38 | 15, 1, 31, 25, 6 | 0.084 to 0.099 | 2.03, 16 / 26, 63 | channel, NF, supply | 5.701 |
+| before the offset tuning | 1 | 1 | 0.00 | 1.337 | 11.28 | -3.40 | 14.63 | 20.16 | 3.38 | 31 at every corner | 0.172 to 0.203 | 2.03, 16 / 26, 63 | channel, NF, supply | 7.693 |
+| resized, no coupling | 1 | 0 | 0.57 | 1.147 | 10.59 | -9.98 | 11.36 | 18.35 | 3.60 | 10, 0, 25, 16, 4 | 0 | 1.7, 16 / 26, 54.5 | NF, supply | 5.481 |
+| resized with coupling | 1 | 0.2 | 0.53 | 1.170 | 11.31 | -10.00 | 12.08 | 18.98 | 3.20 | 10, 0, 24, 16, 4 | 0.033 to 0.039 | 2.39, 16 / 26, 52.4 | NF, supply | 3.867 |
+| before the offset tuning | 2 | 0 | 0.99 | 1.386 | 6.46 | -11.42 | 8.04 | -0.47 | 3.38 | 0 at every corner | 0 | 2.03, 16 / 26, 63 | S11, NF, supply | 17.617 |
+| before the offset tuning | 2 | 0.5 | 0.49 | 1.091 | 6.64 | -6.25 | 11.94 | 18.53 | 3.38 | 4, 0, 19, 20, 0 | 0.169 to 0.192 | 2.03, 16 / 26, 63 | NF, supply | 12.545 |
+| before the offset tuning | 2 | 1 | 0.00 | 1.407 | 6.94 | -2.26 | 12.86 | 23.40 | 3.38 | 31 at every corner | 0.342 to 0.395 | 2.03, 16 / 26, 63 | channel, NF, supply | 14.938 |
+| resized, no coupling | 2 | 0 | 0.73 | 1.347 | 5.48 | -11.68 | 9.51 | 9.40 | 4.37 | 0 at every corner | 0 | 1, 16 / 26, 72 | S11, NF, supply | 14.658 |
+| resized with coupling | 2 | 0.4 | 0.49 | 1.082 | 5.95 | -9.51 | 11.30 | 20.06 | 3.95 | 19, 7, 31, 31, 9 | 0.130 to 0.144 | 1.32, 16 / 26, 60.6 | channel, NF, supply | 10.238 |
+
+  The supply row holds at 8.10 mA throughout, because the ideal transconductors draw nothing. Putting the whole offset back brings rho to 0 and the spread of b to 1.2 to 1.4, because the codes then run into the top of the bank, and S11 on the lower side falls to -5.4, -3.4 and -2.3 dB. The input match has its own centre, which moves with the band, as the schematic runs with ideal G elements showed (`tests/test_coupling.py`: at tt and 1 GHz, 0.1 mS moves the centre from -5.90 to -0.65 MHz and the lower S11 from -11.48 to -8.00 dB). The search therefore puts back only 0.2 to 0.4 of the offset and holds S11 at about -10 dB. It gains 1.6 units of shortfall at 1 GHz and 4.4 at 2 GHz against resizing alone, and meets the same rows at 1 GHz. At 2 GHz it meets the channel row where resizing alone meets S11, and the gain row stays out of reach there (section Reach of the specification). At 0.5 GHz the coupled search trades S11 (on the limit in both searches) for 0.6 dB more rejection, which is still 0.73 dB short. The attempt would pay only with more S11 margin from elsewhere (the input network, the gate bias or the switch), which the screen did not search. No transconductor was therefore drawn, and the realised cell of design review D1 (AC-coupled, biased at mid-rail with common-mode feedback) is not built.
+
+  The pole check takes the coupling (`screen.with_paths`): each path's S node becomes a row of its own, joined to IN through N R_on on average while the LO runs, with the gx terms between the rows. No corner shows a pole in the right half plane with the LO running or held low. With the LO held low, the coupled S nodes form a lossless ring, whose poles sit on the imaginary axis at about 2 gx / C, and the floating S nodes give a pole at zero, so poles within 1e-9 of the largest pole's magnitude from the axis count as marginal (`screen.right_half`). `test_startup_with_every_lo_input_low` powers the tile up at fast_cold with every LO input low and path 1's S node 10 mV off, at gx of 0.4 and -0.4 mS (the largest the screen asks for): the ring between S1 and S5 swings 20.02 mV peak to peak from 100 to 200 ns and 20.01 mV from 300 to 400 ns, so it does not grow, and no two nodes are more than 1.206 V apart. It does not decay either, so a realised cell must bring loss of its own, and its pole check must show it.
+
+- **Offset tuning with switched capacitors.** Dropped at its screen. A capacitor that the LO phases switch from path k's S to the S of the path a quarter period earlier, emptied to ground between, moves charge one way round with no bias and no DC current. Averaged over the LO period, each path then sees G (2 - j) with G the capacitance times fLO, the coupling of gx = G / 2 with 2 G of damping, which adds twice as much to the half-width as it moves the centre (`coupling.SwitchedCapacitor`). Without the emptying the charge goes both ways, and the element is a conductance between the two nodes that moves nothing. On `sizing/before_offset_tuning.json`, each corner with the capacitor scale that a calibration would pick (`benches/centre_shift.py passive`, the ideal trim of the earlier screens), the damping has to be paid back with a larger path capacitor and costs gain and S11:
+
+| fLO (GHz) | Fraction of the offset put back | Largest rho | Gain (dB) | S11 (dB) | Rejection (dB) | Capacitor scale | Switched capacitor (fF) |
+|---|---|---|---|---|---|---|---|
+| 0.5 | 0 | 0.39 | 13.70 | -9.32 | 13.59 | 0.8 to 1.225 | 0 |
+| 0.5 | 0.5 | 0.14 | 12.63 | -6.23 | 14.60 | 1.575 to 2.125 | 188 to 224 |
+| 1 | 0 | 0.62 | 10.96 | -11.03 | 8.98 | 0.55 to 1.025 | 0 |
+| 1 | 0.5 | 0.19 | 9.75 | -5.41 | 13.29 | 1.925 to 2.6 | 167 to 195 |
+| 2 | 0.5 | 0.25 | 5.34 | -5.99 | 11.12 | 2.6 to 3.625 | 165 to 192 |
+
+The pole check (`screen.poles`) takes the generalised eigenvalues of the stage's conductance and capacitance matrices, with the filter held as one switch's R_on across its port when the LO runs, or as its paths' own rows when the stage is coupled. `tests/test_screen.py` holds it to a hand case with a known right-half-plane pole, and shows that a negative capacitor larger than everything on OUT is flagged.
 
 ## Trimmed path capacitor
 
@@ -511,7 +547,7 @@ The bank was sized with the rest of the stage by `make size` (section Committed 
 
 The bank costs the following on the layout-aware equations of the committed sizing at tt. At code 0 its off switches and wiring add 44 fF to S of each path, paid eight times on OUT, and the plate nodes that follow Y put 0.69 pF more on OUT. With every bit on, its switches add 1.16 ohm to the 27.7 ohm of R_on.
 
-Two faults of the tool also hold the bank back, and both are open. The model errs at the low codes, which made the search keep a fixed plate too large for the slow corners. The search also trades the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met. To meet the rows at 0.5 GHz, the search must be held to the 0.5 GHz rows alone, and the code picking must be checked against extracted runs at mid codes. Neither is built.
+Two faults of the tool held the bank back. The search traded the 0.5 GHz rows against the 1 and 2 GHz rows, which cannot be met, and it now ranks a candidate first by the LO settings that it meets wholly, the lowest first (section Search). No candidate meets 0.5 GHz wholly on the layout-aware equations, so that ranking alone did not move the optimum far. The model also errs at the low codes, which made the search keep a fixed plate too large for the slow corners, and the code picking is not yet checked against extracted runs at mid codes.
 
 ## Sign-off on the schematic
 
@@ -594,7 +630,7 @@ The tile carries its own fill on the filler datatype, clear of drawn shapes by t
 
 Activ sits 0.90 points over its floor, because the fill beside the paths keeps only squares that are free at all eight placements, and Metal3 1.51 points over its floor, which rules out a plate clearance of 1.5 um.
 
-The tile is clean in the kit's DRC with the density rules and in LVS when `signoff run` is given its layout (`layout = "build/gds/gm1_z1_tile.gds"` in a copy of the configuration). Its box is 308.68 x 376.24 um, 116,138 um2. The floorplan model of the drawn tile (`equations.drawn_tile_box`) gives 116,064 um2 (0.06 %), while the optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, which reads 135,130 um2, 16.35 % large (a listed miss in `tests/test_tile_layout.py`). Moving the row to the drawn floorplan changes the search's path, so it waits for the next `make size`.
+The tile is clean in the kit's DRC with the density rules and in LVS when `signoff run` is given its layout (`layout = "build/gds/gm1_z1_tile.gds"` in a copy of the configuration). Its box is 308.68 x 376.24 um, 116,138 um2. The floorplan model of the drawn tile (`equations.drawn_tile_box`) gives 116,064 um2 (0.06 %), and the optimiser's `tile_area` row uses it as its floorplan (`equations.tile_box`, `test_optimiser_box_against_the_drawn_tile`). The ring floorplan that the row used before read 135,130 um2, 16.35 % large.
 
 The tile's layout is in `signoff/gm1_z1_tile.toml` with the density rules, and `signoff run` simulates every row on the project's own extraction of it, reduced (sections Own extraction and Reduced netlist), through `extracted = "build/extracted_own/gm1_z1_tile.reduced.spice"`. `signoff` requires that netlist to match the schematic and to hold at least half of Magic's capacitance. `make test` builds it from source before pytest.
 
@@ -814,10 +850,20 @@ The runs of the trim bank and of the committed sizing:
 | the same extracted tile with the trim fingers not capped at four (68 MOS in each extracted path) | one rf run at 0.5 GHz, stopped | more than 6 min |
 | layouts of 45 bank sizings for the floorplan model | one `klayout -zz` run each | about 1 s each |
 | pytest, whole suite | 466 cases and 12 listed misses | 248 s beside a search |
-| `make size` that wrote the committed sizing, with the bank (runs `size_round1_*`) | one Miller search of 2,318 evaluations (2,210 and 108 of the polish), one extraction, 15 rf runs of the extracted tile eight at a time with the highest LO setting first, the direct search, the layouts | 25 min 15 s |
+| `make size` that wrote `sizing/before_offset_tuning.json`, with the bank (runs `size_round1_*`) | one Miller search of 2,318 evaluations (2,210 and 108 of the polish), one extraction, 15 rf runs of the extracted tile eight at a time with the highest LO setting first, the direct search, the layouts | 25 min 15 s |
 | rf runs of that extracted tile (44 MOS in `gm1` and 24 in each path) | 15, eight at a time | 203 to 222 s at 0.5 GHz, 372 to 433 s at 1 GHz, 682 to 726 s at 2 GHz |
 | an earlier `make size` with three rounds, stopped | its round-1 runs at 2 GHz passed the run limit of 600 s, since raised to 5,400 s for the rf bench | |
 | schematic tile of the held-out bank without the bank and with it at code 0, tt, 0.5 GHz (runs `exp_nobank_tt_0.5g`, `exp_bank_tt_0.5g`) | 2 rf runs | about 30 s each |
+
+The runs of the offset tuning and of the committed sizing, on cores 2 to 7 of the 8-core machine while a pinned two-core CI run held cores 0 and 1:
+
+| Step | Runs | Time |
+|---|---|---|
+| `tests/test_coupling.py`, the schematic tile with ideal G elements at tt (runs `coupling_tt_*`) | 12 rf runs in one pool, and two start-up transients (`coupling_startup_fast_cold_*`) | 254 s for the file beside other runs; 486 s when the runs went in four batches of three; each start-up run 5 to 7 s |
+| `benches/centre_shift.py coupling --flo F` on `sizing/before_offset_tuning.json`, one process per LO setting | the committed rows, then a search without and one with the coupling | 496, 485 and 496 evaluations in 93, 83 and 55 s, then 645, 646 and 635 evaluations in 130 to 132 s |
+| `benches/centre_shift.py passive` | equations only | under 1 min |
+| `make size` that wrote the committed sizing (runs `size_round1_*`) | one Miller search of 2,355 evaluations (2,213 and 142 of the polish), one extraction, 15 rf runs of the extracted tile six at a time, the direct search, the layouts | 40 min 30 s |
+| rf runs of that extracted tile | 15, six at a time beside other runs | 245 to 274 s at 0.5 GHz, 430 to 527 s at 1 GHz, 868 to 899 s at 2 GHz |
 
 ### Sign-off benches
 

@@ -7,8 +7,8 @@ The inverter devices are diode-connected at |VGS| = |VDS| = 0.55 V with the sour
 
 | Corner | nmos current (uA/um) | nmos gm/ID (1/V) | pmos current (uA/um) | pmos gm/ID (1/V) | Switch R_on (ohm) | Switch drain C off (fF) | R_F (ohm) | Path capacitor (pF) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19.9 | 10.8 | 7.5 | 11.2 | 24.6 | 17.4 | 297 | 5.96 |
-| slow_hot | 15.1 | 11.1 | 4.7 | 12.2 | 28.7 | 17.7 | 325 | 6.56 |
-| fast_cold | 24.7 | 10.8 | 11.1 | 10.7 | 22.1 | 17.3 | 271 | 5.37 |
-| slow_hot_bcs | 15.1 | 11.1 | 4.7 | 12.2 | 28.7 | 17.7 | 272 | 5.37 |
-| fast_cold_wcs | 24.7 | 10.8 | 11.1 | 10.7 | 22.1 | 17.3 | 323 | 6.56 |
+| tt | 19.9 | 10.8 | 7.5 | 11.2 | 24.6 | 17.4 | 304 | 6.12 |
+| slow_hot | 15.1 | 11.1 | 4.7 | 12.2 | 28.7 | 17.7 | 332 | 6.73 |
+| fast_cold | 24.7 | 10.8 | 11.1 | 10.7 | 22.1 | 17.3 | 277 | 5.50 |
+| slow_hot_bcs | 15.1 | 11.1 | 4.7 | 12.2 | 28.7 | 17.7 | 278 | 5.51 |
+| fast_cold_wcs | 24.7 | 10.8 | 11.1 | 10.7 | 22.1 | 17.3 | 330 | 6.72 |

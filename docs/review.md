@@ -8,7 +8,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 | R2 | Rejection is not monotonic in switch on-resistance | `test_rejection_null_against_ron_sweep`: a Miller tile of ideal switches with the real `gm1`, R_on from 4 to 40 ohm at 1 GHz. ngspice peaks at 17.1 ohm and the equations at 16.7 ohm (2.7 % against 20 %), every point within 0.40 dB | Covered |
 | R3 | Three of the planted faults may not move the rows they name | The five `[[fault]]` entries with their predicted and simulated effects in the table of planted faults below | Built: `switch_width_third`, `feedback_resistor_doubled`, `path_capacitor_halved` and `path_gate_open_lvs` are caught, and `path_gate_open_gain` is not, as predicted, and stays listed in `signoff/pending` |
 | R4 | The suggested gate drive never turns the switches off | The gate-drive choice in the design notes, section Gate drive: switches at 0 V DC, full 1.2 V drive, off at LO = 0 V. The noise bench holds every LO and TRIM input at 0 V, prints the largest conductance of the 48 switches and fails its run above 1 uS (`test_noise_bench_fails_when_a_switch_is_on`, with the planted fault `noise_lo1_high`). The rf bench fails its run when any device terminal pair passes 1.32 V (`tests/test_device_check.py`, a case just past 1.32 V, and the planted fault `rf_lo_over_rating`) | Covered on the schematic: at most 0.019 uS and 1.228 V over the five corners (design notes, Sign-off on the schematic) |
-| R5 | The area model and the area row measured different things | `equations.drawn_tile_box` models the box of the drawn tile (`layout/gm1_z1_tile.py`) from the cell boxes and the tile's floorplan, and `test_drawn_box_against_the_floorplan_model` holds it to the drawn tile within 5 % (116,064 against 116,138 um2, 0.06 %). The optimiser's `tile_area` row still uses the ring floorplan of `equations.tile_box`, 16.35 % large, a listed miss until the next `make size`. The tile carries its own fill and is clean in the kit's density rules | Covered for the drawn tile; the optimiser's row is a listed miss |
+| R5 | The area model and the area row measured different things | `equations.drawn_tile_box` models the box of the drawn tile (`layout/gm1_z1_tile.py`) from the cell boxes and the tile's floorplan, and `test_drawn_box_against_the_floorplan_model` holds it to the drawn tile within 5 % (116,064 against 116,138 um2, 0.06 %). The optimiser's `tile_area` row takes the same floorplan, grown for the density limits (`equations.tile_box`), and `test_optimiser_box_against_the_drawn_tile` holds it to the drawn tile. The tile carries its own fill and is clean in the kit's density rules | Covered |
 | R6 | Nothing held the filter at the 20 MHz channel setting | The signed bandwidth of `measure.fit_bandpass`, tested on centred, off-centre and excluded bands, and predicted by `equations.stage_figures`, which hands the model's phasors to the same measurement code. The hand sizing reads 11.3 to 16.1 MHz at tt in the rf bench | Built in `signoff run`: the row misses on the schematic at 18.85, 16.86 and 8.20 MHz at worst at 0.5, 1 and 2 GHz (design notes, Sign-off on the schematic) |
 | R7 | The locked extreme corners compensated Gm against R_F | The five locked corners in `signoff/gm1_z1_tile.limits.toml`, which `signoff run` uses for every row, and the same five in `bareareasizer.spice.CORNERS` | Covered on the schematic: `signoff run` runs every row at the five corners (design notes, Sign-off on the schematic) |
 | R8 | Sign-off simulation count against the CI budget | The run ledger in the design notes: the ngspice seconds of every bench of `signoff run`, the clean-clone `.ci/run` on two cores split into pytest, extraction, spec and faults, and the projection for the extracted tile | Measured on the extracted tile; over the 60-minute limit on two cores (D4) |
@@ -41,7 +41,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 | ID | Finding | Covered by | State |
 |---|---|---|---|
-| D1 | The offset-tuning transconductors cannot be DC-coupled to S, because IN's only DC return is its bias resistor | Belongs to the offset tuning of the band centre, which is not built: its DC check of IN with the source removed at every corner, and the pole check at the operating point of the LO-running circuit | Open |
+| D1 | The offset-tuning transconductors cannot be DC-coupled to S, because IN's only DC return is its bias resistor | The screen with ideal transconductors (design notes, Centre shift, Attempts) gains no row at 1 or 2 GHz over resizing alone, so no transconductor was drawn and the AC-coupled cell with common-mode feedback is not built. The ideal coupling is in the pole check (`screen.with_paths`, `test_coupled_stage_adds_one_row_a_path`), and `test_startup_with_every_lo_input_low` powers the tile up at fast_cold with every LO input low | Not built, attempt dropped at its screen: the DC check of IN with the source removed and the pole check at the LO-running operating point wait for a realised cell |
 | D2 | Eliminating the fill exactly gives a dense netlist | `bareareasizer/fill_extraction.py` eliminates the floating nodes by the Schur complement of the capacitance matrix and moves every coupling under 1 % of both its nets' totals to ground, keeping each net's total to 1e-9. It reports the largest moved coupling and every net's total against the exact result. `tests/test_fill_extraction.py` holds it to hand figures (a wire over one square, two wires through one square, a node on a resistor that must stay), a case just past 1 % in both orders, garbled and missing inputs, and a driving-point AC run of the uneliminated netlist with 1e12 ohm ties (IN, OUT and one S within 1 %) | Covered: on the committed tile 160,922 extracted capacitors become 17,571 exact couplings and 3,752 kept ones, the largest moved coupling is IN to TRIM3 at 1.91 fF (0.70 % of IN), and `make extraction` checks IN, OUT and S of path 1 against ngspice at 0.0000 % (design notes, Own extraction) |
 | D3 | The reduction cannot reach 100 s while the wiring resistance is kept | `bareareasizer/reduction.py` shorts strap resistors under 70 % of their device's on-resistance and merges the fingers that then share their nodes, and removes quick wiring nodes where that adds no element. The 144 trim fingers become 40 cards without a change of the layout, so the trim switches keep their drawn fingers. Shorting the MIM plates' straps as well broke the check against the full netlist (D5), so they are kept | Measured: 202 MOS fingers in 98 cards, 360 devices, 1,584 R and 3,752 C against 464, 1,874 and 3,752. A reduced rf run takes 131, 215 and 370 s at slow_hot and 0.5 GHz, tt and 1 GHz and tt and 2 GHz, four at once beside other work, against 197, 356 and 592 s for the full netlist, far from the target of about 75 s averaged (design notes, Reduced netlist) |
 | D4 | 100 s a run does not bring CI within 60 minutes | The run ledger splits the clean-clone CI into pytest, extraction, spec and faults. The comparison of the reduced and full netlists on the rf bench is `make reduction-check`, outside CI, and pytest keeps a seconds-long AC comparison (`tests/test_reduction.py`) | Open: the extracted sign-off does not fit 60 minutes on two cores (design notes, Cost of the extracted sign-off) |
@@ -53,11 +53,11 @@ Each fault is predicted with the equations at the committed optimum before its e
 
 | Fault | Patch | Row and point | Predicted, clean to faulted | Simulated, clean to faulted | Caught |
 |---|---|---|---|---|---|
-| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 15.83 to 9.69 dB (layout-aware) | 15.54 to 8.88 dB | yes |
-| feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.03 to 4.06 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.76 dB (schematic) | -11.04 to -7.40 dB | yes |
+| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 16.08 to 9.77 dB (layout-aware) | 15.54 to 8.88 dB | yes |
+| feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.08 to 4.16 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.44 dB (schematic) | -11.04 to -7.40 dB | yes |
 | path_capacitor_halved | `tests/faults/path_capacitor_halved.patch` (path 1's fixed MIM cut to its lower half, layout only) | lvs | lvs reports path 1's cap_cmim at half the schematic's area | `xpath1/xcapacitor_0 is cap_cmim area=3969 in the schematic and area=1984.5 in the layout` | yes |
 | path_gate_open_lvs | `tests/faults/path_gate_open_lvs.patch` (no Via2 between path 1's LO stub and riser) | lvs | lvs reports LO1 without one gate | `port LO1 lacks 1 sg13_lv_nmos gate` | yes |
-| path_gate_open_gain | `tests/faults/path_gate_open_gain.patch` (the same cut, in the schematic generator too, so both views match) | gain_gate_fault, lower side of `rf_lower`, slow_hot, 1 GHz, at least 12 dB | 12.46 to 12.41 dB (layout-aware, `benches/fault_prediction.py`) | 11.47 to 11.43 dB | no, listed in `signoff/pending` |
+| path_gate_open_gain | `tests/faults/path_gate_open_gain.patch` (the same cut, in the schematic generator too, so both views match) | gain_gate_fault, lower side of `rf_lower`, slow_hot, 1 GHz, at least 12 dB | 12.48 to 12.43 dB (layout-aware, `benches/fault_prediction.py`) | 11.47 to 11.43 dB | no, listed in `signoff/pending` |
 
 After extraction the rejection row misses at every point on its worse side, so the first placement of rejection_switch_fault (the worse side at slow_hot and 0.5 GHz, 13.47 dB without the fault) could catch nothing. The lower side at the same point is the only one that the equations put over 15 dB with the largest drop (6.14 dB), so the row reads it there. The doubled R_F is caught after extraction, where S11 at slow_hot_bcs and 2 GHz starts at -11.04 dB, while on the schematic it started at -19.02 dB and stayed under -10 dB with the fault.
 

@@ -8,56 +8,56 @@ Areas and worst figures of both options. The predicted figures come from the lay
 | Device | Size |
 |---|---|
 | path switch | W 24 um, 2 fingers |
-| fixed path capacitor | 63 x 63 um |
+| fixed path capacitor | 63.8 x 63.8 um |
 | trim plate | 8 x 8 um, bit k has 2^k plates |
 | trim switch | W 2 um, 2 fingers, bit k has 2^k times the width and at most 4 fingers |
 | nmos | W 240 um, 16 fingers |
 | pmos | W 364 um, 26 fingers |
-| R_F | 2 x 2.03 um |
+| R_F | 2 x 2.08 um |
 | C_IN | 2 x 55 x 55 um |
-| C_FB | 74 x 74 um |
+| C_FB | 73.7 x 73.7 um |
 
 | Part | Area (um2) |
 |---|---|
-| cap_cmim, every plate | 59150 |
+| cap_cmim, every plate | 59917 |
 | path switches | 418 |
-| objective | 59568 |
-| tile bounding box, floorplan model | 135130 |
+| objective | 60335 |
+| tile bounding box, floorplan model | 117565 |
 
 The Meets column judges the simulated worst figure where a row has one, and otherwise the predicted worst figure of the equations or the floorplan model. The Judged on column names which.
 
 | Row | Limit | Margin | Predicted worst | At | Simulated worst | At | Meets | Judged on |
 |---|---|---|---|---|---|---|---|---|
 | supply_current | at most 10 | 0.5 | 8.10 | fast_cold, 0.5 GHz | 8.00 | fast_cold, 1 GHz | yes | simulated |
-| s11 | at most -10 | 0.5 | -9.46 | fast_cold, 0.5 GHz, upper | -9.81 | fast_cold_wcs, 0.5 GHz, lower | no | simulated |
-| gain | at least 12 | 0.5 | 6.46 | slow_hot_bcs, 2 GHz, upper | 6.93 | slow_hot_bcs, 2 GHz, upper | no | simulated |
-| rejection | at least 15 | 0.5 | 8.04 | slow_hot_bcs, 2 GHz, lower | 8.50 | slow_hot_bcs, 2 GHz, lower | no | simulated |
-| channel_bandwidth | at least 20 | 1 | -0.47 | slow_hot, 2 GHz | 4.23 | slow_hot, 2 GHz | no | simulated |
-| noise_figure | at most 4.5 | 0.2 | 3.38 | slow_hot_bcs | not simulated |  | yes | predicted |
-| tile_area | at most 200000 | 0 | 135130 | floorplan model | not simulated |  | yes | floorplan model |
-| metal5_density | at most 0.6 | 0 | 0.506 | floorplan model | not simulated |  | yes | floorplan model |
-| topmetal1_density | at most 0.7 | 0 | 0.507 | floorplan model | not simulated |  | yes | floorplan model |
-| mim_area | at most 174800 | 0 | 59150 | floorplan model | not simulated |  | yes | floorplan model |
+| s11 | at most -10 | 0.5 | -9.57 | fast_cold, 0.5 GHz, upper | -9.77 | fast_cold_wcs, 0.5 GHz, lower | no | simulated |
+| gain | at least 12 | 0.5 | 6.45 | slow_hot_bcs, 2 GHz, upper | 6.92 | slow_hot_bcs, 2 GHz, upper | no | simulated |
+| rejection | at least 15 | 0.5 | 8.27 | slow_hot_bcs, 2 GHz, lower | 8.70 | slow_hot_bcs, 2 GHz, lower | no | simulated |
+| channel_bandwidth | at least 20 | 1 | -0.81 | slow_hot, 2 GHz | 3.76 | slow_hot, 2 GHz | no | simulated |
+| noise_figure | at most 4.5 | 0.2 | 3.35 | slow_hot_bcs | not simulated |  | yes | predicted |
+| tile_area | at most 200000 | 0 | 117565 | floorplan model | not simulated |  | yes | floorplan model |
+| metal5_density | at most 0.6 | 0 | 0.588 | floorplan model | not simulated |  | yes | floorplan model |
+| topmetal1_density | at most 0.7 | 0 | 0.589 | floorplan model | not simulated |  | yes | floorplan model |
+| mim_area | at most 174800 | 0 | 59917 | floorplan model | not simulated |  | yes | floorplan model |
 
 Each corner and LO setting runs at the trim code that the equations pick, the code a bandwidth calibration would pick on that chip. The code table of the sizing file:
 
 | fLO (GHz) | tt | slow_hot | fast_cold | slow_hot_bcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| 0.5 | 0 | 0 | 13 | 7 | 0 |
-| 1 | 0 | 0 | 2 | 0 | 0 |
+| 0.5 | 0 | 0 | 10 | 4 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 0 |
 | 2 | 0 | 0 | 0 | 0 | 0 |
 
 The worst simulated figure of each rf row at each LO setting, with its corner, side and code:
 
 | fLO (GHz) | supply_current | s11 | gain | rejection | channel_bandwidth |
 |---|---|---|---|---|---|
-| 0.5 | 8.00 (fast_cold_wcs, code 0) | -9.81 (fast_cold_wcs, lower, code 0) | 13.58 (slow_hot_bcs, upper, code 7) | 13.41 (slow_hot_bcs, upper, code 7) | 17.64 (fast_cold, code 13) |
-| 1 | 8.00 (fast_cold, code 2) | -11.16 (fast_cold_wcs, lower, code 0) | 10.95 (slow_hot_bcs, upper, code 0) | 11.66 (slow_hot_bcs, upper, code 0) | 14.12 (slow_hot, code 0) |
-| 2 | 8.00 (fast_cold, code 0) | -12.37 (slow_hot, lower, code 0) | 6.93 (slow_hot_bcs, upper, code 0) | 8.50 (slow_hot_bcs, lower, code 0) | 4.23 (slow_hot, code 0) |
+| 0.5 | 8.00 (fast_cold_wcs, code 0) | -9.77 (fast_cold_wcs, lower, code 0) | 13.67 (slow_hot_bcs, upper, code 4) | 13.40 (slow_hot_bcs, upper, code 4) | 17.32 (slow_hot, code 0) |
+| 1 | 8.00 (fast_cold, code 0) | -11.12 (fast_cold_wcs, lower, code 0) | 10.96 (slow_hot_bcs, upper, code 0) | 11.81 (slow_hot_bcs, upper, code 0) | 13.42 (slow_hot, code 0) |
+| 2 | 8.00 (fast_cold, code 0) | -12.07 (slow_hot, lower, code 0) | 6.92 (slow_hot_bcs, upper, code 0) | 8.70 (slow_hot_bcs, lower, code 0) | 3.76 (slow_hot, code 0) |
 
 | Round | Margins (row units) | Objective (um2) | Predicted shortfall | Missed on the extracted tile |
 |---|---|---|---|---|
-| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 59568 | 30.766 | s11, gain, rejection, channel_bandwidth |
+| 1 (kept) | supply_current 0.5, s11 0.5, gain 0.5, rejection 0.5, channel_bandwidth 1, noise_figure 0.2 | 60335 | 30.786 | s11, gain, rejection, channel_bandwidth |
 
 ## Direct option
 
