@@ -23,11 +23,11 @@ endif
 ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
 $(error $(PDK_ROOT)/ihp-sg13g2 is missing; PDK_ROOT must hold the IHP SG13G2 kit)
 endif
-$(foreach tool,ngspice klayout magic netgen signoff $(PYTHON_BASE),\
+$(foreach tool,ngspice klayout magic netgen signoff xschem openvaf $(PYTHON_BASE),\
   $(if $(shell command -v $(tool) 2>/dev/null),,$(error $(tool) is not on PATH)))
 endif
 
-.PHONY: setup size netlist layout extraction reduction reduction-check pytest signoff test ledger mc predict bound parasitics clean
+.PHONY: setup size netlist layout extraction reduction reduction-check views view-files datasheet pytest signoff test ledger mc predict bound parasitics clean
 
 setup: $(VENV)/.done
 
@@ -40,6 +40,7 @@ $(VENV)/.done: pyproject.toml
 size: setup
 	$(PYTHON) -m bareareasizer.cli size --sizing $(SIZING)
 	$(MAKE) layout
+	$(MAKE) view-files
 
 netlist: setup
 	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING)
@@ -85,21 +86,41 @@ $(REDUCED): $(OWN_EXTRACTION) bareareasizer/reduction.py | setup
 reduction-check: $(REDUCED)
 	$(PYTHON) benches/reduction_check.py --full $(OWN_EXTRACTION) --reduced $(REDUCED)
 
+# The tile's views. The symbol, the LEF and the Verilog-A model follow the sizing and the drawn tile, and each is
+# checked as it is written; the datasheet follows the report of the last signoff run.
+VIEWS_OUT ?= views
+views: view-files datasheet
+
+view-files: build/gds/gm1_z1_tile.gds | setup
+	@mkdir -p $(VIEWS_OUT) build/osdi
+	$(PYTHON) -m bareareasizer.views symbol --out $(VIEWS_OUT)/gm1_z1_tile.sym
+	$(PYTHON) -m bareareasizer.views lef --gds build/gds/gm1_z1_tile.gds --out $(VIEWS_OUT)/gm1_z1_tile.lef
+	$(PYTHON) -m bareareasizer.views check --symbol $(VIEWS_OUT)/gm1_z1_tile.sym --lef $(VIEWS_OUT)/gm1_z1_tile.lef \
+		--gds build/gds/gm1_z1_tile.gds
+	$(PYTHON) -m bareareasizer.behavioural --sizing $(SIZING) --corner tt --flo 1e9 --out $(VIEWS_OUT)/gm1_z1_tile.va \
+		--osdi build/osdi/gm1_z1_tile.osdi
+
+datasheet: | setup
+	$(PYTHON) -m bareareasizer.cli datasheet --report build/signoff/gm1_z1_tile --out $(VIEWS_OUT)
+
 pytest: setup
 	$(PYTHON) -m pytest tests
 
 signoff: setup
 	signoff run $(CONFIG)
 
-# Build every view from source, then test and sign off
+# Build every view from source, then test and sign off; signoff compares the built views with the committed ones,
+# and the datasheet is written from its report
 test: setup
-	rm -rf build/gds build/cells build/sizing build/extracted_own
+	rm -rf build/gds build/cells build/sizing build/extracted_own build/views
 	$(PYTHON) -m bareareasizer.cli netlist --sizing $(SIZING) --out build/cells
 	$(PYTHON) -m bareareasizer.cli size --equations-only --sizing $(SIZING) --out build/sizing/gm1_z1_tile.json
 	$(MAKE) layout
 	$(MAKE) reduction
+	$(MAKE) view-files VIEWS_OUT=build/views
 	$(MAKE) pytest
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	$(MAKE) datasheet VIEWS_OUT=build/views || status=$$((status ? status : 1)); \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 predict: setup

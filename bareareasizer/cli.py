@@ -4,12 +4,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import benches, bound, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice, trim
+from . import benches, bound, datasheet, devices, equations, extracted, measure, netlist, optimise, parasitics, predict, sizing, spice, trim
 
 DEFAULT_SIZING = "sizing/gm1_z1_tile.json"
 DEFAULT_TABLE = "docs/devices.md"
 DEFAULT_SPEC = "signoff/gm1_z1_tile.limits.toml"
 DEFAULT_REPORT = "docs/size.md"
+DEFAULT_SIGNOFF = "build/signoff/gm1_z1_tile"
+DEFAULT_CONFIG = "signoff/gm1_z1_tile.toml"
+DEFAULT_NETLIST = "cells/gm1_z1_tile.spice"
 
 
 def command_netlist(args):
@@ -121,6 +124,17 @@ def command_compare(args):
     print(predict.format_comparison(args.corner, simulated, predicted))
 
 
+def command_datasheet(args):
+    print(f"datasheet: reading {args.report}")
+    command = f"bareareasizer datasheet --report {args.report} --sizing {args.sizing}"
+    for option, value, default in (("--spec", args.spec, DEFAULT_SPEC), ("--config", args.config, DEFAULT_CONFIG),
+                                   ("--netlist", args.netlist, DEFAULT_NETLIST)):
+        if value != default:
+            command += f" {option} {value}"
+    for path in datasheet.write(args.report, args.out, args.spec, args.config, args.netlist, args.sizing, command):
+        print(f"datasheet: wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bareareasizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -164,13 +178,21 @@ def main(argv=None):
     sub.add_argument("--flo", nargs="*", help="LO settings in GHz (default 0.5 1 2)")
     sub.add_argument("--save", help="write the simulated figures to this JSON file")
     sub.set_defaults(function=command_compare)
+    sub = commands.add_parser("datasheet", help="write the tile's datasheet and its plots from the report of the last signoff run")
+    sub.add_argument("--report", default=DEFAULT_SIGNOFF, help="report folder of a signoff run")
+    sub.add_argument("--out", default="views", help="folder of datasheet.md and its plots")
+    sub.add_argument("--sizing", default=DEFAULT_SIZING, help="sizing file whose trim code table is given")
+    sub.add_argument("--spec", default=DEFAULT_SPEC)
+    sub.add_argument("--config", default=DEFAULT_CONFIG, help="signoff configuration that names the extracted tile")
+    sub.add_argument("--netlist", default=DEFAULT_NETLIST, help="netlist whose subcircuit line gives the ports")
+    sub.set_defaults(function=command_datasheet)
     args = parser.parse_args(argv)
     try:
         args.function(args)
     except (sizing.SizingError, netlist.NetlistError, devices.DeviceError, spice.SimulationError,
             equations.EquationError, measure.MeasureError, benches.BenchError, predict.SpecError,
             parasitics.ParasiticError, extracted.ExtractionError,
-            optimise.OptimiseError, bound.BoundError, trim.TrimError) as error:
+            optimise.OptimiseError, bound.BoundError, trim.TrimError, datasheet.DatasheetError) as error:
         print(f"{args.command}: error: {error}", file=sys.stderr)
         return 2
     return 0

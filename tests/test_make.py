@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT
 
 MAKE = shutil.which("make")
-TOOLS = ("ngspice", "klayout", "magic", "netgen", "signoff", "python3.11")
+TOOLS = ("ngspice", "klayout", "magic", "netgen", "signoff", "xschem", "openvaf", "python3.11")
 
 
 def copy_for_layout(folder):

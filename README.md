@@ -8,10 +8,10 @@ On a fresh machine you need two commands, run from the repository root:
 
 ```
 make size    # main job: sizing, netlists and layouts
-make test    # netlists and layouts from source, pytest, then signoff run
+make test    # netlists, layouts and views from source, pytest, then signoff run and the datasheet
 ```
 
-Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. The run that wrote the committed sizing took 25 minutes on eight cores, with one round of the search and its verification on extracted cells (design notes, sections Committed optimum and Run ledger). The equation stage is repeatable: `make test` reruns it with `bareareasizer size --equations-only`, and the `[[rebuilt]]` check of `signoff run` compares the result with the committed file byte for byte on every CI run. The full `make size` with its extracted verification is not rerun in CI. With the trim bank it was run to its end once on the 8-core machine, after an earlier run with three rounds that was stopped at its second search.
+Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, scipy, matplotlib and pytest) on first use. `make size` sizes both options of Z1 for least area against the locked specification, verifies the Miller optimum on its own extracted cells, and writes `sizing/gm1_z1_tile.json`, the report `docs/size.md`, the netlists and the layouts. The run that wrote the committed sizing took 25 minutes on eight cores, with one round of the search and its verification on extracted cells (design notes, sections Committed optimum and Run ledger). The equation stage is repeatable: `make test` reruns it with `bareareasizer size --equations-only`, and the `[[rebuilt]]` check of `signoff run` compares the result with the committed file byte for byte on every CI run. The full `make size` with its extracted verification is not rerun in CI. With the trim bank it was run to its end once on the 8-core machine, after an earlier run with three rounds that was stopped at its second search.
 
 `make predict` prints every row's predicted figure at the five corners, the three LO settings and both sides of fLO, each as schematic / layout-aware, with the worst of each row against the specification and the predicted tile box. `make parasitics` draws and extracts the fitting set of the cells and writes the parasitic table `sizing/parasitics.toml` that the layout-aware figures use. `make ledger` extracts `gm1` and `z1_path` and times the rf bench on the extracted tile against the schematic one, for the run ledger in `docs/design.md`.
 
@@ -40,6 +40,9 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `.venv/bin/python benches/seconds.py [--write]` | tabulates the ngspice seconds of the last `signoff run` (or of `compare --save` files, `--schematic` and `--extracted`), projects them on two and eight cores, and writes `benches/seconds.toml` |
 | `.venv/bin/python benches/signoff_compare.py [--values CSV --netlist layout]` | prints the worst figure of every rf row of the last `signoff run` (or of any `values.csv` of `signoff sim`) beside the schematic or layout-aware prediction, at each LO setting |
 | `.venv/bin/python benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
+| `make views` | writes the tile's views into `views/`: the xschem symbol and the LEF abstract from the port table and the drawn tile (`python -m bareareasizer.views symbol` and `lef`, then `check`, which netlists the symbol with xschem and holds the LEF to the layout), the Verilog-A model at tt and 1 GHz compiled with OpenVAF into `build/osdi/`, and the datasheet |
+| `.venv/bin/bareareasizer datasheet [--report build/signoff/gm1_z1_tile] [--out views]` | writes `views/datasheet.md` and its plots from the report of a `signoff run`; it writes nothing when the report, its values or a run's figures are missing or unreadable |
+| `.venv/bin/python -m bareareasizer.behavioural --corner C --flo F --out FILE --osdi FILE` | writes the Verilog-A model of the tile at another corner and LO setting, at that point's trim code, and compiles it |
 | `.venv/bin/python benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel`, `inductor`, `coupling` (offset tuning by transconductors) or `passive` (by switched capacitors) with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
 | `.venv/bin/python benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |
 | `.venv/bin/python benches/reach.py STUDY` | searches a grid wider than the parasitic fit for the least shortfall of the Miller option, with every row or without the bandwidth or the rejection row |
@@ -56,6 +59,8 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 | ngspice 45 | every simulation, one thread a run |
 | KLayout 0.30 | layouts (`klayout -zz -r`) |
 | Magic and Netgen | LVS and extraction, called by `signoff` |
+| xschem 3.4 | the symbol's netlist check (`make views`, pytest) |
+| OpenVAF | the Verilog-A model's build (`make views`, pytest) |
 | Python 3.11 | the `bareareasizer` package |
 | `signoff` | the project's sign-off |
 
@@ -73,6 +78,7 @@ Device results are cached under `build/devices/`, and every ngspice run has its 
 | `layout/` | KLayout scripts, one per cell and one for the tile, and their geometry helpers (`layout/geometry.py`) |
 | `benches/` | the rf bench deck, the decks of the equation checks (`benches/checks/`) and the timing scripts |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `views/` | the tile's generated views: xschem symbol, LEF abstract, Verilog-A model and datasheet with its plots (their first lines name the generator) |
 | `docs/` | design notes with the run ledger, and the review findings |
 | `tests/` | pytest cases; `tests/cases` holds the project's own inputs |
 

@@ -747,6 +747,58 @@ The noise figure of the resistor-only tile is 1.73 to 3.46 dB over the corners, 
 
 At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. The one-sided runs of the other corners and of the mismatch samples have not been repeated on the extracted tile.
 
+## Views
+
+Four generated views let you place the tile in a receiver. `make views` writes them into `views/`, and `make size` writes the first three after the layouts. `make test` writes the same three into `build/views/`, and the `[[rebuilt]]` check of `signoff run` holds the committed files to them byte for byte. The datasheet follows the report of the sign-off, so `make test` writes it after `signoff run`, and the committed one comes from a clean-clone CI run of the committed design (its first line names the run).
+
+| View | File | Written by | Checked by |
+|---|---|---|---|
+| xschem symbol | `views/gm1_z1_tile.sym` | `python -m bareareasizer.views symbol` | xschem netlists one instance in batch, and its nets must follow the ports of `cells/gm1_z1_tile.spice` (`tests/test_views.py`, and `views check` in `make views`) |
+| LEF abstract | `views/gm1_z1_tile.lef` | `python -m bareareasizer.views lef` | the `lef` check of `signoff run` against the drawn tile, and `views check` |
+| Verilog-A model | `views/gm1_z1_tile.va`, compiled to `build/osdi/gm1_z1_tile.osdi` | `python -m bareareasizer.behavioural` | OpenVAF, then the model and the schematic tile on the rf bench at tt and 1 GHz (`tests/test_behavioural.py`) |
+| Datasheet | `views/datasheet.md` and `views/datasheet_*.png` | `bareareasizer datasheet` | `tests/test_datasheet.py` on the small report of `tests/cases/datasheet/` |
+
+Both the symbol and the LEF come from one port table (`bareareasizer/views.py`), which takes the names and their order from the tile's netlist generator, so a port added to the tile reaches both views. A port whose name matches none of the table's roles stops the build, and `python -m bareareasizer.views ports` prints the table.
+
+| Port | Direction | LEF use | Function |
+|---|---|---|---|
+| IN | input | SIGNAL | analog input, Gm1's input and the X side of every path |
+| OUT | output | SIGNAL | analog output |
+| LO1 to LO8 | input | SIGNAL | LO phase n, the gate of path n's switch |
+| TRIM0 to TRIM4 | input | SIGNAL | bit n of every path's trim bank |
+| VDD | inout | POWER | 1.2 V supply |
+| VSS | inout | GROUND | ground |
+
+### Symbol
+
+The symbol has the inputs on the left, OUT on the right, VDD on top and VSS at the bottom, and its pins follow the port order, so `@pinlist` matches the subcircuit. It is marked `spice_primitive=true`, because xschem would otherwise write an empty `gm1_z1_tile` subcircuit of its own, so you must include the schematic or an extracted netlist of the tile in your testbench. xschem needs its `v` record on the first line, so the generator's note is the second line, inside that record. The check runs xschem with an empty HOME and no display, and any exit other than 0 fails it (xschem exits with 10 on an open net).
+
+### LEF
+
+The LEF is a CLASS BLOCK macro whose SIZE is the drawn box (308.68 by 376.24 um for the sizing before the offset tuning). Each PIN holds the metal of its label's level on the label's net, traced through the metals and vias (IN on Metal5, OUT on TopMetal1, LO and the supplies on Metal2, TRIM on Metal3). Every other drawn metal from Metal1 to TopMetal2, the fill included, is OBS. The OBS of each level is merged across every gap narrower than a wire and its two spaces and kept one space away from the pins of that level. The fill square by square would add about 11,000 rectangles (420 kB), and one rectangle over the fill of each level would block about 2.7 times the fill's area on Metal1 to Metal4, including the fill-free Metal3 and Metal4 over the VDD and VSS pins. As written, the file is 63 kB.
+
+### Verilog-A model
+
+`views/gm1_z1_tile.va` is a behavioural model of the tile for a system simulation, with the tile's ports in their order so that it can stand in for the tile's subcircuit. It holds one corner, LO setting and trim code (tt, 1 GHz and the code of the sizing's table, or another point with `python -m bareareasizer.behavioural --corner C --flo F`), covers the small-signal band within 150 MHz of fLO, and models no harmonic folding, noise, compression or LO, as its first line says. The LO and TRIM inputs are not connected inside, and VDD draws the stage's supply current through a resistor.
+
+The model takes the stage's input admittance Y(f) and gain H(f) = V(OUT)/V(IN) from the equations (the 50 ohm source and the 200 fF load) at 301 points from fLO - 150 MHz to fLO + 150 MHz. Both are sums of the same taps of V(IN): V(IN) itself, a parallel resonator at the filter's pole (a capacitor and a gyrator-C inductor on two internal nodes) with its voltage in phase and its ddt over 2 pi fLO in quadrature, and seven first-order lags whose corners lie an octave apart from fLO/8 to 8 fLO. The pole's centre and quality are shared by Y and H and found by least squares, and the real tap weights by linear least squares on the relative error. OUT is an ideal source of H V(IN), where H already holds the 200 fF load. The tool refuses a fit that misses Y or H by more than 0.1 % anywhere in the band, and a model whose Re Y is not positive at every frequency from 1 Hz to 10 THz, because such a model could oscillate behind a passive source. OpenVAF compiles `ddt` and internal nodes, and the model uses neither `idt` nor `laplace_nd`. OpenVAF fails on a whole-number literal past 32 bits, so every parameter is written with a decimal point or an exponent.
+
+The trapezoidal rule moves a resonance by (2 pi f h)^2 / 12 of its frequency, so the model needs a smaller step than the tile: at the rf bench's 40 ps its pole moves by 5 MHz at 1 GHz. Run it at a maximum step of 1/(400 fLO) or less (2.5 ps at 1 GHz), where every figure lies within 0.01 dB of a run at half that step. `tests/test_behavioural.py` compiles the model, loads it in ngspice with `pre_osdi`, and holds it in AC to the fitted Y and H within 1e-6 from 1 MHz to 20 GHz, and on the rf bench to the equations within 0.05 dB and to the schematic tile within 0.5 dB of gain and 1 dB of S11 and rejection. At tt and 1 GHz on the sizing before the offset tuning (code 0):
+
+| Figure | Model | Schematic tile | Equations |
+|---|---|---|---|
+| Gain, lower / upper side (dB) | 15.994 / 15.086 | 16.029 / 15.212 | 15.996 / 15.088 |
+| S11, lower / upper side (dB) | -11.395 / -11.186 | -11.478 / -11.293 | -11.384 / -11.196 |
+| Rejection, lower / upper side (dB) | 14.166 / 13.559 | 14.581 / 13.447 | 14.170 / 13.563 |
+| Centre offset (MHz) | -7.025 | -5.903 | -7.005 |
+| Half-width (MHz) | 16.914 | 16.643 | 16.912 |
+
+The model carries the equations' own error and adds at most 0.011 dB, so at other corners and LO settings it agrees with the tile as the equations do (section Checks against ngspice).
+
+### Datasheet
+
+`bareareasizer datasheet` writes `views/datasheet.md` and its plots from the report folder of a `signoff run`, so every figure in it is the sign-off's own. It gives the ports, every row of the specification with its limit, the worst figure of `spec/values.csv` with its corner, LO setting and side, and its status, the plots of gain, S11, rejection and signed bandwidth over the five corners at each LO setting, the extracted netlist that the benches ran on, the area and the trim code table. The side comes from the `command.log` of the worst point, as the side whose figure is the worse one. Every worst figure and status is held to `report.json`, and a report whose parts disagree or cannot be read makes the command fail and write nothing. Two runs on one report give the same bytes, plots included (Agg backend, fixed size, no Software tag).
+
 ## Device characterisation
 
 `bareareasizer/devices.py` simulates every device of a sizing at the five corners: diode-connected sweeps of the inverter devices at their drawn finger width (current, admittances and drain noise), a gate sweep of the switch with its drain and source at 0 V (on-conductance and capacitances), and the rppd and cap_cmim values. With `drawn=True` the transistors are simulated as laid out, one device per finger with the drawn diffusions and `pre_layout=0`, for the layout-aware model. Results are cached under `build/devices/`, stamped with their deck, the kit's model files and the ngspice release (the line of `ngspice --version` that names it, because its first line is a row of asterisks). An entry with another stamp is simulated again. Each entry is written to a temporary file and renamed into place, so a reader never sees half of one. `bareareasizer characterise` writes the table `docs/devices.md` for the committed sizing, and a pytest case compares it with a fresh run.
