@@ -18,10 +18,12 @@ GENERATOR = "bareareasizer.reduction"
 GROUND = fill_extraction.GROUND
 
 # Resistors inside one device's straps are shorted below this fraction of the device's on-resistance (for
-# MIM units, of their reactance at the highest LO setting). Such a resistor carries only the difference
-# between its fingers' currents, so shorting it moves the device's series resistance by far less than its
-# own value. 70 % takes in every strap of the trim bank (up to 66 %) and none of gm1 (from 224 %).
-STRAP_FRACTION = 0.7
+# MIM units, of their reactance at the highest LO setting). Where the strap joins the device's own fingers it
+# carries the difference between their currents, but a strap piece that is also the net's way on to the
+# bank's plates carries a finger's whole current. At 70 % the trim straps of 30 to 66 % were shorted, and on
+# the redrawn tile that moved the band at fast_cold, 0.5 GHz and code 13 by -0.65 MHz of half-width and
+# +0.78 dB of rejection against the full netlist (make reduction-check), while 30 % held it to 0.05.
+STRAP_FRACTION = 0.3
 
 # Plates of different MIM groups on one net (the common plate of a trim bank) carry each group's own
 # current, not a difference, so the resistors between them are shorted only under this fraction

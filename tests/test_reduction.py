@@ -66,7 +66,7 @@ def test_strap_just_over_its_fraction_stays():
     result = reduced("reduction_strap_over.spice")
     assert not result.shorted
     assert [device.name for device in result.devices] == ["X0", "X1"]
-    assert resistors(result)[("D__a", "D__b")] == pytest.approx(18.7)
+    assert resistors(result)[("D__a", "D__b")] == pytest.approx(8.0)
 
 
 def test_mim_units_on_one_node_merge():

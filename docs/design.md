@@ -682,15 +682,17 @@ On the committed tile the extraction holds 464 devices, 1,874 resistors, 160,922
 
 An rf run of the own extraction costs 154 to 472 s on one core (below), and most of it is device evaluation. `make reduction` writes `build/extracted_own/gm1_z1_tile.reduced.spice` with `bareareasizer.reduction`:
 
-- A strap resistor, one that joins only the same terminal of fingers of one device (same model, w, l and gate net), is shorted where it is below 70 % of that device's on-resistance (530 ohm um, the fast_cold switch of the device characterisation), and the fingers that then share all four nodes merge into one card with `m`. Every trim bit merges (144 fingers into 40 cards), while no finger of `gm1` does (its straps are 2.2 to 50 times its on-resistance) and the 16 switch fingers keep their own cards, because their bulk pieces are shared between paths. The trim switches are static, so their strap resistance only adds to an on bit's resistance.
+- A strap resistor, one that joins only the same terminal of fingers of one device (same model, w, l and gate net), is shorted where it is below 30 % of that device's on-resistance (530 ohm um, the fast_cold switch of the device characterisation), and the fingers that then share all four nodes merge into one card with `m`. Only the least trim bit merges (16 fingers into 8 cards), while no finger of `gm1` does (its straps are 2.2 to 50 times its on-resistance) and the 16 switch fingers keep their own cards, because their bulk pieces are shared between paths. The fraction was 70 % until the tile of the committed sizing was drawn. Every trim bit then merged (144 fingers into 40 cards), and on that tile the check against the full netlist missed at fast_cold, 0.5 GHz and code 13 by -0.65 MHz of half-width and +0.78 dB of rejection, where it had held on the tile before. The straps shorted between 30 and 50 % of the on-resistance sit on the plate nodes T of bits 2 to 4, as triangles of about 16 to 31 ohm between the piece that leads on to the bank's plates and the fingers' drains, so they carry whole finger currents rather than the difference between fingers. At 50 % the miss is the same, and at 30 % and with no strap shorted the point holds within 0.07 MHz and 0.08 dB (single runs, `build/red_exp`).
 - MIM plates keep their wiring. Shorting the straps of the trim bank's plates (under 1 % of their reactance at 2 GHz, which merged the 255 MIM cards into 50) moved the band at fast_cold, 0.5 GHz and code 13 by -0.75 MHz of half-width and +0.80 dB of rejection against the full netlist, while the MOS straps alone moved it by 0.04 MHz and 0.04 dB and the quick nodes alone by 0.02 MHz and 0.02 dB (one rf run each, `build/diag`). The rule is kept in `bareareasizer.reduction` behind `MIM_STRAPS` and is off.
 - A wiring node without device terminal or port whose time constant is under 1 % of the 2 GHz LO period (5 ps) is removed the TICER way, with its capacitance shared among its resistive neighbours, but only where that adds no element. Eliminating every such node filled the matrix in and doubled the factor time of a run.
 - The reduction refuses to write a netlist that changes any net's total capacitance, and compares the driving-point impedance of IN, OUT and S of path 1 with the full netlist in ngspice at tt with LO1 on and code 13 (0.022, 0.006 and 0.017 %, limit 1 %).
 
 | Netlist | Devices | MOS cards | Resistors | Capacitors | Nodes |
 |---|---|---|---|---|---|
-| own extraction | 464 | 202 | 1,874 | 3,752 | 800 |
-| reduced | 360 | 98 | 1,584 | 3,752 | 680 |
+| own extraction, tile before the offset tuning | 464 | 202 | 1,874 | 3,752 | 800 |
+| reduced at 70 %, the same tile | 360 | 98 | 1,584 | 3,752 | 680 |
+| own extraction, committed tile | 464 | 202 | 1,893 | 3,776 | 808 |
+| reduced at 30 %, committed tile | 456 | 194 | 1,835 | 3,776 | 784 |
 
 `signoff extract` splits a net into pieces differently from run to run while every net's total stays the same, so the reduced netlist differs slightly between builds. The clean-clone CI of cb94fdf extracted 1,886 resistors where the build above had 1,874, and its reduction kept 368 devices, bit 3 of the bank merging into 16 cards instead of 8. Its driving points still agreed with the full netlist within 0.002 %.
 
