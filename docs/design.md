@@ -717,6 +717,16 @@ The run on the committed tile, with its fill drawn around the paths and the MIM 
 
 The centre moved by +0.0164 MHz, the half-width by -0.0424 MHz and the supply by -0.0006 %. The same run took 197, 356 and 592 s for the full netlist at slow_hot and 0.5 GHz, tt and 1 GHz and tt and 2 GHz, against 131, 215 and 370 s for the reduced one. With the MIM straps shorted as well, the earlier reduction (151 devices) held every figure on the tile with its fill on one grid, and missed six at fast_cold with code 13 once the fill was redrawn: S11 by -0.35 and -0.43 dB, rejection by +0.80 and +0.28 dB, the centre by +0.28 MHz and the half-width by -0.75 MHz.
 
+On the tile of the committed sizing the same check with straps shorted under 70 % (log `build/reduction_check_28.log`) missed six figures at fast_cold with code 13: S11 by -0.31 and -0.39 dB, rejection by +0.78 and +0.26 dB, the centre by +0.24 MHz and the half-width by -0.65 MHz, while the other 30 held within 0.00005. With straps shorted under 30 % (log `build/reduction_check_28b.log`, four at once on four to six cores beside two CI runs) it held all 36. At tt and slow_hot with code 0 every difference is under 0.0001, and at fast_cold with code 13:
+
+| Figure | Lower side | Upper side |
+|---|---|---|
+| Gain (dB) | +0.0035 | +0.0048 |
+| S11 (dB) | +0.0185 | +0.0230 |
+| Rejection (dB) | -0.0453 | -0.0161 |
+
+The centre moved by -0.0158 MHz, the half-width by +0.0412 MHz and the supply by +0.0007 %. That run took 355, 511 and 899 s for the full netlist at slow_hot and 0.5 GHz, tt and 1 GHz and tt and 2 GHz, against 260, 516 and 875 s for the reduced one. With the trim fingers kept, the reduced netlist took as long as the full one at 1 and 2 GHz in that run.
+
 #### Fill as a design lever
 
 IN and the S plates sit on Metal5 over stacked Metal1 to Metal4 fill. With the fill drawn as one tile-wide grid the own extraction put 389.69 fF on IN and 110.56 to 115.22 fF on each S, against 225.71 and 68.3 to 69.0 fF without fill. The fill is now kept 1 um clear of IN's Metal5 and of each S plate on Metal1 to Metal4, within the density limits above. OUT keeps its fill: clearing TopMetal2 over it took 30 fF off but left TopMetal2 at 15.6 %, under its 25 % floor, and clearing Metal1 to Metal4 under it took 12 fF off and left Metal3 at 31.2 %. The rf bench at tt and 2 GHz, code 0, on the own extraction of each (unreduced, one run on one core each, `build/fill_study`):
@@ -949,16 +959,16 @@ KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schema
 
 ### Clean-clone CI
 
-Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks. From cb94fdf on, `signoff run` holds every row on the reduced own extraction of the drawn tile, and the CI run of cb94fdf was not pinned, so it is no measure of the two-core budget (section Cost of the extracted sign-off).
+Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks. From cb94fdf on, `signoff run` holds every row on the reduced own extraction of the drawn tile. The CI run of cb94fdf was not pinned, so it is no measure of the two-core budget, and 33967bf is the first extracted sign-off measured on two cores (section Cost of the extracted sign-off).
 
-| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf |
-|---|---|---|---|---|---|---|---|---|
-| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores |
-| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s |
-| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses |
-| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s |
-| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs |
-| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults |
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf | 33967bf |
+|---|---|---|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores | make size, helpers' runs and a second CI run on the other six cores |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s | 3 h 1 min 34 s, of which about 11 min for the equation stage again |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses | 657 s, 803 cases and 18 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s | 243 s (with density), 29 and 29 s; Magic's run of the own extraction before pytest took 43 s |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs | 8,340 s, the same 52 runs |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults | 1,082 s, five faults |
 
 In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
 
@@ -973,8 +983,9 @@ One `signoff run` holds 45 rf runs and 5 noise runs on the reduced own extractio
 | reduced with the MIM straps shorted, 151 devices | 78.8 | 139.3 | 242.5 | three at once, load about 5 |
 | the same, medians of a `signoff run` with the layout | 102.0 (5 runs) | 150.2 (35 runs) | 245.7 (5 runs) | eight at once on eight cores |
 | reduced, MIM straps kept, medians of the clean-clone CI of cb94fdf | 186.1 (5 runs) | 314.6 (35 runs) | 514.6 (5 runs) | eight at once on eight cores |
+| reduced, MIM straps kept, medians of the clean-clone CI of 33967bf | 221.6 (5 runs) | 329.2 (35 runs) | 634.0 (5 runs) | two at once on two cores, the other six cores busy |
 
-Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the clean-clone CI of cb94fdf the 45 rf runs hold about 14,400 ngspice seconds, 30 minutes on eight cores. Runs eight at once on this machine take about 1.4 times as long as four at once, so on two cores the same runs would take about 10,000 s, 84 minutes, before the fault runs, pytest, DRC with density (111 to 199 s), the builds and the extraction. So the extracted sign-off does not fit the 60-minute CI limit on two cores, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 3. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
+Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the clean-clone CI of cb94fdf the 45 rf runs hold about 14,400 ngspice seconds, 30 minutes on eight cores. Measured on two cores (clean-clone CI of 33967bf, pinned to cores 0 and 1), the whole CI run took 3 h 1 min 34 s: the equation stage again about 11 minutes, pytest 657 s, DRC with density 243 s, the spec check 8,340 s (139 minutes, the 45 rf runs at medians of 222, 329 and 634 s and the 5 noise and 2 one-sided runs) and the faults check 1,082 s. So the extracted sign-off does not fit the 60-minute CI limit on two cores, by a factor of three, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 5 there. The reduction of the committed tile now shorts fewer straps (section Reduced netlist), which makes its runs slower still. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
 
 - the 42 fingers of `gm1`, drawn as fewer and wider fingers, which needs a new `make size` because finger width moves the bias (SG13G2 notes, Finger width and current density);
 - the settling time of the rf bench, 100 ns before the 200 ns window, after a convergence run on the extracted tile;

@@ -44,7 +44,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 | D1 | The offset-tuning transconductors cannot be DC-coupled to S, because IN's only DC return is its bias resistor | The screen with ideal transconductors (design notes, Centre shift, Attempts) gains no row at 1 or 2 GHz over resizing alone, so no transconductor was drawn and the AC-coupled cell with common-mode feedback is not built. The ideal coupling is in the pole check (`screen.with_paths`, `test_coupled_stage_adds_one_row_a_path`), and `test_startup_with_every_lo_input_low` powers the tile up at fast_cold with every LO input low | Not built, attempt dropped at its screen: the DC check of IN with the source removed and the pole check at the LO-running operating point wait for a realised cell |
 | D2 | Eliminating the fill exactly gives a dense netlist | `bareareasizer/fill_extraction.py` eliminates the floating nodes by the Schur complement of the capacitance matrix and moves every coupling under 1 % of both its nets' totals to ground, keeping each net's total to 1e-9. It reports the largest moved coupling and every net's total against the exact result. `tests/test_fill_extraction.py` holds it to hand figures (a wire over one square, two wires through one square, a node on a resistor that must stay), a case just past 1 % in both orders, garbled and missing inputs, and a driving-point AC run of the uneliminated netlist with 1e12 ohm ties (IN, OUT and one S within 1 %) | Covered: on the committed tile 160,922 extracted capacitors become 17,571 exact couplings and 3,752 kept ones, the largest moved coupling is IN to TRIM3 at 1.91 fF (0.70 % of IN), and `make extraction` checks IN, OUT and S of path 1 against ngspice at 0.0000 % (design notes, Own extraction) |
 | D3 | The reduction cannot reach 100 s while the wiring resistance is kept | `bareareasizer/reduction.py` shorts strap resistors under a fraction of their device's on-resistance and merges the fingers that then share their nodes, and removes quick wiring nodes where that adds no element. At 70 % the 144 trim fingers became 40 cards, but on the tile of the committed sizing that broke the check against the full netlist at fast_cold, 0.5 GHz and code 13 (D5), because straps on the bank's plate nodes carry whole finger currents. The fraction is now 30 %, which merges only the least bit. Shorting the MIM plates' straps as well broke the check on the earlier tile, so they are kept | Measured: at 70 %, 98 MOS cards and a reduced rf run of 131, 215 and 370 s at slow_hot and 0.5 GHz, tt and 1 GHz and tt and 2 GHz, four at once beside other work, against 197, 356 and 592 s for the full netlist; at 30 %, 194 MOS cards (design notes, Reduced netlist and the run ledger). Far from the target of about 75 s averaged |
-| D4 | 100 s a run does not bring CI within 60 minutes | The run ledger splits the clean-clone CI into pytest, extraction, spec and faults. The comparison of the reduced and full netlists on the rf bench is `make reduction-check`, outside CI, and pytest keeps a seconds-long AC comparison (`tests/test_reduction.py`) | Open: the extracted sign-off does not fit 60 minutes on two cores (design notes, Cost of the extracted sign-off) |
+| D4 | 100 s a run does not bring CI within 60 minutes | The run ledger splits the clean-clone CI into pytest, extraction, spec and faults. The comparison of the reduced and full netlists on the rf bench is `make reduction-check`, outside CI, and pytest keeps a seconds-long AC comparison (`tests/test_reduction.py`) | Open, measured: the clean-clone CI of 33967bf pinned to two cores took 3 h 1 min 34 s, of which 139 minutes were the spec check and 18 minutes the faults check, so it does not fit 60 minutes (design notes, Cost of the extracted sign-off) |
 | D5 | The reduction's check points miss the trim bank, and 1 % of signed bandwidth cannot be held | `make reduction-check` runs tt at 1 and 2 GHz, slow_hot at 0.5 GHz and fast_cold at 0.5 GHz with code 13, and holds gain, S11 and rejection within 0.1 dB on each side, the fitted centre and half-width within 0.1 MHz and the supply within 0.5 %. `tests/test_reduction.py` has a case just past each tolerance | Covered, and it caught a fault: after the fill was redrawn, the reduction with the MIM straps shorted missed six figures at fast_cold with code 13 (rejection +0.80 dB, half-width -0.75 MHz), which the AC driving points at 1 GHz and 5 MHz did not show. With the MIM straps kept, all 36 figures hold, the worst at rejection +0.042 dB (design notes, Reduced netlist) |
 
 ## Planted faults
