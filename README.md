@@ -86,4 +86,4 @@ GDS, extraction output and waveforms stay under `build/` and are never committed
 
 ## Status
 
-`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC with the density rules and in LVS. `signoff run` holds every row on the project's own extraction of the tile, whose fill is drawn as metal and eliminated as floating conductors, reduced for run time and checked against the full netlist (design notes, Extracted tile). After extraction the supply, noise figure, area and the gain and S11 mismatch rows are met, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (design notes, Figures after extraction). Five faults are planted: the narrower switch, the doubled R_F, the halved path capacitor and the open LO gate in LVS are caught, while the open gate moves the gain by less than the equations' 0.05 dB and stays listed. The search now ranks a sizing first by the LO settings it meets wholly, but no sizing meets one on the equations. Offset tuning of the band centre by cross-coupled baseband transconductors was screened with ideal elements and dropped, because it meets no more rows at 1 or 2 GHz than resizing alone (design notes, Centre shift). The tile's xschem symbol, LEF abstract, Verilog-A model and datasheet are generated in `views/` (design notes, Views). The clean-clone CI run took 3 hours on two cores, 139 minutes of it the extracted sign-off's rf runs, so it does not fit 60 minutes there (design notes, Cost of the extracted sign-off). `signoff/pending` lists every row and part that is still open.
+`gm1` and `z1_path` are drawn and run through DRC, LVS and extraction, `z1_path` now with a 5-bit trim bank on its path capacitor. The equations of the stage are built, each is checked against ngspice in pytest, and their layout-aware form is checked against extracted tiles (design notes, section Equations, and section Trimmed path capacitor for the bank, whose model still misses at its all-off and all-on codes). `bareareasizer size` sizes both options for least area, picks the trim code of every corner and LO setting, and verifies the Miller optimum on its own extracted cells. On those cells the optimum misses S11, rejection and the channel row at 0.5 GHz, and S11 aside the same rows and the gain row at 1 and 2 GHz (design notes, section Committed optimum). `bareareasizer bound` shows why one fixed capacitor cannot serve: the filter's centre sits below fLO by 0.3, 0.5 and 0.9 of its half-width at 0.5, 1 and 2 GHz, and the half-width spreads by a factor of about 1.37 over the corners. The screens of the design notes (section Centre shift) keep a path capacitor trimmed per corner, which met every rf row at 0.5 GHz as a plate without switches, and a cancelled reactance at OUT, which meets every row at 1 GHz with ideal elements. Its realisation with devices (`sizing/cancel.json`) brings the centre shift at 1 GHz from 0.51 to 0.35 of the half-width on the layout-aware equations, but still misses the rejection row by 0.13 dB and the noise figure row by 0.08 dB there, and it is not drawn yet. The tile is drawn (`layout/gm1_z1_tile.py`), with its fill, matched LO lines and its own layout checks, and it is clean in DRC with the density rules and in LVS. `signoff run` holds every row on the project's own extraction of the tile, whose fill is drawn as metal and eliminated as floating conductors, reduced for run time and checked against the full netlist (design notes, Extracted tile). After extraction the supply, noise figure, area and the gain and S11 mismatch rows are met, S11 misses at two points by at most 0.64 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (design notes, Figures after extraction). Five faults are planted: the narrower switch, the doubled R_F, the halved path capacitor and the open LO gate in LVS are caught, while the open gate moves the gain by less than the equations' 0.05 dB and stays listed. The search now ranks a sizing first by the LO settings it meets wholly, but no sizing meets one on the equations. Offset tuning of the band centre by cross-coupled baseband transconductors was screened with ideal elements and dropped, because it meets no more rows at 1 or 2 GHz than resizing alone (design notes, Centre shift). The tile's xschem symbol, LEF abstract, Verilog-A model and datasheet are generated in `views/` (design notes, Views). The clean-clone CI run took 3 hours on two cores, 139 minutes of it the extracted sign-off's rf runs, so it does not fit 60 minutes there (design notes, Cost of the extracted sign-off). `signoff/pending` lists every row and part that is still open.

@@ -415,7 +415,7 @@ Three earlier optima are kept beside the committed sizing because the studies of
 | 1 | 0.41 to 0.51 | 1.374 | 10.25 |
 | 2 | 0.68 to 0.86 | 1.341 | -1.46 |
 
-For the committed sizing, whose fixed plate alone `bound` reads, the bound leaves 13.45, 10.59 and -0.77 dB, with rho up to 0.31, 0.48 and 0.84 and a spread of 1.404, 1.383 and 1.365. In both sizings slow_hot has the narrowest b and also the least b (1 - rho) at every LO setting, so slow_hot sets the scale. On the extracted cells of the optimum before the trim bank (runs `size_round1_*` of the `make size` that wrote it) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
+For the committed sizing, whose fixed plate alone `bound` reads, the bound leaves 13.41, 10.45 and -1.12 dB, with rho up to 0.31, 0.49 and 0.85 and a spread of 1.404, 1.382 and 1.363 (13.45, 10.59 and -0.77 dB for `sizing/before_offset_tuning.json`). In both sizings slow_hot has the narrowest b and also the least b (1 - rho) at every LO setting, so slow_hot sets the scale. On the extracted cells of the optimum before the trim bank (runs `size_round1_*` of the `make size` that wrote it) the fitted rho is 0.20 to 0.25 at 0.5 GHz, 0.35 to 0.45 at 1 GHz and 0.63 to 0.81 at 2 GHz, so the printed rho reads 0.04 to 0.07 high there, on the safe side. So the channel and rejection rows cannot hold together with one fixed capacitor at any LO setting. With the spread of the locked corners (1.37), 15 dB of rejection needs rho of 0.18 or less. With a capacitor trimmed to a spread of 1.10 it needs 0.31 or less, and with no spread 0.36. `test_rho_against_the_extracted_tile` holds the printed figures to the fit of the extracted tile of the hand sizing at tt and 2 GHz (run `compare_extracted_tt_2g`): rho 0.87 against 0.84, and a half-width of 13.93 against 14.08 MHz.
 
 ### Attempts
 
@@ -745,17 +745,17 @@ The clearance gains 0.7 dB of gain, 0.6 dB of rejection and 2.4 MHz of band at t
 
 #### Figures after extraction
 
-`signoff run` simulates every row on the reduced own extraction at the five corners, each corner at its code, and the 30 mismatch samples at tt and 1 GHz on the same netlist. The `signoff run` of the clean-clone CI of cb94fdf (eight cores, 45 rf runs eight at once) gives the worst figure of each row at each LO setting, with corner, side and code:
+`signoff run` simulates every row on the reduced own extraction at the five corners, each corner at its code, and the 30 mismatch samples at tt and 1 GHz on the same netlist. The `signoff run` of the clean-clone CI of e0c0511 (the committed sizing, on four to six cores) gives the worst figure of each row at each LO setting, with corner, side and code:
 
 | Row | 0.5 GHz | 1 GHz | 2 GHz |
 |---|---|---|---|
-| supply_current (mA) | 8.00 (fast_cold_wcs, code 0) | 8.00 (fast_cold, code 2) | 8.00 (fast_cold, code 0) |
-| s11 (dB) | -9.79 (fast_cold_wcs, lower, code 0) | -11.38 (slow_hot, lower, code 0) | -9.56 (slow_hot, lower, code 0) |
-| gain (dB) | 13.14 (slow_hot_bcs, upper, code 7) | 10.03 (slow_hot_bcs, upper, code 0) | 5.32 (slow_hot_bcs, upper, code 0) |
-| rejection (dB) | 12.61 (slow_hot_bcs, upper, code 7) | 10.80 (slow_hot_bcs, upper, code 0) | 6.85 (slow_hot_bcs, lower, code 0) |
-| channel_bandwidth (MHz) | 16.59 (slow_hot, code 0) | 10.95 (slow_hot, code 0) | -0.51 (fast_cold_wcs, code 0) |
+| supply_current (mA) | 8.00 (fast_cold_wcs, code 0) | 8.00 (fast_cold, code 0) | 8.00 (fast_cold, code 0) |
+| s11 (dB) | -9.74 (fast_cold_wcs, lower, code 0) | -11.11 (slow_hot, lower, code 0) | -9.36 (slow_hot, lower, code 0) |
+| gain (dB) | 13.22 (slow_hot_bcs, upper, code 4) | 10.03 (slow_hot_bcs, upper, code 0) | 5.31 (slow_hot_bcs, upper, code 0) |
+| rejection (dB) | 12.62 (slow_hot_bcs, upper, code 4) | 10.90 (slow_hot_bcs, upper, code 0) | 7.01 (slow_hot_bcs, lower, code 0) |
+| channel_bandwidth (MHz) | 15.90 (slow_hot, code 0) | 10.33 (slow_hot, code 0) | -0.92 (fast_cold_wcs, code 0) |
 
-The noise figure of the resistor-only tile is 1.73 to 3.46 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.019 uS. The 30 mismatch samples give gain 12.24 dB (sample 6), S11 -13.34 dB (sample 23) and rejection 11.54 dB (sample 21). The largest device voltage is 1.223 V (fast_cold, 0.5 GHz). The tile's box is 116,138 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.44 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting (section Centre shift).
+The noise figure of the resistor-only tile is 1.72 to 3.43 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.0087 uS. The 30 mismatch samples give gain 12.22 dB (sample 22), S11 -13.19 dB (sample 19) and rejection 11.61 dB (sample 19). The largest device voltage is 1.224 V (fast_cold, 0.5 GHz), and the tile's box is 117,640 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.64 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting. No LO setting is met wholly: at 0.5 GHz S11, rejection and the channel row miss, and at 1 and 2 GHz gain misses as well. The sizing before the offset tuning gave nearly the same figures in the clean-clone CI of cb94fdf (S11 -9.79, -11.38 and -9.56 dB, gain 13.14, 10.03 and 5.32 dB, rejection 12.61, 10.80 and 6.85 dB, bandwidth 16.59, 10.95 and -0.51 MHz at 0.5, 1 and 2 GHz), so the new ranking and the drawn floorplan moved the extracted figures by at most 0.7 MHz and 0.2 dB.
 
 At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. The one-sided runs of the other corners and of the mismatch samples have not been repeated on the extracted tile.
 
@@ -961,14 +961,14 @@ KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schema
 
 Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks. From cb94fdf on, `signoff run` holds every row on the reduced own extraction of the drawn tile. The CI run of cb94fdf was not pinned, so it is no measure of the two-core budget, and 33967bf is the first extracted sign-off measured on two cores (section Cost of the extracted sign-off).
 
-| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf | 33967bf |
-|---|---|---|---|---|---|---|---|---|---|
-| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores | make size, helpers' runs and a second CI run on the other six cores |
-| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s | 3 h 1 min 34 s, of which about 11 min for the equation stage again |
-| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses | 657 s, 803 cases and 18 listed misses |
-| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s | 243 s (with density), 29 and 29 s; Magic's run of the own extraction before pytest took 43 s |
-| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs | 8,340 s, the same 52 runs |
-| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults | 1,082 s, five faults |
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf | 33967bf | e0c0511 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores | make size, helpers' runs and a second CI run on the other six cores | six cores, then four beside the two-core runs and the reduction check, and all eight for the faults; not a measure of the budget |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s | 3 h 1 min 34 s, of which about 11 min for the equation stage again | 2 h 24 min 47 s |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses | 657 s, 803 cases and 18 listed misses | 915 s, 1,116 cases and 23 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s | 243 s (with density), 29 and 29 s; Magic's run of the own extraction before pytest took 43 s | 215 s (with density), 8 and 6 s, and the LEF check 2 s |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs | 8,340 s, the same 52 runs | 5,965 s, the same 52 runs, reduced at 30 % |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults | 1,082 s, five faults | 838 s, five faults |
 
 In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
 

@@ -49,15 +49,15 @@ Each finding of the design review of the plan is listed with the test or run of 
 
 ## Planted faults
 
-Each fault is predicted with the equations at the committed optimum before its entry is added, and its row is a one-point row of the project at the point where the equations put the largest change, with the locked row's limit. A row that misses without its fault can catch nothing, so where the row's worse side misses everywhere after extraction, the point is read on one side of a one-sided run (`rf_lower`), at the point that meets the row where the change is largest. The simulated figures come from the `signoff run` of the clean-clone CI of cb94fdf on the reduced own extraction (design notes, Figures after extraction), each faulted figure from that run's fault folder, the clean figure of rejection_switch_fault from `signoff sim ... rf_lower` at slow_hot and 0.5 GHz, and the faulted figure of gain_gate_fault from `signoff sim ... rf_lower` on a copy with its patch.
+The simulated figures are those of the clean-clone CI of e0c0511, except where a cell names the tile before the offset tuning. Each fault is predicted with the equations at the committed optimum before its entry is added, and its row is a one-point row of the project at the point where the equations put the largest change, with the locked row's limit. A row that misses without its fault can catch nothing, so where the row's worse side misses everywhere after extraction, the point is read on one side of a one-sided run (`rf_lower`), at the point that meets the row where the change is largest. The simulated figures come from the `signoff run` of the clean-clone CI of cb94fdf on the reduced own extraction (design notes, Figures after extraction), each faulted figure from that run's fault folder, the clean figure of rejection_switch_fault from `signoff sim ... rf_lower` at slow_hot and 0.5 GHz, and the faulted figure of gain_gate_fault from `signoff sim ... rf_lower` on a copy with its patch.
 
 | Fault | Patch | Row and point | Predicted, clean to faulted | Simulated, clean to faulted | Caught |
 |---|---|---|---|---|---|
-| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 16.08 to 9.77 dB (layout-aware) | 15.54 to 8.88 dB | yes |
-| feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.08 to 4.16 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.44 dB (schematic) | -11.04 to -7.40 dB | yes |
-| path_capacitor_halved | `tests/faults/path_capacitor_halved.patch` (path 1's fixed MIM cut to its lower half, layout only) | lvs | lvs reports path 1's cap_cmim at half the schematic's area | `xpath1/xcapacitor_0 is cap_cmim area=3969 in the schematic and area=1984.5 in the layout` | yes |
+| switch_width_third | `tests/faults/switch_width_third.patch` (switch 24 to 8 um) | rejection_switch_fault, lower side of `rf_lower`, slow_hot, 0.5 GHz, at least 15 dB | 16.08 to 9.77 dB (layout-aware) | 15.71 to 8.94 dB | yes |
+| feedback_resistor_doubled | `tests/faults/feedback_resistor_doubled.patch` (R_F 2.08 to 4.16 um long) | s11_feedback_fault, slow_hot_bcs, 2 GHz, at most -10 dB | -19.97 to -14.44 dB (schematic) | -10.81 to -7.27 dB | yes |
+| path_capacitor_halved | `tests/faults/path_capacitor_halved.patch` (path 1's fixed MIM cut to its lower half, layout only) | lvs | lvs reports path 1's cap_cmim at half the schematic's area | `xpath1/xcapacitor_0 is cap_cmim area=4070.4 in the schematic and area=2035.2 in the layout` | yes |
 | path_gate_open_lvs | `tests/faults/path_gate_open_lvs.patch` (no Via2 between path 1's LO stub and riser) | lvs | lvs reports LO1 without one gate | `port LO1 lacks 1 sg13_lv_nmos gate` | yes |
-| path_gate_open_gain | `tests/faults/path_gate_open_gain.patch` (the same cut, in the schematic generator too, so both views match) | gain_gate_fault, lower side of `rf_lower`, slow_hot, 1 GHz, at least 12 dB | 12.48 to 12.43 dB (layout-aware, `benches/fault_prediction.py`) | 11.47 to 11.43 dB | no, listed in `signoff/pending` |
+| path_gate_open_gain | `tests/faults/path_gate_open_gain.patch` (the same cut, in the schematic generator too, so both views match) | gain_gate_fault, lower side of `rf_lower`, slow_hot, 1 GHz, at least 12 dB | 12.48 to 12.43 dB (layout-aware, `benches/fault_prediction.py`) | 11.49 without the fault (11.47 to 11.43 dB on the tile before the offset tuning) | no, listed in `signoff/pending` |
 
 After extraction the rejection row misses at every point on its worse side, so the first placement of rejection_switch_fault (the worse side at slow_hot and 0.5 GHz, 13.47 dB without the fault) could catch nothing. The lower side at the same point is the only one that the equations put over 15 dB with the largest drop (6.14 dB), so the row reads it there. The doubled R_F is caught after extraction, where S11 at slow_hot_bcs and 2 GHz starts at -11.04 dB, while on the schematic it started at -19.02 dB and stayed under -10 dB with the fault.
 
