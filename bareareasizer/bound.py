@@ -61,9 +61,8 @@ def channel_rejection(points, channel_hz):
 def point(stage, flo):
     """Port impedance, centre, half-width and rho of the filter at one corner and LO setting, from the harmonic sum and the coupling."""
     z_port = complex(equations.port_impedance(stage, flo))
-    total = complex(equations.harmonic_sum(lambda f: equations.port_impedance(stage, f), flo, 0.0,
-                                           stage.r_on, stage.paths))
-    total += stage.paths * complex(equations.coupling_admittance(stage.coupling, 0.0, stage.paths))
+    total = complex(equations.baseband_sum(lambda f: equations.port_impedance(stage, f), flo, 0.0,
+                                           stage.r_on, stage.paths, coupling=stage.coupling))
     if not total.real > 0:
         raise BoundError(f"{stage.corner}, fLO {flo / 1e9:g} GHz: the harmonic sum has no positive real part")
     scale = 2 * math.pi * stage.paths * equations.path_capacitance(stage)

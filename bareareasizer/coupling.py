@@ -120,22 +120,23 @@ def search(base, limits, flo, settings=SEARCH, table=parasitics.TABLE, coupled=T
     def build(values):
         return {**start, **values}
 
-    def stages_of(values):
-        return screen.attempt_stages(library, parasitic_table, optimise.sizing_of("miller", values), {})
+    def stages_of(sizing):
+        return screen.attempt_stages(library, parasitic_table, sizing, {})
 
     def evaluate(values):
+        sizing = optimise.sizing_of("miller", values)
         try:
-            judged = judge(stages_of(values), flo, limits, values["centring"])
+            judged = judge(stages_of(sizing), flo, limits, values["centring"])
         except (equations.EquationError, bound.BoundError, measure.MeasureError, trim.TrimError):
             return 0.0, math.inf
         if judged.unstable:
             return 0.0, math.inf
-        return optimise.area(optimise.sizing_of("miller", values)), judged.shortfall
+        return optimise.area(sizing), judged.shortfall
 
     runner = optimise.Search("miller", evaluate, settings, tuple(chosen), build)
     result = runner.run()
     values = build(result.values)
-    return values, judge(stages_of(values), flo, limits, values["centring"]), result.evaluations
+    return values, judge(stages_of(optimise.sizing_of("miller", values)), flo, limits, values["centring"]), result.evaluations
 
 
 # Passive form

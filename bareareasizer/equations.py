@@ -78,6 +78,12 @@ def coupling_admittance(coupling, offset, paths=PATHS):
     return np.full_like(offset, -2j * float(coupling), dtype=complex)
 
 
+def baseband_sum(z_port, flo, offset, r_on, paths=PATHS, harmonics=HARMONICS, coupling=None):
+    """The harmonic sum with every path's coupling admittance added: all that loads the held voltages but C."""
+    folded = harmonic_sum(z_port, flo, offset, r_on, paths, harmonics)
+    return folded + paths * coupling_admittance(coupling, offset, paths)
+
+
 def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HARMONICS, coupling=None):
     """Impedance that a balanced N-path filter presents at fLO + offset across a port of impedance z_port.
 
@@ -90,15 +96,14 @@ def npath_impedance(z_port, flo, offset, r_on, c_path, paths=PATHS, harmonics=HA
     omega = 2 * math.pi * offset
     z_tone = z_port(flo + offset)
     y_tone = 1.0 / (z_tone + r_on)
-    folded = harmonic_sum(z_port, flo, offset, r_on, paths, harmonics)
-    denominator = 1j * omega * paths * c_path + paths * coupling_admittance(coupling, offset, paths) + folded
+    denominator = 1j * omega * paths * c_path + baseband_sum(z_port, flo, offset, r_on, paths, harmonics, coupling)
     current = y_tone * (1 - conversion_weight(1, paths) * y_tone / denominator)
     return 1.0 / current - z_tone
 
 
 def centre_offset(z_port, flo, r_on, c_path, paths=PATHS, harmonics=HARMONICS, coupling=None):
     """Approximate shift (Hz) of the filter centre from fLO, set by the reactance across the port and the coupling."""
-    folded = harmonic_sum(z_port, flo, 0.0, r_on, paths, harmonics) + paths * coupling_admittance(coupling, 0.0, paths)
+    folded = baseband_sum(z_port, flo, 0.0, r_on, paths, harmonics, coupling)
     return -float(folded.imag) / (2 * math.pi * paths * c_path)
 
 
