@@ -27,7 +27,7 @@ $(foreach tool,ngspice klayout magic netgen signoff xschem openvaf $(PYTHON_BASE
   $(if $(shell command -v $(tool) 2>/dev/null),,$(error $(tool) is not on PATH)))
 endif
 
-.PHONY: setup size netlist layout extraction reduction reduction-check views view-files datasheet pytest signoff test ledger mc predict bound parasitics clean
+.PHONY: setup size netlist layout extraction reduction reduction-check response views view-files datasheet pytest signoff test ledger mc predict bound parasitics clean
 
 setup: $(VENV)/.done
 
@@ -40,6 +40,7 @@ $(VENV)/.done: pyproject.toml
 size: setup
 	$(PYTHON) -m bareareasizer.cli size --sizing $(SIZING)
 	$(MAKE) layout
+	$(MAKE) response
 	$(MAKE) view-files
 
 netlist: setup
@@ -86,8 +87,14 @@ $(REDUCED): $(OWN_EXTRACTION) bareareasizer/reduction.py | setup
 reduction-check: $(REDUCED)
 	$(PYTHON) benches/reduction_check.py --full $(OWN_EXTRACTION) --reduced $(REDUCED)
 
-# The tile's views. The symbol, the LEF and the Verilog-A model follow the sizing and the drawn tile, and each is
-# checked as it is written; the datasheet follows the report of the last signoff run.
+# Response of the reduced netlist at tt and 1 GHz, which the Verilog-A model is fitted to; run it whenever the layout or
+# the reduction changes, then make views
+RESPONSE := views/gm1_z1_tile_response.toml
+response: $(REDUCED)
+	$(PYTHON) -m bareareasizer.behavioural measure --netlist $(REDUCED) --corner tt --flo 1e9 --out $(RESPONSE)
+
+# The tile's views. The symbol and the LEF follow the sizing and the drawn tile, the Verilog-A model the measured
+# response, and each is checked as it is written; the datasheet follows the report of the last signoff run.
 VIEWS_OUT ?= views
 views: view-files datasheet
 
@@ -97,7 +104,7 @@ view-files: build/gds/gm1_z1_tile.gds | setup
 	$(PYTHON) -m bareareasizer.views lef --gds build/gds/gm1_z1_tile.gds --out $(VIEWS_OUT)/gm1_z1_tile.lef
 	$(PYTHON) -m bareareasizer.views check --symbol $(VIEWS_OUT)/gm1_z1_tile.sym --lef $(VIEWS_OUT)/gm1_z1_tile.lef \
 		--gds build/gds/gm1_z1_tile.gds
-	$(PYTHON) -m bareareasizer.behavioural --sizing $(SIZING) --corner tt --flo 1e9 --out $(VIEWS_OUT)/gm1_z1_tile.va \
+	$(PYTHON) -m bareareasizer.behavioural fit --response $(RESPONSE) --out $(VIEWS_OUT)/gm1_z1_tile.va \
 		--osdi build/osdi/gm1_z1_tile.osdi
 
 datasheet: | setup

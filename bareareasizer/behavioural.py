@@ -6,28 +6,52 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import benches, devices, equations, measure, spice
+from . import benches, devices, measure, spice
 from . import sizing as sizing_file
 
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = ROOT / "views/gm1_z1_tile.va"
+RESPONSE = ROOT / "views/gm1_z1_tile_response.toml"
+REDUCED = ROOT / "build/extracted_own/gm1_z1_tile.reduced.spice"
 MODULE = "gm1_z1_tile"
 PORTS = ("IN", "OUT", *(f"LO{index}" for index in range(1, 9)), *(f"TRIM{bit}" for bit in range(5)), "VDD", "VSS")
+GENERATOR = "bareareasizer.behavioural"
 
-# Band of the fit around fLO (Hz), and its points
-SPAN_HZ = 150e6
-POINTS = 301
+# Source resistance of the rf and response benches (ohm)
+SOURCE_OHMS = 50.0
 
-# Corners of the first-order lags that carry the slow part of Y and H, in octaves of fLO
-LAG_OCTAVES = tuple(range(-3, 4))
+# Tones of the response bench, from fLO (Hz). No offset appears with both signs, so no tone sits on
+# another's image, and none is a tone of the rf bench, so the rf bench judges the model between them.
+RESPONSE_OFFSETS_HZ = tuple(1e6 * offset for offset in (
+    2.5, -7.5, 12.5, -15, -17.5, 20, -22.5, -25, 27.5, -30, 35, -40,
+    45, -50, 60, -70, 80, -90, 95, -105, 110, -120, -125, 130))
 
-# Largest relative error of Y or H over the band that a fit may leave
+# Window of the response bench (s). The LO's start-up rings through the bias of gm1, at fast_cold and
+# 0.5 GHz for several hundred ns, so the bench settles for 500 ns before it reads the tones.
+RESPONSE_WINDOW = (500e-9, 900e-9)
+TONE_EMF = 1e-3
+
+# Largest departure of a measured EMF tone from the deck's amplitude, relative. The waveform taken as
+# piecewise linear between the simulator's points reads a tone low by about (pi f h)^2 / 3, 2.4 % at
+# 2.15 GHz and the bench's 40 ps step; Y and H are ratios at one tone and do not see it.
+EMF_TOLERANCE = 0.05
+
+# Band of the model around fLO (Hz), which holds the rf bench's blockers at 100 MHz
+SPAN_HZ = 130e6
+
+# Corners of the first-order lags that carry the slow part of Y and H, in octaves of fLO. The fit keeps the
+# first set that meets FIT_LIMIT with a passive input, fewest lags first. Five lags miss by 0.106 % at tt and
+# 0.5 GHz, and the six up to 8 fLO leave Re Y negative near 10 GHz at tt and 2 GHz.
+LAG_SETS = ((-2, -1, 0, 1, 2), (-2, -1, 0, 1, 2, 3), (-3, -2, -1, 0, 1, 2))
+
+# Largest relative error of Y or H at the measured tones that a fit may leave
 FIT_LIMIT = 1e-3
 
 # Frequencies (Hz) at which the input admittance must keep a positive real part
@@ -49,17 +73,38 @@ class BehaviouralError(ValueError):
 
 
 @dataclass(frozen=True)
+class Response:
+    """Input admittance and gain V(OUT)/V(IN) of a tile netlist at tones around fLO, with its supply current."""
+    corner: str
+    flo: float
+    code: int
+    netlist: str
+    offsets: tuple
+    admittance: tuple
+    gain: tuple
+    supply_current: float
+    load: float
+
+    def frequencies(self):
+        return self.flo + np.array(self.offsets)
+
+
+@dataclass(frozen=True)
 class Fit:
     """Fitted model of the tile at one corner, LO setting and trim code."""
     flo: float
     centre: float
     quality: float
+    octaves: tuple
     admittance: tuple
     gain: tuple
     admittance_error: float
     gain_error: float
     supply_current: float
     load: float
+
+    def lag_corners(self):
+        return [self.flo * 2.0 ** octave for octave in self.octaves]
 
 
 def resonator(frequency, centre, quality):
@@ -73,35 +118,27 @@ def lag(frequency, corner):
     return 1 / (1 + 1j * np.asarray(frequency, dtype=float) / corner)
 
 
-def lag_corners(flo):
-    return [flo * 2.0 ** octave for octave in LAG_OCTAVES]
-
-
-def basis(frequency, flo, centre, quality):
+def basis(frequency, flo, centre, quality, octaves):
     """Columns the model adds up: V(IN), the resonator's voltage and its ddt over 2 pi fLO, and each lag's voltage."""
     frequency = np.asarray(frequency, dtype=float)
     voltage = resonator(frequency, centre, quality)
     columns = [np.ones_like(frequency, dtype=complex), voltage, 1j * frequency / flo * voltage]
-    columns += [lag(frequency, corner) for corner in lag_corners(flo)]
+    columns += [lag(frequency, flo * 2.0 ** octave) for octave in octaves]
     return np.column_stack(columns)
 
 
-def targets(stage, frequency, flo):
-    """Input admittance and V(OUT)/V(IN) of the stage from its node voltages."""
-    volts = equations.response(stage, frequency, flo)
-    port = volts[:, equations.IN]
-    if not np.all(np.abs(port) > 0):
-        raise BehaviouralError("the stage shorts IN, so it has no input admittance")
-    return (1 - port) / equations.R_SOURCE / port, volts[:, equations.OUT] / port
+def columns():
+    """Columns of the largest basis, so the least number of tones that gives each target two equations per coefficient."""
+    return 3 + max(len(octaves) for octaves in LAG_SETS)
 
 
-def _solve(frequency, flo, centre, quality, values):
+def _solve(frequency, flo, centre, quality, octaves, values):
     """Real coefficients of the basis that fit each target best in relative error, and the weighted residuals."""
-    columns = basis(frequency, flo, centre, quality)
+    matrix_columns = basis(frequency, flo, centre, quality, octaves)
     coefficients, residuals = [], []
     for target in values:
         weight = 1 / np.abs(target)
-        scaled = columns * weight[:, None]
+        scaled = matrix_columns * weight[:, None]
         matrix = np.vstack([scaled.real, scaled.imag])
         wanted = np.concatenate([(target * weight).real, (target * weight).imag])
         solution = np.linalg.lstsq(matrix, wanted, rcond=None)[0]
@@ -110,16 +147,17 @@ def _solve(frequency, flo, centre, quality, values):
     return coefficients, np.concatenate(residuals)
 
 
-def fit(stage, flo):
-    """Fit the model to the stage's Y and H within SPAN_HZ of fLO, one pole shared by both."""
-    frequency = np.linspace(flo - SPAN_HZ, flo + SPAN_HZ, POINTS)
-    values = targets(stage, frequency, flo)
+def fit_lags(response, octaves):
+    """The model with the given lags fitted to a measured response's Y and H, one pole shared by both, unchecked."""
+    flo = response.flo
+    frequency = response.frequencies()
+    values = (np.array(response.admittance), np.array(response.gain))
 
     def cost(parameters):
         offset, log_width = parameters
         width = math.exp(log_width)
         centre = flo + offset * 1e6
-        return _solve(frequency, flo, centre, centre / (2 * width * 1e6), values)[1]
+        return _solve(frequency, flo, centre, centre / (2 * width * 1e6), octaves, values)[1]
 
     # Start from the best point of a coarse grid, then refine
     starts = [(offset / 1e6, math.log(width / 1e6)) for offset in START_OFFSETS for width in START_HALF_WIDTHS]
@@ -129,34 +167,48 @@ def fit(stage, flo):
         raise BehaviouralError(f"the pole fit did not converge at {flo / 1e9:g} GHz ({result.message})")
     centre = flo + result.x[0] * 1e6
     quality = centre / (2 * math.exp(result.x[1]) * 1e6)
-    (admittance, gain), _ = _solve(frequency, flo, centre, quality, values)
+    (admittance, gain), _ = _solve(frequency, flo, centre, quality, octaves, values)
 
-    # Measure the largest relative errors over the band
-    columns = basis(frequency, flo, centre, quality)
-    errors = [float(np.max(np.abs(columns @ coefficients / target - 1)))
+    # Measure the largest relative errors at the tones
+    matrix_columns = basis(frequency, flo, centre, quality, octaves)
+    errors = [float(np.max(np.abs(matrix_columns @ coefficients / target - 1)))
               for coefficients, target in zip((admittance, gain), values)]
-    found = Fit(flo=flo, centre=centre, quality=quality, admittance=tuple(admittance), gain=tuple(gain),
-                admittance_error=errors[0], gain_error=errors[1],
-                supply_current=equations.supply_current(stage), load=stage.c_load)
-    check_errors(found)
-    check_passive(found)
-    return found
+    return Fit(flo=flo, centre=centre, quality=quality, octaves=tuple(octaves), admittance=tuple(admittance),
+               gain=tuple(gain), admittance_error=errors[0], gain_error=errors[1],
+               supply_current=response.supply_current, load=response.load)
+
+
+def fit(response, lag_sets=LAG_SETS):
+    """The first model of lag_sets that fits the response within FIT_LIMIT with a passive input."""
+    if len(response.offsets) < columns():
+        raise BehaviouralError(f"the fit needs {columns()} tones or more, the response holds {len(response.offsets)}")
+    refusals = []
+    for octaves in lag_sets:
+        found = fit_lags(response, octaves)
+        try:
+            check_errors(found)
+            check_passive(found)
+        except BehaviouralError as error:
+            refusals.append(f"{len(octaves)} lags from fLO * 2^{octaves[0]}: {error}")
+            continue
+        return found
+    raise BehaviouralError("no set of lags fits the response: " + "; ".join(refusals))
 
 
 def check_errors(found):
-    """Refuse a fit that misses Y or H by more than FIT_LIMIT of its value anywhere in the band."""
+    """Refuse a fit that misses Y or H by more than FIT_LIMIT of its value at any measured tone."""
     for name, error in (("input admittance", found.admittance_error), ("gain", found.gain_error)):
         if not error <= FIT_LIMIT:
-            raise BehaviouralError(f"the model misses the stage's {name} by {error:.4g} of its value within "
-                                   f"{SPAN_HZ / 1e6:g} MHz of {found.flo / 1e9:g} GHz (limit {FIT_LIMIT:g})")
+            raise BehaviouralError(f"the model misses the measured {name} by {error:.4g} of its value at a tone "
+                                   f"within {SPAN_HZ / 1e6:g} MHz of {found.flo / 1e9:g} GHz (limit {FIT_LIMIT:g})")
 
 
 def admittance(found, frequency):
-    return basis(frequency, found.flo, found.centre, found.quality) @ np.array(found.admittance)
+    return basis(frequency, found.flo, found.centre, found.quality, found.octaves) @ np.array(found.admittance)
 
 
 def gain(found, frequency):
-    return basis(frequency, found.flo, found.centre, found.quality) @ np.array(found.gain)
+    return basis(frequency, found.flo, found.centre, found.quality, found.octaves) @ np.array(found.gain)
 
 
 def check_passive(found):
@@ -184,34 +236,160 @@ def figures(found, offsets=tuple(benches.OFFSETS_HZ.values())):
     plan = measure.tone_plan(found.flo, *offsets)
     keys = list(plan)
     frequency = np.array([plan[key] for key in keys])
-    port = 1 / (1 + equations.R_SOURCE * admittance(found, frequency))
+    port = 1 / (1 + SOURCE_OHMS * admittance(found, frequency))
     out = gain(found, frequency) * port
     result = measure.tone_figures(plan, found.flo, {key: 1.0 for key in keys}, dict(zip(keys, port)),
-                                  dict(zip(keys, out)), equations.R_SOURCE)
+                                  dict(zip(keys, out)), SOURCE_OHMS)
     result["idd_ma"] = 1e3 * found.supply_current
     return result
 
 
-# Model of one sizing
+# Response of a tile netlist
 
-def stage_at(sizing_path, corner, flo):
-    """The sizing's stage at corner and fLO, set to the code of its table, with that code."""
+def code_at(sizing_path, corner, flo):
+    """Trim code of the sizing's table at corner and fLO."""
     if corner not in spice.CORNERS:
         raise BehaviouralError(f"unknown corner {corner!r} (the kit's corners are {', '.join(spice.CORNERS)})")
     sizing = sizing_file.load(sizing_path)
     try:
-        code = sizing_file.table(sizing, corner, flo)
+        return sizing_file.table(sizing, corner, flo)
     except sizing_file.CodeTableError as error:
         raise BehaviouralError(f"{sizing_path}: {error}") from None
-    characterised = devices.characterise(sizing, [corner])
-    stage = equations.coded(equations.build_stage(sizing, corner, characterised), code)
-    return stage, code
+
+
+def response_of(waves, corner, flo, code, netlist, load, offsets=RESPONSE_OFFSETS_HZ, window=RESPONSE_WINDOW):
+    """Y and H at each tone of a response run's waves, and the mean supply current over the window."""
+    start, stop = window
+    missing = [name for name in ("time", "v(source)", "v(in)", "v(out)", "i(vdd)") if name not in waves]
+    if missing:
+        raise BehaviouralError(f"the response run wrote no {', '.join(missing)}")
+    measure.check_periods(flo, start, stop, "fLO")
+    time = waves["time"]
+    admittances, gains = [], []
+    for offset in offsets:
+        frequency = flo + offset
+        emf, port, out = (measure.phasor(time, waves[name], frequency, start, stop, f"{name} at {frequency:.9g} Hz")
+                          for name in ("v(source)", "v(in)", "v(out)"))
+
+        # Refuse a tone that the source does not drive at the deck's amplitude
+        if not abs(abs(emf) / TONE_EMF - 1) <= EMF_TOLERANCE:
+            raise BehaviouralError(f"the EMF holds {abs(emf):.4g} V at {frequency / 1e6:.6g} MHz, "
+                                   f"not the {TONE_EMF:g} V of a tone")
+        if not abs(port) > 0:
+            raise BehaviouralError(f"V(IN) holds no tone at {frequency / 1e6:.6g} MHz")
+        admittances.append((emf - port) / SOURCE_OHMS / port)
+        gains.append(out / port)
+    supply = -measure.mean(time, waves["i(vdd)"], start, stop, "i(vdd)")
+    return Response(corner=corner, flo=float(flo), code=int(code), netlist=str(netlist), offsets=tuple(offsets),
+                    admittance=tuple(admittances), gain=tuple(gains), supply_current=supply, load=load)
+
+
+def measure_response(netlist, corner, flo, sizing_path=benches.SIZING):
+    """Run the response bench on a tile netlist at corner, fLO and the code of the sizing's table."""
+    code = code_at(sizing_path, corner, flo)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BehaviouralError(f"{netlist}: no tile netlist to measure (make reduction writes the reduced own extraction)")
+    load = spice.number(benches.RF_CONDITIONS["cload"])
+    parameters = {"cload": benches.RF_CONDITIONS["cload"], "flo": f"{flo:g}", "code": code}
+    parameters |= {f"offset_{index}": f"{offset:.12g}" for index, offset in enumerate(RESPONSE_OFFSETS_HZ, start=1)}
+    deck = benches.render("response", corner, [netlist], parameters)
+    values = spice.run(f"behavioural_response_{corner}_{flo / 1e9:g}g", deck, [], timeout=benches.RF_TIMEOUT)
+    print(f"behavioural: response run took {values['seconds']:.1f} s", flush=True)
+    waves = measure.read_wrdata(values["folder"] / "response.txt")
+    try:
+        return response_of(waves, corner, flo, code, _named(netlist), load)
+    except measure.MeasureError as error:
+        raise BehaviouralError(f"{values['folder']}: {error}") from None
 
 
 def _named(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
+
+def _pair(value):
+    return f"[{float(value.real)!r}, {float(value.imag)!r}]"
+
+
+def response_text(response):
+    """TOML text of a measured response, every number written to round trip."""
+    lines = [
+        f"# Generated by {GENERATOR} measure: the response bench on {response.netlist} at {response.corner}, "
+        f"fLO {response.flo / 1e9:g} GHz and trim code {response.code}",
+        f'corner = "{response.corner}"',
+        f"flo_hz = {response.flo!r}",
+        f"code = {response.code}",
+        f'netlist = "{response.netlist}"',
+        f"load_f = {response.load!r}",
+        f"supply_a = {response.supply_current!r}",
+    ]
+    for offset, admittance_s, gain_value in zip(response.offsets, response.admittance, response.gain):
+        lines += ["", "[[tone]]", f"offset_hz = {float(offset)!r}", f"admittance_s = {_pair(admittance_s)}",
+                  f"gain = {_pair(gain_value)}"]
+    return "\n".join(lines) + "\n"
+
+
+def _number(data, key, where):
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BehaviouralError(f"{where}: {key} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _complex(data, key, where):
+    value = data.get(key)
+    if not isinstance(value, list) or len(value) != 2:
+        raise BehaviouralError(f"{where}: {key} must be [real, imaginary], got {value!r}")
+    parts = [_number({"part": part}, "part", f"{where}, {key}") for part in value]
+    return complex(*parts)
+
+
+def read_response(path):
+    """A measured response from its TOML file, refusing a missing, garbled or incomplete one."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise BehaviouralError(f"{path}: cannot read the response ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BehaviouralError(f"{path}: not valid TOML ({error})") from None
+    corner = data.get("corner")
+    if corner not in spice.CORNERS:
+        raise BehaviouralError(f"{path}: corner {corner!r} is not one of {', '.join(spice.CORNERS)}")
+    code = data.get("code")
+    if isinstance(code, bool) or not isinstance(code, int) or code < 0:
+        raise BehaviouralError(f"{path}: code must be a whole number, got {code!r}")
+    netlist = data.get("netlist")
+    if not isinstance(netlist, str) or not netlist:
+        raise BehaviouralError(f"{path}: names no netlist")
+    flo, load, supply = (_number(data, key, str(path)) for key in ("flo_hz", "load_f", "supply_a"))
+    if not (flo > 0 and load >= 0 and supply > 0):
+        raise BehaviouralError(f"{path}: flo_hz and supply_a must be positive and load_f not negative")
+
+    # Read the tones, each once and within the model's band
+    tones = data.get("tone")
+    if not isinstance(tones, list) or len(tones) < columns():
+        count = len(tones) if isinstance(tones, list) else 0
+        raise BehaviouralError(f"{path}: holds {count} tones, the fit needs {columns()} or more")
+    offsets, admittances, gains = [], [], []
+    for number, tone in enumerate(tones, start=1):
+        where = f"{path}, tone {number}"
+        if not isinstance(tone, dict):
+            raise BehaviouralError(f"{where}: not a table")
+        offset = _number(tone, "offset_hz", where)
+        if not 0 < abs(offset) <= SPAN_HZ or offset in offsets:
+            raise BehaviouralError(f"{where}: offset {offset:g} Hz repeats, is 0 or lies past {SPAN_HZ:g} Hz")
+        offsets.append(offset)
+        admittances.append(_complex(tone, "admittance_s", where))
+        gains.append(_complex(tone, "gain", where))
+        if not (abs(admittances[-1]) > 0 and abs(gains[-1]) > 0):
+            raise BehaviouralError(f"{where}: Y and H must not be zero")
+    return Response(corner=corner, flo=flo, code=code, netlist=netlist, offsets=tuple(offsets),
+                    admittance=tuple(admittances), gain=tuple(gains), supply_current=supply, load=load)
+
+
+# Model text
 
 def _real(value):
     """A Verilog-A real literal; OpenVAF reads a number without a point or exponent as an integer and
@@ -220,12 +398,15 @@ def _real(value):
     return text if any(mark in text for mark in ".e") else f"{text}.0"
 
 
-def verilog_a(found, sizing_path, corner, code):
-    """Text of the Verilog-A module for a fit."""
-    title = (f"// Generated by bareareasizer.behavioural from {_named(sizing_path)} at {corner}, "
-             f"fLO {found.flo / 1e9:g} GHz and trim code {code}. It holds this one LO setting and code within "
-             f"{SPAN_HZ / 1e6:g} MHz of fLO, and models no harmonic folding, noise, compression or LO")
-    lags = [f"lag{index}" for index in range(1, len(LAG_OCTAVES) + 1)]
+def verilog_a(found, response, response_path):
+    """Text of the Verilog-A module for a fit of a measured response."""
+    largest = max(found.admittance_error, found.gain_error)
+    title = (f"// Generated by {GENERATOR} from {_named(response_path)}, the response of {response.netlist} at "
+             f"{response.corner}, fLO {found.flo / 1e9:g} GHz and trim code {response.code}. It misses that "
+             f"netlist's Y and H by at most {100 * largest:.2g} % at its {len(response.offsets)} measured tones, "
+             f"holds this one LO setting and code within {SPAN_HZ / 1e6:g} MHz of fLO, and models no harmonic "
+             f"folding, noise, compression or LO")
+    lags = [f"lag{index}" for index in range(1, len(found.octaves) + 1)]
     ports = ", ".join(PORTS)
 
     # Write the header, ports and internal nodes
@@ -235,7 +416,7 @@ def verilog_a(found, sizing_path, corner, code):
         '`include "constants.vams"',
         '`include "disciplines.vams"',
         "",
-        "// The LO and TRIM inputs are not connected, and the supply draws the stage's current as a resistor.",
+        "// The LO and TRIM inputs are not connected, and the supply draws the measured current as a resistor.",
         "// OUT is an ideal source of V(IN) times the fitted gain, which already holds the load of "
         f"{found.load * 1e15:g} fF.",
         f"// Keep the transient step at or under 1/({STEPS_PER_PERIOD} fLO), because the trapezoidal rule moves the",
@@ -251,13 +432,13 @@ def verilog_a(found, sizing_path, corner, code):
     lines.append(f"    parameter real flo = {_real(found.flo)};")
     lines.append(f"    parameter real pole_f = {_real(found.centre)};")
     lines.append(f"    parameter real pole_q = {_real(found.quality)};")
-    for name, corner in zip(lags, lag_corners(found.flo)):
+    for name, corner in zip(lags, found.lag_corners()):
         lines.append(f"    parameter real {name}_f = {_real(corner)};")
     labels = ["0", "_pole_i", "_pole_q", *(f"_{name}" for name in lags)]
     for prefix, coefficients in (("y", found.admittance), ("h", found.gain)):
         for label, value in zip(labels, coefficients):
             lines.append(f"    parameter real {prefix}{label} = {_real(value)};")
-    lines.append(f"    parameter real g_supply = {_real(found.supply_current / equations.VDD)};")
+    lines.append(f"    parameter real g_supply = {_real(found.supply_current / devices.SUPPLY_V)};")
 
     # Sum the taps of Y or H
     def taps(prefix):
@@ -294,11 +475,11 @@ def verilog_a(found, sizing_path, corner, code):
     return "\n".join(lines) + "\n"
 
 
-def build(sizing_path, corner, flo):
-    """Fit of the sizing at corner and fLO, with its code, module text and stage."""
-    stage, code = stage_at(sizing_path, corner, flo)
-    found = fit(stage, flo)
-    return found, code, verilog_a(found, sizing_path, corner, code), stage
+def build(response_path):
+    """Fit of a stored response, with the response and the module text."""
+    response = read_response(response_path)
+    found = fit(response)
+    return found, response, verilog_a(found, response, response_path)
 
 
 # Compiled model and its runs
@@ -373,33 +554,53 @@ def run_rf(name, cell_path, corner, flo, code):
 
 
 def describe(found):
-    return (f"pole at {found.centre / 1e6:.3f} MHz, half-width {found.centre / (2 * found.quality) / 1e6:.3f} MHz; "
-            f"largest relative error over the band {found.admittance_error:.2e} in Y, {found.gain_error:.2e} in H")
+    return (f"pole at {found.centre / 1e6:.3f} MHz, half-width {found.centre / (2 * found.quality) / 1e6:.3f} MHz, "
+            f"{len(found.octaves)} lags; "
+            f"largest relative error at the tones {found.admittance_error:.2e} in Y, {found.gain_error:.2e} in H")
+
+
+def command_measure(args):
+    print(f"behavioural: measuring {args.netlist} at {args.corner}, {args.flo / 1e9:g} GHz", flush=True)
+    response = measure_response(args.netlist, args.corner, args.flo, args.sizing)
+    print(f"behavioural: code {response.code}, supply {1e3 * response.supply_current:.4f} mA, "
+          f"{len(response.offsets)} tones", flush=True)
+    print(f"behavioural: writing {write(response_text(response), args.out)}", flush=True)
+
+
+def command_fit(args):
+    print(f"behavioural: fitting {args.response}", flush=True)
+    found, response, text = build(args.response)
+    print(f"behavioural: {response.corner}, {response.flo / 1e9:g} GHz, code {response.code}, {describe(found)}",
+          flush=True)
+    model = figures(found)
+    for row in ("gain_db", "s11_db", "rejection_db"):
+        for side in measure.SIDES:
+            key = f"{row}_{side}"
+            print(f"behavioural: {key} {model[key]:.3f} dB", flush=True)
+    print(f"behavioural: writing {write(text, args.out)}", flush=True)
+    if args.osdi:
+        print(f"behavioural: compiled {compile_model(args.out, args.osdi)}", flush=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bareareasizer.behavioural")
-    parser.add_argument("--sizing", default=str(benches.SIZING))
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--flo", type=float, default=1e9, help="LO frequency in Hz, one of the code table's")
-    parser.add_argument("--out", default=str(VIEW), help="Verilog-A file to write")
-    parser.add_argument("--osdi", help="OSDI file to compile the model into")
+    commands = parser.add_subparsers(dest="command", required=True)
+    measuring = commands.add_parser("measure", help="run the response bench on a tile netlist and write its Y and H")
+    measuring.add_argument("--netlist", default=str(REDUCED), help="tile netlist, the reduced own extraction by default")
+    measuring.add_argument("--sizing", default=str(benches.SIZING), help="sizing file that holds the trim codes")
+    measuring.add_argument("--corner", default="tt")
+    measuring.add_argument("--flo", type=float, default=1e9, help="LO frequency in Hz, one of the code table's")
+    measuring.add_argument("--out", default=str(RESPONSE), help="response file to write")
+    fitting = commands.add_parser("fit", help="fit the Verilog-A model to a measured response and write it")
+    fitting.add_argument("--response", default=str(RESPONSE), help="response file written by measure")
+    fitting.add_argument("--out", default=str(VIEW), help="Verilog-A file to write")
+    fitting.add_argument("--osdi", help="OSDI file to compile the model into")
     args = parser.parse_args(argv)
 
     try:
-        print(f"behavioural: fitting {args.sizing} at {args.corner}, {args.flo / 1e9:g} GHz", flush=True)
-        found, code, text, stage = build(args.sizing, args.corner, args.flo)
-        print(f"behavioural: code {code}, {describe(found)}", flush=True)
-        model, reference = figures(found), equations.stage_figures(stage, args.flo)
-        for row in ("gain_db", "s11_db", "rejection_db"):
-            for side in measure.SIDES:
-                key = f"{row}_{side}"
-                print(f"behavioural: {key} {model[key]:.3f} dB, equations {reference[key]:.3f} dB")
-        print(f"behavioural: writing {write(text, args.out)}", flush=True)
-        if args.osdi:
-            print(f"behavioural: compiled {compile_model(args.out, args.osdi)}", flush=True)
-    except (BehaviouralError, sizing_file.SizingError, equations.EquationError, devices.DeviceError,
-            measure.MeasureError, spice.SimulationError) as error:
+        (command_measure if args.command == "measure" else command_fit)(args)
+    except (BehaviouralError, sizing_file.SizingError, measure.MeasureError, spice.SimulationError,
+            benches.BenchError) as error:
         print(f"behavioural: error: {error}", file=sys.stderr)
         return 1
     return 0

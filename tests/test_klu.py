@@ -161,7 +161,7 @@ def expect(name, deck, folder=None):
 def test_every_bench_deck_is_named_here():
     decks = sorted(path.stem for path in (ROOT / "benches").glob("*.sp"))
     print(f"bench decks: {', '.join(decks)}")
-    assert decks == ["mismatch", "noise", "rf"]
+    assert decks == ["mismatch", "noise", "response", "rf"]
 
 
 @pytest.mark.parametrize("settings_", [{}, {"max_step": "20p"}, {"stop": "100n"}])
@@ -177,6 +177,14 @@ def test_rf_bench_as_signoff_runs_it(tmp_path, monkeypatch, side):
                                                             netlist(tmp_path / "cells.spice"), "tt", conditions,
                                                             side=side))
     expect("rf", deck)
+
+
+def test_response_bench_as_the_view_runs_it(monkeypatch):
+    # Import here, so the decks above are still checked where this module fails to import
+    from bareareasizer import behavioural
+
+    deck = captured(monkeypatch, lambda: behavioural.measure_response(CELLS[2], "tt", 1e9, SIZING), "run")
+    expect("response", deck)
 
 
 def test_noise_bench_as_signoff_runs_it(tmp_path, monkeypatch):

@@ -767,7 +767,7 @@ Four generated views let you place the tile in a receiver. `make views` writes t
 |---|---|---|---|
 | xschem symbol | `views/gm1_z1_tile.sym` | `python -m bareareasizer.views symbol` | xschem netlists one instance in batch, and its nets must follow the ports of `cells/gm1_z1_tile.spice` (`tests/test_views.py`, and `views check` in `make views`) |
 | LEF abstract | `views/gm1_z1_tile.lef` | `python -m bareareasizer.views lef` | the `lef` check of `signoff run` against the drawn tile, and `views check` |
-| Verilog-A model | `views/gm1_z1_tile.va`, compiled to `build/osdi/gm1_z1_tile.osdi` | `python -m bareareasizer.behavioural` | OpenVAF, then the model and the schematic tile on the rf bench at tt and 1 GHz (`tests/test_behavioural.py`) |
+| Verilog-A model | `views/gm1_z1_tile.va`, compiled to `build/osdi/gm1_z1_tile.osdi`, fitted to `views/gm1_z1_tile_response.toml` | `python -m bareareasizer.behavioural fit`, after `measure` on the reduced own extraction | OpenVAF, then the model against its fitted functions (`tests/test_behavioural.py`) and against the rf bench on the reduced own extraction at tt and 1 GHz (`tests/test_behavioural_extracted.py`) |
 | Datasheet | `views/datasheet.md` and `views/datasheet_*.png` | `bareareasizer datasheet` | `tests/test_datasheet.py` on the small report of `tests/cases/datasheet/` |
 
 Both the symbol and the LEF come from one port table (`bareareasizer/views.py`), which takes the names and their order from the tile's netlist generator, so a port added to the tile reaches both views. A port whose name matches none of the table's roles stops the build, and `python -m bareareasizer.views ports` prints the table.
@@ -791,21 +791,37 @@ The LEF is a CLASS BLOCK macro whose SIZE is the drawn box (308.68 by 376.24 um 
 
 ### Verilog-A model
 
-`views/gm1_z1_tile.va` is a behavioural model of the tile for a system simulation, with the tile's ports in their order so that it can stand in for the tile's subcircuit. It holds one corner, LO setting and trim code (tt, 1 GHz and the code of the sizing's table, or another point with `python -m bareareasizer.behavioural --corner C --flo F`), covers the small-signal band within 150 MHz of fLO, and models no harmonic folding, noise, compression or LO, as its first line says. The LO and TRIM inputs are not connected inside, and VDD draws the stage's supply current through a resistor.
+`views/gm1_z1_tile.va` is a behavioural model of the tile for a system simulation, with the tile's ports in their order so that it can stand in for the tile's subcircuit. It stands for the reduced own extraction that `signoff run` simulates (`build/extracted_own/gm1_z1_tile.reduced.spice`), not for the schematic, at one corner, LO setting and trim code (tt, 1 GHz and code 0). It covers the small-signal band within 130 MHz of fLO, and models no harmonic folding, noise, compression or LO, as its first line says, with its error against that netlist. The LO and TRIM inputs are not connected inside, and VDD draws the measured supply current through a resistor.
 
-The model takes the stage's input admittance Y(f) and gain H(f) = V(OUT)/V(IN) from the equations (the 50 ohm source and the 200 fF load) at 301 points from fLO - 150 MHz to fLO + 150 MHz. Both are sums of the same taps of V(IN): V(IN) itself, a parallel resonator at the filter's pole (a capacitor and a gyrator-C inductor on two internal nodes) with its voltage in phase and its ddt over 2 pi fLO in quadrature, and seven first-order lags whose corners lie an octave apart from fLO/8 to 8 fLO. The pole's centre and quality are shared by Y and H and found by least squares, and the real tap weights by linear least squares on the relative error. OUT is an ideal source of H V(IN), where H already holds the 200 fF load. The tool refuses a fit that misses Y or H by more than 0.1 % anywhere in the band, and a model whose Re Y is not positive at every frequency from 1 Hz to 10 THz, because such a model could oscillate behind a passive source. OpenVAF compiles `ddt` and internal nodes, and the model uses neither `idt` nor `laplace_nd`. OpenVAF fails on a whole-number literal past 32 bits, so every parameter is written with a decimal point or an exponent.
+The model is fitted to a measured response. The response bench (`benches/response.sp`) drives the netlist from the rf bench's 50 ohm source with 24 tones of 1 mV between fLO - 125 MHz and fLO + 130 MHz, with the LO running, the trim code of the point and OUT loaded by 200 fF. It reads V(IN) and V(OUT) at each tone by the exact DFT over a 400 ns window, whose 2.5 MHz bins separate the tones. No offset appears with both signs, so the image that the paths fold from each tone lands where no source drives, and no tone sits on a tone of the rf bench, which therefore judges the model between the measured points. Each tone gives the input admittance Y = (E - V(IN)) / (50 ohm V(IN)) and the gain H = V(OUT)/V(IN). `make response` (`python -m bareareasizer.behavioural measure`) writes them with the mean supply current into `views/gm1_z1_tile_response.toml`, and `make views` (`python -m bareareasizer.behavioural fit`) fits the model to that file, so the committed view follows from it byte for byte. Run `make response` whenever the layout or the reduction changes. For another point, run `measure --corner C --flo F --out FILE` and then `fit --response FILE --out MODEL`.
 
-The trapezoidal rule moves a resonance by (2 pi f h)^2 / 12 of its frequency, so the model needs a smaller step than the tile: at the rf bench's 40 ps its pole moves by 5 MHz at 1 GHz. Run it at a maximum step of 1/(400 fLO) or less (2.5 ps at 1 GHz), where every figure lies within 0.01 dB of a run at half that step. `tests/test_behavioural.py` compiles the model, loads it in ngspice with `pre_osdi`, and holds it in AC to the fitted Y and H within 1e-6 from 1 MHz to 20 GHz, and on the rf bench to the equations within 0.05 dB and to the schematic tile within 0.5 dB of gain and 1 dB of S11 and rejection. At tt and 1 GHz on the sizing before the offset tuning (code 0):
+The bench settles for 500 ns before its window, because switching the LO on rings through the bias of `gm1`. In response runs at fast_cold and 0.5 GHz (code 10) with 100, 300 and 500 ns of settling (the first two with an earlier set of tones), the empty bins of the window held 1.7e-2, 1.2e-3 and 3e-5 of the in-band tone, and the fit refused the first two. The rf bench of the sign-off settles for 100 ns only, and at that point its figures read 100 to 300 ns and 400 to 600 ns after the start differ by up to 2.3 dB (lower-side rejection 17.06 against 14.73 dB, upper-side S11 -11.43 against -9.995 dB, one run of the rf deck to 600 ns on the reduced netlist, read over both windows). The sign-off's figures are not corrected here.
 
-| Figure | Model | Schematic tile | Equations |
-|---|---|---|---|
-| Gain, lower / upper side (dB) | 15.994 / 15.086 | 16.029 / 15.212 | 15.996 / 15.088 |
-| S11, lower / upper side (dB) | -11.395 / -11.186 | -11.478 / -11.293 | -11.384 / -11.196 |
-| Rejection, lower / upper side (dB) | 14.166 / 13.559 | 14.581 / 13.447 | 14.170 / 13.563 |
-| Centre offset (MHz) | -7.025 | -5.903 | -7.005 |
-| Half-width (MHz) | 16.914 | 16.643 | 16.912 |
+Y and H are sums of the same taps of V(IN): V(IN) itself, a parallel resonator (a capacitor and a gyrator-C inductor on two internal nodes) with its voltage in phase and its ddt over 2 pi fLO in quadrature, and first-order lags whose corners lie an octave apart. The pole's centre and quality are shared by Y and H and found by least squares, and the real tap weights by linear least squares on the relative error. A fit is refused when it misses Y or H by more than 0.1 % at any tone, or when Re Y of the model is not positive at every frequency from 1 Hz to 10 THz, because such a model could oscillate behind a passive source. The tool tries three sets of lags, fewest first, and keeps the first that is not refused: five from fLO/4 to 4 fLO (the committed model), six up to 8 fLO, and six from fLO/8. Five lags miss H by 0.106 % at tt and 0.5 GHz, where the band spans 30 % of fLO, and the six up to 8 fLO leave Re Y negative near 10 GHz at tt and 2 GHz. A response with fewer tones than the largest set has taps is refused. OUT is an ideal source of H V(IN), where H already holds the 200 fF load. OpenVAF compiles `ddt` and internal nodes, and the model uses neither `idt` nor `laplace_nd`. OpenVAF fails on a whole-number literal past 32 bits, so every parameter is written with a decimal point or an exponent.
 
-The model carries the equations' own error and adds at most 0.011 dB, so at other corners and LO settings it agrees with the tile as the equations do (section Checks against ngspice).
+The trapezoidal rule moves a resonance by (2 pi f h)^2 / 12 of its frequency, so the model needs a smaller step than the tile: at the rf bench's 40 ps its pole moves by 5 MHz at 1 GHz. Run it at a maximum step of 1/(400 fLO) or less (2.5 ps at 1 GHz), where every figure of the committed model lies within 0.021 dB of a run at half that step (S11 moves most).
+
+`tests/test_behavioural.py` compiles the model, loads it in ngspice with `pre_osdi`, and holds it in AC to the fitted Y and H within 1e-6 from 1 MHz to 20 GHz, and on the rf bench to the fitted functions within 0.05 dB. It also runs the response bench on a stand-in tile of 100 ohm and 1 pF at IN and OUT driven at -4 V(IN) through 50 ohm, and holds the measured Y and H to their closed forms within 1 % (1.7e-3 measured). `tests/test_behavioural_extracted.py` runs the committed model on the rf bench at its own point and holds it to the figures of `signoff sim signoff/gm1_z1_tile.toml rf --corner tt --at flo=1g` on the reduced netlist (`tests/cases/behavioural_reference_tt_1g.toml`), within 0.5 dB of gain, 1 dB of S11 and rejection and 0.5 % of supply current:
+
+| Figure | Model | Extracted tile |
+|---|---|---|
+| Gain, lower / upper side (dB) | 13.194 / 12.252 | 13.195 / 12.252 |
+| S11, lower / upper side (dB) | -13.262 / -17.696 | -13.221 / -17.721 |
+| Rejection, lower / upper side (dB) | 12.645 / 11.747 | 12.727 / 11.652 |
+| Supply current (mA) | 5.977 | 5.977 |
+
+The rejection differs most, by about 0.1 dB, because the rf bench drives both sides in one run and the paths fold each blocker onto the other (section Two sides in one run), while the model has no image. The lower side driven alone (`signoff sim signoff/gm1_z1_tile.toml rf_lower --corner tt --at flo=1g`) reads 12.664 dB, 0.02 dB from the model, with the largest image at 0.0106 of the direct term.
+
+Models of other points, each measured with `measure` on the same netlist and fitted with `fit`, against `signoff sim signoff/gm1_z1_tile.toml rf --corner C --at flo=F`, model minus tile:
+
+| Corner, fLO, code | Lags | Gain, lower / upper (dB) | S11, lower / upper (dB) | Rejection, lower / upper (dB) |
+|---|---|---|---|---|
+| tt, 0.5 GHz, 0 | 6 | -0.001 / -0.001 | -0.010 / +0.023 | -0.108 / +0.074 |
+| tt, 2 GHz, 0 | 5 | -0.000 / +0.001 | +0.015 / +0.031 | -0.067 / +0.113 |
+| slow_hot_bcs, 1 GHz, 0 | 5 | -0.000 / +0.001 | -0.028 / +0.200 | -0.069 / +0.095 |
+| fast_cold, 0.5 GHz, 10 | 5 | +0.279 / +0.361 | +1.227 / +1.438 | -2.430 / -0.841 |
+
+At fast_cold and 0.5 GHz the rf bench has not settled (above). Read over 400 to 600 ns, the same rf run gives gain 16.83 / 16.13 dB, S11 -10.17 / -9.995 dB and rejection 14.73 / 12.97 dB, against the model's 16.832 / 16.134, -10.184 / -9.992 and 14.633 / 13.060 dB. The fit there misses H by 0.099 %, just inside the 0.1 % limit, so a model at another corner can be refused. The run ledger gives the time of a response run (section Sign-off benches).
 
 ### Datasheet
 
@@ -942,6 +958,7 @@ The runs of the offset tuning and of the committed sizing, on cores 2 to 7 of th
 | `benches/mismatch.sp` over three samples | 3 | under 1 s each |
 | `bareareasizer compare --view extracted --corner tt` of the committed sizing (extracted cells) | one extraction and 3 rf runs beside other work | 194, 309 and 517 s at 0.5, 1 and 2 GHz |
 | `signoff sim` of the rf bench on the drawn tile, extracted whole (R and C, 202 MOS, 1,873 R and 2,095 C), tt | 3, three at a time beside other work | 248, 437 and 741 s at 0.5, 1 and 2 GHz |
+| response bench of the Verilog-A model on the reduced own extraction, 900 ns (`python -m bareareasizer.behavioural measure`) | 5, five at a time beside other work | 594 and 578 s at 0.5 GHz (tt, fast_cold), 1,022 and 1,019 s at 1 GHz (tt, slow_hot_bcs), 1,552 s at 2 GHz (tt) |
 
 ### Solver
 
@@ -988,7 +1005,8 @@ One `signoff run` holds 45 rf runs and 5 noise runs on the reduced own extractio
 Keeping the MIM straps costs about half of what the reduction gained: the committed reduction runs about 1.6 times faster than the full netlist, against about 2.2 times with the MIM straps shorted. At the medians of the clean-clone CI of cb94fdf the 45 rf runs hold about 14,400 ngspice seconds, 30 minutes on eight cores. Measured on two cores (clean-clone CI of 33967bf, pinned to cores 0 and 1), the whole CI run took 3 h 1 min 34 s: the equation stage again about 11 minutes, pytest 657 s, DRC with density 243 s, the spec check 8,340 s (139 minutes, the 45 rf runs at medians of 222, 329 and 634 s and the 5 noise and 2 one-sided runs) and the faults check 1,082 s. So the extracted sign-off does not fit the 60-minute CI limit on two cores, by a factor of three, and the target of about 75 s a run averaged over the LO settings is missed by a factor of about 5 there. The reduction of the committed tile now shorts fewer straps (section Reduced netlist), which makes its runs slower still. Device evaluation of the 98 MOS cards is the floor left. What would be cut next, in this order:
 
 - the 42 fingers of `gm1`, drawn as fewer and wider fingers, which needs a new `make size` because finger width moves the bias (SG13G2 notes, Finger width and current density);
-- the settling time of the rf bench, 100 ns before the 200 ns window, after a convergence run on the extracted tile;
 - the coupling capacitors of the fill, which double the factor time of a run, by a coarser dropping rule held by `make reduction-check`.
+
+The settling time of the rf bench, 100 ns before its 200 ns window, cannot be cut, because it is already too short at fast_cold and 0.5 GHz (section Verilog-A model).
 
 The table of the specification and the sample count are never cut.
