@@ -29,6 +29,12 @@ FIGURE_INCHES = (8.0, 4.5)
 DPI = 100
 SIDE_STYLES = {"lower": ("v", "-"), "upper": ("^", "--")}
 
+# Temperature behaviour of the tile outside the corners, which the report cannot show
+TEMPERATURE_NOTE = ("The rows bind at these corners only, and no other temperature is covered. The self-biased "
+                    "inverter sits below its zero-temperature-coefficient point, so its current rises with "
+                    "temperature. With fast transistors at 85 °C (ff with either passive corner) the tile draws "
+                    "more than the 10 mA limit of the supply_current row.")
+
 PARASITICS = {"rc": "R and C", "c": "C only"}
 SENSE_WORDS = {"min": "at least", "max": "at most"}
 REPORT_STATUS = {"met": "pass", "missed": "fail"}
@@ -50,6 +56,16 @@ class Row:
     samples: int
     corners: tuple
     at: dict
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temperature: float
+    res: str
+    cap: str
+    vdd: float
 
 
 @dataclass(frozen=True)
@@ -120,6 +136,39 @@ def read_rows(path):
     if not rows:
         raise DatasheetError(f"{path}: holds no [[spec]] row")
     return rows, [corner["name"] for corner in corners]
+
+
+def read_corners(path):
+    """Process, temperature, passives and supply of every [[corner]] of a limits file."""
+    corners = []
+    for entry in read_toml(path, "limits file").get("corner", []):
+        name = entry.get("name") if isinstance(entry, dict) else None
+        try:
+            corners.append(Corner(str(name), str(entry["process"]), float(entry["temp"]), str(entry["res"]),
+                                  str(entry["cap"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: corner {name!r} needs process, temp, res, cap and vdd") from None
+    if not corners:
+        raise DatasheetError(f"{path}: holds no [[corner]] list")
+    return corners
+
+
+def read_pending(path):
+    """Reason of every row of a pending list, by its key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read the pending list ({error.strerror})") from None
+    reasons = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip() or key in reasons:
+            raise DatasheetError(f"{path}, line {number}: a row needs a key and a reason, each key once")
+        reasons[key] = reason.strip()
+    return reasons
 
 
 def read_report(folder):
@@ -448,7 +497,7 @@ def read_configuration(path):
     return extracted, str(data.get("library", {}).get("parasitics", "")), benches
 
 
-def render(command, report, report_folder, entries, rows, ports, plots, extraction, sizing_text, areas):
+def render(command, report, report_folder, entries, rows, ports, plots, extraction, sizing_text, areas, corners, pending_reasons):
     folder = str(report_folder)
     netlist_name, netlist_hash = sized_netlist(report)
     run = f"`{folder}`, {report['verdict']}"
@@ -457,14 +506,18 @@ def render(command, report, report_folder, entries, rows, ports, plots, extracti
              "run the command again instead. -->",
              "# Gm1 and Z1 tile datasheet", ""]
     lines += [sizing_text["design"], "",
-              f"Every figure here is from the signoff run in `{folder}`, whose verdict is {report['verdict']}. "
-              "The sign-off holds each row at every corner of the specification on the extracted tile.", ""]
+              f"Every figure here is from the signoff run in `{folder}`, whose verdict is {report['verdict']}.", ""]
 
     # List the ports
     lines += ["## Ports", "", table(("Port", "Direction", "Function"), ports), ""]
 
     # Tabulate the specification
     lines += ["## Specification", "",
+              "The sign-off holds each row at every corner of the specification on the extracted tile. The corners "
+              "are these:", "",
+              table(("Corner", "MOS", "Temperature (°C)", "rppd", "cap_cmim", "VDD (V)"),
+                    [(corner.name, corner.process, f"{corner.temperature:g}", corner.res, corner.cap, f"{corner.vdd:g}")
+                     for corner in corners]), "", TEMPERATURE_NOTE, "",
               "Each row gives the worst figure over its points and where it was found. The side is the side of "
               "fLO whose figure is the worse one at that point. Stretch rows gate nothing.", ""]
     lines.append(table(("Row", "Limit", "Worst", "Unit", "Corner", "LO", "Side", "Status", "Run"),
@@ -488,7 +541,8 @@ def render(command, report, report_folder, entries, rows, ports, plots, extracti
             if match:
                 reasons[match.group(1)] = match.group(2)
         lines += ["Rows without a figure:", ""]
-        lines += [f"- {name}: {reasons.get(name, 'the run gives no value')}" for name in unmeasured]
+        lines += [f"- {name}: {pending_reasons.get(f'release:stretch_{name}', reasons.get(name, 'the run gives no value'))}"
+                  for name in unmeasured]
         lines.append("")
 
     # Show the plots
@@ -546,12 +600,14 @@ def sizing_section(path, report):
     return {"design": design, "codes": text}
 
 
-def write(report_folder, out, spec, configuration, netlist, sizing_path, command):
+def write(report_folder, out, spec, configuration, netlist, sizing_path, command, pending_path):
     """Write the datasheet and its plots into out; nothing is written unless every input reads."""
     report_folder = Path(report_folder)
     report = read_report(report_folder)
     values = read_values(report_folder / "spec" / "values.csv")
     rows, corners = read_rows(spec)
+    corner_list = read_corners(spec)
+    pending = read_pending(pending_path)
     extracted, parasitics, benches = read_configuration(configuration)
     sized_netlist(report)
 
@@ -594,7 +650,7 @@ def write(report_folder, out, spec, configuration, netlist, sizing_path, command
             plot(row, label, lines, corners, stage / name)
             files.append((row.name, name))
         text = render(command, report, report_folder, entries, rows, ports, files,
-                      (extracted, parasitics, netlists), sizing_text, (area_figures, area_entry))
+                      (extracted, parasitics, netlists), sizing_text, (area_figures, area_entry), corner_list, pending)
         (stage / "datasheet.md").write_text(text + "\n")
         out.mkdir(parents=True, exist_ok=True)
         written = []

@@ -17,9 +17,12 @@ NETLIST = ROOT / "cells" / "gm1_z1_tile.spice"
 PLOTS = ("datasheet_gain.png", "datasheet_s11.png", "datasheet_rejection.png", "datasheet_channel_bandwidth.png")
 
 
-def run(report, out):
+PENDING = ROOT / "signoff" / "pending"
+
+
+def run(report, out, pending=PENDING, spec=LIMITS):
     return cli.main(["datasheet", "--report", str(report), "--out", str(out), "--sizing", str(SIZING),
-                     "--spec", str(LIMITS), "--config", str(CONFIG), "--netlist", str(NETLIST)])
+                     "--spec", str(spec), "--config", str(CONFIG), "--netlist", str(NETLIST), "--pending", str(pending)])
 
 
 @pytest.fixture
@@ -112,6 +115,53 @@ def test_every_row_of_the_limits_file_is_given(case, tmp_path):
     assert spec_row(text, "rejection_3flo")["Status"] == "not measured (stretch)"
     assert spec_row(text, "gain_mismatch")["Corner"] == "tt, sample 6"
     assert spec_row(text, "tile_area")["Worst"] == "116137.7632"
+
+
+def test_corners_and_their_temperatures_are_given(case, tmp_path):
+    print("the specification section must list every corner with its process, temperature and passives")
+    assert run(case, tmp_path / "views") == 0
+    text = (tmp_path / "views" / "datasheet.md").read_text()
+    section = text[text.index("## Specification"):text.index("Each row gives the worst figure")]
+    for line in ("| tt | tt | 27 | typ | typ | 1.2 |", "| slow_hot | ss | 85 | wcs | wcs | 1.2 |",
+                 "| fast_cold | ff | -40 | bcs | bcs | 1.2 |", "| slow_hot_bcs | ss | 85 | bcs | bcs | 1.2 |",
+                 "| fast_cold_wcs | ff | -40 | wcs | wcs | 1.2 |"):
+        assert line in section
+    assert datasheet.TEMPERATURE_NOTE in section
+
+
+@pytest.mark.parametrize("key, value", [("temp", None), ("process", None), ("vdd", '"high"')],
+                         ids=["no temperature", "no process", "text supply"])
+def test_corner_without_its_settings_fails(case, tmp_path, key, value):
+    lines = LIMITS.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(f"{key} ="))
+    if value is None:
+        del lines[index]
+    else:
+        lines[index] = f"{key} = {value}"
+    spec = tmp_path / "limits.toml"
+    spec.write_text("\n".join(lines) + "\n")
+    assert run(case, tmp_path / "views", spec=spec) != 0
+    assert not (tmp_path / "views").exists()
+
+
+def test_row_without_a_figure_takes_its_pending_reason(case, tmp_path):
+    print("a stretch row with a release:stretch_ row in the pending list must give that reason")
+    pending = tmp_path / "pending"
+    pending.write_text("release:stretch_blocker_compression   the tile misses it in a hand run\n")
+    assert run(case, tmp_path / "views", pending) == 0
+    text = (tmp_path / "views" / "datasheet.md").read_text()
+    assert "- blocker_compression: the tile misses it in a hand run" in text
+    assert "- rejection_3flo: there is no [[bench]] named harmonic yet" in text
+
+
+@pytest.mark.parametrize("text", ["release:stretch_rejection_3flo\n", "a   one\na   two\n", None],
+                         ids=["no reason", "repeated key", "missing"])
+def test_garbled_pending_list_fails(case, tmp_path, text):
+    pending = tmp_path / "pending"
+    if text is not None:
+        pending.write_text(text)
+    assert run(case, tmp_path / "views", pending) != 0
+    assert not (tmp_path / "views").exists()
 
 
 def test_first_line_names_the_command_and_the_run(case, tmp_path):

@@ -42,7 +42,7 @@ Both create `.venv` (Python 3.11 with pinned hdl21 and ihp-hdl21 7.0.0, numpy, s
 | `.venv/bin/python benches/time_step.py [--extract SIZING]` | runs the rf bench at maximum steps of 5 to 40 ps and picks the step, on the schematic tile or on the extracted cells of a sizing |
 | `make views` | writes the tile's views into `views/`: the xschem symbol and the LEF abstract from the port table and the drawn tile (`python -m bareareasizer.views symbol` and `lef`, then `check`, which netlists the symbol with xschem and holds the LEF to the layout), the Verilog-A model fitted to `views/gm1_z1_tile_response.toml` and compiled with OpenVAF into `build/osdi/`, and the datasheet |
 | `make response` | runs the response bench on the reduced own extraction at tt and 1 GHz and writes `views/gm1_z1_tile_response.toml`, the measured Y and H that the Verilog-A model is fitted to; run it whenever the layout or the reduction changes, then `make views` |
-| `.venv/bin/bareareasizer datasheet [--report build/signoff/gm1_z1_tile] [--out views]` | writes `views/datasheet.md` and its plots from the report of a `signoff run`; it writes nothing when the report, its values or a run's figures are missing or unreadable |
+| `.venv/bin/bareareasizer datasheet [--report build/signoff/gm1_z1_tile] [--out views]` | writes `views/datasheet.md` and its plots from the report of a `signoff run` and the reasons of `signoff/pending`; it writes nothing when the report, its values, a run's figures or the pending list are missing or unreadable |
 | `.venv/bin/python -m bareareasizer.behavioural measure --corner C --flo F --out RESPONSE`, then `fit --response RESPONSE --out FILE --osdi FILE` | measures the reduced own extraction at another corner and LO setting, at that point's trim code, and writes and compiles the Verilog-A model of that point |
 | `.venv/bin/python benches/centre_shift.py STUDY` | screens an attempt on the centre shift: `trim`, `current`, `resized`, `cancel`, `inductor`, `coupling` (offset tuning by transconductors) or `passive` (by switched capacitors) with ideal elements, and `realised` or `judged` for a sizing with a `cancel` section |
 | `.venv/bin/python benches/cancel.py --sizing FILE` | runs the rf bench on the schematic tile of a sizing with its auxiliary circuit at slow_hot and fast_cold, each corner with the code that the equations pick |

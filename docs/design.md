@@ -43,7 +43,7 @@ The tile's IN node is held at VSS by the input bias resistor, and the inverter r
 
 This scheme meets both conditions of design review R4:
 
-- The largest voltage across any switch terminal pair is the 1.2 V LO level plus the signal swing at IN, so IN may swing 0.12 V below VSS before the 1.32 V rating is reached. The device-voltage check, which is not built yet, will hold this in the rf transient at every corner. Gate to bulk is at most 1.2 V. The path capacitors hold about 0.58 V (OUT against S).
+- The largest voltage across any switch terminal pair is the 1.2 V LO level plus the signal swing at IN, so IN may swing 0.12 V below VSS before the 1.32 V rating is reached. The rf bench holds every device terminal pair to 1.32 V over its whole transient at every corner and LO setting and fails its run past it, but its tones are 1 mV. A 0 dBm tone at fLO + 100 MHz swings IN past the 0.12 V, so the path switches then exceed the 1.32 V rating, and no bench at that level is built. Gate to bulk is at most 1.2 V. The path capacitors hold about 0.58 V (OUT against S).
 - With every LO input at 0 V each switch has VGS = 0 V at a 0 V source, so it is off. No gate-bias input is needed, and the resistor-only configuration is set from the LO ports alone.
 
 Three other schemes were rejected:
@@ -825,7 +825,7 @@ At fast_cold and 0.5 GHz the rf bench has not settled (above). Read over 400 to 
 
 ### Datasheet
 
-`bareareasizer datasheet` writes `views/datasheet.md` and its plots from the report folder of a `signoff run`, so every figure in it is the sign-off's own. It gives the ports, every row of the specification with its limit, the worst figure of `spec/values.csv` with its corner, LO setting and side, and its status, the plots of gain, S11, rejection and signed bandwidth over the five corners at each LO setting, the extracted netlist that the benches ran on, the area and the trim code table. The side comes from the `command.log` of the worst point, as the side whose figure is the worse one. Every worst figure and status is held to `report.json`, and a report whose parts disagree or cannot be read makes the command fail and write nothing. Two runs on one report give the same bytes, plots included (Agg backend, fixed size, no Software tag).
+`bareareasizer datasheet` writes `views/datasheet.md` and its plots from the report folder of a `signoff run`, so every figure in it is the sign-off's own. It gives the ports, the corners with their process, temperature and passives, every row of the specification with its limit, the worst figure of `spec/values.csv` with its corner, LO setting and side, and its status, for a stretch row without a figure the reason of its row in `signoff/pending`, the plots of gain, S11, rejection and signed bandwidth over the five corners at each LO setting, the extracted netlist that the benches ran on, the area and the trim code table. The side comes from the `command.log` of the worst point, as the side whose figure is the worse one. Every worst figure and status is held to `report.json`, and a report whose parts disagree or cannot be read makes the command fail and write nothing. Two runs on one report give the same bytes, plots included (Agg backend, fixed size, no Software tag).
 
 ## Device characterisation
 
