@@ -129,7 +129,8 @@ def command_datasheet(args):
     print(f"datasheet: reading {args.report}")
     command = f"bareareasizer datasheet --report {args.report} --sizing {args.sizing}"
     for option, value, default in (("--spec", args.spec, DEFAULT_SPEC), ("--config", args.config, DEFAULT_CONFIG),
-                                   ("--netlist", args.netlist, DEFAULT_NETLIST), ("--pending", args.pending, DEFAULT_PENDING)):
+                                   ("--netlist", args.netlist, DEFAULT_NETLIST),
+                                   ("--pending", args.pending, DEFAULT_PENDING)):
         if value != default:
             command += f" {option} {value}"
     for path in datasheet.write(args.report, args.out, args.spec, args.config, args.netlist, args.sizing, command,
@@ -187,7 +188,8 @@ def main(argv=None):
     sub.add_argument("--spec", default=DEFAULT_SPEC)
     sub.add_argument("--config", default=DEFAULT_CONFIG, help="signoff configuration that names the extracted tile")
     sub.add_argument("--netlist", default=DEFAULT_NETLIST, help="netlist whose subcircuit line gives the ports")
-    sub.add_argument("--pending", default=DEFAULT_PENDING, help="pending list whose stretch rows explain a row without a figure")
+    sub.add_argument("--pending", default=DEFAULT_PENDING,
+                     help="pending list whose stretch rows explain a row without a figure")
     sub.set_defaults(function=command_datasheet)
     args = parser.parse_args(argv)
     try:

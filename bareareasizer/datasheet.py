@@ -113,10 +113,7 @@ def read_toml(path, what):
 def read_rows(path):
     """Every [[spec]] row of a limits file, stretch and mismatch rows included, and the corner list."""
     data = read_toml(path, "limits file")
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners or not all(isinstance(corner, dict) and "name" in corner
-                                                               for corner in corners):
-        raise DatasheetError(f"{path}: holds no [[corner]] list with names")
+    corners = read_corners(path)
     rows = []
     for entry in data.get("spec", []):
         name = entry.get("name")
@@ -135,14 +132,17 @@ def read_rows(path):
                         tuple(entry.get("corners", ())), dict(entry.get("at", {}))))
     if not rows:
         raise DatasheetError(f"{path}: holds no [[spec]] row")
-    return rows, [corner["name"] for corner in corners]
+    return rows, [corner.name for corner in corners]
 
 
 def read_corners(path):
     """Process, temperature, passives and supply of every [[corner]] of a limits file."""
     corners = []
-    for entry in read_toml(path, "limits file").get("corner", []):
+    entries = read_toml(path, "limits file").get("corner", [])
+    for entry in entries if isinstance(entries, list) else [None]:
         name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str):
+            raise DatasheetError(f"{path}: holds a [[corner]] without a name")
         try:
             corners.append(Corner(str(name), str(entry["process"]), float(entry["temp"]), str(entry["res"]),
                                   str(entry["cap"]), float(entry["vdd"])))
@@ -497,7 +497,8 @@ def read_configuration(path):
     return extracted, str(data.get("library", {}).get("parasitics", "")), benches
 
 
-def render(command, report, report_folder, entries, rows, ports, plots, extraction, sizing_text, areas, corners, pending_reasons):
+def render(command, report, report_folder, entries, rows, ports, plots, extraction, sizing_text, areas, corners,
+           pending_reasons):
     folder = str(report_folder)
     netlist_name, netlist_hash = sized_netlist(report)
     run = f"`{folder}`, {report['verdict']}"
@@ -541,8 +542,9 @@ def render(command, report, report_folder, entries, rows, ports, plots, extracti
             if match:
                 reasons[match.group(1)] = match.group(2)
         lines += ["Rows without a figure:", ""]
-        lines += [f"- {name}: {pending_reasons.get(f'release:stretch_{name}', reasons.get(name, 'the run gives no value'))}"
-                  for name in unmeasured]
+        for name in unmeasured:
+            lines.append(f"- {name}: " + pending_reasons.get(f"release:stretch_{name}",
+                                                             reasons.get(name, "the run gives no value")))
         lines.append("")
 
     # Show the plots
@@ -606,7 +608,6 @@ def write(report_folder, out, spec, configuration, netlist, sizing_path, command
     report = read_report(report_folder)
     values = read_values(report_folder / "spec" / "values.csv")
     rows, corners = read_rows(spec)
-    corner_list = read_corners(spec)
     pending = read_pending(pending_path)
     extracted, parasitics, benches = read_configuration(configuration)
     sized_netlist(report)
@@ -650,7 +651,8 @@ def write(report_folder, out, spec, configuration, netlist, sizing_path, command
             plot(row, label, lines, corners, stage / name)
             files.append((row.name, name))
         text = render(command, report, report_folder, entries, rows, ports, files,
-                      (extracted, parasitics, netlists), sizing_text, (area_figures, area_entry), corner_list, pending)
+                      (extracted, parasitics, netlists), sizing_text, (area_figures, area_entry), read_corners(spec),
+                      pending)
         (stage / "datasheet.md").write_text(text + "\n")
         out.mkdir(parents=True, exist_ok=True)
         written = []

@@ -22,7 +22,8 @@ PENDING = ROOT / "signoff" / "pending"
 
 def run(report, out, pending=PENDING, spec=LIMITS):
     return cli.main(["datasheet", "--report", str(report), "--out", str(out), "--sizing", str(SIZING),
-                     "--spec", str(spec), "--config", str(CONFIG), "--netlist", str(NETLIST), "--pending", str(pending)])
+                     "--spec", str(spec), "--config", str(CONFIG), "--netlist", str(NETLIST),
+                     "--pending", str(pending)])
 
 
 @pytest.fixture
@@ -129,8 +130,8 @@ def test_corners_and_their_temperatures_are_given(case, tmp_path):
     assert datasheet.TEMPERATURE_NOTE in section
 
 
-@pytest.mark.parametrize("key, value", [("temp", None), ("process", None), ("vdd", '"high"')],
-                         ids=["no temperature", "no process", "text supply"])
+@pytest.mark.parametrize("key, value", [("temp", None), ("process", None), ("vdd", '"high"'), ("name", None)],
+                         ids=["no temperature", "no process", "text supply", "no name"])
 def test_corner_without_its_settings_fails(case, tmp_path, key, value):
     lines = LIMITS.read_text().splitlines()
     index = next(number for number, line in enumerate(lines) if line.startswith(f"{key} ="))
