@@ -757,7 +757,7 @@ The clearance gains 0.7 dB of gain, 0.6 dB of rejection and 2.4 MHz of band at t
 
 The noise figure of the resistor-only tile is 1.72 to 3.43 dB over the corners, worst at slow_hot_bcs, with the largest of the 56 switch conductances at 0.0087 uS. The 30 mismatch samples give gain 12.22 dB (sample 22), S11 -13.19 dB (sample 19) and rejection 11.61 dB (sample 19). The largest device voltage is 1.224 V (fast_cold, 0.5 GHz), and the tile's box is 117,640 um2. So the supply, noise figure, area and the gain and S11 mismatch rows are met after extraction, S11 misses at two points by at most 0.64 dB, gain misses at 1 and 2 GHz, and rejection and the channel row miss at every LO setting. No LO setting is met wholly: at 0.5 GHz S11, rejection and the channel row miss, and at 1 and 2 GHz gain misses as well. The sizing before the offset tuning gave nearly the same figures in the clean-clone CI of cb94fdf (S11 -9.79, -11.38 and -9.56 dB, gain 13.14, 10.03 and 5.32 dB, rejection 12.61, 10.80 and 6.85 dB, bandwidth 16.59, 10.95 and -0.51 MHz at 0.5, 1 and 2 GHz), so the new ranking and the drawn floorplan moved the extracted figures by at most 0.7 MHz and 0.2 dB.
 
-At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. The one-sided runs of the other corners and of the mismatch samples have not been repeated on the extracted tile.
+At slow_hot and 0.5 GHz a one-sided run on the lower side (`signoff sim ... rf_lower`) puts the blocker's image at 0.0123 of the direct term, over the 0.0115 under which both sides may share one run within 0.1 dB (section Two sides in one run). The two-sided rf run may therefore read the rejection there up to about 0.1 dB off. At tt and 1 GHz the upper blocker's image is 0.0131, over the limit as well (section Verilog-A model). The one-sided runs of the other points and of the mismatch samples have not been repeated on the extracted tile.
 
 ## Views
 
@@ -810,7 +810,7 @@ The trapezoidal rule moves a resonance by (2 pi f h)^2 / 12 of its frequency, so
 | Rejection, lower / upper side (dB) | 12.645 / 11.747 | 12.727 / 11.652 |
 | Supply current (mA) | 5.977 | 5.977 |
 
-The rejection differs most, by about 0.1 dB, because the rf bench drives both sides in one run and the paths fold each blocker onto the other (section Two sides in one run), while the model has no image. The lower side driven alone (`signoff sim signoff/gm1_z1_tile.toml rf_lower --corner tt --at flo=1g`) reads 12.664 dB, 0.02 dB from the model, with the largest image at 0.0106 of the direct term.
+The rejection differs most, by about 0.1 dB, because the rf bench drives both sides in one run and the paths fold each blocker onto the other (section Two sides in one run), while the model has no image. Each side driven alone (`signoff sim signoff/gm1_z1_tile.toml rf_lower --corner tt --at flo=1g`, and `rf_upper` with the row's offsets and load given by `--at`) reads the rejection at 12.664 and 11.758 dB, within 0.02 dB of the model. The largest image is 0.0106 of the direct term below fLO and 0.0131 above, where the blocker's image passes the 0.0115 under which one shared run holds within 0.1 dB.
 
 Models of other points, each measured with `measure` on the same netlist and fitted with `fit`, against `signoff sim signoff/gm1_z1_tile.toml rf --corner C --at flo=F`, model minus tile:
 

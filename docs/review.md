@@ -24,7 +24,7 @@ Each finding of the design review of the plan is listed with the test or run of 
 | S3 | A step-size rule would have blown both run budgets | The same table: 40 ps meets the rule, and a run takes 30 to 34 s on one core at every step. The run ledger times the extracted tile at 184 s before and after the redraw | Covered. The extracted tile of the committed sizing (runs `time_step_extracted_5p` to `_40p`) moves no figure past the rule from 40 to 5 ps (0.007 dB of S11 and 0.5 % of bandwidth at most), and takes 96 s at 40 ps against 137 s at 5 ps. The cost of an extracted run is not cut yet (R9) |
 | S4 | The free-centre bandwidth passed a filter that misses fLO | `measure.fit_bandpass` reports 2 (b - \|fc - fLO\|) with its sign and fails past 0.1 dB of fit residual. Tests: a centred band, an off-centre band, a band 22 MHz below fLO that reads -20 MHz, residuals of 0.099 and 0.101 dB, and two shapes that are no band-pass | Covered |
 | S5 | The gate drive breaks the rating at the stretch blocker level | The device check runs on the rf bench at every corner and LO setting, and its lines go into any transient bench with a `save` command. The blocker bench, which needs it most, is not built | Covered for the rf bench; the blocker bench is open |
-| S6 | A phase-blind check approved the shared two-sided run | `measure.image_figures` reads the image at 2 fLO - f from one-sided runs (benches `rf_lower` and `rf_upper`), and `measure.shared_run_holds` holds the largest to 0.0115 of the direct term, tested in both orders and just past the limit. The runs at tt and 2 GHz on the nominal tile and its 30 mismatch samples are in the design notes (section Two sides in one run) | Covered on the schematic: the largest image is 0.0038 (tt, 2 GHz, sample 5, upper blocker). Open on the extracted tile: at slow_hot and 0.5 GHz the lower blocker's image is 0.0123, over the limit, so the shared run may read the rejection there up to about 0.1 dB off, and the other points are not rerun (design notes, Figures after extraction) |
+| S6 | A phase-blind check approved the shared two-sided run | `measure.image_figures` reads the image at 2 fLO - f from one-sided runs (benches `rf_lower` and `rf_upper`), and `measure.shared_run_holds` holds the largest to 0.0115 of the direct term, tested in both orders and just past the limit. The runs at tt and 2 GHz on the nominal tile and its 30 mismatch samples are in the design notes (section Two sides in one run) | Covered on the schematic: the largest image is 0.0038 (tt, 2 GHz, sample 5, upper blocker). Open on the extracted tile: at slow_hot and 0.5 GHz the lower blocker's image is 0.0123 and at tt and 1 GHz the upper blocker's 0.0131, both over the limit, so the shared run may read the rejection there up to about 0.1 dB off, and the other points are not rerun (design notes, Figures after extraction) |
 | S7 | The run pool ignored the two-core pin | `spice.pool_size` takes the smaller of `os.sched_getaffinity` and the free memory over 4 GB. `test_devices.py` pins a child process to one core (pool of 1, while `os.cpu_count()` says 8) and fakes the memory | Covered |
 
 ## Third round: the centre shift
