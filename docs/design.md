@@ -978,14 +978,14 @@ KLU is 1.4 to 1.6 times faster on the extracted tile and no faster on the schema
 
 Each CI run is `.ci/run` (venv set-up, netlists, the equation stage again, layouts, pytest and `signoff run`) on a clean clone with an empty HOME, pinned to two cores with `taskset -c 0,1`, and it is named by the commit of the clone. From ab5b88a on, `signoff run` measures every row on the schematic tile, and from 7b535bb on, pytest also draws and checks the tile's layout. e99c63b adds KLU to every deck but the noise decks. From cb94fdf on, `signoff run` holds every row on the reduced own extraction of the drawn tile. The CI run of cb94fdf was not pinned, so it is no measure of the two-core budget, and 33967bf is the first extracted sign-off measured on two cores (section Cost of the extracted sign-off).
 
-| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf | 33967bf | e0c0511 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores | make size, helpers' runs and a second CI run on the other six cores | six cores, then four beside the two-core runs and the reduction check, and all eight for the faults; not a measure of the budget |
-| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s | 3 h 1 min 34 s, of which about 11 min for the equation stage again | 2 h 24 min 47 s |
-| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses | 657 s, 803 cases and 18 listed misses | 915 s, 1,116 cases and 23 listed misses |
-| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s | 243 s (with density), 29 and 29 s; Magic's run of the own extraction before pytest took 43 s | 215 s (with density), 8 and 6 s, and the LEF check 2 s |
-| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs | 8,340 s, the same 52 runs | 5,965 s, the same 52 runs, reduced at 30 % |
-| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults | 1,082 s, five faults | 838 s, five faults |
+| Step | 0cd5298 | fa7fab8 | 022868a | ab5b88a | 7b535bb | 6e85b81 | e99c63b | cb94fdf | 33967bf | e0c0511 | 885c5d8 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| other work on the machine | not recorded | on the other cores for part of the time | none | not recorded | extracted runs of the tile on the other six cores | none | signoff runs and helpers' ngspice runs on all eight cores | none, and not pinned: all eight cores | make size, helpers' runs and a second CI run on the other six cores | six cores, then four beside the two-core runs and the reduction check, and all eight for the faults; not a measure of the budget | none but the pytest of a CI run of 2fdf28e stopped before it, which ran on beside the first ten minutes; not pinned, all eight cores |
+| `.ci/run`, whole | 6 min 3 s | 8 min 22 s | 15 min 51 s | 26 min 38 s | 31 min 4 s | 25 min 13 s | 37 min 38 s | 63 min 36 s | 3 h 1 min 34 s, of which about 11 min for the equation stage again | 2 h 24 min 47 s | 79 min 50 s |
+| pytest | 167 s, 305 cases and 4 listed misses | 225 s, 386 cases and 5 listed misses | 288 s, 470 cases and 12 listed misses | 307 s, 545 cases and 17 listed misses | 356 s | 256 s, 568 cases and 18 listed misses | 459 s, 719 cases and 18 listed misses | 460 s, 803 cases and 18 listed misses | 657 s, 803 cases and 18 listed misses | 915 s, 1,116 cases and 23 listed misses | 575 s, 1,132 cases and 23 listed misses |
+| DRC, extraction and LVS in `signoff run` | 15, 6 and 2 s | 22, 10 and 1 s | 16, 7 and 1 s | not recorded | not recorded | not recorded | 49, 48 and 2 s | 199 s (with density), 6 and 6 s; Magic's run of the own extraction before pytest took 42 s | 243 s (with density), 29 and 29 s; Magic's run of the own extraction before pytest took 43 s | 215 s (with density), 8 and 6 s, and the LEF check 2 s | 244 s (with density), 6 and 6 s, and the LEF check 2 s |
+| spec check in `signoff run` | no benches in the configuration | no benches in the configuration | no benches in the configuration | 870 s, 50 runs | 1,045 s | 881 s | 1,136 s | 2,046 s, 45 rf and 5 noise runs on the reduced own extraction and 2 rf_lower runs | 8,340 s, the same 52 runs | 5,965 s, the same 52 runs, reduced at 30 % | 2,651 s, the same 52 runs |
+| faults check in `signoff run` | no faults in the configuration | no faults in the configuration | no faults in the configuration | 68 s | 94 s | 67 s | 145 s | 624 s, five faults | 1,082 s, five faults | 838 s, five faults | 800 s, five faults |
 
 In the clone of 0cd5298, pytest extracted the fitting set and the three held-out sizings again, and `bareareasizer size --equations-only` took 75 s on one core for its search of 1,845 evaluations, with the unit devices cached.
 

@@ -3,7 +3,7 @@
 
 The tile is the first stage of a 0.4 to 2 GHz receiver on IHP SG13G2, sized for least area. It is an inverter-based transconductor Gm1 whose feedback impedance Z1 is an rppd resistor in parallel with a switched-capacitor filter of 8 paths. The sizing is the Miller option.
 
-Every figure here is from the signoff run in `build/signoff/gm1_z1_tile`, whose verdict is OPEN. The sign-off holds each row at every corner of the specification on the extracted tile.
+Every figure here is from the signoff run in `build/signoff/gm1_z1_tile`, whose verdict is OPEN.
 
 ## Ports
 
@@ -29,20 +29,32 @@ Every figure here is from the signoff run in `build/signoff/gm1_z1_tile`, whose 
 
 ## Specification
 
+The sign-off holds each row at every corner of the specification on the extracted tile. The corners are these:
+
+| Corner | MOS | Temperature (°C) | rppd | cap_cmim | VDD (V) |
+|---|---|---|---|---|---|
+| tt | tt | 27 | typ | typ | 1.2 |
+| slow_hot | ss | 85 | wcs | wcs | 1.2 |
+| fast_cold | ff | -40 | bcs | bcs | 1.2 |
+| slow_hot_bcs | ss | 85 | bcs | bcs | 1.2 |
+| fast_cold_wcs | ff | -40 | wcs | wcs | 1.2 |
+
+The rows bind at these corners only, and no other temperature is covered. The self-biased inverter sits below its zero-temperature-coefficient point, so its current rises with temperature. With fast transistors at 85 °C (ff with either passive corner) the tile draws more than the 10 mA limit of the supply_current row.
+
 Each row gives the worst figure over its points and where it was found. The side is the side of fLO whose figure is the worse one at that point. Stretch rows gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | LO | Side | Status | Run |
 |---|---|---|---|---|---|---|---|---|
-| supply_current | at most 10 | 8.00258815 | mA | fast_cold | 1 GHz | no side | met | `build/signoff/gm1_z1_tile`, OPEN |
-| s11 | at most -10 | -9.36351809 | dB | slow_hot | 2 GHz | lower | missed | `build/signoff/gm1_z1_tile`, OPEN |
-| gain | at least 12 | 5.31319016 | dB | slow_hot_bcs | 2 GHz | upper | missed | `build/signoff/gm1_z1_tile`, OPEN |
-| rejection | at least 15 | 7.00666497 | dB | slow_hot_bcs | 2 GHz | lower | missed | `build/signoff/gm1_z1_tile`, OPEN |
-| channel_bandwidth | at least 20 | -0.919101501 | MHz | fast_cold_wcs | 2 GHz | no side | missed | `build/signoff/gm1_z1_tile`, OPEN |
+| supply_current | at most 10 | 8.00258814 | mA | fast_cold | 1 GHz | no side | met | `build/signoff/gm1_z1_tile`, OPEN |
+| s11 | at most -10 | -9.36352675 | dB | slow_hot | 2 GHz | lower | missed | `build/signoff/gm1_z1_tile`, OPEN |
+| gain | at least 12 | 5.31318109 | dB | slow_hot_bcs | 2 GHz | upper | missed | `build/signoff/gm1_z1_tile`, OPEN |
+| rejection | at least 15 | 7.00666965 | dB | slow_hot_bcs | 2 GHz | lower | missed | `build/signoff/gm1_z1_tile`, OPEN |
+| channel_bandwidth | at least 20 | -0.919010734 | MHz | fast_cold_wcs | 2 GHz | no side | missed | `build/signoff/gm1_z1_tile`, OPEN |
 | noise_figure | at most 4.5 | 3.42816 | dB | slow_hot_bcs | none | no side | met | `build/signoff/gm1_z1_tile`, OPEN |
 | tile_area | at most 200000 | 117639.5592 | um2 | none | none | no side | met | `build/signoff/gm1_z1_tile`, OPEN |
-| gain_mismatch | at least 12 | 12.2156555 | dB | tt, sample 22 | 1 GHz | upper | met | `build/signoff/gm1_z1_tile`, OPEN |
-| s11_mismatch | at most -10 | -13.1935541 | dB | tt, sample 19 | 1 GHz | lower | met | `build/signoff/gm1_z1_tile`, OPEN |
-| rejection_mismatch | at least 15 | 11.6121193 | dB | tt, sample 19 | 1 GHz | upper | missed | `build/signoff/gm1_z1_tile`, OPEN |
+| gain_mismatch | at least 12 | 12.2156479 | dB | tt, sample 22 | 1 GHz | upper | met | `build/signoff/gm1_z1_tile`, OPEN |
+| s11_mismatch | at most -10 | -13.1935945 | dB | tt, sample 19 | 1 GHz | lower | met | `build/signoff/gm1_z1_tile`, OPEN |
+| rejection_mismatch | at least 15 | 11.6121183 | dB | tt, sample 19 | 1 GHz | upper | missed | `build/signoff/gm1_z1_tile`, OPEN |
 | noise_figure_lo_running | at most 5.5 |  | dB |  |  |  | not measured (stretch) | `build/signoff/gm1_z1_tile`, OPEN |
 | rejection_3flo | at least 35 |  | dB |  |  |  | not measured (stretch) | `build/signoff/gm1_z1_tile`, OPEN |
 | blocker_compression | at least 0 |  | dBm |  |  |  | not measured (stretch) | `build/signoff/gm1_z1_tile`, OPEN |
@@ -65,17 +77,17 @@ Each row gives the worst figure over its points and where it was found. The side
 
 The sign-off carries the missed rows as pending, for these reasons:
 
-- s11: misses at 2 of 15 points after extraction, -9.56 dB at worst (slow_hot, 2 GHz, lower side) and -9.79 dB at 0.5 GHz (fast_cold_wcs, lower side), signoff run of the clean-clone CI of cb94fdf; the 30 mismatch samples at tt and 1 GHz reach -13.34 dB and the fault row s11_feedback_fault -11.04 dB, both met
-- gain: out of reach at 2 GHz (design notes, Reach of the specification): misses at 7 of 15 points after extraction, 13.14, 10.03 and 5.32 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs, upper side), signoff run of the clean-clone CI of cb94fdf; the fault row gain_gate_fault misses without its fault at 11.47 dB (slow_hot, 1 GHz, lower side), while the 30 mismatch samples reach 12.24 dB, met
-- rejection: misses at every point after extraction, 12.61, 10.80 and 6.85 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs), signoff run of the clean-clone CI of cb94fdf, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift and Reach of the specification); the 30 mismatch samples reach 11.54 dB, while the fault row rejection_switch_fault, the lower side of a one-sided run at slow_hot and 0.5 GHz, is met at 15.54 dB (signoff sim rf_lower)
-- channel_bandwidth: misses at 13 of 15 points after extraction, 16.59, 10.95 and -0.51 MHz at worst at 0.5, 1 and 2 GHz (slow_hot, slow_hot and fast_cold_wcs), signoff run of the clean-clone CI of cb94fdf, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift)
-- rejection_mismatch: misses at every point after extraction, 12.61, 10.80 and 6.85 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs), signoff run of the clean-clone CI of cb94fdf, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift and Reach of the specification); the 30 mismatch samples reach 11.54 dB, while the fault row rejection_switch_fault, the lower side of a one-sided run at slow_hot and 0.5 GHz, is met at 15.54 dB (signoff sim rf_lower)
+- s11: misses at 2 of 15 points after extraction, -9.36 dB at worst (slow_hot, 2 GHz, lower side) and -9.74 dB at 0.5 GHz (fast_cold_wcs, lower side), signoff run of the clean-clone CI of e0c0511; the 30 mismatch samples at tt and 1 GHz reach -13.19 dB and the fault row s11_feedback_fault -10.81 dB, both met
+- gain: out of reach at 2 GHz (design notes, Reach of the specification): misses at 7 of 15 points after extraction, 13.22, 10.03 and 5.31 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs, upper side), signoff run of the clean-clone CI of e0c0511; the fault row gain_gate_fault misses without its fault at 11.49 dB (slow_hot, 1 GHz, lower side), while the 30 mismatch samples reach 12.22 dB, met
+- rejection: misses at every point after extraction, 12.62, 10.90 and 7.01 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs), signoff run of the clean-clone CI of e0c0511, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift and Reach of the specification), and offset tuning was dropped at its screen; the 30 mismatch samples reach 11.61 dB, while the fault row rejection_switch_fault, the lower side of a one-sided run at slow_hot and 0.5 GHz, is met at 15.71 dB (signoff sim rf_lower)
+- channel_bandwidth: misses at 14 of 15 points after extraction, 15.90, 10.33 and -0.92 MHz at worst at 0.5, 1 and 2 GHz (slow_hot, slow_hot and fast_cold_wcs), signoff run of the clean-clone CI of e0c0511, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift)
+- rejection_mismatch: misses at every point after extraction, 12.62, 10.90 and 7.01 dB at worst at 0.5, 1 and 2 GHz (slow_hot_bcs), signoff run of the clean-clone CI of e0c0511, because the centre sits below fLO by rho of the half-width and the half-width spreads over the corners (design notes, Centre shift and Reach of the specification), and offset tuning was dropped at its screen; the 30 mismatch samples reach 11.61 dB, while the fault row rejection_switch_fault, the lower side of a one-sided run at slow_hot and 0.5 GHz, is met at 15.71 dB (signoff sim rf_lower)
 
 Rows without a figure:
 
-- noise_figure_lo_running: there is no [[bench]] named lonoise yet
-- rejection_3flo: there is no [[bench]] named harmonic yet
-- blocker_compression: there is no [[bench]] named blocker yet
+- noise_figure_lo_running: the transient noise bench is not built yet
+- rejection_3flo: the harmonic bench is not built yet
+- blocker_compression: the built tile misses the row, a 0 dBm tone at fLO + 100 MHz compressing the in-band gain by more than 1 dB at tt and 1 GHz, and no bench of the row is built
 
 ## Figures over the corners
 
@@ -88,14 +100,14 @@ Each plot gives a row at every corner and LO setting, the lower side of fLO as a
 
 ## Extraction
 
-The benches simulate `build/extracted_own/gm1_z1_tile.reduced.spice`, the extracted netlist of the tile that the configuration names (sha256 e5b46b2f50066ef6c1324f25eef4fdf9fd49e92bc286b3e8077bb934b65942e1 in the run). Every value of the run is from the layout netlist.
+The benches simulate `build/extracted_own/gm1_z1_tile.reduced.spice`, the extracted netlist of the tile that the configuration names (sha256 e85be3f006c60970e0ebf4b0a1699e11c78e19a10bf838caabfab25637ced9d5 in the run). Every value of the run is from the layout netlist.
 
 The sign-off's own extraction of each cell's layout (R and C, its pex check) gives the wiring below, and the check reads pass.
 
 | Cell | Status | Wiring |
 |---|---|---|
 | gm1 | pass | 284.9 fF and 917 resistors of wiring in build/signoff/gm1_z1_tile/netlists/gm1.spice |
-| gm1_z1_tile | pass | 3895 fF and 1823 resistors of wiring in build/signoff/gm1_z1_tile/netlists/gm1_z1_tile.spice |
+| gm1_z1_tile | pass | 3913 fF and 1827 resistors of wiring in build/signoff/gm1_z1_tile/netlists/gm1_z1_tile.spice |
 | z1_path | pass | 197.6 fF and 122 resistors of wiring in build/signoff/gm1_z1_tile/netlists/z1_path.spice |
 
 ## Area
@@ -104,8 +116,8 @@ The tile's layout measures 117639.6 um2 (its bounding box). The tile_area row al
 
 | Cell | Area (um2) |
 |---|---|
-| z1_path | 8922.3 |
 | gm1 | 14298.4 |
+| z1_path | 8922.3 |
 | gm1_z1_tile | 117639.6 |
 
 ## Trim codes
