@@ -184,8 +184,8 @@ def fit(response, lag_sets=LAG_SETS):
         raise BehaviouralError(f"the fit needs {columns()} tones or more, the response holds {len(response.offsets)}")
     refusals = []
     for octaves in lag_sets:
-        found = fit_lags(response, octaves)
         try:
+            found = fit_lags(response, octaves)
             check_errors(found)
             check_passive(found)
         except BehaviouralError as error:

@@ -263,6 +263,27 @@ def test_fit_keeps_first_lag_set_that_holds(response, order):
     assert found.octaves == sets[0]
 
 
+def test_fit_moves_on_when_a_pole_fit_does_not_converge(response, monkeypatch):
+    calls = []
+    solver = behavioural.least_squares
+
+    # Let the first lag set's pole search fail, as least_squares reports it
+    def failing_first(*arguments, **options):
+        result = solver(*arguments, **options)
+        calls.append(result)
+        if len(calls) == 1:
+            result.success, result.message = False, "stopped by the test"
+        return result
+
+    monkeypatch.setattr(behavioural, "least_squares", failing_first)
+    found = behavioural.fit(response)
+    print(f"the first pole search failed, the fit kept {found.octaves}")
+    assert found.octaves == behavioural.LAG_SETS[1] and len(calls) == 2
+    calls.clear()
+    with pytest.raises(behavioural.BehaviouralError, match="did not converge .*stopped by the test"):
+        behavioural.fit(response, behavioural.LAG_SETS[:1])
+
+
 def test_fit_refuses_when_no_lag_set_holds(response):
     with pytest.raises(behavioural.BehaviouralError, match=r"no set of lags fits .*1 lags from fLO \* 2\^0: .*"
                                                            r"1 lags from fLO \* 2\^3: "):
